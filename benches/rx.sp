@@ -1,19 +1,20 @@
-rx : receive path at three channels, trim at midscale
+rx : receive path at one channel, trim at midscale
 * ============================================================================
-* rx.sp : receive gain, match and power at three channels
+* rx.sp : receive gain, match, power and headroom at one channel
 * ============================================================================
 .include ../spice/blixer_analog.sp
 .include common/surroundings.sp
 
 .param vdd=1.2
-.param frf=2.4e9
+.param frf=2.44e9
 .param lmatch=7.5n
 * -50 dBm available from the 50 ohm port: 2 mV peak EMF
 .param emf=2m
+.param sign=1
 
 * Supplies and pins
 vsup      vdd     0       {vdd}
-vrf       src     0       sin(0 {emf} {frf})
+vrf       src     0       sin(0 {sign*emf} {frf})
 xboard    src pin rf_in   rf_board lmatch={lmatch}
 xlo       lo0 lo90 lo180 lo270 lo_quad flo={frf-2e6}
 vclk      clk_cal 0       0
@@ -44,16 +45,23 @@ xdut rf_in lo0 lo90 lo180 lo270 clk_cal enable rf_mute half_step cmp_clk_en
 + trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
 + cmp_i cmp_q if_ip if_in if_qp if_qn vdd 0 blixer_analog
 
+* Two runs with the tone's sign reversed
+* Their difference holds the tone's odd-order response alone: the settling
+* from the operating point, the IF offset and the LO ripple are the same in
+* both runs and cancel, so a short window fits the IF tone without a drift
+* term.
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
 save v(src) v(pin) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.xcore.rf_p) v(xdut.xcore.rf_n) i(vsup)
 save @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids]
-foreach channel 2.4e9 2.44e9 2.4835e9
-  alterparam frf = $channel
-  reset
-  tran 5p 260n
+foreach polarity pos neg
+  if $polarity eq neg
+    alterparam sign = -1
+    reset
+  end
+  tran 5p 110n
   let pin = v(pin)
   let iport = (v(src) - v(pin)) / 50
   let ifi = v(if_ip) - v(if_in)
@@ -62,7 +70,7 @@ foreach channel 2.4e9 2.44e9 2.4835e9
   let rfn = v(xdut.xcore.rf_n)
   let psupply = -v(vdd) * i(vsup)
   let isurplus = abs(@n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids]) - abs(@n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids])
-  wrdata rx_{$channel}.txt pin iport ifi ifq rfp rfn psupply isurplus
+  wrdata rx_{$polarity}.txt pin iport ifi ifq rfp rfn psupply isurplus
   rusage cputime
 end
 .endc

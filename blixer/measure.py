@@ -11,13 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import WaveformError, column, db20, phasors, read_table
+from .waveform import WaveformError, column, db20, phasors, read_table, reversed_phasors
 
 F_IF = 2e6                  # low IF, LO below the channel
 Z_PORT = 50.0
 RESIDUAL_LIMIT_MV = 5.0     # offset after ready beyond which calibration did not do its job
 READY_LIMIT_NS = 1000.0
 FIT_WINDOW = 200e-9         # sine fits: 0.4 IF periods, after settling
+RX_SETTLE = 50e-9           # reversed pairs: the tone's own start has settled by then
 
 
 # ----------------------------------------------------------------------------
@@ -59,25 +60,54 @@ def swing(table, start, stop, path=""):
     }
 
 
+def reversed_conversion(positive, negative, f_rf, start, stop, path=""):
+    """Gain, I/Q balance and input match from two receive runs with the tone's sign reversed."""
+    f_lo = f_rf - F_IF
+
+    def phasor(name, frequencies):
+        pair = [(column(table, "time", path), column(table, name, path)) for table in (positive, negative)]
+        return reversed_phasors(*pair, frequencies, start, stop)[0]
+
+    pin = phasor("pin", [f_rf, f_lo])
+    port_current = phasor("iport", [f_rf, f_lo])
+    if_i = phasor("ifi", [F_IF, f_rf, f_rf + f_lo])
+    if_q = phasor("ifq", [F_IF, f_rf, f_rf + f_lo])
+    if abs(pin) == 0 or abs(port_current) == 0:
+        raise WaveformError(f"{path}: no RF tone at the pin")
+    impedance = pin / port_current
+    reflection = (impedance - Z_PORT) / (impedance + Z_PORT)
+    found = {
+        "gain_i_db": db20(abs(if_i) / abs(pin)),
+        "gain_q_db": db20(abs(if_q) / abs(pin)),
+        "iq_phase_deg": math.degrees(np.angle(if_q / if_i)),
+        "s11_db": db20(abs(reflection)),
+    }
+    found["iq_gain_balance_db"] = found["gain_i_db"] - found["gain_q_db"]
+    return found
+
+
 def rx(folder):
-    files = sorted(Path(folder).glob("rx_*.txt"))
-    if len(files) != 3:
-        raise WaveformError(f"{folder}: expected three channel files rx_*.txt, found {len(files)}")
-    for path in files:
-        f_rf = float(re.fullmatch(r"rx_([\d.e+]+)\.txt", path.name)[1])
-        table = read_table(path)
-        stop = column(table, "time", path)[-1]
-        start = stop - FIT_WINDOW
-        found = conversion(table, f_rf, start, stop, path)
-        found |= swing(table, start, stop, path)
-        inside = column(table, "time", path) >= start
-        found["supply_mw"] = 1e3 * float(np.mean(column(table, "psupply", path)[inside]))
-        found["stack_surplus_ua"] = 1e6 * float(np.mean(column(table, "isurplus", path)[inside]))
-        _, (rf_p,) = phasors(column(table, "time", path), column(table, "rfp", path), [f_rf], start, stop)
-        _, (pin,) = phasors(column(table, "time", path), column(table, "pin", path), [f_rf], start, stop)
-        found["rf_p_over_pin_db"] = db20(abs(rf_p) / abs(pin))
-        print(f"channel {f_rf / 1e6:.1f} MHz")
-        report(found)
+    folder = Path(folder)
+    frequency = os.environ.get("SIGNOFF_FRF")
+    if frequency is None:
+        raise WaveformError("SIGNOFF_FRF is not set, so the channel is unknown")
+    f_rf = float(frequency)
+    positive, negative = (read_table(folder / f"rx_{name}.txt") for name in ("pos", "neg"))
+    time = column(positive, "time", "rx_pos.txt")
+    start, stop = RX_SETTLE, min(time[-1], column(negative, "time", "rx_neg.txt")[-1])
+    found = reversed_conversion(positive, negative, f_rf, start, stop, "rx")
+    found |= swing(positive, start, stop, "rx_pos.txt")
+    inside = time >= start
+    found["offset_i_mv"] = 1e3 * float(np.mean(column(positive, "ifi")[inside]))
+    found["offset_q_mv"] = 1e3 * float(np.mean(column(positive, "ifq")[inside]))
+    found["supply_mw"] = 1e3 * float(np.mean(column(positive, "psupply", "rx_pos.txt")[inside]))
+    found["stack_surplus_ua"] = 1e6 * float(np.mean(column(positive, "isurplus", "rx_pos.txt")[inside]))
+    pair = [(column(table, "time"), column(table, name)) for name in ("rfp", "pin") for table in (positive, negative)]
+    rf_p = reversed_phasors(pair[0], pair[1], [f_rf], start, stop)[0]
+    pin = reversed_phasors(pair[2], pair[3], [f_rf], start, stop)[0]
+    found["rf_p_over_pin_db"] = db20(abs(rf_p) / abs(pin))
+    print(f"channel {f_rf / 1e6:.1f} MHz")
+    report(found)
 
 
 # ----------------------------------------------------------------------------

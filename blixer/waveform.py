@@ -71,14 +71,31 @@ def uniform(time, values, start, stop, step):
     return grid, np.interp(grid, time, values)
 
 
-def phasors(time, values, frequencies, start, stop, step=2e-12):
+def phasors(time, values, frequencies, start, stop, step=2e-12, baseline=True):
     """Fit values = dc + slope*(t - mid) + sum Re(A_k exp(j 2 pi f_k t)) over [start, stop].
 
     Returns (dc, [A_k]), A_k complex peak phasors in the order of frequencies.
+    With baseline=False the fit has no dc and slope terms and dc is 0.
     """
     grid, sampled = uniform(time, values, start, stop, step)
+    return _fit(grid, sampled, frequencies, baseline)
+
+
+def reversed_phasors(positive, negative, frequencies, start, stop, step=2e-12):
+    """Phasors of the odd-order response from two runs with the input's sign reversed.
+
+    positive and negative are (time, values) pairs. Half their difference
+    holds only what changes sign with the input, so settling, offset and LO
+    ripple cancel and the fit needs no baseline terms.
+    """
+    grid, upper = uniform(*positive, start, stop, step)
+    _, lower = uniform(*negative, start, stop, step)
+    return _fit(grid, 0.5 * (upper - lower), frequencies, False)[1]
+
+
+def _fit(grid, sampled, frequencies, baseline):
     middle, span = 0.5 * (grid[0] + grid[-1]), grid[-1] - grid[0]
-    columns = [np.ones_like(grid), (grid - middle) / span]
+    columns = [np.ones_like(grid), (grid - middle) / span] if baseline else []
     for frequency in frequencies:
         angle = 2 * np.pi * frequency * grid
         columns += [np.cos(angle), np.sin(angle)]
@@ -86,8 +103,9 @@ def phasors(time, values, frequencies, start, stop, step=2e-12):
     if np.linalg.matrix_rank(basis) < basis.shape[1]:
         raise WaveformError("the window is too short to tell the frequencies apart")
     solution, *_ = np.linalg.lstsq(basis, sampled, rcond=None)
-    cosine, sine = solution[2::2], solution[3::2]
-    return float(solution[0]), list(cosine - 1j * sine)
+    first = 2 if baseline else 0
+    cosine, sine = solution[first::2], solution[first + 1::2]
+    return (float(solution[0]) if baseline else 0.0), list(cosine - 1j * sine)
 
 
 def amplitude(time, values, frequency, start, stop, others=()):

@@ -62,6 +62,63 @@ def test_receive_without_tone_fails():
         measure.conversion(table, F_RF, 50e-9, 250e-9)
 
 
+def reversed_pair(gain_i=10.0, gain_q=20.0, quadrature=-90.0, load=50.0, stop=110e-9):
+    """Two receive runs, tone of each sign, on a baseline that settles, drifts and carries LO ripple."""
+    time = np.arange(0, stop, 1e-12)
+    baseline = 0.03 * np.exp(-time / 20e-9) + 0.005 * time / stop + 0.02 * np.cos(2 * np.pi * F_LO * time + 0.4)
+    leak = 2e-3 * np.cos(2 * np.pi * F_LO * time)
+    phase = 2 * np.pi * 2e6 * time + 0.3
+    tables = []
+    for sign in (1, -1):
+        tables.append({"time": time,
+                       "pin": sign * 1e-3 * np.cos(2 * np.pi * F_RF * time) + leak,
+                       "iport": sign * 1e-3 / load * np.cos(2 * np.pi * F_RF * time),
+                       "ifi": sign * 1e-3 * gain_i * np.cos(phase) + baseline + 0.004,
+                       "ifq": sign * 1e-3 * gain_q * np.cos(phase + np.radians(quadrature)) + baseline - 0.002})
+    return tables
+
+
+def test_reversed_pair_gain_on_a_drifting_rippled_baseline():
+    found = measure.reversed_conversion(*reversed_pair(gain_i=10.0, gain_q=20.0), F_RF, 50e-9, 110e-9)
+    assert found["gain_i_db"] == pytest.approx(20.0, abs=0.01)
+    assert found["gain_q_db"] == pytest.approx(26.02, abs=0.01)
+    assert found["iq_gain_balance_db"] == pytest.approx(-6.02, abs=0.01)
+    assert found["iq_phase_deg"] == pytest.approx(-90, abs=0.1)
+    assert found["s11_db"] < -60
+
+
+def test_reversed_pair_i_and_q_swapped():
+    positive, negative = reversed_pair(gain_i=10.0, gain_q=20.0)
+    swap = lambda table: dict(table, ifi=table["ifq"], ifq=table["ifi"])
+    found = measure.reversed_conversion(swap(positive), swap(negative), F_RF, 50e-9, 110e-9)
+    assert found["gain_i_db"] == pytest.approx(26.02, abs=0.01)
+    assert found["gain_q_db"] == pytest.approx(20.0, abs=0.01)
+    assert found["iq_phase_deg"] == pytest.approx(90, abs=0.1)
+
+
+def test_reversed_pair_s11_of_a_known_load():
+    found = measure.reversed_conversion(*reversed_pair(load=100.0), F_RF, 50e-9, 110e-9)
+    assert found["s11_db"] == pytest.approx(20 * np.log10(1 / 3), abs=0.01)
+
+
+def test_reversed_pair_with_the_same_sign_twice_fails():
+    positive, _ = reversed_pair()
+    with pytest.raises(WaveformError):
+        measure.reversed_conversion(positive, positive, F_RF, 50e-9, 110e-9)
+
+
+def test_rx_without_a_channel_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_FRF", raising=False)
+    with pytest.raises(WaveformError):
+        measure.rx(tmp_path)
+
+
+def test_rx_without_its_files_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FRF", "2.44e9")
+    with pytest.raises(WaveformError):
+        measure.rx(tmp_path)
+
+
 def steps(time, edges, vdd=1.2):
     """0 before the first edge time, vdd after it, 0 again after the second, and so on, with 100 ps ramps."""
     level = np.zeros_like(time)
