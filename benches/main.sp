@@ -1,6 +1,6 @@
-main : whole circuit, enable, calibrate, then receive
+main : whole circuit, enable with a restart, calibrate, then receive
 * ============================================================================
-* main.sp : enable, calibrate and receive with a tone from the start
+* main.sp : enable, restart, calibrate, residual offset, then a tone
 * ============================================================================
 .include ../spice/blixer_analog.sp
 .include common/surroundings.sp
@@ -11,14 +11,19 @@ main : whole circuit, enable, calibrate, then receive
 .param lmatch=7.5n
 * -50 dBm available from the 50 ohm port: 2 mV peak EMF
 .param emf=2m
+* Tone switched on after ready and the stretch that gives the residual;
+* the run ends at 1100 ns, five time constants of the slowest loop after ready
+.param tone_on=1000n
 
 * Supplies and pins
+* Enable rises at 10 ns, drops for 40 ns inside the bias wait, and rises
+* again at 150 ns; ready is timed from that last rise.
 vsup      vdd     0       {vdd}
-vrf       src     0       sin(0 {emf} {frf})
+vrf       src     0       sin(0 {emf} {frf} {tone_on})
 xboard    src pin rf_in   rf_board lmatch={lmatch}
 xlo       lo0 lo90 lo180 lo270 lo_quad flo={frf-2e6}
 xclk      clk_cal         cal_clock
-venable   en_src  0       pwl(0 0 20n 0 20.1n {vdd})
+venable   en_src  0       pwl(0 0 10n 0 10.1n {vdd} 110n {vdd} 110.1n 0 150n 0 150.1n {vdd})
 renable   en_src  enable  100
 
 * Calibration logic
@@ -45,14 +50,29 @@ xdut rf_in lo0 lo90 lo180 lo270 clk_cal enable rf_mute half_step cmp_clk_en
 .control
 set wr_singlescale
 set wr_vecnames
-save v(src) v(pin) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(enable) v(ready)
-tran 5p 1000n
+save v(src) v(pin) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(enable) v(ready) v(clk_cal) v(cmp_clk_en)
+save v(xdut.xcmp_i.gp) v(xdut.xcmp_i.gn) v(xdut.xcmp_q.gp) v(xdut.xcmp_q.gn)
+save @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids]
+save @n.xdut.xdac_i.xmref.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xmref.nsg13_lv_nmos[ids]
+save @n.xdut.xload_i.xmb0.nsg13_lv_nmos[ids] @n.xdut.xload_q.xmb0.nsg13_lv_nmos[ids]
+tran 5p 1100n
+let tone = v(src)
 let pin = v(pin)
 let iport = (v(src) - v(pin)) / 50
 let ifi = v(if_ip) - v(if_in)
 let ifq = v(if_qp) - v(if_qn)
 let enable = v(enable)
 let ready = v(ready)
-wrdata main.txt pin iport ifi ifq enable ready
+let clk = v(clk_cal)
+let cmp_clk_en = v(cmp_clk_en)
+let cmpi = v(xdut.xcmp_i.gp) - v(xdut.xcmp_i.gn)
+let cmpq = v(xdut.xcmp_q.gp) - v(xdut.xcmp_q.gn)
+let ib_cs = abs(@n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids])
+let ib_cg = abs(@n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids])
+let ib_dac_i = abs(@n.xdut.xdac_i.xmref.nsg13_lv_nmos[ids])
+let ib_dac_q = abs(@n.xdut.xdac_q.xmref.nsg13_lv_nmos[ids])
+let ib_load_i = abs(@n.xdut.xload_i.xmb0.nsg13_lv_nmos[ids])
+let ib_load_q = abs(@n.xdut.xload_q.xmb0.nsg13_lv_nmos[ids])
+wrdata main.txt tone pin iport ifi ifq enable ready clk cmp_clk_en cmpi cmpq ib_cs ib_cg ib_dac_i ib_dac_q ib_load_i ib_load_q
 rusage cputime
 .endc

@@ -1,5 +1,5 @@
 # ============================================================================
-# measure.py : figures of the rx, main, wake and noise benches
+# measure.py : figures of the rx, main and noise benches
 # ============================================================================
 """Post scripts of the transistor benches: each reads the files that its deck wrote and prints 'name = number'."""
 
@@ -19,6 +19,11 @@ RESIDUAL_LIMIT_MV = 5.0     # offset after ready beyond which calibration did no
 READY_LIMIT_NS = 1000.0
 FIT_WINDOW = 200e-9         # sine fits: 0.4 IF periods, after settling
 RX_SETTLE = 50e-9           # reversed pairs: the tone's own start has settled by then
+STRETCH = 30e-9             # main: no tone for this long after ready, for the residual offset
+TONE_SETTLE = 20e-9         # main: the tone's own start, left out of the gain fit
+TAIL = 150e-9               # main: five time constants of the slowest loop after ready
+FINAL_AVERAGE = 20e-9       # main: final bias currents, mean over the end of the run
+MATCH_WINDOW = 20e-9        # match: the last 20 ns of each run
 
 
 # ----------------------------------------------------------------------------
@@ -110,6 +115,28 @@ def rx(folder):
     report(found)
 
 
+def reflection(positive, negative, f_rf, start, stop, path=""):
+    """S11 in dB from the pin voltage and port current of two runs with the tone's sign reversed."""
+    pair = lambda name: [(column(table, "time", path), column(table, name, path)) for table in (positive, negative)]
+    pin = reversed_phasors(*pair("pin"), [f_rf], start, stop)[0]
+    port_current = reversed_phasors(*pair("iport"), [f_rf], start, stop)[0]
+    if abs(pin) == 0 or abs(port_current) == 0:
+        raise WaveformError(f"{path}: no RF tone at the pin")
+    impedance = pin / port_current
+    return db20(abs((impedance - Z_PORT) / (impedance + Z_PORT)))
+
+
+def match(folder):
+    folder = Path(folder)
+    frequency = os.environ.get("SIGNOFF_FRF")
+    if frequency is None:
+        raise WaveformError("SIGNOFF_FRF is not set, so the channel is unknown")
+    positive, negative = (read_table(folder / f"match_{name}.txt") for name in ("pos", "neg"))
+    stop = min(column(positive, "time")[-1], column(negative, "time")[-1])
+    print(f"channel {float(frequency) / 1e6:.1f} MHz")
+    report({"s11_db": reflection(positive, negative, float(frequency), stop - MATCH_WINDOW, stop, "match")})
+
+
 # ----------------------------------------------------------------------------
 # Wake-up and whole function
 # ----------------------------------------------------------------------------
@@ -145,29 +172,6 @@ def settled_residual(table, start, stop, path=""):
     return [1e3 * float(np.mean(column(table, name, path)[inside])) for name in ("ifi", "ifq")]
 
 
-def main(folder):
-    path = Path(folder) / "main.txt"
-    table = read_table(path)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    enable, ready = ready_time(table, vdd, path)
-    stop = column(table, "time", path)[-1]
-    if ready is None or (ready - enable) * 1e9 > READY_LIMIT_NS:
-        print("ready did not rise within 1 us of enable, so no gain is given")
-        return
-    start = stop - FIT_WINDOW
-    if start < ready:
-        raise WaveformError(f"{path}: the run ends too soon after ready for a {FIT_WINDOW * 1e9:.0f} ns fit")
-    found = conversion(table, float(os.environ.get("BLIXER_F_RF", "2.44e9")), start, stop, path)
-    found["t_ready_ns"] = 1e9 * (ready - enable)
-    report({name: found[name] for name in ("t_ready_ns", "offset_i_mv", "offset_q_mv", "iq_phase_deg", "s11_db")})
-    residual = max(abs(found["offset_i_mv"]), abs(found["offset_q_mv"]))
-    if residual > RESIDUAL_LIMIT_MV:
-        print(f"the IF offset after ready is {residual:.3g} mV, over {RESIDUAL_LIMIT_MV} mV, so no gain is given")
-        return
-    report({"gain_db": found["gain_i_db"]})
-    report({"gain_db": found["gain_q_db"]})
-
-
 def bias_error(table, at, final_start, final_stop, names, path="", average=4e-9):
     """Worst error, in percent of final, of each named current at the time at.
 
@@ -191,31 +195,69 @@ def bias_error(table, at, final_start, final_stop, names, path="", average=4e-9)
     return worst, errors[worst], errors
 
 
-def wake(folder):
-    path = Path(folder) / "wake.txt"
+def tone_start(table, path=""):
+    """Time at which the RF source first leaves zero."""
+    time, tone = column(table, "time", path), column(table, "tone", path)
+    on = np.flatnonzero(np.abs(tone) > 1e-9)
+    if not on.size:
+        raise WaveformError(f"{path}: the RF tone never starts")
+    return float(time[max(on[0] - 1, 0)])
+
+
+def tone_gain(table, f_rf, start, stop, offsets, path=""):
+    """Gain of I and Q to a tone over [start, stop], the IF offsets taken from a stretch before the tone.
+
+    The window is a fraction of an IF period, so the offsets measured with
+    no tone are subtracted and the fit has no baseline terms of its own.
+    """
+    f_lo = f_rf - F_IF
+    time = column(table, "time", path)
+    _, (pin, _) = phasors(time, column(table, "pin", path), [f_rf, f_lo], start, stop)
+    if abs(pin) == 0:
+        raise WaveformError(f"{path}: no RF tone at the pin")
+    gains = {}
+    for name, offset in zip(("ifi", "ifq"), offsets):
+        _, (tone, *_) = phasors(time, column(table, name, path) - offset, [F_IF, f_rf, f_rf + f_lo], start, stop, baseline=False)
+        gains[name] = db20(abs(tone) / abs(pin))
+    return gains["ifi"], gains["ifq"]
+
+
+def main(folder):
+    path = Path(folder) / "main.txt"
     table = read_table(path)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    enable, ready = ready_time(table, vdd, path)
+    f_rf = float(os.environ.get("SIGNOFF_FRF", "2.44e9"))
     time = column(table, "time", path)
     stop = time[-1]
-    if ready is None:
-        print("ready never rose after the last enable edge")
+    enable, ready = ready_time(table, vdd, path)
+    if ready is None or (ready - enable) * 1e9 > READY_LIMIT_NS:
+        print("ready did not rise within 1 us of the last enable rise, so no figure is given")
         return
+    tone_on = tone_start(table, path)
+    if tone_on < ready + STRETCH:
+        raise WaveformError(f"{path}: the tone starts {1e9 * (tone_on - ready):.1f} ns after ready, "
+                            f"short of the {1e9 * STRETCH:.0f} ns stretch that gives the residual offset")
+    if stop < ready + TAIL:
+        raise WaveformError(f"{path}: the run ends {1e9 * (stop - ready):.0f} ns after ready, "
+                            f"short of the {1e9 * TAIL:.0f} ns tail that gives the final bias currents")
+
+    for number, (when, value_i, value_q) in enumerate(strobe_inputs(table, vdd, path)):
+        print(f"strobe {number} at {when * 1e9:.1f} ns: comparator input I {value_i:.3f} mV, Q {value_q:.3f} mV")
     currents = [name for name in table if name.startswith("ib_")]
     if not currents:
         raise WaveformError(f"{path}: no bias current columns (ib_*)")
-    name, error, errors = bias_error(table, ready, stop - 20e-9, stop, currents, path)
-    for one, value in errors.items():
-        print(f"{one} error at ready {value:.3g} %")
-    residual_i, residual_q = settled_residual(table, max(ready + 50e-9, stop - 100e-9), stop, path)
-    strobes = strobe_inputs(table, vdd, path)
-    for number, (when, value_i, value_q) in enumerate(strobes):
-        print(f"strobe {number} at {when * 1e9:.1f} ns: comparator input I {value_i:.3f} mV, Q {value_q:.3f} mV")
+    _, error, errors = bias_error(table, ready, stop - FINAL_AVERAGE, stop, currents, path)
+    for name, value in errors.items():
+        print(f"{name} error at ready {value:.3g} %")
+    residual_i, residual_q = settled_residual(table, ready + 5e-9, tone_on, path)
     report({"residual_i_mv": residual_i, "residual_q_mv": residual_q, "bias_error_pct": error})
     if max(abs(residual_i), abs(residual_q)) > RESIDUAL_LIMIT_MV:
-        print(f"the IF offset after ready is over {RESIDUAL_LIMIT_MV} mV, so no ready time is given")
+        print(f"the IF offset after ready is over {RESIDUAL_LIMIT_MV} mV, so calibration failed and no ready time or gain is given")
         return
     report({"t_ready_ns": 1e9 * (ready - enable)})
+    gain_i, gain_q = tone_gain(table, f_rf, tone_on + TONE_SETTLE, stop, (1e-3 * residual_i, 1e-3 * residual_q), path)
+    report({"gain_db": gain_i})
+    report({"gain_db": gain_q})
 
 
 def strobe_inputs(table, vdd, path=""):
@@ -307,7 +349,7 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-BENCHES = {"rx": rx, "main": main, "wake": wake, "noise": noise}
+BENCHES = {"rx": rx, "main": main, "match": match, "noise": noise}
 
 
 def run(argv):

@@ -107,6 +107,24 @@ def test_reversed_pair_with_the_same_sign_twice_fails():
         measure.reversed_conversion(positive, positive, F_RF, 50e-9, 110e-9)
 
 
+@pytest.mark.parametrize("load, expected", [(100.0, 20 * np.log10(1 / 3)), (25.0, 20 * np.log10(1 / 3)), (75.0, 20 * np.log10(0.2))])
+def test_match_of_known_loads(load, expected):
+    positive, negative = reversed_pair(load=load, stop=70e-9)
+    assert measure.reflection(positive, negative, F_RF, 49e-9, 69e-9) == pytest.approx(expected, abs=0.01)
+
+
+def test_match_with_the_same_sign_twice_fails():
+    positive, _ = reversed_pair(stop=70e-9)
+    with pytest.raises(WaveformError):
+        measure.reflection(positive, positive, F_RF, 49e-9, 69e-9)
+
+
+def test_match_without_its_files_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FRF", "2.44e9")
+    with pytest.raises(WaveformError):
+        measure.match(tmp_path)
+
+
 def test_rx_without_a_channel_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_FRF", raising=False)
     with pytest.raises(WaveformError):
@@ -205,3 +223,69 @@ def test_noise_of_an_unknown_device_fails(tmp_path):
 def test_noise_without_a_file_fails(tmp_path):
     with pytest.raises(WaveformError):
         measure.noise_lines(tmp_path / "absent.txt")
+
+
+# Whole function
+def main_table(ready_at=800e-9, tone_on=1000e-9, residual=(1.5e-3, -2.5e-3), gain_i=10.0, gain_q=20.0, stop=1100e-9):
+    """A main run: enable with a restart, ready, a stretch with no tone, then a tone after tone_on."""
+    time = np.concatenate([np.arange(0, tone_on, 0.1e-9), np.arange(tone_on, stop, 1e-12)])
+    after = time >= tone_on
+    source = np.where(after, 2e-3 * np.sin(2 * np.pi * F_RF * (time - tone_on)), 0.0)
+    phase = 2 * np.pi * 2e6 * (time - tone_on) + 0.5
+    ripple = 0.01 * np.cos(2 * np.pi * F_LO * time)
+    settle = np.where(time < 300e-9, 1.5, 1.0)
+    return {"time": time, "tone": source, "pin": 0.5 * source, "iport": source / 100,
+            "ifi": residual[0] + ripple + np.where(after, 1e-3 * gain_i * np.cos(phase), 0.0),
+            "ifq": residual[1] - ripple + np.where(after, 1e-3 * gain_q * np.sin(phase), 0.0),
+            "enable": steps(time, [10e-9, 110e-9, 150e-9]), "ready": steps(time, [ready_at]),
+            "clk": np.zeros_like(time), "cmp_clk_en": np.zeros_like(time),
+            "cmpi": np.zeros_like(time), "cmpq": np.zeros_like(time),
+            "ib_cs": 2.2e-3 * settle, "ib_cg": np.full_like(time, 2.0e-3)}
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found.setdefault(name, []).append(float(value))
+    return found
+
+
+def test_main_gain_residual_and_ready(tmp_path, monkeypatch, capsys):
+    np.savetxt(tmp_path / "main.txt", np.column_stack(list(main_table().values())), header=" ".join(main_table()), comments="")
+    monkeypatch.delenv("SIGNOFF_FRF", raising=False)
+    measure.main(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["t_ready_ns"] == [pytest.approx(650, abs=0.2)]
+    assert found["residual_i_mv"] == [pytest.approx(1.5, abs=0.05)]
+    assert found["residual_q_mv"] == [pytest.approx(-2.5, abs=0.05)]
+    assert found["bias_error_pct"] == [pytest.approx(0, abs=1e-6)]
+    assert sorted(found["gain_db"]) == [pytest.approx(20.0, abs=0.05), pytest.approx(26.02, abs=0.05)]
+
+
+def test_main_bias_error_at_ready():
+    table = main_table()
+    name, error, _ = measure.bias_error(table, 250e-9, 1080e-9, 1100e-9, ["ib_cs", "ib_cg"])
+    assert (name, error) == ("ib_cs", pytest.approx(50, abs=1e-6))
+
+
+def test_main_tone_before_the_stretch_fails(tmp_path):
+    table = main_table(ready_at=990e-9)
+    np.savetxt(tmp_path / "main.txt", np.column_stack(list(table.values())), header=" ".join(table), comments="")
+    with pytest.raises(WaveformError):
+        measure.main(tmp_path)
+
+
+def test_main_large_residual_gives_no_gain(tmp_path, capsys):
+    table = main_table(residual=(1.5e-3, 6e-3))
+    np.savetxt(tmp_path / "main.txt", np.column_stack(list(table.values())), header=" ".join(table), comments="")
+    measure.main(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert "gain_db" not in found and "t_ready_ns" not in found
+    assert found["residual_q_mv"] == [pytest.approx(6.0, abs=0.05)]
+
+
+def test_main_without_its_file_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        measure.main(tmp_path)
