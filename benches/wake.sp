@@ -1,67 +1,0 @@
-wake : enable to ready with no RF, and a restart during the search
-* ============================================================================
-* wake.sp : enable to ready, bias at ready, 40 ns restart pulse
-* ============================================================================
-.include ../spice/blixer_analog.sp
-.include common/surroundings.sp
-.include common/logic.sp
-
-.param vdd=1.2
-.param lmatch=7.5n
-
-* Supplies and pins
-* Enable rises at 20 ns and drops for 40 ns during the search.
-vsup      vdd     0       {vdd}
-xboard    0 pin rf_in     rf_board lmatch={lmatch}
-xlo       lo0 lo90 lo180 lo270 lo_quad flo=2.438e9
-xclk      clk_cal         cal_clock
-venable   en_src  0       pwl(0 0 20n 0 20.1n {vdd} 290n {vdd} 290.1n 0 330n 0 330.1n {vdd})
-renable   en_src  enable  100
-
-* Calibration logic
-xlogic    clk_cal enable cmp_i cmp_q rf_mute half_step cmp_clk_en
-+         trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 ready cal_logic
-
-* Outputs
-cload_ip  if_ip 0 1p
-cload_in  if_in 0 1p
-cload_qp  if_qp 0 1p
-cload_qn  if_qn 0 1p
-
-* Stand-in IF offsets
-* Sinks at the mixer nodes that shift I by about +12 mV and Q by about
-* -8 mV at the IF pins, so the trim has a known offset of each sign to
-* remove. A current sunk from a mixer node raises the pin of that side.
-ioff_i    xdut.mix_ip   0 10u
-ioff_q    xdut.mix_qn   0 6.7u
-
-xdut rf_in lo0 lo90 lo180 lo270 clk_cal enable rf_mute half_step cmp_clk_en
-+ trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
-+ cmp_i cmp_q if_ip if_in if_qp if_qn vdd 0 blixer_analog
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(enable) v(ready) v(clk_cal) v(cmp_clk_en)
-save v(xdut.xcmp_i.gp) v(xdut.xcmp_i.gn) v(xdut.xcmp_q.gp) v(xdut.xcmp_q.gn)
-save @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids]
-save @n.xdut.xdac_i.xmref.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xmref.nsg13_lv_nmos[ids]
-save @n.xdut.xload_i.xmb0.nsg13_lv_nmos[ids] @n.xdut.xload_q.xmb0.nsg13_lv_nmos[ids]
-tran 5p 1000n
-let ifi = v(if_ip) - v(if_in)
-let ifq = v(if_qp) - v(if_qn)
-let enable = v(enable)
-let ready = v(ready)
-let clk = v(clk_cal)
-let cmp_clk_en = v(cmp_clk_en)
-let cmpi = v(xdut.xcmp_i.gp) - v(xdut.xcmp_i.gn)
-let cmpq = v(xdut.xcmp_q.gp) - v(xdut.xcmp_q.gn)
-let ib_cs = abs(@n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids])
-let ib_cg = abs(@n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids])
-let ib_dac_i = abs(@n.xdut.xdac_i.xmref.nsg13_lv_nmos[ids])
-let ib_dac_q = abs(@n.xdut.xdac_q.xmref.nsg13_lv_nmos[ids])
-let ib_load_i = abs(@n.xdut.xload_i.xmb0.nsg13_lv_nmos[ids])
-let ib_load_q = abs(@n.xdut.xload_q.xmb0.nsg13_lv_nmos[ids])
-wrdata wake.txt ifi ifq enable ready clk cmp_clk_en cmpi cmpq ib_cs ib_cg ib_dac_i ib_dac_q ib_load_i ib_load_q
-rusage cputime
-.endc
