@@ -51,10 +51,13 @@ cload_qn  if_qn 0 1.02p
 set wr_singlescale
 set wr_vecnames
 save v(src) v(pin)
-foreach polarity pos neg
-  if $polarity eq neg
+foreach sign 1 -1
+  if $sign < 0
+    set polarity = neg
     alterparam sign = -1
     reset
+  else
+    set polarity = pos
   end
   tran 5p 70n
   let pin = v(pin)

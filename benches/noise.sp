@@ -1,6 +1,6 @@
-noise : DSB noise figure estimate from the static lo0 phase
+noise : DSB noise figure estimate, RF side and IF side
 * ============================================================================
-* noise.sp : .noise in one LO phase, gain from a short transient
+* noise.sp : RF-side and IF-side noise, gain from a reversed-tone pair
 * ============================================================================
 .include ../spice/blixer_analog.sp
 .include common/surroundings.sp
@@ -8,26 +8,54 @@ noise : DSB noise figure estimate from the static lo0 phase
 .param vdd=1.2
 .param lmatch=7.5n
 .param emf=2m
-.param static=1
+.param sign=1
+* lo = 0 runs the LO, 1 holds it in phase lo0, 2 holds every phase low
+.param lo=0
+.param held={lo == 1 ? 1 : 0}
+.param quiet={lo == 2 ? 1 : 0}
+* Mixer-node source resistance with the LO running, each node to its
+* common point, from benches/dev/source_impedance.sp at tt (948 ohm
+* between the I nodes)
+.param zs=474
+* Stack surplus that the LO would bring to each mixer node: the DAC's
+* midscale share, 31.5 units of 10 uA / 16 over two nodes
+.param isurplus=9.84u
 
 * Supplies and pins
-* With static = 1 the LO is held in phase lo0 and a noiseless bench
-* inductor across the I mixer nodes returns the stack's DC, which the
-* other phases carry in operation; at 2 MHz it is 12.6 kohm, far above the
-* stage's input impedance. With static = 0 the LO runs, the inductor's
-* series resistor opens it, and a -50 dBm tone at 2.44 GHz gives the
-* conversion gain.
 vsup      vdd     0       {vdd}
-vrf       src     0       dc 0 ac 1 sin(0 {emf*(1-static)} 2.44e9)
+vrf       src     0       dc 0 ac 1 sin(0 {sign*emf*(1-held)*(1-quiet)} 2.44e9)
 xboard    src pin rf_in   rf_board lmatch={lmatch}
-xlo       lo0 lo90 lo180 lo270 lo_quad flo=2.438e9 hold={static}
+xlo       lo0 lo90 lo180 lo270 lo_quad flo=2.438e9 hold={held} low={quiet}
 vclk      clk_cal 0       0
 venable   enable  0       {vdd}
 vmute     rf_mute 0       0
 vhalf     half_step 0     0
 vclken    cmp_clk_en 0    0
+
+* Static phase: DC return of the stack
+* In phase lo0 the P_CS current enters mix_in and the N_CG current leaves
+* mix_ip; in operation the other phases return it. A noiseless bench
+* inductor across the I nodes carries it instead, open at 2.44 GHz.
 lreturn   xdut.mix_ip  ret     1m
-rreturn   ret     xdut.mix_in  {1m+(1-static)*1t} noisy=0
+rreturn   ret     xdut.mix_in  {1m+(1-held)*1t} noisy=0
+
+* Every phase low: the stack's share and the source resistance
+* No switch joins an RF node, so the DAC current that the stack supplies in
+* operation comes from noiseless bench sources, and noiseless resistors give
+* each mixer node the source resistance that the LO-commutated RF nodes
+* present, so the stage works at its operating noise gain. Noise that
+* reaches the mixer nodes through the RF nodes at baseband is left out: the
+* LO commutates it to its harmonics, and it reaches the IF only through
+* duty-cycle mismatch.
+isur_ip   vdd     xdut.mix_ip  {quiet*isurplus}
+isur_in   vdd     xdut.mix_in  {quiet*isurplus}
+isur_qp   vdd     xdut.mix_qp  {quiet*isurplus}
+isur_qn   vdd     xdut.mix_qn  {quiet*isurplus}
+rzs_ip    xdut.mix_ip  common  {zs+(1-quiet)*1t} noisy=0
+rzs_in    xdut.mix_in  common  {zs+(1-quiet)*1t} noisy=0
+rzs_qp    xdut.mix_qp  common  {zs+(1-quiet)*1t} noisy=0
+rzs_qn    xdut.mix_qn  common  {zs+(1-quiet)*1t} noisy=0
+ccommon   common  0       1u
 
 * Trim at midscale
 vi4 trim_i4 0 {vdd}
@@ -56,20 +84,35 @@ set wr_singlescale
 set wr_vecnames
 set width=400
 
-* RF-side sources at the channel, IF-side sources at the IF
+* RF side at the channel, phase lo0 held
+alterparam lo = 1
+reset
 noise v(if_ip,if_in) vrf lin 1 2.44e9 2.44e9 1
 print all > noise_rf.txt
+
+* IF side at the IF, every phase low
+alterparam lo = 2
+reset
 noise v(if_ip,if_in) vrf lin 1 2e6 2e6 1
 print all > noise_if.txt
 
-* Conversion gain with the LO running
-alterparam static = 0
-reset
+* Conversion gain with the LO running, tone of each sign
+alterparam lo = 0
 save v(src) v(pin) v(if_ip) v(if_in) v(if_qp) v(if_qn)
-tran 5p 260n
-let pin = v(pin)
-let iport = (v(src) - v(pin)) / 50
-let ifi = v(if_ip) - v(if_in)
-let ifq = v(if_qp) - v(if_qn)
-wrdata noise_gain.txt pin iport ifi ifq
+foreach sign 1 -1
+  if $sign < 0
+    set polarity = neg
+  else
+    set polarity = pos
+  end
+  alterparam sign = $sign
+  reset
+  tran 5p 110n
+  let pin = v(pin)
+  let iport = (v(src) - v(pin)) / 50
+  let ifi = v(if_ip) - v(if_in)
+  let ifq = v(if_qp) - v(if_qn)
+  wrdata noise_gain_{$polarity}.txt pin iport ifi ifq
+  rusage cputime
+end
 .endc

@@ -54,12 +54,15 @@ xdut rf_in lo0 lo90 lo180 lo270 clk_cal enable rf_mute half_step cmp_clk_en
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-save v(src) v(pin) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.xcore.rf_p) v(xdut.xcore.rf_n) i(vsup)
+save v(src) v(pin) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.xcore.rf_p) v(xdut.xcore.rf_n) v(vdd) i(vsup)
 save @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids]
-foreach polarity pos neg
-  if $polarity eq neg
+foreach sign 1 -1
+  if $sign < 0
+    set polarity = neg
     alterparam sign = -1
     reset
+  else
+    set polarity = pos
   end
   tran 5p 110n
   let pin = v(pin)

@@ -300,43 +300,73 @@ def noise_lines(path):
             if not any(name != other and name.startswith(other + "_") for other in found)}
 
 
-def noise_groups(contributions, path=""):
-    """Squared output densities summed as (source, RF side, IF side); every device must fall in one group."""
+def noise_groups(contributions, run="rf", path=""):
+    """Squared output densities summed as source, RF side, IF side and bench.
+
+    In the RF-side run (one LO phase held, at the channel) only the RF
+    devices count, since the IF stages' noise at the channel frequency is
+    not converted. In the IF-side run (every LO phase low, at the IF) no
+    switch joins an RF node to the mixer nodes, so every device of the
+    receiver counts as IF side.
+    """
     groups = {"source": 0.0, "rf": 0.0, "if": 0.0, "bench": 0.0}
     for name, density in contributions.items():
-        group = ("source" if SOURCE.search(name) else "rf" if RF_SIDE.search(name) else "if" if IF_SIDE.search(name)
-                 else "bench" if BENCH.search(name) else None)
+        if SOURCE.search(name):
+            group = "source"
+        elif BENCH.search(name):
+            group = "bench"
+        elif run == "if":
+            group = "if"
+        else:
+            group = "rf" if RF_SIDE.search(name) else "if" if IF_SIDE.search(name) else None
         if group is None:
             if density == 0:
                 continue
             raise WaveformError(f"{path}: {name} belongs to no group of the noise estimate")
         groups[group] += density ** 2
-    if groups["source"] <= 0:
+    if run == "rf" and groups["source"] <= 0:
         raise WaveformError(f"{path}: the source resistor makes no noise at the output")
     return groups
 
 
+def source_units(gain, temperature):
+    """Output noise density squared of the matched 50 ohm source over both sidebands, 2 G^2 k T R."""
+    return 2 * gain ** 2 * BOLTZMANN * temperature * Z_PORT
+
+
 def noise_figure(rf_groups, if_groups, gain, temperature):
-    """DSB noise factor terms: RF side folded by pi^2/8, IF side referred through the conversion gain."""
-    rf_excess = FOLDING * rf_groups["rf"] / rf_groups["source"]
-    source_at_pin = BOLTZMANN * temperature * Z_PORT    # matched: a quarter of 4kTR
-    if_excess = if_groups["if"] / (gain ** 2 * source_at_pin)
-    return {"nf_dsb_db": 10 * math.log10(1 + rf_excess + if_excess),
-            "nf_rf_side_db": 10 * math.log10(1 + rf_excess),
-            "if_side_share": if_excess / (rf_excess + if_excess) if rf_excess + if_excess else 0.0}
+    """DSB noise factor: RF side folded by pi^2/8, IF side against the source over both sidebands."""
+    rf_units = FOLDING * rf_groups["rf"] / rf_groups["source"]
+    if_units = if_groups["if"] / source_units(gain, temperature)
+    return {"nf_dsb_db": 10 * math.log10(1 + rf_units + if_units),
+            "rf_side_units": rf_units, "if_side_units": if_units}
+
+
+def largest(rf_lines, if_lines, gain, temperature, count=5):
+    """The count largest contributors, in units of the source's noise, as (name, side, units)."""
+    source = sum(density ** 2 for name, density in rf_lines.items() if SOURCE.search(name))
+    if source <= 0:
+        raise WaveformError("the source resistor makes no noise at the output")
+    found = [(name, "rf", FOLDING * density ** 2 / source) for name, density in rf_lines.items()
+             if RF_SIDE.search(name) and not SOURCE.search(name)]
+    found += [(name, "if", density ** 2 / source_units(gain, temperature)) for name, density in if_lines.items()
+              if not SOURCE.search(name) and not BENCH.search(name)]
+    return sorted(found, key=lambda item: item[2], reverse=True)[:count]
 
 
 def noise(folder):
     folder = Path(folder)
-    rf_groups = noise_groups(noise_lines(folder / "noise_rf.txt"), "noise_rf.txt")
-    if_groups = noise_groups(noise_lines(folder / "noise_if.txt"), "noise_if.txt")
-    table = read_table(folder / "noise_gain.txt")
-    stop = column(table, "time")[-1]
-    found = conversion(table, 2.44e9, stop - FIT_WINDOW, stop, "noise_gain.txt")
+    rf_lines, if_lines = noise_lines(folder / "noise_rf.txt"), noise_lines(folder / "noise_if.txt")
+    rf_groups = noise_groups(rf_lines, "rf", "noise_rf.txt")
+    if_groups = noise_groups(if_lines, "if", "noise_if.txt")
+    positive, negative = (read_table(folder / f"noise_gain_{name}.txt") for name in ("pos", "neg"))
+    stop = min(column(positive, "time")[-1], column(negative, "time")[-1])
+    found = reversed_conversion(positive, negative, 2.44e9, RX_SETTLE, stop, "noise_gain")
     gain = 10 ** (found["gain_i_db"] / 20)
     temperature = 273.15 + float(os.environ.get("SIGNOFF_TEMP", "27"))
-    figures = noise_figure(rf_groups, if_groups, gain, temperature)
-    report({"gain_used_db": found["gain_i_db"], **figures})
+    for rank, (name, side, units) in enumerate(largest(rf_lines, if_lines, gain, temperature), 1):
+        print(f"contributor {rank}: {name} ({side} side) {units:.3g} units")
+    report({"gain_used_db": found["gain_i_db"], **noise_figure(rf_groups, if_groups, gain, temperature)})
 
 
 # ----------------------------------------------------------------------------

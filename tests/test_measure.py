@@ -199,10 +199,43 @@ def test_noise_groups_and_figure():
     # RF side as large as the source: F = 1 + pi^2/8, IF side nil.
     figure = measure.noise_figure(groups, {"source": 1.0, "rf": 0.0, "if": 0.0}, 10.0, 300.0)
     assert figure["nf_dsb_db"] == pytest.approx(10 * np.log10(1 + np.pi ** 2 / 8), abs=1e-6)
-    # IF side equal to the matched source at the pin through a gain of 10: F doubles.
-    kt_r = 1.380649e-23 * 300.0 * 50
-    figure = measure.noise_figure({"source": 1.0, "rf": 0.0, "if": 0.0}, {"source": 1.0, "rf": 0.0, "if": 100 * kt_r}, 10.0, 300.0)
+    # IF side equal to the matched source over both sidebands through a gain of 10: F doubles.
+    both_sidebands = 2 * 100 * 1.380649e-23 * 300.0 * 50
+    figure = measure.noise_figure({"source": 1.0, "rf": 0.0, "if": 0.0}, {"if": both_sidebands}, 10.0, 300.0)
     assert figure["nf_dsb_db"] == pytest.approx(10 * np.log10(2), abs=1e-6)
+
+
+def test_noiseless_receiver_gives_zero_db():
+    figure = measure.noise_figure({"source": 1e-18, "rf": 0.0}, {"if": 0.0}, 10.0, 300.0)
+    assert figure["nf_dsb_db"] == 0.0
+
+
+def test_known_resistor_share():
+    # 1.2 kohm at the output with unit gain, receiver gain 20 dB, 300 K:
+    # 4kT 1200 against 2 x 100 x kT 50 is 0.48 units.
+    lines = {"onoise_r.xboard.rport": 1e-9, "onoise_n.xdut.xload_i.xrfp.nr1": np.sqrt(4 * 1.380649e-23 * 300.0 * 1200)}
+    groups = measure.noise_groups(lines, "if")
+    figure = measure.noise_figure({"source": 1.0, "rf": 0.0}, groups, 10.0, 300.0)
+    assert figure["if_side_units"] == pytest.approx(0.48, rel=1e-6)
+    assert figure["nf_dsb_db"] == pytest.approx(10 * np.log10(1.48), abs=1e-6)
+
+
+def test_every_receiver_device_counts_in_the_if_side_run():
+    lines = {"onoise_r.xboard.rport": 1e-9, "onoise_n.xdut.xbias.xmp1.nsg13_lv_pmos": 2e-9,
+             "onoise_n.xdut.xload_q.xm1p.nsg13_lv_pmos": 3e-9, "onoise_r.xlo.rlo0": 5e-9}
+    groups = measure.noise_groups(lines, "if")
+    assert groups["if"] == pytest.approx(13e-18)
+    assert groups["bench"] == pytest.approx(25e-18)
+
+
+@pytest.mark.parametrize("first, second", [(2e-9, 3e-9), (3e-9, 2e-9)])
+def test_largest_contributors_in_both_orders(first, second):
+    rf_lines = {"onoise_r.xboard.rport": 1e-9, "onoise_n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos": 1e-11}
+    if_lines = {"onoise_n.xdut.xload_i.xm1p.nsg13_lv_pmos": first, "onoise_n.xdut.xload_i.xm1n.nsg13_lv_pmos": second}
+    found = measure.largest(rf_lines, if_lines, 10.0, 300.0, count=2)
+    names = [name for name, _, _ in found]
+    assert names[0].endswith("xm1n.nsg13_lv_pmos" if second > first else "xm1p.nsg13_lv_pmos")
+    assert found[0][2] == pytest.approx(9e-18 / (2 * 100 * 1.380649e-23 * 300.0 * 50), rel=1e-6)
 
 
 def test_bench_lo_resistors_are_left_out(tmp_path):

@@ -24,9 +24,10 @@ rbond   bond    rf_in   {wq*1n}
 * angle lies within 45 degrees of k quarter turns, so neighbouring phases
 * cross at vdd/2. The tanh edges take 30 ps from 10% to 90% and have no
 * corners, which spares ngspice a breakpoint at each of the 16 corners of
-* a trapezoidal LO period. hold = 1 stops the LO in phase lo0.
-.subckt lo_quad lo0 lo90 lo180 lo270 flo=2.438e9 hold=0
-.param  sharp={2.197/(0.7071*2*3.14159265*flo*30p)} run={1-hold}
+* a trapezoidal LO period. hold = 1 stops the LO in phase lo0, and low = 1
+* holds every phase low.
+.subckt lo_quad lo0 lo90 lo180 lo270 flo=2.438e9 hold=0 low=0
+.param  sharp={2.197/(0.7071*2*3.14159265*flo*30p)} run={(1-hold)*(1-low)}
 blo0    s0   0  v = {vdd*hold} + {run*vdd/2}*(1+tanh({sharp}*(cos(2*pi*{flo}*time)-0.7071068)))
 blo90   s90  0  v = {run*vdd/2}*(1+tanh({sharp}*(cos(2*pi*{flo}*time-pi/2)-0.7071068)))
 blo180  s180 0  v = {run*vdd/2}*(1+tanh({sharp}*(cos(2*pi*{flo}*time-pi)-0.7071068)))
