@@ -56,6 +56,11 @@ set wr_vecnames
 set numdgt=10
 save v(src) v(pin) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.xcore.rf_p) v(xdut.xcore.rf_n) i(vsup)
 save @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids]
+save v(xdut.mix_ip) v(xdut.mix_in) v(xdut.mix_qp) v(xdut.mix_qn)
+save @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[vds] @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[vds] @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[vdss]
+save @n.xdut.xcore.xmix.xs5.nsg13_lv_nmos[vgt] @n.xdut.xcore.xmix.xs6.nsg13_lv_nmos[vgt]
+save @n.xdut.xcore.xmix.xs7.nsg13_lv_nmos[vgt] @n.xdut.xcore.xmix.xs8.nsg13_lv_nmos[vgt]
 foreach polarity pos neg
   if $polarity eq neg
     alterparam sign = -1
@@ -71,6 +76,35 @@ foreach polarity pos neg
   let psupply = -v(vdd) * i(vsup)
   let isurplus = abs(@n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids]) - abs(@n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids])
   wrdata rx_{$polarity}.txt pin iport ifi ifq rfp rfn psupply isurplus
+  if $polarity eq pos
+    * Headroom over the last 60 ns
+    * Margins from the devices' own V_DSsat. The conducting upper switch is
+    * the one of largest overdrive; a drop is taken from the mixer nodes'
+    * mean, since every node sits at a virtual ground.
+    let mixmean = (v(xdut.mix_ip) + v(xdut.mix_in) + v(xdut.mix_qp) + v(xdut.mix_qn))/4
+    let ncgm = @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[vds] - @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[vdss]
+    let pcsm = @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[vds] - @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[vdss]
+    let vgt5 = @n.xdut.xcore.xmix.xs5.nsg13_lv_nmos[vgt]
+    let vgt6 = @n.xdut.xcore.xmix.xs6.nsg13_lv_nmos[vgt]
+    let vgt7 = @n.xdut.xcore.xmix.xs7.nsg13_lv_nmos[vgt]
+    let vgt8 = @n.xdut.xcore.xmix.xs8.nsg13_lv_nmos[vgt]
+    let vgta = vgt5*(vgt5 ge vgt6) + vgt6*(vgt6 gt vgt5)
+    let vgtb = vgt7*(vgt7 ge vgt8) + vgt8*(vgt8 gt vgt7)
+    let vgtup = vgta*(vgta ge vgtb) + vgtb*(vgtb gt vgta)
+    let droplo = mixmean - rfp
+    let dropup = rfn - mixmean
+    meas tran mixer_cm_v avg mixmean from=50n to=110n
+    meas tran ncg_sat_margin_v avg ncgm from=50n to=110n
+    meas tran ncg_sat_margin_min_v min ncgm from=50n to=110n
+    meas tran pcs_sat_margin_v avg pcsm from=50n to=110n
+    meas tran pcs_sat_margin_min_v min pcsm from=50n to=110n
+    meas tran upper_overdrive_v avg vgtup from=50n to=110n
+    meas tran upper_overdrive_min_v min vgtup from=50n to=110n
+    meas tran lower_drop_v avg droplo from=50n to=110n
+    meas tran lower_drop_max_v max droplo from=50n to=110n
+    meas tran upper_drop_v avg dropup from=50n to=110n
+    meas tran upper_drop_max_v max dropup from=50n to=110n
+  end
   rusage cputime
 end
 .endc

@@ -2,7 +2,8 @@
 * bias.sp : constant-gm bias, LNA replicas and IF references
 * ==============================================================
 * NMOS bulks at vss. PMOS bulks at vdd, except MP2 on its own source.
-.subckt bias enable vb_cg vb_p vcm iref_ifi iref_ifq iref_dac_i iref_dac_q vdd vss
+.param wvd=0.5u
+.subckt bias enable vb_cg vb_p vcm iref_ifi iref_ifq iref_dac_i iref_dac_q iref_sb vdd vss
 
 * enable inverters
 XMI1N  enb    enable vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0 ad=0
@@ -49,6 +50,7 @@ XMO1   iref_ifi   pg vdd vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0   $ 1
 XMO2   iref_ifq   pg vdd vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
 XMO3   iref_dac_i pg vdd vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
 XMO4   iref_dac_q pg vdd vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
+XMO5   iref_sb    pg vdd vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0   $ stack balance
 
 * N_CG replica, one finger of 24
 * The replica runs at Vds = Vgs while the N_CG drain sits near 0.37 V, so it
@@ -58,17 +60,28 @@ XMR1   vb_cg  vb_cg  rs1  vss  sg13_lv_nmos w=4u    l=0.13u ng=1  as=0 ad=0
 XRR1   rs1    vss    vss       rppd         w=2u    l=2.08u b=0               $ 312 ohm, 24 x 13 ohm pad path
 
 * P_CS replica, one finger of 40
-* Likewise the P_CS drain sits near 0.43 V, so 50 uA gives 2.2 mA at tt.
-XMF2   nf     ng     vss  vss  sg13_lv_nmos w=19u   l=1u    ng=4  as=0 ad=0   $ 4.9 units
-XMC3   vb_p   vbn    nf   vss  sg13_lv_nmos w=19u   l=0.5u  ng=4  as=0 ad=0
+* The stack-balance amplifier sinks its own 10 to 15 uA from vb_p beside
+* this feed, so the replica alone starts P_CS near its final current.
+XMF2   nf     ng     vss  vss  sg13_lv_nmos w=12u   l=1u    ng=3  as=0 ad=0   $ 3 units
+XMC3   vb_p   vbn    nf   vss  sg13_lv_nmos w=12u   l=0.5u  ng=3  as=0 ad=0
 XMR2   vb_p   vb_p   vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=1  as=0 ad=0
 
-* IF common mode
-* The threshold of MV2 falls with temperature while I*RV rises with it, so
-* vcm stays near 0.35 V instead of following the core current.
-XMV1   vcm    pg     vdd  vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
-XRV    vcm    vm     vss       rppd         w=1u    l=28.2u b=0               $ 7.3 kohm, 0.08 V at tt
-XMV2   vm     vm     vss  vss  sg13_lv_nmos w=16u   l=1u    ng=4  as=0 ad=0   $ weak inversion, 0.27 V
+* mixer common mode
+* A half finger of N_CG on its share of the pad resistance, under a lower
+* switch scaled to its current, with a follower holding the finger's drain
+* at a fixed multiple of its overdrive: vcm = V_pad + k*V_ov + V_switch.
+* The follower gate is a diode at four times the finger's current density.
+XMVB   nd     vb_cg  rsv  vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0 ad=0   $ N_CG half finger, about 40 uA
+XRVB   rsv    vss    vss       rppd         w=2u    l=4.16u b=0               $ 624 ohm, 48 x 13 ohm
+XMVT   vdd    gt     nd   vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0 ad=0   $ follower, holds nd
+XMVS   vcm    en_i   nd   vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1  as=0 ad=0   $ lower switch replica
+XMV1   vcm    pg     vdd  vdd  sg13_lv_pmos w=8u    l=1u    ng=2  as=0 ad=0   $ 20 uA through the switch replica
+XMVF   gt     pg     vdd  vdd  sg13_lv_pmos w=16u   l=1u    ng=4  as=0 ad=0   $ 40 uA
+XMVD   gt     gt     rsd  vss  sg13_lv_nmos w={wvd} l=0.13u ng=1  as=0 ad=0   $ sets the margin
+XRVD   rsd    vss    vss       rppd         w=2u    l=4.16u b=0               $ same pad share
+XMD6   gt     enb    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0 ad=0   $ follower off
+XMD7   vcm    enb    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0 ad=0
+XCV    vcm    vss    cap_cmim  w=18u   l=18u                                  $ 0.5 pF, quiet reference
 
 * wire loads
 XCW1   pg     vss    cparasitic c=20f

@@ -11,11 +11,15 @@ xcore   rf_in lo0 lo90 lo180 lo270 enable rf_mute vb_cg vb_p
 +       mix_ip mix_in mix_qp mix_qn vdd vss core
 
 * Bias and references
-xbias   enable vb_cg vb_p vcm iref_ifi iref_ifq iref_dac_i iref_dac_q vdd vss bias
+xbias   enable vb_cg vb_p vcm iref_ifi iref_ifq iref_dac_i iref_dac_q iref_sb vdd vss bias
 
 * Transimpedance stages
 xload_i mix_ip mix_in if_ip if_in vcm iref_ifi enable vdd vss if_load
 xload_q mix_qp mix_qn if_qp if_qn vcm iref_ifq enable vdd vss if_load
+
+* Stack balance
+* Holds the mean of the four mixer nets at vcm through P_CS's gate.
+xbal    mix_ip mix_in mix_qp mix_qn vcm vb_p iref_sb enable vdd vss stack_balance
 
 * Trim DACs
 * A current sunk from a mixer node raises the IF pin of the same side, so

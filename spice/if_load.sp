@@ -1,7 +1,7 @@
 * ==============================================================
-* if_load.sp : transimpedance IF stage with two CM loops
+* if_load.sp : transimpedance IF stage with its output CM loop
 * ==============================================================
-* NMOS bulks at vss. PMOS bulks at vdd, except the three input pairs,
+* NMOS bulks at vss. PMOS bulks at vdd, except the two input pairs,
 * which sit on their own tails for headroom at vcm.
 * A current sunk from mixp raises outp, so a DAC unit steered to mixp
 * raises v(outp) - v(outn).
@@ -76,31 +76,8 @@ XMA2   dr     vcm    t2   t2   sg13_lv_pmos w=20u   l=0.5u  ng=4  as=0 ad=0
 XMA3   cmo    cmo    vss  vss  sg13_lv_nmos w=8u    l=1u    ng=1  as=0 ad=0
 XMA4   dr     dr     vss  vss  sg13_lv_nmos w=8u    l=1u    ng=1  as=0 ad=0
 
-* input CM loop
-XRIP   mixp   ics    vss       rppd         w=0.5u  l=78u   b=0               $ 40 kohm sense
-XRIN   mixn   ics    vss       rppd         w=0.5u  l=78u   b=0
-XMT3   t3     pb     vdd  vdd  sg13_lv_pmos w=16u   l=1u    ng=4  as=0 ad=0   $ 20 uA
-XMS1   da     ics    t3   t3   sg13_lv_pmos w=20u   l=0.5u  ng=4  as=0 ad=0
-XMS2   sg     vcm    t3   t3   sg13_lv_pmos w=20u   l=0.5u  ng=4  as=0 ad=0
-XMS3   da     da     vss  vss  sg13_lv_nmos w=2u    l=1u    ng=1  as=0 ad=0
-XMS4   sg     da     vss  vss  sg13_lv_nmos w=2u    l=1u    ng=1  as=0 ad=0
-XCG    sg     vss    cap_cmim  w=36.5u l=36.5u                                $ 2 pF, dominant pole of the loop
-
-* sink gate resistor
-* Keeps the sink gates a node of their own for loop-gain injection.
-XRG    sg     sk     vss       rppd         w=1u    l=0.5u  b=0               $ 200 ohm
-
-* surplus sinks and fixed sources
-* The sources keep the sinks conducting with no stack surplus and the
-* whole DAC current on one side, so the input CM loop keeps its gain.
-XMKP   mixp   sk     vss  vss  sg13_lv_nmos w=60u   l=0.5u  ng=12 as=0 ad=0   $ 5 to 450 uA
-XMKN   mixn   sk     vss  vss  sg13_lv_nmos w=60u   l=0.5u  ng=12 as=0 ad=0
-XMSP   mixp   pb     vdd  vdd  sg13_lv_pmos w=24u   l=1u    ng=6  as=0 ad=0   $ 30 uA, 20 at ss_cold
-XMSN   mixn   pb     vdd  vdd  sg13_lv_pmos w=24u   l=1u    ng=6  as=0 ad=0
-
 * disable switches
-XMD1   pb     en_i   vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1  as=0 ad=0   $ PMOS sources off
-XMD2   sg     enb    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0 ad=0   $ sinks off
+XMD1   pb     en_i   vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1  as=0 ad=0   $ PMOS tails off
 XMD3   ibias  enb    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0 ad=0   $ NMOS loads off
 
 * wire loads

@@ -13,7 +13,7 @@ XCCG    g_cg    vss     cap_cmim     w=45u    l=45u                             
 * bulk at vdd (its source); the bias replica is one 4 um finger of P_CS
 XMCS    rf_n    g_cs    vdd     vdd     sg13_lv_pmos w=160u   l=0.13u  ng=40    as=0     ad=0  $ gm 20 mS at 2.2 mA, cancels CG noise
 XCAC    rf_in   g_cs    cap_cmim     w=60u    l=60u                               $ 5.3 pF coupling, under 0.7 dB loss
-XRCS    vb_p    g_cs    vss     rppd         w=1u     l=18u    b=0                $ 4.8 k, 2% in 170 ns with the gate
+XRCS    vb_p    g_cs    vss     rppd         w=1u     l=5.6u   b=0                $ 1.5 k, a pole near 12 MHz in the stack-balance loop
 
 * mute input inverters
 XMI1N   mute_b  mute    vss     vss     sg13_lv_nmos w=0.5u   l=0.13u  ng=1     as=0     ad=0
