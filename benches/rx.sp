@@ -54,7 +54,7 @@ xdut rf_in lo0 lo90 lo180 lo270 clk_cal enable rf_mute half_step cmp_clk_en
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-save v(src) v(pin) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.xcore.rf_p) v(xdut.xcore.rf_n) i(vsup)
+save v(src) v(pin) v(vdd) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.xcore.rf_p) v(xdut.xcore.rf_n) i(vsup)
 save @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids]
 save v(xdut.mix_ip) v(xdut.mix_in) v(xdut.mix_qp) v(xdut.mix_qn)
 save @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[vds] @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[vdss]
@@ -62,7 +62,8 @@ save @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[vds] @n.xdut.xcore.xlna.xmcs.nsg13_lv
 save @n.xdut.xcore.xmix.xs5.nsg13_lv_nmos[vgt] @n.xdut.xcore.xmix.xs6.nsg13_lv_nmos[vgt]
 save @n.xdut.xcore.xmix.xs7.nsg13_lv_nmos[vgt] @n.xdut.xcore.xmix.xs8.nsg13_lv_nmos[vgt]
 foreach polarity pos neg
-  if $polarity eq neg
+  strcmp second $polarity neg
+  if $second = 0
     alterparam sign = -1
     reset
   end
@@ -76,7 +77,7 @@ foreach polarity pos neg
   let psupply = -v(vdd) * i(vsup)
   let isurplus = abs(@n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids]) - abs(@n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids])
   wrdata rx_{$polarity}.txt pin iport ifi ifq rfp rfn psupply isurplus
-  if $polarity eq pos
+  if $second <> 0
     * Headroom over the last 60 ns
     * Margins from the devices' own V_DSsat. The conducting upper switch is
     * the one of largest overdrive; a drop is taken from the mixer nodes'

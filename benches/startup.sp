@@ -1,7 +1,7 @@
 bias start-up from a zero state with supply ramps of 1 ns and 10 us
 * Two bias instances, each on its own supply ramp, start from every node at
 * zero. settle_ns is the time from its supply reaching 90% of vdd until the
-* last of its six currents stays within 2% of the value at the end of the run.
+* last of its seven currents stays within 2% of the value at the end of the run.
 .param vdd=1.2
 .include ../spice/bias.sp
 .include ../spice/if_load.sp
@@ -12,8 +12,8 @@ bias start-up from a zero state with supply ramps of 1 ns and 10 us
 vdd1  vdd1  0  pwl(0 0 1n {vdd})
 vdd2  vdd2  0  pwl(0 0 10u {vdd})
 
-xb1  vdd1 vbcg1 vbp1 vcm1 ra1 rb1 rc1 rd1 vdd1 0 bias
-xb2  vdd2 vbcg2 vbp2 vcm2 ra2 rb2 rc2 rd2 vdd2 0 bias
+xb1  vdd1 vbcg1 vbp1 vcm1 ra1 rb1 rc1 rd1 re1 vdd1 0 bias
+xb2  vdd2 vbcg2 vbp2 vcm2 ra2 rb2 rc2 rd2 re2 vdd2 0 bias
 
 * ==============================================================
 * Reference loads: consumer diodes through ammeters
@@ -26,6 +26,8 @@ xla1  la1  la1  0  0  sg13_lv_nmos w=2u l=1u ng=1
 xlb1  lb1  lb1  0  0  sg13_lv_nmos w=2u l=1u ng=1
 xlc1  lc1  lc1  0  0  sg13_lv_nmos w=2u l=1u ng=1
 xld1  ld1  ld1  0  0  sg13_lv_nmos w=2u l=1u ng=1
+vie1  re1  le1  0
+xle1  le1  le1  0  0  sg13_lv_nmos w=2u l=1u ng=1
 
 via2  ra2  la2  0
 vib2  rb2  lb2  0
@@ -35,6 +37,8 @@ xla2  la2  la2  0  0  sg13_lv_nmos w=2u l=1u ng=1
 xlb2  lb2  lb2  0  0  sg13_lv_nmos w=2u l=1u ng=1
 xlc2  lc2  lc2  0  0  sg13_lv_nmos w=2u l=1u ng=1
 xld2  ld2  ld2  0  0  sg13_lv_nmos w=2u l=1u ng=1
+vie2  re2  le2  0
+xle2  le2  le2  0  0  sg13_lv_nmos w=2u l=1u ng=1
 
 * ==============================================================
 * LNA gate loads and replica current probes
@@ -75,13 +79,15 @@ let ec = abs(i(vic1)/i(vic1)[length(time)-1] - 1)
 let ed = abs(i(vid1)/i(vid1)[length(time)-1] - 1)
 let ee = abs(i(vpn1)/i(vpn1)[length(time)-1] - 1)
 let ef = abs(i(vpp1)/i(vpp1)[length(time)-1] - 1)
+let eg = abs(i(vie1)/i(vie1)[length(time)-1] - 1)
 meas tran ta1 when ea=0.02 cross=last
 meas tran tb1 when eb=0.02 cross=last
 meas tran tc1 when ec=0.02 cross=last
 meas tran td1 when ed=0.02 cross=last
 meas tran te1 when ee=0.02 cross=last
 meas tran tf1 when ef=0.02 cross=last
-compose tall values $&ta1 $&tb1 $&tc1 $&td1 $&te1 $&tf1
+meas tran tg1 when eg=0.02 cross=last
+compose tall values $&ta1 $&tb1 $&tc1 $&td1 $&te1 $&tf1 $&tg1
 let slate = (vecmax(tall) - t90a)*1e9
 let settle_ns = (slate + abs(slate))/2
 print settle_ns
@@ -95,13 +101,15 @@ let ec = abs(i(vic2)/i(vic2)[length(time)-1] - 1)
 let ed = abs(i(vid2)/i(vid2)[length(time)-1] - 1)
 let ee = abs(i(vpn2)/i(vpn2)[length(time)-1] - 1)
 let ef = abs(i(vpp2)/i(vpp2)[length(time)-1] - 1)
+let eg = abs(i(vie2)/i(vie2)[length(time)-1] - 1)
 meas tran ta2 when ea=0.02 cross=last
 meas tran tb2 when eb=0.02 cross=last
 meas tran tc2 when ec=0.02 cross=last
 meas tran td2 when ed=0.02 cross=last
 meas tran te2 when ee=0.02 cross=last
 meas tran tf2 when ef=0.02 cross=last
-compose tall values $&ta2 $&tb2 $&tc2 $&td2 $&te2 $&tf2
+meas tran tg2 when eg=0.02 cross=last
+compose tall values $&ta2 $&tb2 $&tc2 $&td2 $&te2 $&tf2 $&tg2
 let slate = (vecmax(tall) - t90b)*1e9
 let settle_ns = (slate + abs(slate))/2
 print settle_ns

@@ -12,7 +12,7 @@ bias development bench
 vdd  vdd  0 {vdd}
 ven  en   0 pwl(0 0 100n 0 100.1n {vdd})
 
-xb   en vb_cg vb_p vcm r1 r2 r3 r4 vdd 0 bias
+xb   en vb_cg vb_p vcm r1 r2 r3 r4 r5 vdd 0 bias
 
 * consumer diodes through ammeters
 v1   r1   a1  0
@@ -23,6 +23,8 @@ xl1  a1   a1  0  0 sg13_lv_nmos w=2u l=1u ng=1
 xl2  a2   a2  0  0 sg13_lv_nmos w=2u l=1u ng=1
 xl3  a3   a3  0  0 sg13_lv_nmos w=2u l=1u ng=1
 xl4  a4   a4  0  0 sg13_lv_nmos w=2u l=1u ng=1
+v5   r5   a5  0
+xl5  a5   a5  0  0 sg13_lv_nmos w=2u l=1u ng=1
 
 * N_CG and P_CS copies as the gate loads
 xncg dcg  vb_cg scg 0   sg13_lv_nmos w=96u  l=0.13u ng=24

@@ -13,6 +13,7 @@ IF stage development bench with the RF core and bias
 .include ../../spice/core.sp
 .include ../../spice/bias.sp
 .include ../../spice/if_load.sp
+.include ../../spice/stack_balance.sp
 .include ../common/surroundings.sp
 
 * stimulus
@@ -44,7 +45,8 @@ XCORE  rf_in lo0 lo90 lo180 lo270 en mute vb_cg vb_p mip min mqp mqn vdd 0 core
 * ==============================================================
 * Bias and the two IF stages
 * ==============================================================
-XB     en vb_cg vb_p vcm ri rq rdi rdq vddb 0 bias
+XB     en vb_cg vb_p vcm ri rq rdi rdq rsb vddb 0 bias
+XSB    mip min mqp mqn vcm vb_p rsb en vddb 0 stack_balance
 XLI    mip min ifip ifin vcm ri en vddi 0 if_load
 XLQ    mqp mqn ifqp ifqn vcm rq en vddq 0 if_load
 XDI    rdi  rdi  0  0  sg13_lv_nmos w=2u l=1u ng=1
