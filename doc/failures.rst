@@ -48,10 +48,32 @@ and the fix taken. Entries that are still open say so.
        V), so its 45 um switches get too little gate drive at the slow,
        cold corner to carry the P_CS current, as the first cut had shown
        for 10 um switches.
-     - Open. Candidates are a lower mixer common mode with N_CG sized for a
-       lower V_dsat, wider upper switches with their RF-node capacitance
-       now harmless behind the virtual ground, and sources at the mixer
-       nodes for a negative surplus. Listed on the pending list.
+     - Partly open. The mixer common mode now comes from a replica of N_CG
+       and a lower switch (0.326 V at ss_cold, 0.350 V at tt, 0.397 V at
+       ff_hot) and the stack balance holds the nodes there. With the LO
+       held (static bench at ss_cold) that gives the upper switch 0.23 V
+       of overdrive and N_CG 0.046 V over V_DSsat. With the LO running
+       rx at ss_cold still collapses (13.8 dB I, 11.6 dB Q, rf_n at
+       1.02 V): the switch gates peak at 0.93 V of 1.08 V, so the upper
+       quad passes on average only 23 to 400 uA for a mixer common mode
+       of 0.35 to 0.20 V with rf_n held at 0.6 V (LO bench at ss_cold),
+       against about 1.3 mA needed. The LO buffers' swing at the slow,
+       cold corner is the limit now, not the common mode.
+   * - The mixer common mode replica held vcm at 0.77 V at ss_cold.
+     - Its lower-switch replica was 0.3 um wide at 20 uA; narrow-width
+       and body effect left it in saturation with 0.5 V across it.
+     - Replica switch 0.6 um wide; vcm 0.326 V at ss_cold.
+   * - With the LO held, the operating point puts the Q stage's mixer
+       nets and outputs at the supply (1.18 V at tt).
+     - Without the input-CM loop nothing holds a stage's mixer nets when
+       no stack current reaches them: with the nets high the PMOS input
+       pair is off, the first stage's loads pull its outputs low and the
+       second stage drives the outputs, and through R_F the nets, high.
+       A .nodeset does not move ngspice off this state.
+     - Open. With the LO running every net receives stack current and the
+       stack balance holds their mean at vcm; rx starts from this state
+       at t = 0 and reaches 24.7 and 25.8 dB at tt. Any bench that holds
+       the LO (the noise bench's static phase) must be checked for it.
    * - The operating point starts with one LO phase on, so the IF nodes begin
        far apart.
      - The LO sources start at their first phase.
@@ -137,6 +159,34 @@ and the fix taken. Entries that are still open say so.
      - 2 pF on the sink gates; fixed 30 uA sources at each input keep the
        sinks on.
 
+   * - Stack-balance loop: 27 to 40 degrees of phase margin.
+     - P_CS's gate resistor (4.8 kohm) and the replica diode's 1/g_m
+       (2.3 kohm at ss_cold) with the 5.5 pF of coupling and gate
+       capacitance put a pole near 5 MHz inside a loop that crossed at
+       5.6 to 8 MHz.
+     - Gate resistor cut to 1.5 kohm, a 3 pF dominant-pole capacitor at
+       the amplifier's first stage, and 12 kohm of degeneration under its
+       output device; 65 to 83 degrees at 2.8 to 3.8 MHz over corners,
+       muted and unmuted.
+   * - Stack balance at its rail at ff_hot, mixer nets 15 mV above vcm.
+     - The output CM loops leave the outputs 50 to 95 mV above vcm, which
+       pushes 40 to 80 uA a net through R_F into the mixer nets, so P_CS
+       had to carry less than the replica's feed alone gave it.
+     - Replica feed cut from 3.8 to 3 units; the amplifier sinks the rest
+       (0 to 40 uA).
+   * - Output CM loop latched at ss_cold, outputs at 0.03 V.
+     - Cutting the first stage's fixed loads to centre the output CM loop
+       left too little controlled load at the slow corner.
+     - Fixed loads restored; the outputs' offset above vcm stays and is
+       carried as above.
+   * - Stack current settles to 2% 230 ns (tt) and 311 ns (ss_cold) after
+       enable, against the 187 ns bias wait.
+     - The bias wakes slowly (N_CG itself reaches 2% only after 203 and
+       261 ns in the same bench), and while the mixer nets are still low
+       the stack-balance amplifier winds its 3 pF node up, so P_CS
+       overshoots by about 10% before the loop pulls it back.
+     - Open.
+
 3 Trim DAC and comparator
 =========================
 
@@ -192,3 +242,9 @@ and the fix taken. Entries that are still open say so.
        that analysis's plot, so the search's bookkeeping vanished.
      - Every bookkeeping vector is made in the const plot first and written
        as const.name.
+   * - The rx deck's second run was never of the reversed tone, and the
+       deck stopped before writing either run.
+     - ``if $polarity eq neg`` compares two vector names that do not
+       exist, so it is false for both words; v(vdd) was not saved, so
+       the supply power could not be formed.
+     - The deck compares the word with strcmp and saves v(vdd).

@@ -2,7 +2,6 @@
 * bias.sp : constant-gm bias, LNA replicas and IF references
 * ==============================================================
 * NMOS bulks at vss. PMOS bulks at vdd, except MP2 on its own source.
-.param wvd=0.5u
 .subckt bias enable vb_cg vb_p vcm iref_ifi iref_ifq iref_dac_i iref_dac_q iref_sb vdd vss
 
 * enable inverters
@@ -77,7 +76,7 @@ XMVT   vdd    gt     nd   vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0 ad=0   $ 
 XMVS   vcm    en_i   nd   vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1  as=0 ad=0   $ lower switch replica
 XMV1   vcm    pg     vdd  vdd  sg13_lv_pmos w=8u    l=1u    ng=2  as=0 ad=0   $ 20 uA through the switch replica
 XMVF   gt     pg     vdd  vdd  sg13_lv_pmos w=16u   l=1u    ng=4  as=0 ad=0   $ 40 uA
-XMVD   gt     gt     rsd  vss  sg13_lv_nmos w={wvd} l=0.13u ng=1  as=0 ad=0   $ sets the margin
+XMVD   gt     gt     rsd  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0 ad=0   $ 80 uA/um, four times XMVB
 XRVD   rsd    vss    vss       rppd         w=2u    l=4.16u b=0               $ same pad share
 XMD6   gt     enb    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0 ad=0   $ follower off
 XMD7   vcm    enb    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0 ad=0

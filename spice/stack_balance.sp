@@ -4,11 +4,11 @@
 * Senses the mean of the four mixer nets against vcm and sinks current
 * from vb_p beside the P_CS replica's own feed: a higher mean lowers the
 * sink, raises vb_p and takes current out of P_CS. Each net drives one
-* gate of four equal input devices, so no current, and no noise current,
-* enters a mixer node. NMOS bulks at vss; PMOS bulks at vdd, except the
+* gate of four equal input devices, so the loop adds no sink or resistor
+* noise at a mixer node; its own noise reaches the nodes only through
+* P_CS, as common mode. NMOS bulks at vss; PMOS bulks at vdd, except the
 * input devices, which sit on their tail for headroom at vcm.
 .subckt stack_balance mix_ip mix_in mix_qp mix_qn vcm vb_p ibias en vdd vss
-.param wi=10u wcx=45u wo=4u lro=45u
 
 * enable inverters
 XMI1N  enb    en     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0 ad=0
@@ -25,27 +25,27 @@ XMB2   pb     pb     vdd  vdd  sg13_lv_pmos w=8u    l=1u    ng=2  as=0 ad=0
 XMT    t      pb     vdd  vdd  sg13_lv_pmos w=16u   l=1u    ng=4  as=0 ad=0   $ 20 uA
 
 * sense side, one device a net
-XMSA   x      mix_ip t    t    sg13_lv_pmos w={wi}  l=1u    ng=2  as=0 ad=0   $ weak inversion
-XMSB   x      mix_in t    t    sg13_lv_pmos w={wi}  l=1u    ng=2  as=0 ad=0
-XMSC   x      mix_qp t    t    sg13_lv_pmos w={wi}  l=1u    ng=2  as=0 ad=0
-XMSD   x      mix_qn t    t    sg13_lv_pmos w={wi}  l=1u    ng=2  as=0 ad=0
+XMSA   x      mix_ip t    t    sg13_lv_pmos w=10u   l=1u    ng=2  as=0 ad=0   $ weak inversion
+XMSB   x      mix_in t    t    sg13_lv_pmos w=10u   l=1u    ng=2  as=0 ad=0
+XMSC   x      mix_qp t    t    sg13_lv_pmos w=10u   l=1u    ng=2  as=0 ad=0
+XMSD   x      mix_qn t    t    sg13_lv_pmos w=10u   l=1u    ng=2  as=0 ad=0
 
 * reference side at vcm, drawn alike
-XMRA   d      vcm    t    t    sg13_lv_pmos w={wi}  l=1u    ng=2  as=0 ad=0
-XMRB   d      vcm    t    t    sg13_lv_pmos w={wi}  l=1u    ng=2  as=0 ad=0
-XMRC   d      vcm    t    t    sg13_lv_pmos w={wi}  l=1u    ng=2  as=0 ad=0
-XMRD   d      vcm    t    t    sg13_lv_pmos w={wi}  l=1u    ng=2  as=0 ad=0
+XMRA   d      vcm    t    t    sg13_lv_pmos w=10u   l=1u    ng=2  as=0 ad=0
+XMRB   d      vcm    t    t    sg13_lv_pmos w=10u   l=1u    ng=2  as=0 ad=0
+XMRC   d      vcm    t    t    sg13_lv_pmos w=10u   l=1u    ng=2  as=0 ad=0
+XMRD   d      vcm    t    t    sg13_lv_pmos w=10u   l=1u    ng=2  as=0 ad=0
 
 * mirror load
 XML1   d      d      vss  vss  sg13_lv_nmos w=4u    l=2u    ng=1  as=0 ad=0
 XML2   x      d      vss  vss  sg13_lv_nmos w=4u    l=2u    ng=1  as=0 ad=0
 
 * compensation
-XCX    x      vss    cap_cmim  w={wcx}  l={wcx}                               $ dominant pole
+XCX    x      vss    cap_cmim  w=45u   l=45u                                  $ 3 pF, dominant pole near 150 kHz
 
 * output sink
-XMO    vb_p   x      so   vss  sg13_lv_nmos w={wo}  l=1u    ng=1  as=0 ad=0
-XRO    so     vss    vss       rppd         w=1u    l={lro} b=0               $ degeneration, sets the stage's g_m
+XMO    vb_p   x      so   vss  sg13_lv_nmos w=4u    l=1u    ng=1  as=0 ad=0   $ 10 to 15 uA, 0 to 40 uA range
+XRO    so     vss    vss       rppd         w=1u    l=45u   b=0               $ 12 kohm, g_m a sixth of the replica's
 
 * disable switches
 XMD1   pb     en_i   vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1  as=0 ad=0   $ tail off

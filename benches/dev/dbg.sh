@@ -1,5 +1,7 @@
 #!/bin/sh
-# dbg.sh : rerun a signoff run deck with extra control lines
+# ============================================================================
+# dbg.sh : rerun a sign-off run deck with extra control lines
+# ============================================================================
 # usage: dbg.sh RUNDIR EXTRA   (EXTRA replaces the deck's closing .endc)
 set -e
 cd "$1"
