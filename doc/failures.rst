@@ -57,8 +57,9 @@ and the fix taken. Entries that are still open say so.
        1.02 V): the switch gates peak at 0.93 V of 1.08 V, so the upper
        quad passes on average only 23 to 400 uA for a mixer common mode
        of 0.35 to 0.20 V with rf_n held at 0.6 V (LO bench at ss_cold),
-       against about 1.3 mA needed. The LO buffers' swing at the slow,
-       cold corner is the limit now, not the common mode.
+       against about 1.3 mA needed; at tt the gates reach 1.23 V and the
+       same quad passes 2.7 mA at 0.35 V. The LO buffers' swing at the
+       slow, cold corner is the limit now, not the common mode.
    * - The mixer common mode replica held vcm at 0.77 V at ss_cold.
      - Its lower-switch replica was 0.3 um wide at 20 uA; narrow-width
        and body effect left it in saturation with 0.5 V across it.
