@@ -249,3 +249,10 @@ and the fix taken. Entries that are still open say so.
        exist, so it is false for both words; v(vdd) was not saved, so
        the supply power could not be formed.
      - The deck compares the word with strcmp and saves v(vdd).
+   * - The noise estimate stops at tt: the stack balance's devices belong
+       to no group of the estimate.
+     - The measurement code's RF-side pattern names the core and the bias
+       only, and the new block is instantiated as xbal beside them.
+     - Open. The plan counts the stack-balance loop's noise with the
+       sources that reach the mixer nodes through the RF nodes, so the
+       pattern needs the xbal instance on the RF side.
