@@ -67,9 +67,10 @@ XMR2   vb_p   vb_p   vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=1  as=0 ad=0
 
 * mixer common mode
 * A half finger of N_CG on its share of the pad resistance, under a lower
-* switch scaled to its current, with a follower holding the finger's drain
-* at a fixed multiple of its overdrive: vcm = V_pad + k*V_ov + V_switch.
-* The follower gate is a diode at four times the finger's current density.
+* switch replica, with a follower holding the finger's drain near its
+* overdrive above the pad drop, so vcm = V_pad + V_DS(N_CG) + V_switch
+* tracks N_CG's saturation edge. The follower's gate is a diode at four
+* times the finger's current density (twice the overdrive, square law).
 XMVB   nd     vb_cg  rsv  vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0 ad=0   $ N_CG half finger, about 40 uA
 XRVB   rsv    vss    vss       rppd         w=2u    l=4.16u b=0               $ 624 ohm, 48 x 13 ohm
 XMVT   vdd    gt     nd   vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0 ad=0   $ follower, holds nd
