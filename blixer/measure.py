@@ -277,7 +277,7 @@ def strobe_inputs(table, vdd, path=""):
 # ----------------------------------------------------------------------------
 BOLTZMANN = 1.380649e-23
 FOLDING = math.pi ** 2 / 8      # 25% mixer, RF-side sources
-RF_SIDE = re.compile(r"\.xcore\.|\.xbias\.|xboard\.r(match|bond)\b")
+RF_SIDE = re.compile(r"\.xcore\.|\.xbias\.|\.xbal\.|xboard\.r(match|bond)\b")
 IF_SIDE = re.compile(r"\.xload_|\.xdac_|\.xcmp_")
 SOURCE = re.compile(r"xboard\.rport\b")
 BENCH = re.compile(r"\bxlo\.rlo")          # LO source resistors: the bench's, not the receiver's
