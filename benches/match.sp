@@ -4,6 +4,7 @@ match : input match of the core with its IF stages, LO running
 * ============================================================================
 .include ../spice/bias.sp
 .include ../spice/if_load.sp
+.include ../spice/stack_balance.sp
 .include common/surroundings.sp
 
 .param vdd=1.2
@@ -21,10 +22,11 @@ xlo       lo0 lo90 lo180 lo270 lo_quad flo={frf-2e6}
 venable   enable  0       {vdd}
 vmute     rf_mute 0       0
 
-* Core, bias and IF stages
+* Core, bias, stack balance and IF stages
 xcore     rf_in lo0 lo90 lo180 lo270 enable rf_mute vb_cg vb_p
 +         mix_ip mix_in mix_qp mix_qn vdd 0 core
-xbias     enable vb_cg vb_p vcm iref_ifi iref_ifq iref_dac_i iref_dac_q vdd 0 bias
+xbias     enable vb_cg vb_p vcm iref_ifi iref_ifq iref_dac_i iref_dac_q iref_sb vdd 0 bias
+xbal      mix_ip mix_in mix_qp mix_qn vcm vb_p iref_sb enable vdd 0 stack_balance
 xload_i   mix_ip mix_in if_ip if_in vcm iref_ifi enable vdd 0 if_load
 xload_q   mix_qp mix_qn if_qp if_qn vcm iref_ifq enable vdd 0 if_load
 

@@ -14,9 +14,9 @@ noise : DSB noise figure estimate, RF side and IF side
 .param held={lo == 1 ? 1 : 0}
 .param quiet={lo == 2 ? 1 : 0}
 * Mixer-node source resistance with the LO running, each node to its
-* common point, from benches/dev/source_impedance.sp at tt (948 ohm
+* common point, from benches/dev/source_impedance.sp at tt (1382 ohm
 * between the I nodes)
-.param zs=474
+.param zs=691
 * Stack surplus that the LO would bring to each mixer node: the DAC's
 * midscale share, 31.5 units of 10 uA / 16 over two nodes
 .param isurplus=9.84u

@@ -12,7 +12,6 @@ source_impedance : the mixer nodes' source resistance at the IF, LO running
 .param vdd=1.2
 .param lmatch=7.5n
 .param dv=10m
-.param vmix=0.35
 
 vsup      vdd     0       {vdd}
 xboard    0 pin rf_in     rf_board lmatch={lmatch}
@@ -22,14 +21,15 @@ vmute     rf_mute 0       0
 
 xcore     rf_in lo0 lo90 lo180 lo270 enable rf_mute vb_cg vb_p
 +         mix_ip mix_in mix_qp mix_qn vdd 0 core
-xbias     enable vb_cg vb_p vcm iref_ifi iref_ifq iref_dac_i iref_dac_q vdd 0 bias
+xbias     enable vb_cg vb_p vcm iref_ifi iref_ifq iref_dac_i iref_dac_q iref_sb vdd 0 bias
 xr1       iref_ifi   iref_ifi   0 0 sg13_lv_nmos w=8u l=1u ng=1
 xr2       iref_ifq   iref_ifq   0 0 sg13_lv_nmos w=8u l=1u ng=1
 xr3       iref_dac_i iref_dac_i 0 0 sg13_lv_nmos w=12.8u l=6u ng=16
 xr4       iref_dac_q iref_dac_q 0 0 sg13_lv_nmos w=12.8u l=6u ng=16
+xr5       iref_sb    iref_sb    0 0 sg13_lv_nmos w=8u l=1u ng=1
 
 * Mixer nodes held at the common mode
-vcmx      cmx     0       {vmix}
+ecmx      cmx     0       vcm 0 1
 vip       cmx     mix_ip  {dv/2}
 vin       cmx     mix_in  {-dv/2}
 vqp       cmx     mix_qp  0
