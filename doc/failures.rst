@@ -253,6 +253,6 @@ and the fix taken. Entries that are still open say so.
        to no group of the estimate.
      - The measurement code's RF-side pattern names the core and the bias
        only, and the new block is instantiated as xbal beside them.
-     - Open. The plan counts the stack-balance loop's noise with the
-       sources that reach the mixer nodes through the RF nodes, so the
-       pattern needs the xbal instance on the RF side.
+     - The RF-side pattern names xbal too: in the static phase the loop's
+       noise reaches the IF through P_CS. In the IF-side run every device
+       of the receiver counts, since no switch joins an RF node there.
