@@ -61,7 +61,7 @@ foreach sign 1 -1
   else
     set polarity = pos
   end
-  tran 5p 70n
+  tran 5p 50n
   let pin = v(pin)
   let iport = (v(src) - v(pin)) / 50
   wrdata match_{$polarity}.txt pin iport

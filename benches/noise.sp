@@ -107,7 +107,7 @@ foreach sign 1 -1
   end
   alterparam sign = $sign
   reset
-  tran 5p 110n
+  tran 5p 80n
   let pin = v(pin)
   let iport = (v(src) - v(pin)) / 50
   let ifi = v(if_ip) - v(if_in)

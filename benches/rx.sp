@@ -69,7 +69,7 @@ foreach polarity pos neg
   else
     set polarity = pos
   end
-  tran 5p 110n
+  tran 5p 80n
   let pin = v(pin)
   let iport = (v(src) - v(pin)) / 50
   let ifi = v(if_ip) - v(if_in)
@@ -80,7 +80,7 @@ foreach polarity pos neg
   let isurplus = abs(@n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids]) - abs(@n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids])
   wrdata rx_{$polarity}.txt pin iport ifi ifq rfp rfn psupply isurplus
   if $second <> 0
-    * Headroom over the last 60 ns
+    * Headroom over the last 40 ns
     * Margins from the devices' own V_DSsat. The conducting upper switch is
     * the one of largest overdrive; a drop is taken from the mixer nodes'
     * mean, since every node sits at a virtual ground.
@@ -96,17 +96,17 @@ foreach polarity pos neg
     let vgtup = vgta*(vgta ge vgtb) + vgtb*(vgtb gt vgta)
     let droplo = mixmean - rfp
     let dropup = rfn - mixmean
-    meas tran mixer_cm_v avg mixmean from=50n to=110n
-    meas tran ncg_sat_margin_v avg ncgm from=50n to=110n
-    meas tran ncg_sat_margin_min_v min ncgm from=50n to=110n
-    meas tran pcs_sat_margin_v avg pcsm from=50n to=110n
-    meas tran pcs_sat_margin_min_v min pcsm from=50n to=110n
-    meas tran upper_overdrive_v avg vgtup from=50n to=110n
-    meas tran upper_overdrive_min_v min vgtup from=50n to=110n
-    meas tran lower_drop_v avg droplo from=50n to=110n
-    meas tran lower_drop_max_v max droplo from=50n to=110n
-    meas tran upper_drop_v avg dropup from=50n to=110n
-    meas tran upper_drop_max_v max dropup from=50n to=110n
+    meas tran mixer_cm_v avg mixmean from=40n to=80n
+    meas tran ncg_sat_margin_v avg ncgm from=40n to=80n
+    meas tran ncg_sat_margin_min_v min ncgm from=40n to=80n
+    meas tran pcs_sat_margin_v avg pcsm from=40n to=80n
+    meas tran pcs_sat_margin_min_v min pcsm from=40n to=80n
+    meas tran upper_overdrive_v avg vgtup from=40n to=80n
+    meas tran upper_overdrive_min_v min vgtup from=40n to=80n
+    meas tran lower_drop_v avg droplo from=40n to=80n
+    meas tran lower_drop_max_v max droplo from=40n to=80n
+    meas tran upper_drop_v avg dropup from=40n to=80n
+    meas tran upper_drop_max_v max dropup from=40n to=80n
   end
   rusage cputime
 end

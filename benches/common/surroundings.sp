@@ -26,12 +26,18 @@ rbond   bond    rf_in   {wq*1n}
 * corners, which spares ngspice a breakpoint at each of the 16 corners of
 * a trapezoidal LO period. hold = 1 stops the LO in phase lo0, and low = 1
 * holds every phase low.
+* A running LO starts with every phase high and blends into its phases over
+* the first nanosecond. The operating point then has every switch on, so
+* the mixer nodes share the stack's DC as they do over an LO period; from
+* one phase on, the stack balance took about 80 ns to settle at tt and the
+* I/Q phase moved by 20 degrees meanwhile.
 .subckt lo_quad lo0 lo90 lo180 lo270 flo=2.438e9 hold=0 low=0
 .param  sharp={2.197/(0.7071*2*3.14159265*flo*30p)} run={(1-hold)*(1-low)}
-blo0    s0   0  v = {vdd*hold} + {run*vdd/2}*(1+tanh({sharp}*(cos(2*pi*{flo}*time)-0.7071068)))
-blo90   s90  0  v = {run*vdd/2}*(1+tanh({sharp}*(cos(2*pi*{flo}*time-pi/2)-0.7071068)))
-blo180  s180 0  v = {run*vdd/2}*(1+tanh({sharp}*(cos(2*pi*{flo}*time-pi)-0.7071068)))
-blo270  s270 0  v = {run*vdd/2}*(1+tanh({sharp}*(cos(2*pi*{flo}*time-3*pi/2)-0.7071068)))
+.func   blend() {min(time/1n, 1)}
+blo0    s0   0  v = {vdd*hold} + {run}*((1-blend())*{vdd} + blend()*{vdd/2}*(1+tanh({sharp}*(cos(2*pi*{flo}*time)-0.7071068))))
+blo90   s90  0  v = {run}*((1-blend())*{vdd} + blend()*{vdd/2}*(1+tanh({sharp}*(cos(2*pi*{flo}*time-pi/2)-0.7071068))))
+blo180  s180 0  v = {run}*((1-blend())*{vdd} + blend()*{vdd/2}*(1+tanh({sharp}*(cos(2*pi*{flo}*time-pi)-0.7071068))))
+blo270  s270 0  v = {run}*((1-blend())*{vdd} + blend()*{vdd/2}*(1+tanh({sharp}*(cos(2*pi*{flo}*time-3*pi/2)-0.7071068))))
 rlo0    s0   lo0   100
 rlo90   s90  lo90  100
 rlo180  s180 lo180 100
