@@ -256,3 +256,17 @@ and the fix taken. Entries that are still open say so.
      - The RF-side pattern names xbal too: in the static phase the loop's
        noise reaches the IF through P_CS. In the IF-side run every device
        of the receiver counts, since no switch joins an RF node there.
+   * - The reversed-tone rx fit still moved with its window at tt: 26.7 dB
+       (I) and 116 degrees of I/Q phase over 30 to 60 ns, 24.7 dB and 99
+       degrees over 50 to 110 ns, 24.8 dB and 93 degrees over 80 to
+       110 ns.
+     - The operating point was taken with phase lo0 on alone, so all of
+       the stack's DC went through two mixer nodes; the stack balance and
+       the stages then took about 80 ns to reach the LO-running state,
+       and the gain changed with them.
+     - The bench LO starts with every phase high (every switch on, the
+       stack's DC shared by the four nodes) and blends into the running
+       LO over 1 ns. The same deck then gives 25.38 to 25.39 dB (I),
+       25.36 to 25.37 dB (Q) and 89.7 to 90.0 degrees over windows from
+       40 to 80 ns to 80 to 110 ns, so rx and noise run pairs of 80 ns
+       and fit from 40 ns.
