@@ -187,6 +187,47 @@ and the fix taken. Entries that are still open say so.
        the stack-balance amplifier winds its 3 pF node up, so P_CS
        overshoots by about 10% before the loop pulls it back.
      - Open.
+   * - The noise estimate read 5.45 dB at tt, met, with the IF side at
+       0.18 units.
+     - In the IF-side run (every LO phase low) nothing holds the mixer
+       nodes' common mode since the stack balance replaced the per-node
+       sinks, and the source-resistance network's common point floats on
+       1 uF. The operating point found has the mixer nodes and outputs at
+       vdd and the input pair off, so the stage's own noise is missing.
+     - Open in the sign-off noise deck. The development bench noise_if_tb
+       holds the common point at vcm through a noiseless bench source and
+       gives 9.78 dB for the unchanged stage (RF side 2.33, IF side 6.18
+       units, at the deck's tt gain of 24.7 dB).
+   * - Noise estimate 9.78 dB: the first stage makes most of the IF side
+       (input pair 3.6, loads 1.6, CM-control devices 0.6 of 6.2 units).
+     - Input pair g_m only 0.71 mS at 38 uA a side, and the loads at the
+       pair's own g_m/I_D (about 18), so they added over half its noise.
+     - Pair at 80 uA a side in weak inversion (1.65 mS), loads dense at
+       g_m/I_D about 9, cascode removed, Miller capacitor 0.55 to 1.45 pF
+       and nulling resistor 4 to 1.8 kohm for the higher g_m: 7.74 dB in
+       noise_if_tb at tt (IF side 2.61 units).
+   * - Output CM loop at its end after the resize, outputs 106 mV above
+       vcm at tt.
+     - Fixed loads of 70 uA left only 12 uA to the controlled device,
+       its least with the amplifier's diode at 3 uA.
+     - Fixed loads cut to 50 uA and the controlled device sized to sit
+       near the amplifier's balance: outputs 44 to 48 mV above vcm at tt,
+       ss_cold and ff_hot.
+   * - Controlled loads at the edge of triode at ff_hot (V_DS 0.319 V
+       against V_DSsat 0.32 V).
+     - The first-stage outputs sit at the second stage's V_GS, only
+       0.32 V at the fast, hot corner.
+     - Second-stage NMOS halved in width, which raises the first-stage
+       outputs by about 45 mV.
+   * - Stack balance loses its loop muted at ff_hot after the resize (DC
+       loop gain -1.6 dB, the phase-margin measure finds no crossing).
+     - The outputs now sit 44 mV above vcm at ff_hot instead of 94 mV, so
+       R_F carries less of the stack's DC and the stack-balance amplifier
+       must sink 24 uA, where its first stage leaves saturation.
+     - Open. The P_CS replica feed in the bias block raised from 3 to 3.5
+       units recentres it: in a scratch copy of the cmfb runs every loop
+       kept over 65 degrees and the stack balance 17.5 to 23 dB of loop
+       gain at tt, ss_cold and ff_hot, muted and unmuted.
 
 3 Trim DAC and comparator
 =========================
