@@ -43,7 +43,9 @@ rreturn   ret     xdut.mix_in  {1m+(1-held)*1t} noisy=0
 * No switch joins an RF node, so the DAC current that the stack supplies in
 * operation comes from noiseless bench sources, and noiseless resistors give
 * each mixer node the source resistance that the LO-commutated RF nodes
-* present, so the stage works at its operating noise gain. Noise that
+* present, so the stage works at its operating noise gain. Their common
+* point is held at vcm: with it floating, the operating point put the
+* mixer nodes and outputs at the supply and the first stage off. Noise that
 * reaches the mixer nodes through the RF nodes at baseband is left out: the
 * LO commutates it to its harmonics, and it reaches the IF only through
 * duty-cycle mismatch.
@@ -55,7 +57,7 @@ rzs_ip    xdut.mix_ip  common  {zs+(1-quiet)*1t} noisy=0
 rzs_in    xdut.mix_in  common  {zs+(1-quiet)*1t} noisy=0
 rzs_qp    xdut.mix_qp  common  {zs+(1-quiet)*1t} noisy=0
 rzs_qn    xdut.mix_qn  common  {zs+(1-quiet)*1t} noisy=0
-ccommon   common  0       1u
+ecommon   common  0       xdut.vcm 0 1
 
 * Trim at midscale
 vi4 trim_i4 0 {vdd}

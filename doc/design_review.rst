@@ -268,3 +268,87 @@ table gives the findings.
      - low
      - Noted for the iip3 bench (not built).
      - Pending (``iip3-bench``).
+
+4 Review of revision 2
+======================
+
+Revision 2 of the plan changes how the stack's DC is held (a mixer common
+mode from a replica of N_CG and a lower switch, and one stack-balance loop
+through P_CS in place of the per-node sinks and the input-CM loops), mutes
+the RF through capacitors only, counts noise as in operation and sets the
+simulation budget. It was reviewed by reading before the design work, and
+DR-15 was found by reading the first cut's rx waveforms. The table gives
+each finding with the fix taken and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or status
+     - Test or run
+   * - DR-10
+     - Separate wake and main runs of about 1 us at three corners, three
+       rx channels of 260 ns and the other benches need 18,000 to 20,000
+       CPU seconds, about 150 minutes on two cores against CI's 120.
+     - high
+     - One main run per corner carries the wake-up rows and the whole
+       function; the wake bench is gone. rx runs one channel a run at
+       ``{frf}``, as two transients of 80 ns. The bench LO starts with
+       every switch on, so the LO-running runs settle within 40 ns.
+     - The sign-off run's total CPU seconds and wall time, in the README.
+   * - DR-11
+     - The first cut's noise deck saw the OTA at a noise gain of about 1,
+       referred the IF side to one sideband, and kept the sinks and the
+       input-CM loop, so the estimate was both high in reference and low
+       in noise gain.
+     - high
+     - The IF-side run holds every LO phase low, with noiseless bench
+       sources for the stack's DC share and noiseless resistors for the
+       mixer nodes' measured source resistance; the reference counts both
+       sidebands; the sinks and the input-CM loop are gone; the OTA is
+       sized for noise.
+     - noise at tt prints ``rf_side_units``, ``if_side_units``,
+       ``gain_used_db`` and the five largest contributors; measurement
+       tests with a noiseless receiver (0 dB) and a 1.2 kohm resistor at
+       a gain of 20 dB (0.48 units).
+   * - DR-12
+     - A capacitive shunt at the pad gives only about 13 dB on the CG path
+       behind the bond wire, so a -50 dBm tone at wake still moves the
+       trim by about 3 mV.
+     - medium
+     - A switched capacitor across rf_p and rf_n adds attenuation at a
+       high-impedance point that carries no DC.
+     - ``make blocker``: main at tt with the tone from enable at -50 and
+       -30 dBm, printing the residual offset.
+   * - DR-13
+     - A mute switch injects charge when it opens, and the stack-balance
+       loop needs several time constants to remove it, so a release one
+       period before ready leaves 2 to 3.5% at ready.
+     - medium
+     - rf_mute falls after the last decision and ready rises three periods
+       later; bias_at_ready is judged against the mean of the last 20 ns
+       of a run that ends at least 150 ns after ready.
+     - main at every corner (``bias_error_pct`` with both stack currents).
+   * - DR-14
+     - LO pulse-width mismatch between opposite phases, about 12 mV of IF
+       offset per ps, may not fit the 5-bit range with the DC offset.
+     - medium
+     - Edge-setting stages of the LO buffers sized for matching; the
+       arithmetic is in section 5.
+     - lo_mismatch (20 samples at every corner, stretch rows); the
+       development bench of IF offset per picosecond.
+   * - DR-15
+     - The rx gain was fitted over 0.4 of an IF period while the IF still
+       settled, with a drift term that moved I by 1.5 dB and the I/Q
+       phase by 8 degrees between windows.
+     - high
+     - rx fits the difference of two runs with the tone's sign reversed,
+       in which settling, offset and LO ripple cancel; main takes the
+       residual offset from a stretch with no tone and fits the tone with
+       that offset removed.
+     - Measurement tests on a tone riding on a settling, drifting,
+       rippled baseline; rx prints ``iq_gain_balance_db`` and
+       ``iq_phase_deg``.

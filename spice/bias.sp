@@ -61,8 +61,8 @@ XRR1   rs1    vss    vss       rppd         w=2u    l=2.08u b=0               $ 
 * P_CS replica, one finger of 40
 * The stack-balance amplifier sinks its own 10 to 15 uA from vb_p beside
 * this feed, so the replica alone starts P_CS near its final current.
-XMF2   nf     ng     vss  vss  sg13_lv_nmos w=12u   l=1u    ng=3  as=0 ad=0   $ 3 units
-XMC3   vb_p   vbn    nf   vss  sg13_lv_nmos w=12u   l=0.5u  ng=3  as=0 ad=0
+XMF2   nf     ng     vss  vss  sg13_lv_nmos w=14u   l=1u    ng=3  as=0 ad=0   $ 3.5 units
+XMC3   vb_p   vbn    nf   vss  sg13_lv_nmos w=14u   l=0.5u  ng=3  as=0 ad=0
 XMR2   vb_p   vb_p   vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=1  as=0 ad=0
 
 * mixer common mode
