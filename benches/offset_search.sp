@@ -3,8 +3,7 @@
 * ============================================================================
 * Included by the offset command after the corner header and the cells.
 * Every LO phase is held low, so no switch joins the mixer nodes and each
-* branch's own offset is seen in full; the stack surplus that the mixer
-* would carry is injected into the mixer nodes instead.
+* branch's own offset is seen in full.
 
 vsup      vdd     0       {vdd}
 xboard    0 pin rf_in     rf_board
@@ -28,12 +27,19 @@ vq2 trim_q2 0 0
 vq1 trim_q1 0 0
 vq0 trim_q0 0 0
 
-* Stack surplus
-* 10% of a 2 mA stack, shared by the four mixer nodes over an LO period.
-isur_ip   vdd  xdut.mix_ip  50u
-isur_in   vdd  xdut.mix_in  50u
-isur_qp   vdd  xdut.mix_qp  50u
-isur_qn   vdd  xdut.mix_qn  50u
+* Mixer-node source resistance
+* Noiseless resistors from each mixer node to a point held at vcm stand in
+* for the LO-commutated RF nodes: they give each stage its operating offset
+* gain (1 + R_F/Z_s) and supply the DAC's current, and their common point
+* holds the nodes' common mode as the stack balance does in operation.
+* 691 ohm a node is the source resistance that benches/dev/source_impedance.sp
+* gives at tt (1382 ohm between the I nodes).
+.param zs=691
+rzs_ip    xdut.mix_ip  common  {zs} noisy=0
+rzs_in    xdut.mix_in  common  {zs} noisy=0
+rzs_qp    xdut.mix_qp  common  {zs} noisy=0
+rzs_qn    xdut.mix_qn  common  {zs} noisy=0
+ecommon   common  0       xdut.vcm 0 1
 
 * Outputs
 cload_ip  if_ip 0 1p
