@@ -16,12 +16,22 @@ module cal_sar (
     output logic       ready
 );
 
-    localparam int WAIT_PERIODS = 3;
+    // Periods
+    // WAIT_PERIODS lets the bias and the IF settle before the first strobe.
+    // SETTLE_PERIODS runs from the mute's release to ready: the switches
+    // inject charge when they open, and every bias current must be back
+    // within 2% of final at ready (set from the mute bench at tt).
+    localparam int WAIT_PERIODS   = 3;
+    localparam int SETTLE_PERIODS = 3;
 
+    // Gray-coded states
+    // Each step changes one bit, and bit 1 alone marks the end of the
+    // search, so the outputs decoded from it cannot glitch.
     typedef enum logic [1:0] {
-        WAIT   = 2'd0,
-        SEARCH = 2'd1,
-        DONE   = 2'd3
+        WAIT   = 2'b00,
+        SEARCH = 2'b01,
+        SETTLE = 2'b11,
+        DONE   = 2'b10
     } state_t;
 
     // Reset release
@@ -45,23 +55,27 @@ module cal_sar (
     // The comparators strobe on the rising edge; decisions are read and the
     // next trial code is applied on the falling edge.
     state_t     state;
-    logic [1:0] wait_count;
+    logic [1:0] count;
     logic [2:0] bit_index;
+    logic       ready_q;
 
     always_ff @(negedge clk or negedge enable) begin
         if (!enable) begin
-            state      <= WAIT;
-            wait_count <= '0;
-            bit_index  <= 3'd4;
-            trim_i     <= 5'b10000;
-            trim_q     <= 5'b10000;
+            state     <= WAIT;
+            count     <= '0;
+            bit_index <= 3'd4;
+            trim_i    <= 5'b10000;
+            trim_q    <= 5'b10000;
+            ready_q   <= 1'b0;
         end else if (run) begin
             case (state)
                 WAIT: begin
-                    if (wait_count == 2'(WAIT_PERIODS - 1)) begin
+                    if (count == 2'(WAIT_PERIODS - 1)) begin
                         state <= SEARCH;
+                        count <= '0;
+                    end else begin
+                        count <= count + 2'd1;
                     end
-                    wait_count <= wait_count + 2'd1;
                 end
 
                 SEARCH: begin
@@ -71,11 +85,20 @@ module cal_sar (
                     if (cmp_q) trim_q[bit_index] <= 1'b0;
 
                     if (bit_index == 3'd0) begin
-                        state <= DONE;
+                        state <= SETTLE;
                     end else begin
                         trim_i[bit_index - 3'd1] <= 1'b1;
                         trim_q[bit_index - 3'd1] <= 1'b1;
                         bit_index                <= bit_index - 3'd1;
+                    end
+                end
+
+                SETTLE: begin
+                    if (count == 2'(SETTLE_PERIODS - 1)) begin
+                        state   <= DONE;
+                        ready_q <= 1'b1;
+                    end else begin
+                        count <= count + 2'd1;
                     end
                 end
 
@@ -85,11 +108,11 @@ module cal_sar (
     end
 
     // Outputs
-    // DONE is 2'b11 and reached only from SEARCH (2'b01), so bit 1 alone
-    // marks it and every output below comes glitch-free from one flop.
-    assign ready      = state[1];
+    // The mute, the half step and the comparator clock end with the last
+    // decision (state bit 1 rises); ready comes from its own flop.
     assign rf_mute    = enable && !state[1];
     assign half_step  = !state[1];
     assign cmp_clk_en = enable && !state[1];
+    assign ready      = ready_q;
 
 endmodule
