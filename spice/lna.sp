@@ -16,12 +16,38 @@ XCAC    rf_in   g_cs    cap_cmim     w=60u    l=60u                             
 XRCS    vb_p    g_cs    vss     rppd         w=1u     l=18u    b=0                $ 4.8 k, 2% in 170 ns with the gate
 
 * mute input inverters
+* mute_g drives about 330 um of switch gate, about 0.6 pF.
 XMI1N   mute_b  mute    vss     vss     sg13_lv_nmos w=0.5u   l=0.13u  ng=1     as=0     ad=0
 XMI1P   mute_b  mute    vdd     vdd     sg13_lv_pmos w=1u     l=0.13u  ng=1     as=0     ad=0
-XMI2N   mute_g  mute_b  vss     vss     sg13_lv_nmos w=2u     l=0.13u  ng=1     as=0     ad=0
+XMI2N   mute_g  mute_b  vss     vss     sg13_lv_nmos w=2u     l=0.13u  ng=1     as=0     ad=0  $ gate falls in about 2 ns
 XMI2P   mute_g  mute_b  vdd     vdd     sg13_lv_pmos w=4u     l=0.13u  ng=2     as=0     ad=0
 
-* pad shunt switch
-XMSH    rf_in   mute_g  vss     vss     sg13_lv_nmos w=96u    l=0.13u  ng=24    as=0     ad=0  $ a few ohm when muted, estimate
+* Mute
+* RF is shunted only through capacitors, so no DC flows in the mute and the
+* stack's operating point is the same muted and unmuted. Every switch sits
+* in a capacitor's inner leg at ground DC, so it has the full 1.2 V of gate
+* drive; the rppd resistors hold the inner nodes there while it is off.
+* Each capacitor's bottom plate faces the switch, and its Metal5 plate
+* (about 7 aF/um2 to substrate) is the off-state load that the RF node sees.
+
+* pad shunt
+* Behind the 1 nH bond wire the pad alone gives about 8 dB, so this leg
+* mainly stops the CS path at P_CS's gate.
+XCMP    rf_in   mute_p  cap_cmim     w=120u   l=120u                              $ 21 pF, -j3 ohm at 2.44 GHz
+XMMP    mute_p  mute_g  vss     vss     sg13_lv_nmos w=200u   l=0.13u  ng=50    as=0     ad=0  $ about 2 ohm
+XRMP    mute_p  vss     vss     rppd         w=0.5u   l=40u    b=0                $ 20 kohm hold
+XCWMP   mute_p  vss     cparasitic c=100f                                         $ bottom plate
+
+* stack bridge
+* Across rf_p and rf_n the stack's signal current returns from P_CS to
+* N_CG without entering the mixer. Both inner nodes take equal charge when
+* the switch opens, which reaches the mixer nodes as common mode.
+XCMBP   rf_p    mute_bp cap_cmim     w=120u   l=120u                              $ 21 pF
+XCMBN   rf_n    mute_bn cap_cmim     w=120u   l=120u                              $ 21 pF
+XMMB    mute_bp mute_g  mute_bn vss     sg13_lv_nmos w=120u   l=0.13u  ng=30    as=0     ad=0  $ about 3 ohm, full drive at 0 V
+XRMBP   mute_bp vss     vss     rppd         w=0.5u   l=40u    b=0                $ 20 kohm hold
+XRMBN   mute_bn vss     vss     rppd         w=0.5u   l=40u    b=0
+XCWMBP  mute_bp vss     cparasitic c=100f                                         $ bottom plates
+XCWMBN  mute_bn vss     cparasitic c=100f
 
 .ends lna
