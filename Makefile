@@ -5,7 +5,7 @@ PYTHON  ?= python3
 BUILD   := build
 SIGNOFF := signoff/blixer.toml
 
-.PHONY: all rtl test check signoff main plots clean
+.PHONY: all rtl test check signoff main blocker plots clean
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -40,6 +40,16 @@ check: test signoff
 
 main: rtl
 	signoff sim $(SIGNOFF) main --corner tt
+
+# The wake with an in-band blocker during calibration, a recorded run outside
+# CI: the residual offset after ready at each blocker level (dBm available).
+BLOCKER_LEVELS := -50,-30
+
+blocker: rtl
+	@mkdir -p $(BUILD)
+	signoff sim $(SIGNOFF) blocker --corner tt --at level=$(BLOCKER_LEVELS) -j 2 \
+	    --out $(BUILD)/blocker 2>&1 | tee $(BUILD)/blocker.log
+	@grep -E 'level|residual_[iq]_mv|t_ready_ns|bias_error_pct|calibration failed' $(BUILD)/blocker.log
 
 # The datasheet plot, from the main bench of the last sign-off run
 plots:

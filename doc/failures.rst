@@ -52,6 +52,30 @@ and the fix taken. Entries that are still open say so.
        lower V_dsat, wider upper switches with their RF-node capacitance
        now harmless behind the virtual ground, and sources at the mixer
        nodes for a negative surplus. Listed on the pending list.
+   * - Both stack currents stepped by 13 to 15% when the mute opened at
+       ready, and a -50 dBm tone moved the comparator input by several mV
+       during the search.
+     - The mute was an NMOS switch from the pad to ground: it moved N_CG's
+       source, so the stack ran at another operating point while muted,
+       and behind the 1 nH bond wire it took only about 14 dB off the
+       signal (13.7 dB in a static AC run with lo0 held, core bench with
+       the bias voltages fixed).
+     - The mute now shunts RF through capacitors only: 21 pF from the pad
+       to a 200 um switch, and a stack bridge of two 21 pF capacitors
+       across rf_p and rf_n with a 120 um switch between them, whose inner
+       nodes rppd holds at ground. The mute bench at tt (LO running, tone
+       of both signs) gives 36.0 dB (I) and 36.8 dB (Q) and 0.24 mV at the
+       comparator inputs from a -50 dBm tone; the stack currents differ by
+       0.3 to 0.4% between muted and unmuted and are within 0.2% of final
+       one period after the release.
+   * - The IF offset is not quite the same muted as unmuted.
+     - Shunting the pad and bridging the RF nodes changes what the LO
+       leaks to the pad and the RF nodes' ripple, which mix to DC. In the
+       mute bench at tt the IF pins move by 1.1 mV (I) and 0.6 mV (Q) at
+       the release, of which the half step, which falls at the same edge,
+       is about 0.4 mV by calculation (0.32 uA through 1.2 kohm).
+     - Open. The shift adds to the residual offset; main prints the
+       residual with the whole sequence.
    * - The operating point starts with one LO phase on, so the IF nodes begin
        far apart.
      - The LO sources start at their first phase.
@@ -177,6 +201,18 @@ and the fix taken. Entries that are still open say so.
    * - Failure
      - Cause
      - Fix
+   * - The first static AC run of the whole analog top found the bias
+       block off (the stack at 0.2 to 0.4 mA).
+     - ngspice's operating point settles in the beta multiplier's zero
+       state when nothing starts it.
+     - Mute sizing on the core with the bias voltages fixed and an ideal
+       transimpedance stand-in, as in the core bench; the result confirmed
+       with the LO running in the mute bench.
+   * - A dev bench stopped at its first MOS device.
+     - The kit's PSP models are OSDI modules, which signoff loads through
+       its own .spiceinit; a deck run by hand has none.
+     - Dev runs start in a folder holding a .spiceinit with the kit's osdi
+       lines.
    * - The calibration logic never left reset in ngspice.
      - d_cosim passes only changes of its inputs, so an enable that is low
        from time zero never reached the logic as an edge.

@@ -19,22 +19,22 @@ XRCS    vb_p    g_cs    vss     rppd         w=1u     l=18u    b=0              
 * mute_g drives about 330 um of switch gate, about 0.6 pF.
 XMI1N   mute_b  mute    vss     vss     sg13_lv_nmos w=0.5u   l=0.13u  ng=1     as=0     ad=0
 XMI1P   mute_b  mute    vdd     vdd     sg13_lv_pmos w=1u     l=0.13u  ng=1     as=0     ad=0
-XMI2N   mute_g  mute_b  vss     vss     sg13_lv_nmos w=2u     l=0.13u  ng=1     as=0     ad=0  $ gate falls in about 2 ns
+XMI2N   mute_g  mute_b  vss     vss     sg13_lv_nmos w=2u     l=0.13u  ng=1     as=0     ad=0
 XMI2P   mute_g  mute_b  vdd     vdd     sg13_lv_pmos w=4u     l=0.13u  ng=2     as=0     ad=0
 
 * Mute
 * RF is shunted only through capacitors, so no DC flows in the mute and the
-* stack's operating point is the same muted and unmuted. Every switch sits
+* stack's operating point hardly moves (0.4% at tt). Every switch sits
 * in a capacitor's inner leg at ground DC, so it has the full 1.2 V of gate
 * drive; the rppd resistors hold the inner nodes there while it is off.
 * Each capacitor's bottom plate faces the switch, and its Metal5 plate
 * (about 7 aF/um2 to substrate) is the off-state load that the RF node sees.
 
 * pad shunt
-* Behind the 1 nH bond wire the pad alone gives about 8 dB, so this leg
-* mainly stops the CS path at P_CS's gate.
-XCMP    rf_in   mute_p  cap_cmim     w=120u   l=120u                              $ 21 pF, -j3 ohm at 2.44 GHz
-XMMP    mute_p  mute_g  vss     vss     sg13_lv_nmos w=200u   l=0.13u  ng=50    as=0     ad=0  $ about 2 ohm
+* The pad sits behind the 1 nH bond wire (j15 ohm), so a shunt here alone
+* takes off little; with the stack bridge the mute gives 36 dB at tt.
+XCMP    rf_in   mute_p  cap_cmim     w=120u   l=120u                              $ 21 pF, -j3.1 ohm at 2.44 GHz
+XMMP    mute_p  mute_g  vss     vss     sg13_lv_nmos w=200u   l=0.13u  ng=50    as=0     ad=0  $ wide: on-resistance sets the depth
 XRMP    mute_p  vss     vss     rppd         w=0.5u   l=40u    b=0                $ 20 kohm hold
 XCWMP   mute_p  vss     cparasitic c=100f                                         $ bottom plate
 
@@ -44,7 +44,7 @@ XCWMP   mute_p  vss     cparasitic c=100f                                       
 * the switch opens, which reaches the mixer nodes as common mode.
 XCMBP   rf_p    mute_bp cap_cmim     w=120u   l=120u                              $ 21 pF
 XCMBN   rf_n    mute_bn cap_cmim     w=120u   l=120u                              $ 21 pF
-XMMB    mute_bp mute_g  mute_bn vss     sg13_lv_nmos w=120u   l=0.13u  ng=30    as=0     ad=0  $ about 3 ohm, full drive at 0 V
+XMMB    mute_bp mute_g  mute_bn vss     sg13_lv_nmos w=120u   l=0.13u  ng=30    as=0     ad=0  $ full drive, inner nodes at 0 V
 XRMBP   mute_bp vss     vss     rppd         w=0.5u   l=40u    b=0                $ 20 kohm hold
 XRMBN   mute_bn vss     vss     rppd         w=0.5u   l=40u    b=0
 XCWMBP  mute_bp vss     cparasitic c=100f                                         $ bottom plates

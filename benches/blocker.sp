@@ -1,0 +1,84 @@
+blocker : main with an in-band tone present during calibration
+* ============================================================================
+* blocker.sp : the wake of main with an in-band blocker
+* ============================================================================
+.include ../spice/blixer_analog.sp
+.include common/surroundings.sp
+.include common/logic.sp
+
+.param vdd=1.2
+.param frf=2.44e9
+.param lmatch=7.5n
+* -50 dBm available from the 50 ohm port: 2 mV peak EMF
+.param emf=2m
+* Blocker
+* A tone at frf, at level dBm available, present from time zero while the
+* RF is muted. It stops when the mute releases, so that the stretch after
+* ready gives the residual offset that the calibration left.
+.param level=-50
+* Tone switched on after ready and the stretch that gives the residual;
+* the run ends at 1100 ns, five time constants of the slowest loop after ready
+.param tone_on=1000n
+
+* Supplies and pins
+* Enable rises at 10 ns, drops for 40 ns inside the bias wait, and rises
+* again at 150 ns; ready is timed from that last rise.
+vsup      vdd     0       {vdd}
+vrf       src     blk     sin(0 {emf} {frf} {tone_on})
+bblocker  blk     0       v = {2*sqrt(0.1*exp(0.2302585*level))}*sin(2*pi*{frf}*time)*((time < 200n) || (v(rf_mute) > {vdd/2}))
+xboard    src pin rf_in   rf_board lmatch={lmatch}
+xlo       lo0 lo90 lo180 lo270 lo_quad flo={frf-2e6}
+xclk      clk_cal         cal_clock
+venable   en_src  0       pwl(0 0 10n 0 10.1n {vdd} 110n {vdd} 110.1n 0 150n 0 150.1n {vdd})
+renable   en_src  enable  100
+
+* Calibration logic
+xlogic    clk_cal enable cmp_i cmp_q rf_mute half_step cmp_clk_en
++         trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 ready cal_logic
+
+* Outputs
+cload_ip  if_ip 0 1p
+cload_in  if_in 0 1p
+cload_qp  if_qp 0 1p
+cload_qn  if_qn 0 1p
+
+* Stand-in IF offsets
+* Sinks at the mixer nodes that shift I by about +12 mV and Q by about
+* -8 mV at the IF pins, so the trim has a known offset of each sign to
+* remove. A current sunk from a mixer node raises the pin of that side.
+ioff_i    xdut.mix_ip   0 10u
+ioff_q    xdut.mix_qn   0 6.7u
+
+xdut rf_in lo0 lo90 lo180 lo270 clk_cal enable rf_mute half_step cmp_clk_en
++ trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
++ cmp_i cmp_q if_ip if_in if_qp if_qn vdd 0 blixer_analog
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(src) v(blk) v(pin) v(rf_mute) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(enable) v(ready) v(clk_cal) v(cmp_clk_en)
+save v(xdut.xcmp_i.gp) v(xdut.xcmp_i.gn) v(xdut.xcmp_q.gp) v(xdut.xcmp_q.gn)
+save @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids]
+save @n.xdut.xdac_i.xmref.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xmref.nsg13_lv_nmos[ids]
+save @n.xdut.xload_i.xmb0.nsg13_lv_nmos[ids] @n.xdut.xload_q.xmb0.nsg13_lv_nmos[ids]
+tran 5p 1100n
+let tone = v(src) - v(blk)
+let pin = v(pin)
+let iport = (v(src) - v(pin)) / 50
+let ifi = v(if_ip) - v(if_in)
+let ifq = v(if_qp) - v(if_qn)
+let enable = v(enable)
+let ready = v(ready)
+let clk = v(clk_cal)
+let cmp_clk_en = v(cmp_clk_en)
+let cmpi = v(xdut.xcmp_i.gp) - v(xdut.xcmp_i.gn)
+let cmpq = v(xdut.xcmp_q.gp) - v(xdut.xcmp_q.gn)
+let ib_cs = abs(@n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids])
+let ib_cg = abs(@n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids])
+let ib_dac_i = abs(@n.xdut.xdac_i.xmref.nsg13_lv_nmos[ids])
+let ib_dac_q = abs(@n.xdut.xdac_q.xmref.nsg13_lv_nmos[ids])
+let ib_load_i = abs(@n.xdut.xload_i.xmb0.nsg13_lv_nmos[ids])
+let ib_load_q = abs(@n.xdut.xload_q.xmb0.nsg13_lv_nmos[ids])
+wrdata main.txt tone pin iport ifi ifq enable ready clk cmp_clk_en cmpi cmpq ib_cs ib_cg ib_dac_i ib_dac_q ib_load_i ib_load_q
+rusage cputime
+.endc
