@@ -74,8 +74,16 @@ and the fix taken. Entries that are still open say so.
        mute bench at tt the IF pins move by 1.1 mV (I) and 0.6 mV (Q) at
        the release, of which the half step, which falls at the same edge,
        is about 0.4 mV by calculation (0.32 uA through 1.2 kohm).
-     - Open. The shift adds to the residual offset; main prints the
-       residual with the whole sequence.
+     - Open. The shift adds to the residual offset. main at tt with the
+       whole sequence gives a residual of -0.58 mV (I) and -0.75 mV (Q),
+       bias error at ready 0.09% and ready at 757 ns; the other corners
+       are not run yet.
+   * - With a -30 dBm blocker during calibration the Q residual is
+       4.77 mV at tt, against 5 mV.
+     - The mute's 36 dB leaves about 2 mV of the blocker's 2 MHz beat at
+       the comparator, and the decisions follow it (blocker bench at tt).
+     - Open: -30 dBm is at the edge of the residual limit at tt; -50 dBm
+       and the other corners are not run yet.
    * - The operating point starts with one LO phase on, so the IF nodes begin
        far apart.
      - The LO sources start at their first phase.
