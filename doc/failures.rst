@@ -80,8 +80,9 @@ and the fix taken. Entries that are still open say so.
        are not run yet.
    * - With a -30 dBm blocker during calibration the Q residual is
        4.77 mV at tt, against 5 mV.
-     - The mute's 36 dB leaves about 2 mV of the blocker's 2 MHz beat at
-       the comparator, and the decisions follow it (blocker bench at tt).
+     - The mute's 36 dB leaves about 2.4 mV of the blocker's 2 MHz beat
+       at the comparator (the mute bench's 0.24 mV at -50 dBm, scaled),
+       and the decisions follow it (blocker bench at tt).
      - Open: -30 dBm is at the edge of the residual limit at tt; -50 dBm
        and the other corners are not run yet.
    * - The operating point starts with one LO phase on, so the IF nodes begin
