@@ -75,10 +75,45 @@ and the fix taken. Entries that are still open say so.
        stack balance holds their mean at vcm; rx starts from this state
        at t = 0 and reaches 24.7 and 25.8 dB at tt. Any bench that holds
        the LO (the noise bench's static phase) must be checked for it.
+   * - Both stack currents stepped by 13 to 15% when the mute opened at
+       ready, and a -50 dBm tone moved the comparator input by several mV
+       during the search.
+     - The mute was an NMOS switch from the pad to ground: it moved N_CG's
+       source, so the stack ran at another operating point while muted,
+       and behind the 1 nH bond wire it took only about 14 dB off the
+       signal (13.7 dB in a static AC run with lo0 held, core bench with
+       the bias voltages fixed).
+     - The mute now shunts RF through capacitors only: 21 pF from the pad
+       to a 200 um switch, and a stack bridge of two 21 pF capacitors
+       across rf_p and rf_n with a 120 um switch between them, whose inner
+       nodes rppd holds at ground. The mute bench at tt (LO running, tone
+       of both signs) gives 36.0 dB (I) and 36.8 dB (Q) and 0.24 mV at the
+       comparator inputs from a -50 dBm tone; the stack currents differ by
+       0.3 to 0.4% between muted and unmuted and are within 0.2% of final
+       one period after the release.
+   * - The IF offset is not quite the same muted as unmuted.
+     - Shunting the pad and bridging the RF nodes changes what the LO
+       leaks to the pad and the RF nodes' ripple, which mix to DC. In the
+       mute bench at tt the IF pins move by 1.1 mV (I) and 0.6 mV (Q) at
+       the release, of which the half step, which falls at the same edge,
+       is about 0.4 mV by calculation (0.32 uA through 1.2 kohm).
+     - Open. The shift adds to the residual offset. main at tt with the
+       whole sequence gives a residual of -0.58 mV (I) and -0.75 mV (Q),
+       bias error at ready 0.09% and ready at 757 ns; the other corners
+       are not run yet.
+   * - With a -30 dBm blocker during calibration the Q residual is
+       4.77 mV at tt, against 5 mV.
+     - The mute's 36 dB leaves about 2.4 mV of the blocker's 2 MHz beat
+       at the comparator (the mute bench's 0.24 mV at -50 dBm, scaled),
+       and the decisions follow it (blocker bench at tt).
+     - Open: -30 dBm is at the edge of the residual limit at tt; -50 dBm
+       and the other corners are not run yet.
    * - The operating point starts with one LO phase on, so the IF nodes begin
        far apart.
      - The LO sources start at their first phase.
-     - They settle within about 20 ns; every fit starts after 60 ns.
+     - They settle within about 20 ns; every fit starts after 60 ns. The
+       LO now starts with every phase high instead (see the note on the
+       reversed-tone rx fit below).
 
 2 Bias, IF load and transimpedance stage
 ========================================
@@ -269,6 +304,18 @@ and the fix taken. Entries that are still open say so.
    * - Failure
      - Cause
      - Fix
+   * - The first static AC run of the whole analog top found the bias
+       block off (the stack at 0.2 to 0.4 mA).
+     - ngspice's operating point settles in the beta multiplier's zero
+       state when nothing starts it.
+     - Mute sizing on the core with the bias voltages fixed and an ideal
+       transimpedance stand-in, as in the core bench; the result confirmed
+       with the LO running in the mute bench.
+   * - A dev bench stopped at its first MOS device.
+     - The kit's PSP models are OSDI modules, which signoff loads through
+       its own .spiceinit; a deck run by hand has none.
+     - Dev runs start in a folder holding a .spiceinit with the kit's osdi
+       lines.
    * - The calibration logic never left reset in ngspice.
      - d_cosim passes only changes of its inputs, so an enable that is low
        from time zero never reached the logic as an edge.
