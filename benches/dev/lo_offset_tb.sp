@@ -4,11 +4,13 @@ IF offset per picosecond of LO pulse-width difference
 * ==============================================================
 * The receiver of the rx bench, no RF tone, trim at midscale. Three
 * runs: the LO as in the surroundings, then lo0 alone and lo90 alone
-* widened by about 2 ps (tanh threshold lowered by 0.01084). Pulse widths
-* are read at the buffered gates, and the change of each branch's
-* differential IF offset is divided by the change of its pulse-width
-* difference: lo0 less lo180 for I, lo90 less lo270 for Q. Adjacent
-* phases are widened in separate runs because their overlaps interact.
+* widened (tanh threshold lowered by 0.01084: about 2 ps at the pin and
+* 3.4 ps at the buffered gate at tt). Pulse widths are read at the
+* buffered gates, and the change of each branch's differential IF offset
+* is divided by the change of its pulse-width difference: lo0 less lo180
+* for I, lo90 less lo270 for Q. Adjacent phases are widened in separate
+* runs because their overlaps interact: widening one phase also moves
+* the other branch's offset. Run from benches/dev with ngspice -b.
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
