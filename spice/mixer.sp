@@ -8,11 +8,13 @@
 * quad's sources sit at vcm, so it gets 45 um against the lower quad's
 * 30 um. In rx at tt the lower quad drops about 0.11 V and the upper about
 * 0.19 V, which keeps P_CS in saturation there; at ss_cold the upper quad
-* is short of gate drive. Each driver sees about 0.1 pF of switch gate and
-* has twice the first cut's drive.
+* is short of gate drive. Each driver sees about 0.1 pF of switch gate.
+* The buffers' edge-setting devices are sized for pulse-width matching
+* (see LO buffers).
 .param wswl=30u  ngswl=15  wswu=45u  ngswu=22
-.param wnlo=6u   wnen=8u   wplo=5u
-.param wdn=12u   wdp=24u
+.param wnlo=12u  lnlo=0.26u  wnen=8u
+.param wplo=10u  lplo=0.26u
+.param wdn=6u    wdp=6u
 
 * enable input inverters
 XMEAN   en_b    en      vss     vss     sg13_lv_nmos w=0.5u   l=0.13u  ng=1     as=0     ad=0
@@ -21,44 +23,70 @@ XMEBN   en_i    en_b    vss     vss     sg13_lv_nmos w=1u     l=0.13u  ng=1     
 XMEBP   en_i    en_b    vdd     vdd     sg13_lv_pmos w=2u     l=0.13u  ng=1     as=0     ad=0
 
 * LO buffers
-* The NAND threshold on the LO input is set low (strong series NMOS), so each
-* buffered phase rises early and falls late. This gives make before break at
-* every crossing. NAND and driver are PMOS bulk at vdd, NMOS bulk at vss.
+* The NAND threshold on the LO input is set low (strong series NMOS) and
+* its pull-up is weak, so each buffered phase rises early and falls late.
+* This gives make before break at every crossing. NAND and driver are PMOS
+* bulk at vdd, NMOS bulk at vss.
+* Pulse-width matching: the kit draws each device's channel length with a
+* 2 nm sigma whatever its width, which at 0.13 um moved a buffered pulse
+* by 1.3 ps per sigma through the weak pull-up alone. The pull-up and the
+* LO input NMOS therefore run at 0.26 um with twice the width (four times
+* the area at the same W/L), and each driver is built from one-finger
+* devices drawn separately, so that their length draws average. Opposite
+* phases then differ by 0.8 ps sigma at tt (lo_mismatch, 20 samples),
+* against 2.0 to 2.6 ps for the first cut, and the overlap at vdd/2 grew
+* from 24 to 54 ps.
 
 * phase 0
-XN0A    lob0    lo0     s0      vss     sg13_lv_nmos w={wnlo} l=0.13u  ng=2     as=0     ad=0
+XN0A    lob0    lo0     s0      vss     sg13_lv_nmos w={wnlo} l={lnlo} ng=2     as=0     ad=0  $ LO input, long for matching
 XN0B    s0      en_i    vss     vss     sg13_lv_nmos w={wnen} l=0.13u  ng=2     as=0     ad=0  $ static, series with LO
-XP0A    lob0    lo0     vdd     vdd     sg13_lv_pmos w={wplo} l=0.13u  ng=2     as=0     ad=0  $ weak pull-up sets the skew
+XP0A    lob0    lo0     vdd     vdd     sg13_lv_pmos w={wplo} l={lplo} ng=2     as=0     ad=0  $ weak pull-up sets the skew, long for matching
 XP0B    lob0    en_i    vdd     vdd     sg13_lv_pmos w=0.5u   l=0.13u  ng=1     as=0     ad=0
-XN0D    g0      lob0    vss     vss     sg13_lv_nmos w={wdn}  l=0.13u  ng=2     as=0     ad=0
-XP0D    g0      lob0    vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=4     as=0     ad=0  $ drives one switch per quad
+XN0Da   g0      lob0    vss     vss     sg13_lv_nmos w={wdn}  l=0.13u  ng=1     as=0     ad=0  $ driver, two separate fingers
+XN0Db   g0      lob0    vss     vss     sg13_lv_nmos w={wdn}  l=0.13u  ng=1     as=0     ad=0
+XP0Da   g0      lob0    vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0  $ driver, four separate fingers
+XP0Db   g0      lob0    vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
+XP0Dc   g0      lob0    vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
+XP0Dd   g0      lob0    vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
 XCW0    g0      vss     cparasitic c=8f                                           $ route across both quads
 
 * phase 90
-XN90A   lob90   lo90    s90     vss     sg13_lv_nmos w={wnlo} l=0.13u  ng=2     as=0     ad=0
+XN90A   lob90   lo90    s90     vss     sg13_lv_nmos w={wnlo} l={lnlo} ng=2     as=0     ad=0  $ LO input, long for matching
 XN90B   s90     en_i    vss     vss     sg13_lv_nmos w={wnen} l=0.13u  ng=2     as=0     ad=0  $ static, series with LO
-XP90A   lob90   lo90    vdd     vdd     sg13_lv_pmos w={wplo} l=0.13u  ng=2     as=0     ad=0  $ weak pull-up sets the skew
+XP90A   lob90   lo90    vdd     vdd     sg13_lv_pmos w={wplo} l={lplo} ng=2     as=0     ad=0  $ weak pull-up sets the skew, long for matching
 XP90B   lob90   en_i    vdd     vdd     sg13_lv_pmos w=0.5u   l=0.13u  ng=1     as=0     ad=0
-XN90D   g90     lob90   vss     vss     sg13_lv_nmos w={wdn}  l=0.13u  ng=2     as=0     ad=0
-XP90D   g90     lob90   vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=4     as=0     ad=0  $ drives one switch per quad
+XN90Da  g90     lob90   vss     vss     sg13_lv_nmos w={wdn}  l=0.13u  ng=1     as=0     ad=0  $ driver, two separate fingers
+XN90Db  g90     lob90   vss     vss     sg13_lv_nmos w={wdn}  l=0.13u  ng=1     as=0     ad=0
+XP90Da  g90     lob90   vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0  $ driver, four separate fingers
+XP90Db  g90     lob90   vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
+XP90Dc  g90     lob90   vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
+XP90Dd  g90     lob90   vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
 XCW90   g90     vss     cparasitic c=8f                                           $ route across both quads
 
 * phase 180
-XN180A  lob180  lo180   s180    vss     sg13_lv_nmos w={wnlo} l=0.13u  ng=2     as=0     ad=0
+XN180A  lob180  lo180   s180    vss     sg13_lv_nmos w={wnlo} l={lnlo} ng=2     as=0     ad=0  $ LO input, long for matching
 XN180B  s180    en_i    vss     vss     sg13_lv_nmos w={wnen} l=0.13u  ng=2     as=0     ad=0  $ static, series with LO
-XP180A  lob180  lo180   vdd     vdd     sg13_lv_pmos w={wplo} l=0.13u  ng=2     as=0     ad=0  $ weak pull-up sets the skew
+XP180A  lob180  lo180   vdd     vdd     sg13_lv_pmos w={wplo} l={lplo} ng=2     as=0     ad=0  $ weak pull-up sets the skew, long for matching
 XP180B  lob180  en_i    vdd     vdd     sg13_lv_pmos w=0.5u   l=0.13u  ng=1     as=0     ad=0
-XN180D  g180    lob180  vss     vss     sg13_lv_nmos w={wdn}  l=0.13u  ng=2     as=0     ad=0
-XP180D  g180    lob180  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=4     as=0     ad=0  $ drives one switch per quad
+XN180Da g180    lob180  vss     vss     sg13_lv_nmos w={wdn}  l=0.13u  ng=1     as=0     ad=0  $ driver, two separate fingers
+XN180Db g180    lob180  vss     vss     sg13_lv_nmos w={wdn}  l=0.13u  ng=1     as=0     ad=0
+XP180Da g180    lob180  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0  $ driver, four separate fingers
+XP180Db g180    lob180  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
+XP180Dc g180    lob180  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
+XP180Dd g180    lob180  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
 XCW180  g180    vss     cparasitic c=8f                                           $ route across both quads
 
 * phase 270
-XN270A  lob270  lo270   s270    vss     sg13_lv_nmos w={wnlo} l=0.13u  ng=2     as=0     ad=0
+XN270A  lob270  lo270   s270    vss     sg13_lv_nmos w={wnlo} l={lnlo} ng=2     as=0     ad=0  $ LO input, long for matching
 XN270B  s270    en_i    vss     vss     sg13_lv_nmos w={wnen} l=0.13u  ng=2     as=0     ad=0  $ static, series with LO
-XP270A  lob270  lo270   vdd     vdd     sg13_lv_pmos w={wplo} l=0.13u  ng=2     as=0     ad=0  $ weak pull-up sets the skew
+XP270A  lob270  lo270   vdd     vdd     sg13_lv_pmos w={wplo} l={lplo} ng=2     as=0     ad=0  $ weak pull-up sets the skew, long for matching
 XP270B  lob270  en_i    vdd     vdd     sg13_lv_pmos w=0.5u   l=0.13u  ng=1     as=0     ad=0
-XN270D  g270    lob270  vss     vss     sg13_lv_nmos w={wdn}  l=0.13u  ng=2     as=0     ad=0
-XP270D  g270    lob270  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=4     as=0     ad=0  $ drives one switch per quad
+XN270Da g270    lob270  vss     vss     sg13_lv_nmos w={wdn}  l=0.13u  ng=1     as=0     ad=0  $ driver, two separate fingers
+XN270Db g270    lob270  vss     vss     sg13_lv_nmos w={wdn}  l=0.13u  ng=1     as=0     ad=0
+XP270Da g270    lob270  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0  $ driver, four separate fingers
+XP270Db g270    lob270  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
+XP270Dc g270    lob270  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
+XP270Dd g270    lob270  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
 XCW270  g270    vss     cparasitic c=8f                                           $ route across both quads
 
 * lower quad from rf_p
