@@ -49,7 +49,7 @@ xmix rf_p rf_n lo0 lo90 lo180 lo270 en mix_ip mix_in mix_qp mix_qn vdd 0 mixer
 .control
 set numdgt=8
 save v(vdd) v(xmix.g0) v(xmix.g90) v(xmix.g180) v(xmix.g270) v(rf_n) v(rf_p) i(vsup)
-tran 0.5p 9.3n 0 0.5p
+tran 0.5p 9.6n 0 0.5p
 let tlo = 1/2.438e9
 let th = v(vdd)[0]/2
 let nper = 8
@@ -65,28 +65,30 @@ if isup ge 0
 end
 let lo_buffer_mw = -1e3*v(vdd)[0]*isup
 * Pulse width of each phase
-* Each measure starts where its phase is low (half a period after its
-* centre), so the n-th rise and the n-th fall belong to one pulse.
+* Each pulse is taken from its own rise at vdd/2 to the next fall, from
+* the first rise after tw0, so the buffers' delay, which grows at the slow
+* corner, does not matter.
 foreach phase 0 90 180 270
-  let t0 = tw0 + ($phase/360 + 0.5)*tlo
   let acc = 0
   let n = 1
   while n le nper
-    let w = -1
-    meas tran w trig v(xmix.g$phase) val=$&th rise=$&n td=$&t0 targ v(xmix.g$phase) val=$&th fall=$&n td=$&t0
-    if w le 0
+    let tr = -1
+    let tf = -1
+    meas tran tr when v(xmix.g$phase)=$&th rise=$&n td=$&tw0
+    meas tran tf when v(xmix.g$phase)=$&th fall=1 td=$&tr
+    if tr le 0 or tf le tr
       echo "lo_mismatch: no pulse on phase $phase"
       quit 1
     end
-    let acc = acc + w
+    let acc = acc + tf - tr
     let n = n + 1
   end
   let pw$phase = acc/nper
 end
 * Overlap at each crossing
-* From the centre of the falling phase's pulse in each period, its next
-* fall less the following phase's next rise, both at vdd/2: positive is
-* make before break. The level at which the two gates cross is found too.
+* From each rise of a phase, its next fall less the following phase's
+* next rise, both at vdd/2: positive is make before break. The level at
+* which the falling gate meets the rising one is found too.
 foreach phase 0 90 180 270
   if $phase eq 0
     set other = 90
@@ -100,19 +102,19 @@ foreach phase 0 90 180 270
   if $phase eq 270
     set other = 0
   end
-  let t0 = tw0 + ($phase/360)*tlo
   let acc = 0
   let vacc = 0
   let n = 1
   while n le nper
+    let tn = -1
     let tf = -1
     let tr = -1
     let vx = -1
-    let tn = t0 + (n - 1)*tlo
+    meas tran tn when v(xmix.g$phase)=$&th rise=$&n td=$&tw0
     meas tran tf when v(xmix.g$phase)=$&th fall=1 td=$&tn
     meas tran tr when v(xmix.g$other)=$&th rise=1 td=$&tn
     meas tran vx find v(xmix.g$phase) when v(xmix.g$phase)=v(xmix.g$other) fall=1 td=$&tn
-    if tf le 0 or tr le 0 or vx le 0
+    if tn le 0 or tf le 0 or tr le 0 or vx le 0
       echo "lo_mismatch: no crossing from phase $phase"
       quit 1
     end
