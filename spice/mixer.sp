@@ -14,7 +14,7 @@
 .param wswl=30u  ngswl=15  wswu=45u  ngswu=22
 .param wnlo=12u  lnlo=0.26u  wnen=8u
 .param wplo=10u  lplo=0.26u
-.param wdn=6u    wdp=6u
+.param wdn=4.5u  wdp=4.5u
 
 * enable input inverters
 XMEAN   en_b    en      vss     vss     sg13_lv_nmos w=0.5u   l=0.13u  ng=1     as=0     ad=0
@@ -35,7 +35,10 @@ XMEBP   en_i    en_b    vdd     vdd     sg13_lv_pmos w=2u     l=0.13u  ng=1     
 * devices drawn separately, so that their length draws average. Opposite
 * phases then differ by 0.8 ps sigma at tt (lo_mismatch, 20 samples),
 * against 2.0 to 2.6 ps for the first cut, and the overlap at vdd/2 grew
-* from 24 to 54 ps.
+* from 24 to 50 ps. The longer NAND devices slow the NAND's rising edge,
+* so the drivers draw more through-current; the drivers are cut to three
+* quarters of the first cut's width to hold the supply row (18 um PMOS,
+* 9 um NMOS a phase).
 
 * phase 0
 XN0A    lob0    lo0     s0      vss     sg13_lv_nmos w={wnlo} l={lnlo} ng=2     as=0     ad=0  $ LO input, long for matching
