@@ -32,6 +32,9 @@ vq0 trim_q0 0 0
 * for the LO-commutated RF nodes: they give each stage its operating offset
 * gain (1 + R_F/Z_s) and supply the DAC's current, and their common point
 * holds the nodes' common mode as the stack balance does in operation.
+* The point is a source set to vcm after a first operating point: driven
+* from vcm by a controlled source, every operating point failed gmin and
+* source stepping and fell back on a slow transient one.
 * 691 ohm a node is the source resistance that benches/dev/source_impedance.sp
 * gives at tt (1382 ohm between the I nodes).
 .param zs=691
@@ -39,7 +42,7 @@ rzs_ip    xdut.mix_ip  common  {zs} noisy=0
 rzs_in    xdut.mix_in  common  {zs} noisy=0
 rzs_qp    xdut.mix_qp  common  {zs} noisy=0
 rzs_qn    xdut.mix_qn  common  {zs} noisy=0
-ecommon   common  0       xdut.vcm 0 1
+vcommon   common  0       0.35
 
 * Outputs
 cload_ip  if_ip 0 1p
@@ -82,6 +85,12 @@ let input_i = 0
 let input_q = 0
 let residual_i = 0
 let residual_q = 0
+let common = 0
+
+* Mixer nodes' common point at vcm
+op
+let const.common = v(xdut.vcm)
+alter vcommon dc = $&common
 
 * Uncalibrated offset and step, half-step cell off
 alter vhalf dc = 0
@@ -135,7 +144,7 @@ repeat 6
     let const.k = k - 1
   end
   if pass < 5
-    tran 20p 12n
+    tran 50p 12n
     let const.decision_i = v(cmp_i)[length(v(cmp_i)) - 1]
     let const.decision_q = v(cmp_q)[length(v(cmp_q)) - 1]
     let const.input_i = v(if_ip)[0] - v(if_in)[0]

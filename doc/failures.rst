@@ -358,3 +358,15 @@ and the fix taken. Entries that are still open say so.
        25.36 to 25.37 dB (Q) and 89.7 to 90.0 degrees over windows from
        40 to 80 ns to 80 to 110 ns, so rx and noise run pairs of 80 ns
        and fit from 40 ns.
+   * - One offset sample took about 130 CPU seconds, and its decisions
+       differed from a run whose operating points converged.
+     - The mixer nodes' common point was driven from vcm by a controlled
+       source; every operating point then failed gmin and source
+       stepping and fell back on a transient one, which can leave the
+       comparator's latch anywhere.
+     - The common point is a source set to vcm after a first operating
+       point, and every later one converges by gmin stepping. With a 50 ps
+       step ceiling on each 12 ns strobe the codes and residuals of four
+       samples at tt are those of the 20 ps run, at 37 CPU seconds a
+       sample. A 6 ns strobe run ended before the latch had settled and
+       walked the codes to the rails, so the strobe run stays 12 ns.
