@@ -49,12 +49,12 @@ xmix rf_p rf_n lo0 lo90 lo180 lo270 en mix_ip mix_in mix_qp mix_qn vdd 0 mixer
 .control
 set numdgt=8
 save v(vdd) v(xmix.g0) v(xmix.g90) v(xmix.g180) v(xmix.g270) v(rf_n) v(rf_p) i(vsup)
-tran 0.5p 9.6n 0 0.5p
+tran 2p 7.8n 0 2p
 let tlo = 1/2.438e9
 let th = v(vdd)[0]/2
 let nper = 8
-* Window of eight periods after twelve of settling
-let tw0 = 12*tlo
+* Window of eight periods after ten of settling
+let tw0 = 10*tlo
 let tw1 = tw0 + nper*tlo
 * Buffer supply power over the window
 let isup = 0
