@@ -4,6 +4,7 @@
 PYTHON  ?= python3
 BUILD   := build
 SIGNOFF := signoff/blixer.toml
+CONFIGS := signoff/core.toml signoff/blixer.toml
 
 .PHONY: all rtl test check signoff main blocker plots clean
 
@@ -31,8 +32,11 @@ test: rtl
 # item stands on signoff/pending, which is printed after the run.
 signoff: rtl
 	@mkdir -p $(BUILD)
-	signoff run $(SIGNOFF) 2>&1 | tee $(BUILD)/signoff.log
-	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) '
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config 2>&1 | tee $(BUILD)/signoff_$$name.log; \
+	    tail -n 1 $(BUILD)/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
+	done
 
 check: test signoff
 	@echo "---- signoff/pending ----"
@@ -50,6 +54,15 @@ blocker: rtl
 	signoff sim $(SIGNOFF) blocker --corner tt --at level=$(BLOCKER_LEVELS) -j 2 \
 	    --out $(BUILD)/blocker 2>&1 | tee $(BUILD)/blocker.log
 	@grep -E 'level|residual_[iq]_mv|t_ready_ns|bias_error_pct|calibration failed' $(BUILD)/blocker.log
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# a recorded run outside CI; doc/crossings.rst gives its results.
+CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+
+crossings: rtl
+	@mkdir -p $(BUILD)
+	signoff sim benches/crossings.toml startup cmfb offset lo_mismatch rx --corner $(CROSSINGS) \
+	    --samples 2 --at frf=2.44e9 --out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.log
 
 # The datasheet plot, from the main bench of the last sign-off run
 plots:
