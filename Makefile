@@ -67,7 +67,7 @@ crossings: rtl
 # The datasheet plot, from the main bench of the last sign-off run
 plots:
 	$(PYTHON) doc/plots/plot_main.py $(BUILD)/signoff/blixer/spec/main/tt/main.txt doc/main_tt.png \
-	    "main bench at tt (schematic): enable at 20 ns, -50 dBm at 2.440 GHz from time zero"
+	    "main bench at tt (schematic): enable at 10 ns, low from 110 to 150 ns, -50 dBm at 2.440 GHz from 1000 ns"
 
 clean:
 	rm -rf $(BUILD)
