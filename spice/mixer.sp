@@ -7,12 +7,16 @@
 * Every switch carries the whole stack current in its phase. The upper
 * quad's sources sit at vcm, so it gets 45 um against the lower quad's
 * 30 um. In rx at tt the lower quad drops about 0.11 V and the upper about
-* 0.19 V, which keeps P_CS in saturation there; at ss_cold the upper quad
-* is short of gate drive. Each driver sees about 0.1 pF of switch gate.
+* 0.19 V, which keeps P_CS in saturation there. At ss_cold even a gate
+* held at vdd lets a 45 um upper switch pass only 1.13 mA at vcm 0.33 V,
+* so the time each gate spends at vdd sets the quad's capacity there.
+* Wider upper switches passed less on the swing bench (0.72 mA at 60 um,
+* 0.60 mA at 75 um, against 0.79 mA), because the drivers then no longer
+* reach vdd within the pulse. Each driver sees about 0.1 pF of switch gate.
 * The buffers' edge-setting devices are sized for pulse-width matching
 * (see LO buffers).
 .param wswl=30u  ngswl=15  wswu=45u  ngswu=22
-.param wnlo=12u  lnlo=0.26u  wnen=8u
+.param wnlo=12u  lnlo=0.26u  wnen=16u
 .param wplo=10u  lplo=0.26u
 .param wdn=4.5u  wdp=4.5u
 
@@ -39,6 +43,14 @@ XMEBP   en_i    en_b    vdd     vdd     sg13_lv_pmos w=2u     l=0.13u  ng=1     
 * so the drivers draw more through-current; the drivers are cut to three
 * quarters of the first cut's width to hold the supply row (18 um PMOS,
 * 9 um NMOS a phase).
+* Slow, cold corner: the static enable NMOS in series with the LO input
+* sets, with it, how fast the NAND output falls, and so how soon the gate
+* reaches vdd. At 8 um the gates spent 66 ps of each pulse within 50 mV
+* of vdd at ss_cold and the upper quad passed 0.79 mA (swing bench, vcm
+* 0.33 V, rf_n 0.65 V); at 16 um, 85 ps and 1.12 mA. Its gate is static,
+* so it adds no switching power, only its drain junction. A stronger
+* pull-up instead swallowed the pulse at ss_cold (gate peak 0.65 to
+* 1.04 V), since the weak pull-up is what holds the pulse open.
 
 * phase 0
 XN0A    lob0    lo0     s0      vss     sg13_lv_nmos w={wnlo} l={lnlo} ng=2     as=0     ad=0  $ LO input, long for matching

@@ -21,8 +21,9 @@ xmix  rf_p rf_n lo0 lo90 lo180 lo270 en mip min mqp mqn vdd 0 mixer
 .control
 save v(xmix.g0) i(vrn) i(vrp)
 foreach vmv 0.35 0.3 0.25 0.2
+let vrpv = $vmv - 0.1
 alterparam vm=$vmv
-alterparam vrp=$vmv-0.1
+alterparam vrp=$&vrpv
 reset
 tran 1p 4n
 meas tran g0max max v(xmix.g0) from=2n to=4n

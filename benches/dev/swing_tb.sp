@@ -1,0 +1,71 @@
+LO buffer swing, overlap and power at the switch gates
+* ==============================================================
+* swing_tb.sp : switch gate swing with the mixer nodes held
+* ==============================================================
+* The mixer with the RF nodes and mixer nodes held by sources, the LO
+* pins loaded by their 20 fF routes. Prints, per mixer common mode, the
+* gate peak, the time each pulse spends within 50 mV of vdd, the pulse
+* width and overlap at vdd/2, the mean current each quad passes and the
+* buffers' supply power.
+.include ../../spice/mixer.sp
+.include ../common/surroundings.sp
+.param vm=0.33 vrn=0.6 vrp=0.23
+vsup  vdd 0 {vdd}
+ven   en  0 {vdd}
+xlo   lo0 lo90 lo180 lo270 lo_quad flo=2.438e9
+xcl0      lo0     0       cparasitic c=20f
+xcl90     lo90    0       cparasitic c=20f
+xcl180    lo180   0       cparasitic c=20f
+xcl270    lo270   0       cparasitic c=20f
+vrn   rf_n 0 {vrn}
+vrp   rf_p 0 {vrp}
+vip   mip 0 {vm}
+vin   min 0 {vm}
+vqp   mqp 0 {vm}
+vqn   mqn 0 {vm}
+xmix  rf_p rf_n lo0 lo90 lo180 lo270 en mip min mqp mqn vdd 0 mixer
+.control
+set numdgt=6
+save v(vdd) v(xmix.g0) v(xmix.g90) i(vrn) i(vrp) i(vsup)
+let tlo = 1/2.438e9
+let tw0 = 6*tlo
+let tw1 = 10*tlo
+foreach vmv 0.35 0.33 0.30 0.25
+  alterparam vm=$vmv
+  reset
+  tran 0.5p 4.2n
+  let vd = v(vdd)[0]
+  let th = vd/2
+  let tfull = vd - 0.05
+  let gpk = 0
+  let iup = 0
+  let ilo = 0
+  let isup = 0
+  let tr = -1
+  let tf = -1
+  let tr90 = -1
+  let tu = -1
+  let td = -1
+  meas tran gpk max v(xmix.g0) from=$&tw0 to=$&tw1
+  meas tran iup avg i(vrn) from=$&tw0 to=$&tw1
+  meas tran ilo avg i(vrp) from=$&tw0 to=$&tw1
+  meas tran isup avg i(vsup) from=$&tw0 to=$&tw1
+  meas tran tr when v(xmix.g0)=$&th rise=1 td=$&tw0
+  meas tran tf when v(xmix.g0)=$&th fall=1 td=$&tr
+  meas tran tr90 when v(xmix.g90)=$&th rise=1 td=$&tr
+  let twide = 0
+  if gpk gt tfull
+    meas tran tu when v(xmix.g0)=$&tfull rise=1 td=$&tw0
+    meas tran td when v(xmix.g0)=$&tfull fall=1 td=$&tu
+    let twide = 1e12*(td - tu)
+  end
+  let pulse_ps = 1e12*(tf - tr)
+  let overlap_ps = 1e12*(tf - tr90)
+  let iup_ma = -1e3*iup
+  let ilo_ma = 1e3*ilo
+  let buf_mw = -1e3*vd*isup
+  echo "vm $vmv peak $&gpk full_ps $&twide pulse_ps $&pulse_ps overlap_ps $&overlap_ps upper_ma $&iup_ma lower_ma $&ilo_ma buffer_mw $&buf_mw"
+end
+rusage cputime
+.endc
+.end
