@@ -47,19 +47,42 @@ and the fix taken. Entries that are still open say so.
      - The upper quad's sources sit at the mixer common mode (0.35 to 0.40
        V), so its 45 um switches get too little gate drive at the slow,
        cold corner to carry the P_CS current, as the first cut had shown
-       for 10 um switches.
-     - Partly open. The mixer common mode now comes from a replica of N_CG
-       and a lower switch (0.326 V at ss_cold, 0.350 V at tt, 0.397 V at
-       ff_hot) and the stack balance holds the nodes there. With the LO
-       held (static bench at ss_cold) that gives the upper switch 0.23 V
-       of overdrive and N_CG 0.046 V over V_DSsat. With the LO running
-       rx at ss_cold still collapses (13.8 dB I, 11.6 dB Q, rf_n at
-       1.02 V): the switch gates peak at 0.93 V of 1.08 V, so the upper
-       quad passes on average only 23 to 400 uA for a mixer common mode
-       of 0.35 to 0.20 V with rf_n held at 0.6 V (LO bench at ss_cold),
-       against about 1.3 mA needed; at tt the gates reach 1.23 V and the
-       same quad passes 2.7 mA at 0.35 V. The LO buffers' swing at the
-       slow, cold corner is the limit now, not the common mode.
+       for 10 um switches. With the first cut's LO buffers the switch
+       gates also peaked at only 0.93 V of 1.08 V.
+     - The mixer common mode now comes from a replica of N_CG and a
+       lower switch (0.326 V at ss_cold, 0.350 V at tt, 0.397 V at
+       ff_hot) and the stack balance holds the nodes there. With the
+       buffers sized for matching the gates reach vdd at ss_cold, but a
+       45 um upper switch held at vdd passes only 1.13 mA at 0.33 V
+       (switch bench at ss_cold), so the time each gate spends at vdd
+       sets the quad's capacity. The LO buffer's enable NMOS, in series
+       with the LO input, was doubled to 16 um: the gates spend 85 ps of
+       each pulse within 50 mV of vdd against 66 ps, and the upper quad
+       passes 1.12 mA against 0.79 mA (swing bench, ss_cold, vcm 0.33 V,
+       rf_n 0.65 V). rx at 2.44 GHz then gives 21.6 dB (I) and 22.1 dB
+       (Q) at ss_cold with P_CS 0.44 V and N_CG 0.059 V over V_DSsat,
+       against 20.5 and 20.9 dB with the 8 um footer, and 25.8 and
+       26.2 dB at tt. N_CG's margin at ss_cold is still thin.
+   * - Wider upper switches lowered the upper quad's capacity at ss_cold:
+       0.72 mA at 60 um and 0.60 mA at 75 um against 0.79 mA at 45 um.
+     - The LO drivers no longer reach vdd within the 25% pulse (gate peak
+       1.07 and 1.04 V), and the quad's current at the slow, cold corner
+       comes almost all from the time the gate spends at vdd.
+     - Switch widths kept; the gates are brought to vdd sooner instead
+       (enable footer, above).
+   * - A stronger NAND pull-up in the LO buffer (20 to 30 um) swallowed the
+       pulse at ss_cold: gate peak 0.65 to 1.04 V, no overlap.
+     - The NAND's output falls slowly through its series NMOS at the slow
+       corner; the weak pull-up is what keeps the pulse open until the
+       driver has switched.
+     - Pull-up kept weak; the series NMOS made faster (enable footer).
+   * - A four-stage tapered LO buffer (small NAND, skew inverter with a
+       weak long NMOS, predriver, driver) gave a gate peak of only 0.78 V
+       at ss_cold, or a full swing only with 73 ps of overlap.
+     - Each stage's PMOS edge took 50 to 70 ps at ss_cold at a fanout of
+       2 to 3, so the chain's rise-fall differences narrow the 102 ps
+       pulse before it reaches the driver.
+     - Not taken; the two-stage buffer is kept.
    * - The mixer common mode replica held vcm at 0.77 V at ss_cold.
      - Its lower-switch replica was 0.3 um wide at 20 uA; narrow-width
        and body effect left it in saturation with 0.5 V across it.

@@ -1,4 +1,4 @@
-LO buffer swing, overlap and power at the switch gates
+LO buffer waveforms over one period
 * ==============================================================
 * wave_tb.sp : LO buffer waveforms for one period
 * ==============================================================
