@@ -61,8 +61,12 @@ and the fix taken. Entries that are still open say so.
        passes 1.12 mA against 0.79 mA (swing bench, ss_cold, vcm 0.33 V,
        rf_n 0.65 V). rx at 2.44 GHz then gives 21.6 dB (I) and 22.1 dB
        (Q) at ss_cold with P_CS 0.44 V and N_CG 0.059 V over V_DSsat,
-       against 20.5 and 20.9 dB with the 8 um footer, and 25.8 and
-       26.2 dB at tt. N_CG's margin at ss_cold is still thin.
+       against 20.5 and 20.9 dB with the 8 um footer; 25.8 and 26.2 dB
+       at tt, 26.2 and 26.4 dB at ff_hot. rf_n rises 23 mV at a phase
+       change at ss_cold, 14 mV at tt and 32 mV at ff_hot. Supply power
+       at tt is 6.68 mW at 2.44 GHz and 6.73 mW at 2.4835 GHz. Only
+       2.44 GHz was run at ss_cold and ff_hot. N_CG's margin at ss_cold
+       is still thin.
    * - Wider upper switches lowered the upper quad's capacity at ss_cold:
        0.72 mA at 60 um and 0.60 mA at 75 um against 0.79 mA at 45 um.
      - The LO drivers no longer reach vdd within the 25% pulse (gate peak
