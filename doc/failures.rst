@@ -65,8 +65,11 @@ and the fix taken. Entries that are still open say so.
        at tt, 26.2 and 26.4 dB at ff_hot. rf_n rises 23 mV at a phase
        change at ss_cold, 14 mV at tt and 32 mV at ff_hot. Supply power
        at tt is 6.68 mW at 2.44 GHz and 6.73 mW at 2.4835 GHz. Only
-       2.44 GHz was run at ss_cold and ff_hot. N_CG's margin at ss_cold
-       is still thin.
+       2.44 GHz was run at ss_cold and ff_hot. The pulse-width sigma
+       between opposite phases stays 0.78 / 0.81 ps at tt and is 0.95 /
+       1.07 ps at ss_cold (lo_mismatch, 20 samples); the buffers take
+       2.86 mW at tt on that bench. N_CG's margin at ss_cold is still
+       thin.
    * - Wider upper switches lowered the upper quad's capacity at ss_cold:
        0.72 mA at 60 um and 0.60 mA at 75 um against 0.79 mA at 45 um.
      - The LO drivers no longer reach vdd within the 25% pulse (gate peak

@@ -48,7 +48,10 @@ XMEBP   en_i    en_b    vdd     vdd     sg13_lv_pmos w=2u     l=0.13u  ng=1     
 * reaches vdd. At 8 um the gates spent 66 ps of each pulse within 50 mV
 * of vdd at ss_cold and the upper quad passed 0.79 mA (swing bench, vcm
 * 0.33 V, rf_n 0.65 V); at 16 um, 85 ps and 1.12 mA. Its gate is static,
-* so it adds no switching power, only its drain junction. A stronger
+* so it adds no switching power, only its drain junction. The overlap at
+* vdd/2 grows to about 60 ps at tt and 69 ps at ss_cold, and the matching
+* holds: 0.78 / 0.81 ps sigma at tt, 0.95 / 1.07 ps at ss_cold
+* (lo_mismatch, 20 samples). A stronger
 * pull-up instead swallowed the pulse at ss_cold (gate peak 0.65 to
 * 1.04 V), since the weak pull-up is what holds the pulse open.
 
