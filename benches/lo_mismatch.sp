@@ -31,7 +31,9 @@ xcl270    lo270   0       cparasitic c=20f
 * Stack stand-in
 * P_CS sources the stack current and its surplus into rf_n, N_CG sinks the
 * stack current from rf_p; each node carries about 0.15 pF of drain and
-* wire.
+* wire. At ss_cold the upper quad cannot carry the ideal 2.2 mA and rf_n
+* rises above the supply, so the stand-in excursions count at tt and
+* ff_hot only; the pulse widths are unaffected.
 vstack    stack   0       {vdd}
 ipcs      stack   rf_n    {istack+isurplus}
 incg      rf_p    0       {istack}
