@@ -70,7 +70,8 @@ case, its severity, the fix taken and the bench or run that covers it.
      - medium
      - IF pole at most 5 ns, two RC sections of about 2.5 ns at each
        comparator input.
-     - wake prints the comparator's filtered input at each strobe.
+     - main prints the comparator's filtered input at each strobe (the
+       wake bench, which did so first, is folded into main).
    * - DR-7
      - Noise deck weighted IF-side sources like RF-side ones and missed the
        RF-node division, so it read 1 to 2 dB low.
@@ -96,7 +97,7 @@ case, its severity, the fix taken and the bench or run that covers it.
      - medium
      - Enable low clears the logic at once, its rise is released through two
        flops, and enable is low at power-up.
-     - wake with a 40 ns enable low pulse during the search. The logic bench
+     - main with a 40 ns enable low pulse inside the bias wait. The logic bench
        with pulses at eight clock phases is not built yet.
 
 2 Second review
@@ -132,10 +133,10 @@ it, where one exists.
      - high
      - A 1 on a trim bit raises v(if_p) - v(if_n); half_step = 1 lowers it
        by half a step; a comparator decision of 1 means the positive side is
-       higher and clears the bit under trial. wake and main add stand-in
+       higher and clears the bit under trial. main adds stand-in
        offsets of both signs at the IF pins and give no value when the
        residual after ready exceeds 5 mV.
-     - wake, main, offset (fails on a negative step).
+     - main, offset (fails on a negative step).
    * - R2-3
      - LO pulse-width mismatch between opposite phases commutates the stack
        DC into an IF offset (about 12 mV per ps) that the static offset
@@ -156,13 +157,12 @@ it, where one exists.
      - The mute opens at ready and moves the pad's DC, so both stack currents
        step after ready while only the references were checked.
      - high
-     - Confirmed: bias_at_ready includes both stack currents, and N_CG is
-       13.4% off its final current at ready at tt. Open: releasing the mute
-       after the last decision with ready two periods later, or a mute that
-       shunts RF through a capacitor and leaves the pad's DC alone; either
-       changes the plan and goes to review first.
-     - wake (``ib_cg`` in ``bias_error_pct``); pending
-       ``blixer:spec:bias_at_ready``.
+     - Confirmed: bias_at_ready includes both stack currents, and N_CG was
+       13.4% off its final current at ready at tt. Fixed by revision 2 of
+       the plan (section 4, DR-13): the mute shunts RF through capacitors
+       alone, falls after the last decision, and ready follows three
+       periods later.
+     - main (``ib_cg`` and ``ib_cs`` in ``bias_error_pct``).
    * - R2-6
      - A shunt mute attenuates an antenna tone by only about 20 dB, so a
        -30 dBm neighbour can still move the trim.
@@ -249,7 +249,7 @@ table gives the findings.
        calibration period through a slow closed loop.
      - medium
      - R_F C_F of about 2.5 ns and a fast closed loop at every corner.
-     - wake prints the comparator input at each strobe.
+     - main prints the comparator input at each strobe.
    * - R3-9
      - The mixer's ports shared the IP pins' names, which would short the
        stage by name.

@@ -13,12 +13,15 @@ transconductor, through one switch of each 25% NMOS quad, into the mixer
 nodes and out through the NMOS common-gate transconductor whose source is
 the RF pad. The CG matches the input and the CS cancels its noise, and both
 signal currents are commutated into the same IF nodes, where a
-transimpedance stage per branch holds them at a virtual ground. Make-before-
-break LO buffers overlap neighbouring phases so that the stack current
-always finds a switch (rf_n still rises 176 mV at a phase change at tt,
-against a 50 mV target; see signoff/pending), and a 5-bit
-current-steering DAC per branch, read by a StrongARM comparator under a
-successive-approximation loop, trims the IF offset at every wake.
+transimpedance stage per branch holds them at a virtual ground. One
+stack-balance loop senses the four mixer nodes' common mode against vcm,
+which a replica of N_CG and a lower switch sets, and trims P_CS's gate, so
+the stack keeps its headroom at every corner without a sink at any mixer
+node. Make-before-break LO buffers overlap neighbouring phases so that the
+stack current always finds a switch, and a 5-bit current-steering DAC per
+branch, read by a StrongARM comparator under a successive-approximation
+loop, trims the IF offset at every wake with the RF muted through
+capacitors alone.
 
 ## Block diagram
 
@@ -29,12 +32,12 @@ successive-approximation loop, trims the IF offset at every wake.
  rf_in ----| LNA    P_CS |--- rf_n -------|  MIXER    |     | TRANSIMPEDANCE |
  (pad)   | |             |                |  8 NMOS   |=mix=| STAGE I        |== if_ip, if_in
          | |        N_CG |--- rf_p -------|  switches |     | STAGE Q        |== if_qp, if_qn
-         +-| source      |                |  LO bufs  |     |  (CM loops)    |
-         | |        mute |                +-----^-----+     +-------+--------+
+         +-| source      |                |  LO bufs  |     | (output CM)    |
+         | | mute (caps) |                +-----^-----+     +-------+--------+
          | +------^------+                      | lo0 lo90 lo180 lo270 |
-         |        | vb_cg, vb_p                                        |
+         |        | vb_cg   vb_p <-- [ STACK BALANCE ] <-- mix CM, vcm   |
          |  +-----+-----+                          +-------------------+--------+
- enable -->| BIAS      |--> references             | TRIM DAC I/Q   COMP I/Q    |
+ enable -->| BIAS      |--> vcm, references        | TRIM DAC I/Q   COMP I/Q    |
            | const-gm  |                           +-----^--------------+-------+
            +-----------+                                 | trim         | decision
  clk_cal, enable ----------------------------------> [ cal_sar ] --> ready, trim_i, trim_q, rf_mute
@@ -91,9 +94,10 @@ appears at 2 MHz once ready rises.
 
 ## Use
 
-The main job, the whole circuit at typical (enable, calibration with the LO
-running and a -50 dBm tone present, then reception), printing the ready
-time, the gain and the residual offset:
+The main job, the whole circuit at typical (enable with a 40 ns restart
+pulse inside the bias wait, calibration with the LO running and the RF
+muted, the residual offset in a stretch with no tone after ready, then a
+-50 dBm tone at 2.440 GHz and its gain):
 
     make main
 
@@ -102,9 +106,17 @@ The tests, the build and the whole sign-off, as CI runs them:
     make check
 
 `make check` compiles the calibration logic for ngspice's d_cosim, runs the
-measurement code's tests, runs `signoff run signoff/blixer.toml` and prints
-`signoff/pending`. It fails unless the verdict is SIGNOFF PASS or SIGNOFF
+measurement code's tests, runs `signoff run` on `signoff/core.toml` (the
+drawn core's own configuration) and on `signoff/blixer.toml`, and prints
+`signoff/pending`. It fails unless each verdict is SIGNOFF PASS or SIGNOFF
 OPEN.
+
+Two recorded runs stay outside CI. `make blocker` runs main at tt with an
+in-band tone present from enable at -50 and -30 dBm and prints the residual
+offset after ready. `make crossings` runs each block's shortest bench at
+the crossings of the specification's ranges (slow and cold at 1.32 V, fast
+and hot at 1.08 V, and passives at the opposite corner to the transistors);
+`doc/crossings.rst` gives the results.
 
 ## Tools
 
@@ -122,10 +134,10 @@ on the machine.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: lna, mixer, core, if_load, bias, trim_dac, comparator, and the analog top blixer_analog |
+| spice/ | one block a file: lna, mixer, core, if_load, stack_balance, bias, trim_dac, comparator, and the analog top blixer_analog |
 | rtl/ | cal_sar.sv, the calibration logic |
-| benches/ | the sign-off benches (rx, noise, wake, offset, main, cmfb, startup), their shared surroundings, the d_cosim wrapper, and development benches in dev/ |
+| benches/ | the sign-off benches (rx, noise, offset, main, cmfb, startup, lo_mismatch, match), the blocker run, the crossings configuration, their shared surroundings, the d_cosim wrapper, and development benches in dev/ |
 | blixer/ | measurement code run after the benches |
-| tests/ | tests of the measurement code; inputs in tests/cases/ |
-| signoff/ | configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| tests/ | tests of the measurement code (inputs in tests/cases/) and the planted faults (tests/faults/) |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| doc/ | design review, design failures, corner crossings, datasheet plot |
