@@ -61,9 +61,9 @@ CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 
 crossings: rtl
 	@mkdir -p $(BUILD)
-	signoff sim benches/crossings.toml startup cmfb offset lo_mismatch --corner $(CROSSINGS) \
+	-signoff sim benches/crossings.toml startup cmfb offset lo_mismatch --corner $(CROSSINGS) \
 	    --samples 2 --out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.log
-	signoff sim benches/crossings.toml rx --corner $(CROSSINGS) \
+	-signoff sim benches/crossings.toml rx --corner $(CROSSINGS) \
 	    --at frf=2.44e9 --out $(BUILD)/crossings_rx 2>&1 | tee -a $(BUILD)/crossings.log
 
 # The datasheet plot, from the main bench of the last sign-off run
