@@ -352,3 +352,63 @@ each finding with the fix taken and the run that covers it.
      - Measurement tests on a tone riding on a settling, drifting,
        rippled baseline; rx prints ``iq_gain_balance_db`` and
        ``iq_phase_deg``.
+
+5 LO pulse-width matching against the trim range
+================================================
+
+DR-14 asks whether plus and minus four sigma of the combined IF offset, the
+DC terms and the LO pulse-width term together, fits the 5-bit range. The
+figures below come from the clean-clone sign-off run of this revision
+(lo_mismatch and offset, 20 samples at each corner) and from the
+development bench of IF offset per picosecond (benches/dev/lo_offset_tb.sp,
+LO running, at tt, on a sizing of the LO buffers close to the present
+one).
+
+The table gives the measured terms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Sigma of the pulse-width difference, lo0 - lo180 / lo90 - lo270
+     - 0.78 / 0.81 ps
+     - 0.95 / 1.07 ps
+     - 0.70 / 0.75 ps
+   * - IF offset per ps of its own pair's difference, I / Q
+     - 6.85 / 6.44 mV
+     - not run
+     - not run
+   * - IF offset per ps of the other pair's difference, I / Q
+     - 3.41 / -3.62 mV
+     - not run
+     - not run
+   * - Sigma of the uncalibrated DC offset, I / Q
+     - 1.78 / 1.70 mV
+     - 1.74 / 1.77 mV
+     - 1.77 / 1.65 mV
+   * - Mean trim step (LSB)
+     - 1.43 mV
+     - 1.00 mV
+     - 1.87 mV
+
+The LO term of a branch is sqrt((6.85 s_own)^2 + (3.4 s_other)^2), with
+tt's offset per picosecond at every corner: 6.0 mV at tt and 7.5 mV at
+ss_cold. With the DC term the combined sigma is 6.3 mV at tt and 7.7 mV at
+ss_cold, so plus and minus four sigma is 25 mV and 31 mV. The range of the
+5-bit search with its half step is plus and minus 15.5 steps, 22 mV at tt
+and 15.5 mV at ss_cold. The range does not hold four sigma at either
+corner: the LO term, not the DC offset, sets it.
+
+Two things must change, and both wait for the next revision. The step
+must be set from this combined sigma at the corner where it is smallest
+(about 2 mV at ss_cold), and it must spread less over corners, since it
+now follows 1/(mu R) through the constant-gm reference (1.87 mV at ff_hot
+against 1.00 mV at ss_cold) and a larger step at ff_hot eats the residual
+budget; a DAC reference of V/R that tracks R_F would hold it. The
+pulse-width sigma is 0.8 ps at tt against the plan's 0.5 ps, because the
+kit's per-device length draw moves the weak pull-up's slow edge; a skew
+made at the input threshold with fast internal edges is the next
+candidate. The case stays on the pending list (``offset-lo-timing``).
