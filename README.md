@@ -45,52 +45,58 @@ capacitors alone.
 
 ## Results
 
-The table gives the first-cut figures. Every figure is from the schematic
-with estimated wire loads (no block is laid out yet), from the sign-off run
-`signoff run signoff/blixer.toml` of this revision (the run of `.ci/run` on
-a clean clone, report in `build/signoff/blixer/report.json`), and names its
-bench and corner: tt is 1.2 V and 27 C, ss_cold 1.08 V and -40 C with
-resistors and capacitors at their worst case, ff_hot 1.32 V and 85 C at
-their best case. Rows not yet met stand on `signoff/pending` with their
-reasons.
+Every figure below is from the schematic with estimated wire loads (no
+block is laid out yet) and comes from the clean-clone sign-off run of this
+revision, `.ci/run` with `signoff run` on both configurations (reports in
+`build/signoff/blixer/report.json` and `build/signoff/core/report.json`),
+unless the row names another run. tt is 1.2 V and 27 C, ss_cold 1.08 V and
+-40 C with resistors and capacitors at their worst case, ff_hot 1.32 V and
+85 C at their best case. The receive rows give the worst of 2.400, 2.440
+and 2.4835 GHz. Rows not yet met and parts not yet built stand on
+`signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Conversion gain I, worst channel | at least 20 dB | 27.0 dB | -5.6 dB (missed) | 26.2 dB | rx |
-| Conversion gain Q, worst channel | at least 20 dB | 25.4 dB | 13.5 dB (missed) | 26.2 dB | rx |
-| S11, worst of 2.400, 2.440, 2.4835 GHz | at most -7 dB | -13.4 dB | -11.6 dB | -11.8 dB | rx |
-| DSB noise figure, estimate | at most 9 dB | 12.4 dB (missed) | | | noise |
-| Supply power while receiving | at most 7.5 mW | 6.91 mW | | | rx |
-| Enable to ready | at most 1000 ns | 577 ns | 577 ns | 577 ns | wake |
-| Bias current error at ready | at most 2% | 13.4% (missed) | 2.8% (missed) | 15.4% (missed) | wake |
-| Residual IF offset, worst of 20 samples, I and Q | at most 5 mV | 2.78 mV | 1.62 mV | 3.65 mV | offset |
-| Uncalibrated IF offset, worst of 20 samples (reported) | none | 7.89 mV | 8.05 mV | 7.28 mV | offset |
-| Whole function: gain of I and Q after calibration, -50 dBm tone from enable | at least 20 dB | 25.4 dB | 14.1 dB (missed) | 26.3 dB | main |
-| Phase margin, worst loop of the transimpedance stage | at least 60 deg | 62.5 deg | 64.1 deg | 62.3 deg | cmfb |
-| Bias start-up, worst supply ramp | at most 500 ns | 191 ns | 384 ns | 69 ns | startup |
+| Conversion gain I | at least 20 dB | 25.81 dB | 21.47 dB | 26.22 dB | rx |
+| Conversion gain Q | at least 20 dB | 26.21 dB | 21.99 dB | 26.35 dB | rx |
+| S11 | at most -7 dB | -13.24 dB | -16.42 dB | -10.71 dB | rx |
+| S11 of the core with its IF stages | at most -7 dB | -12.90 dB | -15.68 dB | -10.56 dB | match (schematic; the row is judged on the extraction, pending) |
+| DSB noise figure, estimate | at most 9 dB | 7.47 dB | | | noise |
+| Supply power while receiving | at most 7.5 mW | 6.73 mW | | | rx |
+| Enable to ready | at most 1000 ns | MAIN_READY | | | main |
+| Bias current error at ready, both stack currents included | at most 2% | MAIN_BIAS | | | main |
+| Residual IF offset, worst of 20 samples, I and Q | at most 5 mV | 2.89 mV | 3.94 mV | 3.60 mV | offset |
+| Uncalibrated IF offset, worst of 20 samples (reported) | none | 5.04 mV | 4.89 mV | 5.13 mV | offset |
+| Whole function: gain of I and Q after calibration, tone applied after ready | at least 20 dB | MAIN_GAIN | | | main |
+| Phase margin, worst of every loop | at least 60 deg | 66.8 deg | 66.4 deg | 65.4 deg | cmfb |
+| Bias start-up, worst supply ramp | at most 500 ns | 181 ns | 341 ns | 70 ns | startup |
+| LO pulse-width difference, sigma of 20 samples, lo0 - lo180 / lo90 - lo270 (stretch) | none | 0.78 / 0.81 ps | 0.95 / 1.07 ps | 0.70 / 0.75 ps | lo_mismatch |
 
-At ss_cold the stack does not reach its operating point: the upper switch
-quad, whose sources sit at the mixer nodes' common mode, cannot carry the
-P_CS current with 1.08 V of gate drive at -40 C, so rf_n rises to 1.04 V,
-P_CS falls out of saturation and N_CG carries more than P_CS. The gain rows
-and the whole function are therefore missed there. The noise estimate is
-dominated by the transimpedance stage's own devices, which are not yet
-sized for noise. At ready the mute releases the pad, and N_CG's current
-steps by 13% at tt. Each is listed on `signoff/pending` with the further
-cases that the reviews left open.
+rx also prints the I/Q balance (at tt 0.43 dB and 90.0 degrees at
+2.44 GHz, at ss_cold 0.52 dB and 90.9 degrees) and the headroom of the
+stack over its 40 to 80 ns window. At ss_cold the mixer common mode is
+0.318 V, P_CS is 0.44 V over its V_DSsat, N_CG 0.059 V, and the conducting
+upper switch has 0.20 V of gate overdrive; at phase changes rf_n rises 23
+mV (14 mV at tt, 32 mV at ff_hot). The noise estimate at tt counts 2.55
+units of the source's noise on the RF side (P_CS 1.67) and 2.04 units on
+the IF side (the OTA input pair 1.35), against 6.94 units for 9 dB. Supply
+power at ff_hot reaches 9.9 mW; the specification bounds it at tt only.
 
-The whole-circuit main run at tt costs about 2300 CPU seconds per simulated
-microsecond (one ngspice thread, from the run's start and end times in its
-run folder). One sign-off run took 61 to 64 minutes on 8 cores (two runs), over the
-30 minutes that CI aims at; the three whole-circuit runs (rx, wake, main) at
-three corners dominate it.
+MAIN_TEXT
+
+The sign-off run's cost is given in section "Simulation cost" below.
 
 ![Enable, calibration and reception at tt](doc/main_tt.png)
 
 The plot shows the main bench at tt (`doc/plots/plot_main.py`, from the
 main bench's waveform file of the same run): stand-in offsets of +12 mV (I)
-and -8 mV (Q) are trimmed away during the search, and the -50 dBm tone
-appears at 2 MHz once ready rises.
+and -8 mV (Q) are trimmed away during the search, ready rises three
+periods after the mute's release, and the -50 dBm tone appears at 2 MHz
+once it is applied at 1000 ns.
+
+## Simulation cost
+
+COST_TEXT
 
 ## Use
 
