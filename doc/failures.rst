@@ -400,3 +400,38 @@ and the fix taken. Entries that are still open say so.
        samples at tt are those of the 20 ps run, at 37 CPU seconds a
        sample. A 6 ns strobe run ended before the latch had settled and
        walked the codes to the rails, so the strobe run stays 12 ns.
+
+5 Corner crossings
+==================
+
+The crossings of the specification's ranges were run once with
+``make crossings`` (doc/crossings.rst). The failures it found are below;
+both are open and listed on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ss, 1.32 V, -40 C the stack-balance loop has no gain (-86 dB at
+       DC) and the cmfb bench finds no crossing; the mixer common mode
+       sits 21 mV above vcm.
+     - The P_CS replica's feed alone gives P_CS more than N_CG and the
+       DACs need there, and the stack-balance amplifier can only sink
+       from vb_p (0 to 40 uA), so it rests at the end of its range.
+       ff_hot had shown the opposite end with the feed at 3 units.
+     - Open. The amplifier needs a range of both signs about a centred
+       feed (a source and a sink at vb_p), so that the loop holds at every
+       crossing rather than at the three sign-off corners alone.
+   * - At ss, 1.08 V, -40 C with the passives at their best case the
+       offset search walks to code 31 in both branches of a sample
+       (residual 19.95 mV): the comparator decides 0 with 19 mV at its
+       input.
+     - Not found yet. The PMOS StrongARM's deliberately weak tail leaves
+       little source voltage for the input pair at 1.08 V and -40 C, and
+       the IF common mode (vcm plus the output CM loop's offset) moves
+       with the passives; the decision never resolves within the strobe.
+     - Open. The comparator's input common mode and tail need a check at
+       this crossing; listed on the pending list.
