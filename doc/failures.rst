@@ -424,7 +424,17 @@ both are open and listed on the pending list.
        ff_hot had shown the opposite end with the feed at 3 units.
      - Open. The amplifier needs a range of both signs about a centred
        feed (a source and a sink at vb_p), so that the loop holds at every
-       crossing rather than at the three sign-off corners alone.
+       crossing rather than at the three sign-off corners alone. The
+       crossings run's mismatch samples of cmfb at ff, 1.08 V, 85 C and at
+       ss, 1.08 V, -40 C with best-case passives found no crossing either.
+   * - At ss, 1.08 V, -40 C with the passives at their best case the
+       receive gain falls to 12.8 dB (I) and 7.8 dB (Q) at 2.44 GHz.
+     - The mixer common mode sits at 0.347 V there, against 0.318 V at
+       ss_cold, so the upper switches get 0.18 V of gate overdrive; the
+       upper quad drops 0.65 V and P_CS leaves saturation, as at ss_cold
+       before the LO drive was strengthened.
+     - Open. The vcm replica must track the switch's threshold over the
+       passives as well, or the upper quad needs more capacity.
    * - At ss, 1.08 V, -40 C with the passives at their best case the
        offset search walks to code 31 in both branches of a sample
        (residual 19.95 mV): the comparator decides 0 with 19 mV at its

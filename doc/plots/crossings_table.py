@@ -8,6 +8,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+ROWS = ["gain_i", "gain_q", "s11", "power", "offset_residual", "offset_uncalibrated",
+        "cmfb_phase_margin", "bias_startup"]
+LOOPS = 10              # loops that the cmfb bench measures
+TT_ONLY = {"power"}     # bounded at the typical corner alone, so reported here
+
 CORNERS = {
     "ss_cold_high": "ss, 1.32 V, -40 C, passives wcs",
     "ff_hot_low": "ff, 1.08 V, 85 C, passives bcs",
@@ -39,8 +44,19 @@ def worst_values(files, specs):
     return found
 
 
+def loop_margins(folder, found):
+    """Worst phase margin of each crossing's cmfb run, from its log, where every loop printed one."""
+    for corner in CORNERS:
+        log = Path(folder) / "cmfb" / corner / "run.log"
+        if ("cmfb_phase_margin", corner) in found or not log.is_file():
+            continue
+        margins = [float(line.split("=")[1]) for line in log.read_text().splitlines() if line.startswith("phase_margin_deg =")]
+        if len(margins) == LOOPS:
+            found[("cmfb_phase_margin", corner)] = min(margins)
+
+
 def verdict(spec, value):
-    if spec.get("stretch"):
+    if spec.get("stretch") or spec["name"] in TT_ONLY:
         return "reported"
     if "min" in spec and value < spec["min"] or "max" in spec and value > spec["max"]:
         return "missed"
@@ -54,30 +70,37 @@ def table(found, specs, run):
              "specification's supply, temperature and passive ranges, besides the",
              "three sign-off corners, in " + run + ". Every figure is from the",
              "schematic with estimated wire loads, and is the worst over the run's",
-             "samples and channels. The corners are given in the first table and",
-             "the results in the second.", "",
+             "samples and channels (two mismatch samples and the nominal run where",
+             "a row has samples, and the 2.440 GHz channel). The LO-buffer bench",
+             "ran at every crossing too, and found every pulse and crossing. The",
+             "corners are given in the first table and the results in the second.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Process, supply, temperature, passives"]
     for name, text in CORNERS.items():
         lines += [f"   * - {name}", f"     - {text}"]
     lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
     lines += [f"     - {name}" for name in CORNERS]
-    for row in sorted({row for row, _ in found}):
+    for row in ROWS:
         spec = specs[row]
-        limit = f"at least {spec['min']}" if "min" in spec else f"at most {spec['max']}" if "max" in spec else "none"
-        lines += [f"   * - {row}", f"     - {limit} {spec.get('unit', '')}".rstrip()]
+        unit = spec.get("unit", "")
+        limit = f"at least {spec['min']} {unit}" if "min" in spec else f"at most {spec['max']} {unit}" if "max" in spec else "none"
+        lines += [f"   * - {row}", f"     - {limit.rstrip()}"]
         for corner in CORNERS:
             value = found.get((row, corner))
-            lines.append(f"     - {value:.4g} ({verdict(spec, value)})" if value is not None else "     - not run")
+            lines.append(f"     - {value:.4g} ({verdict(spec, value)})" if value is not None else "     - no value (the run failed)")
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
-    if len(argv) < 3:
-        sys.exit("usage: crossings_table.py RUN_NAME OUTPUT_RST VALUES_CSV [VALUES_CSV ...]")
-    run, target, *files = argv
+    if len(argv) < 4:
+        sys.exit("usage: crossings_table.py RUN_NAME OUTPUT_RST SPEC_FOLDER [SPEC_FOLDER ...]")
+    run, target, *folders = argv
+    files = [Path(folder) / "values.csv" for folder in folders]
     specs = limits(Path(__file__).resolve().parents[2] / "signoff/blixer.limits.toml")
     specs |= {row["name"]: row for row in tomllib.loads((Path(__file__).resolve().parents[2] / "signoff/blixer.toml").read_text()).get("spec", [])}
-    Path(target).write_text(table(worst_values(files, specs), specs, run))
+    found = worst_values(files, specs)
+    for folder in folders:
+        loop_margins(folder, found)
+    Path(target).write_text(table(found, specs, run))
 
 
 if __name__ == "__main__":
