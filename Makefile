@@ -4,6 +4,7 @@
 PYTHON  ?= python3
 BUILD   := build
 SIGNOFF := signoff/blixer.toml
+CONFIGS := signoff/core.toml signoff/blixer.toml
 
 .PHONY: all rtl test check signoff main blocker plots clean
 
@@ -28,16 +29,12 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
-# item stands on signoff/pending, which is printed after the run. The
-# core's configuration runs beside the main one at a lower priority, since
-# the three whole-circuit main runs set the wall time.
+# item stands on signoff/pending, which is printed after the run.
 signoff: rtl
 	@mkdir -p $(BUILD)
-	@nice -n 10 signoff run signoff/core.toml > $(BUILD)/signoff_core.log 2>&1 & core=$$!; \
-	signoff run signoff/blixer.toml 2>&1 | tee $(BUILD)/signoff_blixer.log; \
-	wait $$core; \
-	cat $(BUILD)/signoff_core.log; \
-	for name in core blixer; do \
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config 2>&1 | tee $(BUILD)/signoff_$$name.log; \
 	    tail -n 1 $(BUILD)/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
 	done
 

@@ -49,7 +49,9 @@ Every figure below is from the schematic with estimated wire loads (no
 block is laid out yet) and comes from the clean-clone sign-off run of this
 revision, `.ci/run` with `signoff run` on both configurations (reports in
 `build/signoff/blixer/report.json` and `build/signoff/core/report.json`),
-unless the row names another run. tt is 1.2 V and 27 C, ss_cold 1.08 V and
+unless the row names another run. That run was made on commit d129e2a;
+the commits after it change documents, the pending list's wording and the
+make targets that stay outside CI. Both verdicts were SIGNOFF OPEN. tt is 1.2 V and 27 C, ss_cold 1.08 V and
 -40 C with resistors and capacitors at their worst case, ff_hot 1.32 V and
 85 C at their best case. The receive rows give the worst of 2.400, 2.440
 and 2.4835 GHz. Rows not yet met and parts not yet built stand on
@@ -63,11 +65,11 @@ and 2.4835 GHz. Rows not yet met and parts not yet built stand on
 | S11 of the core with its IF stages | at most -7 dB | -12.90 dB | -15.68 dB | -10.56 dB | match (schematic; the row is judged on the extraction, pending) |
 | DSB noise figure, estimate | at most 9 dB | 7.47 dB | | | noise |
 | Supply power while receiving | at most 7.5 mW | 6.73 mW | | | rx |
-| Enable to ready | at most 1000 ns | MAIN_READY | | | main |
-| Bias current error at ready, both stack currents included | at most 2% | MAIN_BIAS | | | main |
+| Enable to ready, after a 40 ns restart inside the bias wait | at most 1000 ns | 757.3 ns | 757.3 ns | 757.3 ns | main |
+| Bias current error at ready, both stack currents included | at most 2% | 0.17% | 0.66% | 0.08% | main |
 | Residual IF offset, worst of 20 samples, I and Q | at most 5 mV | 2.89 mV | 3.94 mV | 3.60 mV | offset |
 | Uncalibrated IF offset, worst of 20 samples (reported) | none | 5.04 mV | 4.89 mV | 5.13 mV | offset |
-| Whole function: gain of I and Q after calibration, tone applied after ready | at least 20 dB | MAIN_GAIN | | | main |
+| Whole function: gain of I and Q after calibration, tone applied after ready | at least 20 dB | 25.60 dB | 20.33 dB | 26.20 dB | main |
 | Phase margin, worst of every loop | at least 60 deg | 66.8 deg | 66.4 deg | 65.4 deg | cmfb |
 | Bias start-up, worst supply ramp | at most 500 ns | 181 ns | 341 ns | 70 ns | startup |
 | LO pulse-width difference, sigma of 20 samples, lo0 - lo180 / lo90 - lo270 (stretch) | none | 0.78 / 0.81 ps | 0.95 / 1.07 ps | 0.70 / 0.75 ps | lo_mismatch |
@@ -82,7 +84,16 @@ units of the source's noise on the RF side (P_CS 1.67) and 2.04 units on
 the IF side (the OTA input pair 1.35), against 6.94 units for 9 dB. Supply
 power at ff_hot reaches 9.9 mW; the specification bounds it at tt only.
 
-MAIN_TEXT
+In main the residual offset after ready, from the stretch with no tone, is
+-0.54 and -2.20 mV (I and Q) at tt, -0.18 and 0.77 mV at ss_cold and -1.57
+and 0.01 mV at ff_hot; the worst bias current at ready is P_CS's in every
+corner. The function's gain at ss_cold is 20.33 dB, about 1.2 dB under rx
+there: main fits the tone over 80 ns after it is applied, with the offset
+from before the tone removed, and its margin at that corner is thin. The
+corner crossings of doc/crossings.rst find two cases that miss (listed on
+`signoff/pending`), and a -30 dBm tone present during calibration left a
+residual of 4.77 mV at tt in the blocker run on an earlier state of the
+design.
 
 The sign-off run's cost is given in section "Simulation cost" below.
 
@@ -96,7 +107,28 @@ once it is applied at 1000 ns.
 
 ## Simulation cost
 
-COST_TEXT
+The clean-clone run of this revision took 99 minutes of wall time and
+about 21,800 CPU seconds (user and system time of `.ci/run`, from bash's
+`time`) on this 8-core machine, against the 30 minutes and 12,000 CPU
+seconds aimed at. The table gives each bench's share, from its run
+folders' times (one ngspice thread a run).
+
+| Bench | Runs | CPU seconds | Longest run |
+|---|---|---|---|
+| main (1.1 us of the whole circuit with the logic) | 3 | 15,046 | 5,380 s at tt |
+| rx (two 80 ns runs a channel) | 9 | 3,063 | 386 s |
+| offset (DC trim search a sample) | 60 | 2,080 | 69 s |
+| match (core configuration) | 9 | 873 | 100 s |
+| noise | 1 | 486 | 486 s |
+| lo_mismatch | 60 | 371 | 9 s |
+| startup, and its planted fault | 6 | 104 | 28 s |
+| cmfb | 3 | 31 | 13 s |
+
+The main run costs about 4,500 CPU seconds per simulated microsecond,
+about twice the first cut's rate and twice rx's (about 2,100), and sets the
+wall time. The step ceiling is still 5 ps. A 2-core machine would need
+about three hours for one run, so the main run's cost is the first thing to
+cut (listed on `signoff/pending`).
 
 ## Use
 
