@@ -12,7 +12,7 @@ main : whole circuit, enable with a restart, calibrate, then receive
 * -50 dBm available from the 50 ohm port: 2 mV peak EMF
 .param emf=2m
 * Tone switched on after ready and the stretch that gives the residual;
-* the run ends at 1100 ns, five time constants of the slowest loop after ready
+* the run ends at 1100 ns, about 190 ns after ready
 .param tone_on=1000n
 
 * Supplies and pins

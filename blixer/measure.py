@@ -21,7 +21,7 @@ FIT_WINDOW = 200e-9         # sine fits: 0.4 IF periods, after settling
 RX_SETTLE = 40e-9           # reversed pairs: the LO's start and the tone's own have settled by then
 STRETCH = 30e-9             # main: no tone for this long after ready, for the residual offset
 TONE_SETTLE = 20e-9         # main: the tone's own start, left out of the gain fit
-TAIL = 150e-9               # main: five time constants of the slowest loop after ready
+TAIL = 150e-9               # main: shortest run after ready that gives the final bias currents
 FINAL_AVERAGE = 20e-9       # main: final bias currents, mean over the end of the run
 MATCH_WINDOW = 20e-9        # match: the last 20 ns of each run
 

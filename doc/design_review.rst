@@ -330,7 +330,9 @@ each finding with the fix taken and the run that covers it.
      - medium
      - rf_mute falls after the last decision and ready rises three periods
        later; bias_at_ready is judged against the mean of the last 20 ns
-       of a run that ends at least 150 ns after ready.
+       of a run that ends about 190 ns after ready. That tail is short of
+       five time constants of the stack-balance loop (about 285 ns at
+       ss_cold), which stays open on the pending list.
      - main at every corner (``bias_error_pct`` with both stack currents).
    * - DR-14
      - LO pulse-width mismatch between opposite phases, about 12 mV of IF
