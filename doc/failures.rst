@@ -339,8 +339,8 @@ and the fix taken. Entries that are still open say so.
      - ngspice's operating point settles in the beta multiplier's zero
        state when nothing starts it.
      - Mute sizing on the core with the bias voltages fixed and an ideal
-       transimpedance stand-in, as in the core bench; the result confirmed
-       with the LO running in the mute bench.
+       transimpedance stand-in, as in the core bench; the result checked
+       with the LO running in the mute bench at tt.
    * - A dev bench stopped at its first MOS device.
      - The kit's PSP models are OSDI modules, which signoff loads through
        its own .spiceinit; a deck run by hand has none.
