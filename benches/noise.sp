@@ -45,7 +45,10 @@ rreturn   ret     xdut.mix_in  {1m+(1-held)*1t} noisy=0
 * each mixer node the source resistance that the LO-commutated RF nodes
 * present, so the stage works at its operating noise gain. Their common
 * point is held at vcm: with it floating, the operating point put the
-* mixer nodes and outputs at the supply and the first stage off. Noise that
+* mixer nodes and outputs at the supply and the first stage off. It is a
+* source set to vcm after a first operating point: driven from vcm by a
+* controlled source, the operating point failed gmin and source stepping
+* and fell back on ngspice's transient one. Noise that
 * reaches the mixer nodes through the RF nodes at baseband is left out: the
 * LO commutates it to its harmonics, and it reaches the IF only through
 * duty-cycle mismatch.
@@ -57,7 +60,7 @@ rzs_ip    xdut.mix_ip  common  {zs+(1-quiet)*1t} noisy=0
 rzs_in    xdut.mix_in  common  {zs+(1-quiet)*1t} noisy=0
 rzs_qp    xdut.mix_qp  common  {zs+(1-quiet)*1t} noisy=0
 rzs_qn    xdut.mix_qn  common  {zs+(1-quiet)*1t} noisy=0
-ecommon   common  0       xdut.vcm 0 1
+vcommon   common  0       0.35
 
 * Trim at midscale
 vi4 trim_i4 0 {vdd}
@@ -92,9 +95,12 @@ reset
 noise v(if_ip,if_in) vrf lin 1 2.44e9 2.44e9 1
 print all > noise_rf.txt
 
-* IF side at the IF, every phase low
+* IF side at the IF, every phase low, common point at vcm
 alterparam lo = 2
 reset
+op
+let vcm_dc = v(xdut.vcm)
+alter vcommon dc = $&vcm_dc
 noise v(if_ip,if_in) vrf lin 1 2e6 2e6 1
 print all > noise_if.txt
 
