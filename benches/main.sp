@@ -9,6 +9,21 @@ main : whole circuit, enable with a restart, calibrate, then receive
 .param vdd=1.2
 .param frf=2.44e9
 .param lmatch=7.5n
+
+* Step control
+* The logic's event-driven instances (d_cosim and its bridges) change how
+* ngspice controls the step: at the default charge tolerance of 10 fC
+* the run took steps of about 3.6 ps at every LO edge and rejected a point
+* in five, where rx, with no event instance, runs at the 5 ps ceiling.
+* A tolerance of 100 fC gives main the same 5 ps steps (in 100 ns at tt,
+* 20,067 points and none rejected, against 33,719 and 7,808).
+.option chgtol=1e-13
+* Step ceiling 7 ps
+* Beside the 5 ps ceiling at tt and at the same charge tolerance, 7 ps gave
+* the same gain within 0.002 dB, the same ready time and residuals within
+* 0.02 mV, for four fifths of the CPU (README, section "Simulation cost").
+* Times are written with 15 digits: around a breakpoint ngspice takes steps
+* that six digits cannot tell apart.
 * -50 dBm available from the 50 ohm port: 2 mV peak EMF
 .param emf=2m
 * Tone switched on after ready and the stretch that gives the residual;
@@ -50,12 +65,13 @@ xdut rf_in lo0 lo90 lo180 lo270 clk_cal enable rf_mute half_step cmp_clk_en
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(src) v(pin) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(enable) v(ready) v(clk_cal) v(cmp_clk_en)
 save v(xdut.xcmp_i.gp) v(xdut.xcmp_i.gn) v(xdut.xcmp_q.gp) v(xdut.xcmp_q.gn)
 save @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids]
 save @n.xdut.xdac_i.xmref.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xmref.nsg13_lv_nmos[ids]
 save @n.xdut.xload_i.xmb0.nsg13_lv_nmos[ids] @n.xdut.xload_q.xmb0.nsg13_lv_nmos[ids]
-tran 5p 1100n
+tran 7p 1100n
 let tone = v(src)
 let pin = v(pin)
 let iport = (v(src) - v(pin)) / 50

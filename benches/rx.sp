@@ -54,6 +54,9 @@ xdut rf_in lo0 lo90 lo180 lo270 clk_cal enable rf_mute half_step cmp_clk_en
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
+* Step ceiling 7 ps: beside the 5 ps ceiling at tt and 2.44 GHz the gains
+* moved by 0.005 and 0.010 dB and S11 by 0.003 dB, for 0.83 of the CPU
+* (README, section "Simulation cost").
 save v(src) v(pin) v(vdd) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.xcore.rf_p) v(xdut.xcore.rf_n) i(vsup)
 save @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids]
 save v(xdut.mix_ip) v(xdut.mix_in) v(xdut.mix_qp) v(xdut.mix_qn)
@@ -69,7 +72,7 @@ foreach polarity pos neg
   else
     set polarity = pos
   end
-  tran 5p 80n
+  tran 7p 80n
   let pin = v(pin)
   let iport = (v(src) - v(pin)) / 50
   let ifi = v(if_ip) - v(if_in)

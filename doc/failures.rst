@@ -400,6 +400,28 @@ and the fix taken. Entries that are still open say so.
        samples at tt are those of the 20 ps run, at 37 CPU seconds a
        sample. A 6 ns strobe run ended before the latch had settled and
        walked the codes to the rails, so the strobe run stays 12 ns.
+   * - The noise bench's IF-side operating point failed gmin and source
+       stepping and came from ngspice's transient fallback, which signoff
+       flags (clean-clone run of commit d129e2a).
+     - Its stand-ins' common point was driven from vcm by a controlled
+       source, as the offset bench's had been.
+     - The common point is a source set to vcm after a first operating
+       point. The noise run at tt converges by gmin stepping and gives
+       the same 7.47 dB (run noise_op of this session at tt).
+   * - The main run cost about 4,500 CPU seconds per simulated
+       microsecond, twice rx's rate, and set the sign-off run's wall time.
+     - Any event-driven instance (the logic's d_cosim and its bridges,
+       even one bridge pair joined to nothing) changes ngspice's step
+       control: at the default charge tolerance the run took steps of
+       about 3.6 ps at every LO edge and rejected a point in five. 100 ns
+       of main at tt took 33,719 points and 7,808 rejections where rx's
+       100 ns take 20,008 points at the 5 ps ceiling and none. trtol and
+       itl4 changed nothing; the charge tolerance did.
+     - main and blocker set chgtol to 100 fC (1e-13 C): 20,067 points
+       and no rejection in the same 100 ns, 215 against 287 seconds of
+       analysis. 30 fC still rejected 162 points in 20 ns. The figures
+       beside the 5 ps run of the clean-clone revision are in the
+       README, section "Simulation cost".
 
 5 Corner crossings
 ==================
