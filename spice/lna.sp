@@ -31,23 +31,22 @@ XMI2P   mute_g  mute_b  vdd     vdd     sg13_lv_pmos w=4u     l=0.13u  ng=2     
 * (about 7 aF/um2 to substrate) is the off-state load that the RF node sees.
 
 * pad shunt
+* The kit's MIM may not exceed 5625 um2 in one piece (MIM.g), so each
+* 21 pF capacitor is four 60 um units in parallel (m=4), the same area.
 * The pad sits behind the 1 nH bond wire (j15 ohm), so a shunt here alone
 * takes off little; with the stack bridge the mute gives 36 dB at tt.
-XCMP    rf_in   mute_p  cap_cmim     w=120u   l=120u                              $ 21 pF, -j3.1 ohm at 2.44 GHz
+XCMP    rf_in   mute_p  cap_cmim     w=60u    l=60u    m=4                        $ 21 pF, -j3.1 ohm at 2.44 GHz
 XMMP    mute_p  mute_g  vss     vss     sg13_lv_nmos w=200u   l=0.13u  ng=50    as=0     ad=0  $ wide: on-resistance sets the depth
 XRMP    mute_p  vss     vss     rppd         w=0.5u   l=40u    b=0                $ 20 kohm hold
-XCWMP   mute_p  vss     cparasitic c=100f                                         $ bottom plate
 
 * stack bridge
 * Across rf_p and rf_n the stack's signal current returns from P_CS to
 * N_CG without entering the mixer. Both inner nodes take equal charge when
 * the switch opens, which reaches the mixer nodes as common mode.
-XCMBP   rf_p    mute_bp cap_cmim     w=120u   l=120u                              $ 21 pF
-XCMBN   rf_n    mute_bn cap_cmim     w=120u   l=120u                              $ 21 pF
+XCMBP   rf_p    mute_bp cap_cmim     w=60u    l=60u    m=4                        $ 21 pF
+XCMBN   rf_n    mute_bn cap_cmim     w=60u    l=60u    m=4                        $ 21 pF
 XMMB    mute_bp mute_g  mute_bn vss     sg13_lv_nmos w=120u   l=0.13u  ng=30    as=0     ad=0  $ full drive, inner nodes at 0 V
 XRMBP   mute_bp vss     vss     rppd         w=0.5u   l=40u    b=0                $ 20 kohm hold
 XRMBN   mute_bn vss     vss     rppd         w=0.5u   l=40u    b=0
-XCWMBP  mute_bp vss     cparasitic c=100f                                         $ bottom plates
-XCWMBN  mute_bn vss     cparasitic c=100f
 
 .ends lna

@@ -66,7 +66,6 @@ XP0Da   g0      lob0    vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     
 XP0Db   g0      lob0    vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
 XP0Dc   g0      lob0    vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
 XP0Dd   g0      lob0    vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
-XCW0    g0      vss     cparasitic c=8f                                           $ route across both quads
 
 * phase 90
 XN90A   lob90   lo90    s90     vss     sg13_lv_nmos w={wnlo} l={lnlo} ng=2     as=0     ad=0  $ LO input, long for matching
@@ -79,7 +78,6 @@ XP90Da  g90     lob90   vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     
 XP90Db  g90     lob90   vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
 XP90Dc  g90     lob90   vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
 XP90Dd  g90     lob90   vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
-XCW90   g90     vss     cparasitic c=8f                                           $ route across both quads
 
 * phase 180
 XN180A  lob180  lo180   s180    vss     sg13_lv_nmos w={wnlo} l={lnlo} ng=2     as=0     ad=0  $ LO input, long for matching
@@ -92,7 +90,6 @@ XP180Da g180    lob180  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     
 XP180Db g180    lob180  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
 XP180Dc g180    lob180  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
 XP180Dd g180    lob180  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
-XCW180  g180    vss     cparasitic c=8f                                           $ route across both quads
 
 * phase 270
 XN270A  lob270  lo270   s270    vss     sg13_lv_nmos w={wnlo} l={lnlo} ng=2     as=0     ad=0  $ LO input, long for matching
@@ -105,7 +102,6 @@ XP270Da g270    lob270  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     
 XP270Db g270    lob270  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
 XP270Dc g270    lob270  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
 XP270Dd g270    lob270  vdd     vdd     sg13_lv_pmos w={wdp}  l=0.13u  ng=1     as=0     ad=0
-XCW270  g270    vss     cparasitic c=8f                                           $ route across both quads
 
 * lower quad from rf_p
 * RF node on the shared drains; width set by the RF node capacitance, not by R_on
