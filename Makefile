@@ -6,7 +6,7 @@ BUILD   := build
 SIGNOFF := signoff/blixer.toml
 CONFIGS := signoff/core.toml signoff/blixer.toml
 
-.PHONY: all rtl test check signoff main blocker plots clean
+.PHONY: all rtl layout layout-png test check signoff main blocker plots clean
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -23,6 +23,25 @@ $(BUILD)/cal_sar.vvp: rtl/cal_sar.sv benches/logic/cal_sar_cosim.sv
 	iverilog -g2012 -Wall -s cal_sar_cosim -o $@ $^
 
 # ----------------------------------------------------------------------------
+# Layout of the core: Magic draws it, KLayout adds EXTBlock over the rppd
+# ----------------------------------------------------------------------------
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.tcl layout/extblock.py
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > $(BUILD)/layout/magic.log 2>&1 \
+	    || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
+	@grep -q '^core: ' $(BUILD)/layout/magic.log || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# The layout picture of the documents
+layout-png: layout
+	$(PYTHON_EXE) doc/plots/layout_png.py $(BUILD)/layout/core.gds doc/core_layout.png
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test: rtl
@@ -30,7 +49,7 @@ test: rtl
 
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
 # item stands on signoff/pending, which is printed after the run.
-signoff: rtl
+signoff: rtl layout
 	@mkdir -p $(BUILD)
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

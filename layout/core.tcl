@@ -125,7 +125,7 @@ proc cap {top bottom a n} {
     set xt [expr {$x2 - 3.0}]
     rect metal6 [expr {$xt-1.0}] [expr {$y2-3.0}] [expr {$xt+1.0}] [expr {$y2+3.0}]
     rect metal5 [expr {$xt-1.0}] [expr {$y2+1.0}] [expr {$xt+1.0}] [expr {$y2+3.0}]
-    via via5 $xt [expr {$y2+2.0}] 0.9
+    via via5 $xt [expr {$y2+2.0}] 0.5
     via via4 $xt [expr {$y2+2.0}] 0.5
     pin [dict get $row name]_up $top $xt [expr {$y2+2.0}] metal4
 }
