@@ -445,3 +445,38 @@ both are open and listed on the pending list.
        with the passives; the decision never resolves within the strobe.
      - Open. The comparator's input common mode and tail need a check at
        this crossing; listed on the pending list.
+
+6 Layout of the core
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A 120 um square MIM capacitor cannot be drawn: the kit's deck
+       refuses any MIM over 5625 um2 in one piece (MIM.g), and Magic's
+       generator clamps cap_cmim at 30 um unless its limits are lifted.
+     - The schematic's three 21 pF capacitors (mute pad shunt and stack
+       bridge) were sized as single 14,400 um2 plates.
+     - Each is four 60 um units in parallel, m=4 in the schematic, the
+       same area; LVS merges the units only when their w and l agree, so
+       the schematic names the unit. The perimeter adds 0.4%.
+   * - LVS: the mute pad shunt's net and the vss port each lacked a
+       source/drain.
+     - The layout script gave the mute shunt switch mute_p as its source
+       instead of vss.
+     - Source set to vss; the layout matched.
+   * - DRC TV1.d, 30 markers: TopMetal1 enclosure of TopVia1 under 0.42 um
+       at each capacitor's top-plate exit.
+     - A 1.8 um TopVia1 area in a 2 um TopMetal1 strap: Magic fills the
+       area with cuts up to its edge.
+     - TopVia1 area cut to 1 um inside the 2 um strap; the deck is clean.
+   * - The upper quad's 45 um in 22 fingers is 2.045 um a finger, which
+       Magic rounds to its grid as 2.05 um (45.1 um in all).
+     - The schematic's width does not divide into fingers on the 5 nm
+       grid.
+     - Left as drawn: 0.2% over, within LVS's 1%; the extracted netlist
+       simulates 2.05 um fingers.
