@@ -161,9 +161,9 @@ proc endrow {} {
 # row, each row with a routing channel above and below. The pad side is on
 # the left: mute shunt, N_CG and P_CS sit at the left ends of their rows,
 # beside the capacitors that they share nets with (rf_in, g_cs, rf_p, rf_n).
-# The quads follow in the middle, lower quad then upper quad, and the four
-# LO buffers after them in one repeated pattern, so each phase's buffer is
-# drawn alike and loads its gate route alike.
+# The quads follow, lower quad then upper quad, and the four LO buffers
+# after them in one repeated pattern, so each phase's buffer is drawn
+# alike. The gate routes to the quads are not yet matched in length.
 proc floorplan {y} {
     row caps [dict get $y caps] 0
     cap rf_in   mute_p  60 2
