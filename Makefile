@@ -23,12 +23,13 @@ $(BUILD)/cal_sar.vvp: rtl/cal_sar.sv benches/logic/cal_sar_cosim.sv
 	iverilog -g2012 -Wall -s cal_sar_cosim -o $@ $^
 
 # ----------------------------------------------------------------------------
-# Layout of the core: Magic draws it, KLayout adds EXTBlock over the rppd
+# Layout of the core: Magic draws it, KLayout adds EXTBlock over the rppd,
+# Magic extracts it with parallel devices merged
 # ----------------------------------------------------------------------------
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(BUILD)/layout/core.gds
+layout: $(BUILD)/layout/core.gds $(BUILD)/layout/core_pex.spice
 
 $(BUILD)/layout/core.gds: layout/core.tcl layout/extblock.py
 	@mkdir -p $(BUILD)/layout
@@ -36,6 +37,12 @@ $(BUILD)/layout/core.gds: layout/core.tcl layout/extblock.py
 	    || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
 	@grep -q '^core: ' $(BUILD)/layout/magic.log || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# Merged flat extraction, the netlist that the benches simulate
+$(BUILD)/layout/core_pex.spice: $(BUILD)/layout/core.gds layout/pex.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pex.tcl > $(BUILD)/layout/pex.log 2>&1 \
+	    || { tail -n 20 $(BUILD)/layout/pex.log; exit 1; }
+	@grep -q '^core_pex: ' $(BUILD)/layout/pex.log || { tail -n 20 $(BUILD)/layout/pex.log; exit 1; }
 
 # The layout picture of the documents
 layout-png: layout
