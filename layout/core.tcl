@@ -246,6 +246,14 @@ floorplan $at
 # onto it in Metal2 (caps in Metal4), and a Metal4 trunk joins its tracks.
 set ports {rf_in lo0 lo90 lo180 lo270 en mute vb_cg vb_p mix_ip mix_in mix_qp mix_qn vdd vss}
 set m4 {}
+
+# Internal nets carry the schematic's flat names, so that the extracted
+# netlist has them too (benches probe xcore.rf_p and xcore.rf_n).
+proc flat {net} {
+    if {$net in $::ports || $net in {rf_p rf_n}} { return $net }
+    if {$net in {g_cg g_cs mute_p mute_bp mute_bn mute_g mute_b}} { return xlna_$net }
+    return xmix_$net
+}
 proc m4free {x y1 y2} {
     foreach seg $::m4 {
         lassign $seg sx s1 s2
@@ -297,14 +305,12 @@ foreach net [lsort [array names chans]] {
         set xb [tcl::mathfunc::max {*}$span($net,$chan)]
         rect metal3 [expr {$xa-0.3}] [expr {$yt-0.15}] [expr {$xb+0.3}] [expr {$yt+0.15}]
     }
-    if {$net in $ports} {
-        set chan [lindex $chans($net) 0]
-        set xa [tcl::mathfunc::min {*}$span($net,$chan)]
-        set yt [ytrack $chan $net]
-        box values [expr {$xa-0.3}] [expr {$yt-0.15}] [expr {$xa+0.3}] [expr {$yt+0.15}]
-        label $net c metal3
-        port make
-    }
+    set chan [lindex $chans($net) 0]
+    set xa [tcl::mathfunc::min {*}$span($net,$chan)]
+    set yt [ytrack $chan $net]
+    box values [expr {$xa-0.3}] [expr {$yt-0.15}] [expr {$xa+0.3}] [expr {$yt+0.15}]
+    label [flat $net] c metal3
+    if {$net in $ports} { port make }
 }
 
 select top cell
