@@ -2,8 +2,8 @@
 # core.tcl : layout of the LNA and mixer core
 # ============================================================================
 # Run by Magic in batch from the project root (make layout). Every device
-# comes from the kit's generators at the schematic's sizes; wires are
-# painted rectangles in microns. Writes build/layout/core.gds.
+# comes from the kit's generators at the schematic's sizes; every wire is
+# drawn net by net below. Writes build/layout/core.gds.
 
 crashbackups stop
 drc off
@@ -11,58 +11,68 @@ units microns
 load core -silent
 
 # ----------------------------------------------------------------------------
-# Wires and vias
+# Painting
 # ----------------------------------------------------------------------------
+# A flipped row (gates facing down) is drawn as its upright form mirrored
+# about the row's centre line.
+set flip 0
+set axis 0.0
+proc fy {y} { expr {$::flip ? 2.0*$::axis - $y : $y} }
 proc rect {layer x1 y1 x2 y2} {
-    if {!$::draw} return
+    set y1 [fy $y1]; set y2 [fy $y2]
     box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
     paint $layer
 }
 proc via {layer x y half} { rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
 
-# A pin: channel, net, x, start y, layer of its vertical (metal2 or metal4).
-set pins {}
-proc pin {chan net x y layer} { lappend ::pins [list $chan $net $x $y $layer] }
-
 # Place a generated cell with its own origin at x y.
+# The generator names a cell by a short hash of its parameters and draws
+# into an existing cell of that name: w 1.0 nf 1 and w 2.0 nf 5 share
+# one name, and the two devices were drawn on top of each other. A name
+# already taken by other parameters is avoided by writing w with more
+# decimals, which changes the hash and not the device.
 proc place {gen x y args} {
-    if {!$::draw} return
-    box values 0 0 0 0
+    for {set k 4} {$k < 9} {incr k} {
+        set pars [dict merge [sg13g2::${gen}_defaults] $args]
+        catch {set pars [sg13g2::${gen}_check $pars]}
+        set name ${gen}_[magic::get_gencell_hash $pars]
+        if {![info exists ::made($name)] || $::made($name) eq $pars} break
+        dict set args w [format %.${k}f [dict get $args w]]
+    }
+    set ::made($name) $pars
+    # The generator drops its cell at the box; away from every placed
+    # cell, since Magic refuses a copy on top of another.
+    box values -500 -500 -500 -500
     magic::gencell sg13g2::$gen tmp {*}$args
     select cell tmp
     set def [lindex [lindex [what -list] 2] 0 1]
     delete
-    getcell $def child 0 0 parent $x $y
+    if {$::flip} {
+        getcell $def v child 0 0 parent $x [fy $y]
+    } else {
+        getcell $def child 0 0 parent $x $y
+    }
 }
 
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
-# One MOS of nf fingers, left edge at the cursor. Gate contacts on top only,
-# bridged by a Metal1 bar; sources join in a Metal2 bus above the gate bar,
-# drains in a Metal2 bus below the diffusion. Gate and source leave upward
-# into the row's upper channel, the drain downward into its lower one.
-proc mos {model d g s w l nf} {
-    global row cursor
+# One MOS of nf fingers at the cursor. Gate contacts on one side only,
+# bridged by a Metal1 bar; sources join in a Metal2 bus beyond the gate
+# bar, drains in a Metal2 bus on the other side. Pins: pin(NAME,g|s|d).
+proc mos {name model d g s w l nf} {
+    global cursor rowy
     set wf [expr {double($w)/$nf}]
     set p  [expr {$l + 0.38}]
     set x0 [expr {$cursor + 0.9}]
     set xc [expr {$x0 + $nf*$p/2.0}]
-    set y  [dict get $row y]
-    set dt [expr {$y + $wf/2.0 - 0.095}]
-    set db [expr {$y - $wf/2.0 - 0.095}]
+    set dt [expr {$rowy + $wf/2.0 - 0.095}]
+    set db [expr {$rowy - $wf/2.0 - 0.095}]
     set xn [expr {$x0 + $nf*$p}]
     set cursor [expr {$xn + 1.2}]
-    dict set row top [expr {max([dict get $row top], $dt + 0.9)}]
-    dict set row bot [expr {min([dict get $row bot], $db - 0.9)}]
-    dict set row right $cursor
-    place $model $xc $y w $wf l $l nf $nf viagate 0 botc 0
-    # gate bar and its exit
-    set gc [expr {$dt + 0.22}]
+    place $model $xc $rowy w $wf l $l nf $nf viagate 0 botc 0
     rect metal1 [expr {$x0-0.75}] [expr {$dt+0.115}] [expr {$xn-$p/2+0.215}] [expr {$dt+0.325}]
-    via via1 [expr {$x0-0.55}] $gc 0.2
-    pin [dict get $row name]_up $g [expr {$x0-0.55}] $gc metal2
-    # source and drain buses
+    via via1 [expr {$x0-0.55}] [expr {$dt+0.22}] 0.2
     set xs {}; set xd {}
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$x0 + $i*$p}]
@@ -76,41 +86,33 @@ proc mos {model d g s w l nf} {
     }
     rect metal2 [expr {[lindex $xs 0]-0.1}] [expr {$dt+0.6}] [expr {[lindex $xs end]+0.1}] [expr {$dt+0.9}]
     rect metal2 [expr {[lindex $xd 0]-0.1}] [expr {$db-0.9}] [expr {[lindex $xd end]+0.1}] [expr {$db-0.6}]
-    pin [dict get $row name]_up $s [expr {([lindex $xs 0]+[lindex $xs end])/2.0}] [expr {$dt+0.75}] metal2
-    pin [dict get $row name]_dn $d [expr {([lindex $xd 0]+[lindex $xd end])/2.0}] [expr {$db-0.75}] metal2
+    set ::pin($name,g) [list [expr {$x0-0.55}] [fy [expr {$dt+0.22}]]]
+    set ::pin($name,s) [list [expr {([lindex $xs 0]+[lindex $xs end])/2.0}] [fy [expr {$dt+0.75}]]]
+    set ::pin($name,d) [list [expr {([lindex $xd 0]+[lindex $xd end])/2.0}] [fy [expr {$db-0.75}]]]
+    foreach t {d g s} { set ::pinnet($name,$t) [set $t] }
 }
 
-# One rppd, upright; its ends leave up and down. bar 0: contacts without
-# the bar that trips CntB.h1.
-proc res {top bottom w l} {
-    global row cursor
-    set x [expr {$cursor + 1.5}]
-    set y [dict get $row y]
+# One rppd, upright, centred at x y; pins name,t and name,b on Metal2.
+# bar 0: contacts without the bar that trips CntB.h1.
+proc res {name top bottom w l x y} {
     set e [expr {$l/2.0 + 0.28}]
-    set cursor [expr {$x + 3.0}]
-    dict set row top [expr {max([dict get $row top], $y + $e + 0.5)}]
-    dict set row bot [expr {min([dict get $row bot], $y - $e - 0.5)}]
-    dict set row right $cursor
     place rppd $x $y w $w l $l bar 0 guard 0
-    pin [dict get $row name]_up $top $x [expr {$y+$e}] metal2
-    pin [dict get $row name]_dn $bottom $x [expr {$y-$e}] metal2
+    set ::pin($name,t) [list $x [expr {$y+$e}]]
+    set ::pin($name,b) [list $x [expr {$y-$e}]]
+    set ::pinnet($name,t) $top
+    set ::pinnet($name,b) $bottom
 }
 
-# A MIM capacitor of nx by ny square units of side a, joined in parallel.
+# A MIM capacitor of n by n square units of side a from x1 y, in parallel.
 # The kit's MIM may not exceed 5625 um2 in one piece, so the 21 pF
-# capacitors are four units of 60 um. Bottom plate (Metal5) and top plate
-# (TopMetal1) each leave upward by a via stack to Metal4.
-proc cap {top bottom a n} {
-    global row cursor
+# capacitors are four units of 60 um. Each plate leaves on the top edge
+# (or the bottom edge where flipped) at its own x, through a via stack to
+# a Metal4 pad: pin(NAME,t) for the top plate, pin(NAME,b) for the bottom.
+proc cap {name top bottom a n x1 y xt xb {down 0}} {
     set pitch [expr {$a + 4.0}]
-    set x1 [expr {$cursor + 1.0}]
     set x2 [expr {$x1 + $n*$pitch - 4.0 + 1.2}]
-    set y  [dict get $row y]
     set y2 [expr {$y + $n*$pitch - 4.0 + 1.2}]
-    set cursor [expr {$x2 + 6.0}]
-    dict set row top [expr {max([dict get $row top], $y2 + 3.5)}]
-    dict set row bot [expr {min([dict get $row bot], $y)}]
-    dict set row right $cursor
+    set ::flip $down; set ::axis [expr {($y + $y2)/2.0}]
     for {set i 0} {$i < $n} {incr i} {
         for {set j 0} {$j < $n} {incr j} {
             place cap_cmim [expr {$x1 + 0.6 + $a/2.0 + $i*$pitch}] [expr {$y + 0.6 + $a/2.0 + $j*$pitch}] w $a l $a wmax 0 lmax 0
@@ -118,203 +120,433 @@ proc cap {top bottom a n} {
     }
     rect metal5 $x1 $y $x2 $y2
     rect metal6 [expr {$x1+1.0}] [expr {$y+1.0}] [expr {$x2-1.0}] [expr {$y2-1.0}]
-    # bottom plate tab, top plate strap
-    rect metal5 [expr {$x1+1.0}] $y2 [expr {$x1+3.0}] [expr {$y2+3.0}]
-    via via4 [expr {$x1+2.0}] [expr {$y2+2.0}] 0.5
-    pin [dict get $row name]_up $bottom [expr {$x1+2.0}] [expr {$y2+2.0}] metal4
-    set xt [expr {$x2 - 3.0}]
+    set xt [expr {$x1 + $xt}]
+    if {$xb ne ""} {
+        set xb [expr {$x1 + $xb}]
+        rect metal5 [expr {$xb-1.0}] $y2 [expr {$xb+1.0}] [expr {$y2+3.0}]
+        via via4 $xb [expr {$y2+2.0}] 0.5
+        set ::pin($name,b) [list $xb [fy [expr {$y2+2.0}]]]
+    }
     rect metal6 [expr {$xt-1.0}] [expr {$y2-3.0}] [expr {$xt+1.0}] [expr {$y2+3.0}]
     rect metal5 [expr {$xt-1.0}] [expr {$y2+1.0}] [expr {$xt+1.0}] [expr {$y2+3.0}]
     via via5 $xt [expr {$y2+2.0}] 0.5
     via via4 $xt [expr {$y2+2.0}] 0.5
-    pin [dict get $row name]_up $top $xt [expr {$y2+2.0}] metal4
+    set ::pin($name,t) [list $xt [fy [expr {$y2+2.0}]]]
+    set ::flip 0
+    return [list $x2 $y2]
 }
 
-# A row starts at x0; its tap strip lies under the drains.
-proc row {name y x0 {tap ""}} {
-    global row cursor rows
-    if {[info exists row]} { dict set rows [dict get $row name] $row }
-    set row [dict create name $name y $y top $y bot $y right $x0 draw $::draw tap $tap left $x0]
-    set cursor $x0
+# A bottom-plate tab on a capacitor's side edge, at height y.
+proc sidetab {name x y dir} {
+    rect metal5 $x [expr {$y-1.0}] [expr {$x+3.0*$dir}] [expr {$y+1.0}]
+    set xv [expr {$x+2.0*$dir}]
+    via via4 $xv $y 0.5
+    set ::pin($name,b) [list $xv $y]
 }
-proc endrow {} {
-    global row rows
-    set tap [dict get $row tap]
-    if {$tap ne ""} {
-        lassign [expr {$tap eq "vss" ? {psd psc} : {nsd nsc}}] diff cont
-        set x1 [expr {[dict get $row left] - 1.5}]; set x2 [dict get $row right]
-        set yb [dict get $row bot]
-        rect $diff $x1 [expr {$yb-0.9}] $x2 [expr {$yb-0.3}]
-        rect $cont [expr {$x1+0.1}] [expr {$yb-0.8}] [expr {$x2-0.1}] [expr {$yb-0.4}]
-        if {$tap eq "vdd"} { rect nwell [expr {$x1-0.5}] [expr {$yb-1.4}] [expr {$x2+0.5}] [expr {[dict get $row top]-0.4}] }
-        via via1 [expr {$x1+0.5}] [expr {$yb-0.6}] 0.2
-        pin [dict get $row name]_dn $tap [expr {$x1+0.5}] [expr {$yb-0.6}] metal2
+
+# Guard ring: p+ to vss, or n+ in its own n-well to vdd; 0.6 um strips.
+proc ring {kind x1 y1 x2 y2} {
+    lassign [expr {$kind eq "vss" ? {psd psc} : {nsd nsc}}] diff cont
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1+0.6}]  $x1 [expr {$y2-0.6}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1+0.6}] $y2  [expr {$x2-0.6}] $y1 $x2 $y2] {
+        rect $diff $a $b $c $d
+        rect $cont [expr {$a+0.1}] [expr {$b+0.1}] [expr {$c-0.1}] [expr {$d-0.1}]
     }
-    if {$tap ne ""} { dict set row bot [expr {[dict get $row bot] - 1.4}] }
-    dict set rows [dict get $row name] $row
+    if {$kind eq "vdd"} { rect nwell [expr {$x1-0.6}] [expr {$y1-0.6}] [expr {$x2+0.6}] [expr {$y2+0.6}] }
+}
+
+# A tap strip, p+ (vss) or n+ (vdd), 0.6 um tall.
+proc tapstrip {kind x1 x2 y} {
+    lassign [expr {$kind eq "vss" ? {psd psc} : {nsd nsc}}] diff cont
+    rect $diff $x1 [expr {$y-0.3}] $x2 [expr {$y+0.3}]
+    rect $cont [expr {$x1+0.1}] [expr {$y-0.2}] [expr {$x2-0.1}] [expr {$y+0.2}]
+}
+
+# ----------------------------------------------------------------------------
+# Wires
+# ----------------------------------------------------------------------------
+# Metal2 and Metal4 run vertically, Metal3 horizontally. Each wire is
+# recorded with its net, so that the script stops on two nets' wires
+# drawn too close, and so that each net's drawn length can be stated.
+set wires {}
+proc wire {layer net x1 y1 x2 y2} {
+    set w [expr {$layer eq "metal4" ? 0.2 : 0.15}]
+    if {$y1 == $y2} {
+        rect $layer [expr {min($x1,$x2)-$w}] [expr {$y1-$w}] [expr {max($x1,$x2)+$w}] [expr {$y1+$w}]
+    } else {
+        rect $layer [expr {$x1-$w}] [expr {min($y1,$y2)-$w}] [expr {$x1+$w}] [expr {max($y1,$y2)+$w}]
+    }
+    lappend ::wires [list $layer $net [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
+    if {![info exists ::length($net)]} { set ::length($net) 0.0 }
+    set ::length($net) [expr {$::length($net) + abs($x2-$x1) + abs($y2-$y1)}]
+}
+
+# Metal2 from a pin to a Metal3 strap at y.
+proc drop {pin y} {
+    lassign $::pin($pin) x y0
+    set net $::pinnet($pin)
+    wire metal2 $net $x $y0 $x $y
+    via via2 $x $y 0.2
+    return $x
+}
+
+# Metal4 from a pin (through a Metal3 pad) to a Metal3 strap at y.
+proc drop4 {pin y} {
+    lassign $::pin($pin) x y0
+    set net $::pinnet($pin)
+    via via2 $x $y0 0.2
+    via via3 $x $y0 0.25
+    wire metal4 $net $x $y0 $x $y
+    via via3 $x $y 0.25
+    return $x
+}
+
+# A Metal3 strap at y over x1..x2; a Metal4 riser at x between two straps.
+proc strap {net y x1 x2} { wire metal3 $net $x1 $y $x2 $y }
+proc riser {net x y1 y2} {
+    wire metal4 $net $x $y1 $x $y2
+    via via3 $x $y1 0.25
+    via via3 $x $y2 0.25
+}
+
+# Pins dropped to one strap, which spans them and any extra x.
+proc join {net y pins {extra {}}} {
+    set xs $extra
+    foreach p $pins { lappend xs [drop $p $y] }
+    strap $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# A Metal1 ring or strip to a Metal3 strap at y: via1 at x y0, Metal2 up or down.
+proc tie {net x y0 y} {
+    via via1 $x $y0 0.2
+    wire metal2 $net $x $y0 $x $y
+    via via2 $x $y 0.2
+}
+
+# Labels: ports on their metal in the top cell, internal nets by the
+# schematic's flat names, so that the extracted netlist carries them.
+proc mark {net layer x y {port 0}} {
+    box values [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    label $net c $layer
+    if {$port} { port make }
 }
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# Bottom to top: the MIM capacitors, the resistors, the NMOS row, the PMOS
-# row, each row with a routing channel above and below. The pad side is on
-# the left: mute shunt, N_CG and P_CS sit at the left ends of their rows,
-# beside the capacitors that they share nets with (rf_in, g_cs, rf_p, rf_n).
-# The quads follow, lower quad then upper quad, and the four LO buffers
-# after them in one repeated pattern, so each phase's buffer is drawn
-# alike. The gate routes to the quads are not yet matched in length.
-proc floorplan {y} {
-    row caps [dict get $y caps] 0
-    cap rf_in   mute_p  60 2
-    cap rf_in   g_cs    60 1
-    cap g_cg    vss     45 1
-    cap rf_p    mute_bp 60 2
-    cap rf_n    mute_bn 60 2
-    endrow
-    row res [dict get $y res] 0
-    res mute_p  vss     0.5 40
-    res mute_bp vss     0.5 40
-    res mute_bn vss     0.5 40
-    res vb_cg   g_cg    1   12
-    res vb_p    g_cs    1   5.6
-    endrow
-    row nmos [dict get $y nmos] 0 vss
-    mos sg13_lv_nmos mute_p  mute_g vss     200 0.13 50
-    mos sg13_lv_nmos mute_bp mute_g mute_bn 120 0.13 30
-    mos sg13_lv_nmos rf_p    g_cg   rf_in   96  0.13 24
-    mos sg13_lv_nmos mute_b  mute   vss     0.5 0.13 1
-    mos sg13_lv_nmos mute_g  mute_b vss     2   0.13 1
-    foreach {m ph} {ip 0 qp 90 in 180 qn 270} { mos sg13_lv_nmos rf_p g$ph mix_$m 30 0.13 15 }
-    foreach {m ph} {in 0 qn 90 ip 180 qp 270} { mos sg13_lv_nmos rf_n g$ph mix_$m 45 0.13 22 }
-    mos sg13_lv_nmos en_b    en     vss     0.5 0.13 1
-    mos sg13_lv_nmos en_i    en_b   vss     1   0.13 1
-    foreach ph {0 90 180 270} {
-        mos sg13_lv_nmos lob$ph lo$ph  s$ph 12  0.26 2
-        mos sg13_lv_nmos s$ph   en_i   vss  16  0.13 2
-        mos sg13_lv_nmos g$ph   lob$ph vss  4.5 0.13 1
-        mos sg13_lv_nmos g$ph   lob$ph vss  4.5 0.13 1
-    }
-    endrow
-    row pmos [dict get $y pmos] 0 vdd
-    mos sg13_lv_pmos rf_n    g_cs   vdd     160 0.13 40
-    mos sg13_lv_pmos mute_b  mute   vdd     1   0.13 1
-    mos sg13_lv_pmos mute_g  mute_b vdd     4   0.13 2
-    mos sg13_lv_pmos en_b    en     vdd     1   0.13 1
-    mos sg13_lv_pmos en_i    en_b   vdd     2   0.13 1
-    foreach ph {0 90 180 270} {
-        mos sg13_lv_pmos lob$ph lo$ph  vdd  10  0.26 2
-        mos sg13_lv_pmos lob$ph en_i   vdd  0.5 0.13 1
-        foreach f {a b c d} { mos sg13_lv_pmos g$ph lob$ph vdd 4.5 0.13 1 }
-    }
-    endrow
+# The pad is on the left. The stack's two RF nodes meet the switch quads
+# on a vertical axis xa: rf_p, N_CG, its bridge capacitor and the lower
+# quad to the left, rf_n, P_CS, its bridge capacitor and the upper quad
+# mirrored to the right, the bridge switch on the axis between the two
+# capacitors. N_CG sits nearest the pad so that rf_in stays short;
+# g_cs, behind 5.3 pF, takes the long way to P_CS. The LO buffers sit
+# above the quads and drive a four-track gate bus between them.
+set xa 282.2
+
+# bottom: pad-side capacitor, bridge capacitors, bridge switch
+cap cmp  rf_in mute_p  60 2 0     0  122.2 3.0
+cap cmbp rf_p  mute_bp 60 2 140.0 0  122.2 {}
+cap cmbn rf_n  mute_bn 60 2 299.2 0  3.0   {}
+sidetab cmbp 265.2 104.0  1
+sidetab cmbn 299.2 120.0 -1
+
+set rowy 112.0
+set cursor [expr {$xa - 8.55}]
+mos mmb sg13_lv_nmos mute_bp mute_g mute_bn 120 0.13 30
+tapstrip vss [expr {$xa-9.0}] [expr {$xa+9.5}] 106.3
+res rmbp mute_bp vss 0.5 40 [expr {$xa-12.0}] 60.0
+res rmbn mute_bn vss 0.5 40 [expr {$xa+12.0}] 60.0
+
+# channel A, under the stack devices
+array set ya {vss 130.0 mute_g 130.9 g_cs 131.8 g_cg 132.7 rf_in 133.6 vdd 134.5}
+
+# pad side: mute shunt switch and its hold resistor, gate capacitor,
+# coupling capacitor (plates leaving downward, into channel A)
+set rowy 140.0
+set cursor 1.0
+mos mmp sg13_lv_nmos mute_p mute_g vss 200 0.13 50
+tapstrip vss -1.0 28.0 148.8
+res rmp mute_p vss 0.5 40 32.0 160.0
+cap ccg g_cg  vss  45 1 40.0 139.0 43.2 3.0 1
+cap cac rf_in g_cs 60 1 92.0 139.0 58.2 3.0 1
+res rcg vb_cg g_cg 1 12  160.0 146.0
+res rcs vb_p  g_cs 1 5.6 166.0 146.0
+
+# stack devices, flipped so that each drain faces its quad; guard rings
+set rowy 140.0; set flip 1; set axis $rowy
+set cursor [expr {$xa - 30.0 - 7.02}]
+mos ncg sg13_lv_nmos rf_p g_cg rf_in 96 0.13 24
+set cursor [expr {$xa + 30.0 - 11.1}]
+mos pcs sg13_lv_pmos rf_n g_cs vdd 160 0.13 40
+set flip 0
+ring vss [expr {$xa-30.0-8.7}] 135.1 [expr {$xa-30.0+8.5}] 144.9
+ring vdd [expr {$xa+30.0-12.8}] 135.1 [expr {$xa+30.0+12.6}] 144.9
+
+# switch quads, interdigitated
+# Lower quad (rf_p, 30 um a switch): three 5-finger segments a switch in
+# the order 0 90 180 270 180 0 270 90 270 90 180 0, so that opposite
+# phases share a centroid (0 and 180 at 5.33 segments, 90 and 270 at
+# 5.67). Upper quad (rf_n, 45 um): two 11-finger segments a switch,
+# 0 90 180 270 270 180 90 0, all four centroids on its centre.
+set yrf 147.0
+set rowy 151.5
+tapstrip vss [expr {$xa-58.0}] [expr {$xa+65.0}] 148.5
+array set lower {0 mix_ip 90 mix_qp 180 mix_in 270 mix_qn}
+array set upper {0 mix_in 90 mix_qn 180 mix_ip 270 mix_qp}
+set cursor [expr {$xa - 57.6}]
+set segs {}
+foreach {ph k} {0 a 90 a 180 a 270 a 180 b 0 b 270 b 90 b 270 c 90 c 180 c 0 c} {
+    mos sl$ph$k sg13_lv_nmos rf_p g$ph $lower($ph) 10 0.13 5
+    lappend segs sl$ph$k
+}
+set cursor [expr {$xa + 1.8}]
+foreach {ph k} {0 a 90 a 180 a 270 a 270 b 180 b 90 b 0 b} {
+    mos su$ph$k sg13_lv_nmos rf_n g$ph $upper($ph) 22.5 0.13 11
+    lappend segs su$ph$k
 }
 
-# First pass: each row's height and each channel's nets. The second pass
-# draws with the rows stacked between their channels.
-set draw 0
-floorplan {caps 0 res 0 nmos 0 pmos 0}
-set pitch 0.9
-set y 0.0
-foreach name {caps res nmos pmos} {
-    foreach side {dn up} { set nets($name,$side) {} }
+# LO buffers: NMOS row, middle channel, PMOS row (flipped), n-well tap.
+# Each phase is the same drawing moved by one pitch, so the four drive
+# alike. Both drivers are separate one-finger devices (matching).
+set yn 168.5
+set yp 184.5
+array set ym {s 175.6 vss 176.5 lo 177.4 en_i 178.3 lob 179.2 vdd 180.1}
+set ydn_lob 161.6; set ydn_s 162.5
+set yup_lob 189.0; set yup_g 189.9
+set bx0 [expr {$xa - 36.0}]
+foreach ph {0 90 180 270} {
+    set bx [expr {$bx0 + [lsearch {0 90 180 270} $ph]*18.0}]
+    set rowy $yn; set cursor $bx
+    mos nda$ph sg13_lv_nmos g$ph   lob$ph vss   4.5 0.13 1
+    mos ndb$ph sg13_lv_nmos g$ph   lob$ph vss   4.5 0.13 1
+    mos na$ph  sg13_lv_nmos lob$ph lo$ph  s$ph  12  0.26 2
+    mos nb$ph  sg13_lv_nmos s$ph   en_i   vss   16  0.13 2
+    set rowy $yp; set cursor $bx; set flip 1; set axis $yp
+    foreach f {a b c d} { mos pd$f$ph sg13_lv_pmos g$ph lob$ph vdd 4.5 0.13 1 }
+    mos pa$ph  sg13_lv_pmos lob$ph lo$ph  vdd   10  0.26 2
+    mos pb$ph  sg13_lv_pmos lob$ph en_i   vdd   0.5 0.13 1
+    set flip 0
 }
-foreach p $pins {
-    lassign $p chan net
-    lassign [split $chan _] name side
-    if {$net ni $nets($name,$side)} { lappend nets($name,$side) $net }
-}
-foreach name {caps res nmos pmos} {
-    set r [dict get $rows $name]
-    if {[llength $nets($name,dn)]} {
-        set track($name,dn) [expr {$y + 0.5}]
-        set y [expr {$y + [llength $nets($name,dn)]*$pitch + 1.0}]
-    }
-    dict set at $name [expr {$y + 1.0 - [dict get $r bot]}]
-    set y [expr {[dict get $at $name] + [dict get $r top] + 1.5}]
-    set track($name,up) [expr {$y + 0.5}]
-    set y [expr {$y + [llength $nets($name,up)]*$pitch + 1.0}]
-}
-set pins {}
-set draw 1
-floorplan $at
+
+# enable and mute inverters, NMOS under PMOS at one x
+set cx [expr {$bx0 + 72.0}]
+set rowy $yn; set cursor $cx
+mos mean sg13_lv_nmos en_b   en     vss 0.5 0.13 1
+mos mebn sg13_lv_nmos en_i   en_b   vss 1   0.13 1
+mos mi1n sg13_lv_nmos mute_b mute   vss 0.5 0.13 1
+mos mi2n sg13_lv_nmos mute_g mute_b vss 2   0.13 1
+set rowy $yp; set cursor $cx; set flip 1; set axis $yp
+mos meap sg13_lv_pmos en_b   en     vdd 1   0.13 1
+mos mebp sg13_lv_pmos en_i   en_b   vdd 2   0.13 1
+mos mi1p sg13_lv_pmos mute_b mute   vdd 1   0.13 1
+mos mi2p sg13_lv_pmos mute_g mute_b vdd 4   0.13 2
+set flip 0
+set xend [expr {$cx + 12.0}]
+tapstrip vss [expr {$bx0-1.0}] $xend 174.3
+tapstrip vdd [expr {$bx0-1.0}] $xend 191.3
+rect nwell [expr {$bx0-1.6}] 180.7 [expr {$xend+0.6}] 192.2
 
 # ----------------------------------------------------------------------------
-# Routing
+# Routes
 # ----------------------------------------------------------------------------
-# Each net has one Metal3 track in each channel that it reaches; pins drop
-# onto it in Metal2 (caps in Metal4), and a Metal4 trunk joins its tracks.
-set ports {rf_in lo0 lo90 lo180 lo270 en mute vb_cg vb_p mix_ip mix_in mix_qp mix_qn vdd vss}
-set m4 {}
+# rf_p and rf_n: one strap each under its quad, mirrored about xa; the
+# drains of the stack device and of every segment drop straight onto it,
+# and the bridge capacitor's top plate rises to it beside the axis.
+set pp {ncg,d}; set pn {pcs,d}
+foreach s $segs {
+    if {[string match sl* $s]} { lappend pp $s,d } else { lappend pn $s,d }
+}
+join rf_p $yrf $pp
+join rf_n $yrf $pn
+riser rf_p [lindex $pin(cmbp,t) 0] [lindex $pin(cmbp,t) 1] $yrf
+riser rf_n [lindex $pin(cmbn,t) 0] [lindex $pin(cmbn,t) 1] $yrf
 
-# Internal nets carry the schematic's flat names, so that the extracted
-# netlist has them too (benches probe xcore.rf_p and xcore.rf_n).
-proc flat {net} {
-    if {$net in $::ports || $net in {rf_p rf_n}} { return $net }
-    if {$net in {g_cg g_cs mute_p mute_bp mute_bn mute_g mute_b}} { return xlna_$net }
-    return xmix_$net
+# channel A: the stack devices' gates and sources, the pad side's plates
+join rf_in $ya(rf_in) {ncg,s}
+riser rf_in [lindex $pin(cmp,t) 0] [lindex $pin(cmp,t) 1] $ya(rf_in)
+riser rf_in [lindex $pin(cac,t) 0] [lindex $pin(cac,t) 1] $ya(rf_in)
+strap rf_in $ya(rf_in) [lindex $pin(cmp,t) 0] [lindex $pin(ncg,s) 0]
+join g_cg $ya(g_cg) {ncg,g rcg,b} [list [lindex $pin(ccg,t) 0]]
+riser g_cg [lindex $pin(ccg,t) 0] [lindex $pin(ccg,t) 1] $ya(g_cg)
+join g_cs $ya(g_cs) {pcs,g rcs,b} [list [lindex $pin(cac,b) 0]]
+riser g_cs [lindex $pin(cac,b) 0] [lindex $pin(cac,b) 1] $ya(g_cs)
+join vdd $ya(vdd) {pcs,s} [list [expr {$xa+30.0-12.5}] [expr {$xa+52.0}]]
+tie vdd [expr {$xa+30.0-12.5}] 135.4 $ya(vdd)
+tie vss [expr {$xa-30.0-8.4}] 135.4 $ya(vss)
+
+# mute: pad shunt, hold resistors, bridge switch, gate line
+join mute_p 136.0 {mmp,d rmp,b} [list [lindex $pin(cmp,b) 0]]
+riser mute_p [lindex $pin(cmp,b) 0] [lindex $pin(cmp,b) 1] 136.0
+join mute_bp 104.0 {mmb,d rmbp,t} [list [lindex $pin(cmbp,b) 0]]
+via via3 {*}$pin(cmbp,b) 0.25
+join mute_bn 120.0 {mmb,s rmbn,t} [list [lindex $pin(cmbn,b) 0]]
+via via3 {*}$pin(cmbn,b) 0.25
+drop mmb,g $ya(mute_g)
+drop4 mmp,g $ya(mute_g)
+set xmg [expr {$xa + 46.5}]
+strap mute_g $ya(mute_g) [lindex $pin(mmp,g) 0] $xmg
+
+# vss: channel A's strap, the pad side's column at x -1.5, the bridge
+# switch's column at xa+3, the buffers' column at xa-60
+set xv1 -1.5; set xv2 [expr {$xa+3.0}]; set xv3 [expr {$xa-60.0}]
+join vss $ya(vss) {} [list $xv1 [lindex $pin(ccg,b) 0] $xv3 $xv2]
+riser vss [lindex $pin(ccg,b) 0] [lindex $pin(ccg,b) 1] $ya(vss)
+join vss 146.5 {mmp,s} [list $xv1]
+join vss 182.0 {rmp,t} [list $xv1]
+riser vss $xv1 $ya(vss) 146.5
+riser vss $xv1 146.5 182.0
+tie vss -0.5 148.8 146.5
+join vss 36.0 {rmbp,b rmbn,b} [list $xv2]
+riser vss $xv2 36.0 $ya(vss)
+via via1 $xv2 106.3 0.2
+via via2 $xv2 106.3 0.2
+via via3 $xv2 106.3 0.25
+tie vss [expr {$xa-57.5}] 148.5 $ya(vss)
+
+# mix outputs and the gate bus over the quads
+# Tracks from the quads up: the four IF nets, then g0 g90 g180 g270.
+set ymix [dict create mix_ip 154.4 mix_in 155.3 mix_qp 156.2 mix_qn 157.1]
+set yg   [dict create 0 158.0 90 158.9 180 159.8 270 160.7]
+set xbus1 [expr {$xa - 58.0}]; set xbus2 [expr {$xa + 66.0}]
+dict for {net y} $ymix {
+    set ps {}
+    foreach s $segs { if {$pinnet($s,s) eq $net} { lappend ps $s,s } }
+    join $net $y $ps [list [expr {$xa + 70.0}]]
 }
-proc m4free {x y1 y2} {
-    foreach seg $::m4 {
-        lassign $seg sx s1 s2
-        if {abs($sx-$x) < 1.2 && $y1 < $s2 + 1.0 && $s1 < $y2 + 1.0} { return 0 }
-    }
-    return 1
+
+# buffers' own wiring, one phase after another, all alike
+foreach ph {0 90 180 270} {
+    set bx [expr {$bx0 + [lsearch {0 90 180 270} $ph]*18.0}]
+    # lob: NAND output, drivers' gates, a riser through both rows
+    set xl [expr {$bx + 12.8}]
+    join lob$ph $ydn_lob "na$ph,d" [list $xl]
+    join lob$ph $ym(lob) "nda$ph,g ndb$ph,g pda$ph,g pdb$ph,g pdc$ph,g pdd$ph,g" [list $xl]
+    join lob$ph $yup_lob "pa$ph,d pb$ph,d" [list $xl]
+    riser lob$ph $xl $ydn_lob $ym(lob)
+    riser lob$ph $xl $ym(lob) $yup_lob
+    # s: between the LO input NMOS and the enable NMOS
+    set xs [expr {$bx + 8.0}]
+    join s$ph $ydn_s "nb$ph,d" [list $xs]
+    join s$ph $ym(s) "na$ph,s" [list $xs]
+    riser s$ph $xs $ydn_s $ym(s)
+    # lo input
+    join lo$ph $ym(lo) "na$ph,g pa$ph,g"
+    # sources and tap ties
+    foreach p "nda$ph,s ndb$ph,s nb$ph,s" { drop $p $ym(vss) }
+    foreach p "pda$ph,s pdb$ph,s pdc$ph,s pdd$ph,s pa$ph,s pb$ph,s" { drop $p $ym(vdd) }
+    tie vss [expr {$bx + 11.3}] 174.3 $ym(vss)
+    set xt [expr {$bx + 16.0}]
+    via via1 $xt 191.3 0.2; via via2 $xt 191.3 0.2
+    riser vdd $xt 191.3 $ym(vdd)
+    foreach p "nb$ph,g pb$ph,g" { drop $p $ym(en_i) }
 }
-proc ytrack {chan net} {
-    lassign [split $chan _] name side
-    expr {$::track($name,$side) + [lsearch $::nets($name,$side) $net]*$::pitch}
+strap vss  $ym(vss)  $xv3 $xend
+strap en_i $ym(en_i) [expr {$bx0}] [expr {$cx + 3.6}]
+strap vdd  $ym(vdd)  $bx0 [expr {$xa + 52.0}]
+riser vss $xv3 $ya(vss) $ym(vss)
+riser vdd [expr {$xa + 52.0}] $ya(vdd) $ym(vdd)
+
+# inverters: gates joined straight through, outputs by risers
+foreach {n p} {mean meap mebn mebp mi1n mi1p mi2n mi2p} {
+    lassign $pin($n,g) x y1
+    wire metal2 $pinnet($n,g) $x $y1 $x [lindex $pin($p,g) 1]
+    drop $n,s $ym(vss)
+    drop $p,s $ym(vdd)
 }
-foreach p $pins {
-    lassign $p chan net x y layer
-    set yt [ytrack $chan $net]
-    lappend span($net,$chan) $x
-    if {$layer eq "metal2"} {
-        rect metal2 [expr {$x-0.15}] $y [expr {$x+0.15}] $yt
-        via via2 $x $yt 0.2
-    } else {
-        rect metal4 [expr {$x-0.2}] $y [expr {$x+0.2}] $yt
-        via via3 $x $yt 0.25
-        lappend m4 [list $x $y $yt]
-    }
+# Each output's riser stands beside the devices, with a Metal3 jog to
+# the next inverter's gate line.
+foreach {net n p x next} [list en_b mean meap [expr {$cx-0.5}] mebn mute_b mi1n mi1p [expr {$cx+7.0}] mi2n] {
+    join $net $ydn_lob "$n,d" [list $x]
+    join $net $yup_lob "$p,d" [list $x]
+    riser $net $x $ydn_lob 177.4
+    riser $net $x 177.4 $yup_lob
+    set xg [lindex $pin($next,g) 0]
+    strap $net 177.4 $x $xg
+    via via2 $xg 177.4 0.2
 }
-foreach key [lsort [array names span]] {
-    lassign [split $key ,] net chan
-    lappend chans($net) $chan
+drop4 mebn,d $ym(en_i)
+drop4 mebp,d $ym(en_i)
+join mute_g $ydn_s {mi2n,d} [list $xmg]
+join mute_g $yup_g {mi2p,d} [list $xmg]
+riser mute_g $xmg $ydn_s $yup_g
+riser mute_g $xmg $ya(mute_g) $ydn_s
+
+# gate bus
+# Each phase: the bus track over the whole quad row, five segment gate
+# taps in Metal2, two driver drains and the PMOS drivers' riser in
+# Metal4. The tracks lie at different heights, so the drawn lengths came
+# to 207.18, 209.88, 212.58 and 215.28 um (g0, g90, g180, g270); a stub
+# on each shorter bus's right end makes all four 215.28 um, with the same
+# five gates and two drivers on each.
+foreach ph {0 90 180 270} {
+    set y [dict get $yg $ph]
+    foreach s $segs { if {$pinnet($s,g) eq "g$ph"} { drop $s,g $y } }
+    drop4 nda$ph,d $y
+    drop4 ndb$ph,d $y
+    join g$ph $yup_g "pda$ph,d pdb$ph,d pdc$ph,d pdd$ph,d"
+    riser g$ph [lindex $pin(nda$ph,d) 0] [lindex $pin(nda$ph,d) 1] $yup_g
+    strap g$ph $y $xbus1 $xbus2
 }
-foreach net [lsort [array names chans]] {
-    set ys {}; set xs {}
-    foreach chan $chans($net) {
-        lappend ys [ytrack $chan $net]
-        lappend xs {*}$span($net,$chan)
-    }
-    set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
-    if {[llength $ys] > 1} {
-        set xm [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs])/2.0}]
-        for {set k 0} {![m4free [set xt [expr {$xm + (($k%2)*2-1)*($k/2)*1.3}]] $y1 $y2]} {incr k} {}
-        lappend m4 [list $xt $y1 $y2]
-        rect metal4 [expr {$xt-0.2}] $y1 [expr {$xt+0.2}] $y2
-        foreach chan $chans($net) {
-            lappend span($net,$chan) $xt
-            via via3 $xt [ytrack $chan $net] 0.25
+set longest 0
+foreach ph {0 90 180 270} { set longest [expr {max($longest, $length(g$ph))}] }
+foreach ph {0 90 180 270} {
+    set stub [expr {$longest - $length(g$ph)}]
+    if {$stub > 0.01} { strap g$ph [dict get $yg $ph] $xbus2 [expr {$xbus2 + $stub}] }
+    puts [format "gate route g%s: %.2f um, stub %.2f um" $ph $length(g$ph) $stub]
+}
+foreach net {rf_p rf_n rf_in} { puts [format "route %s: %.2f um" $net $length($net)] }
+
+# ----------------------------------------------------------------------------
+# Labels
+# ----------------------------------------------------------------------------
+mark rf_in  metal3 [lindex $pin(cmp,t) 0] $ya(rf_in) 1
+mark vss    metal3 $xv1 $ya(vss) 1
+mark vdd    metal3 [expr {$xa+52.0}] $ya(vdd) 1
+mark vb_cg  metal2 {*}$pin(rcg,t) 1
+mark vb_p   metal2 {*}$pin(rcs,t) 1
+foreach ph {0 90 180 270} {
+    mark lo$ph metal3 [lindex $pin(na$ph,g) 0] $ym(lo) 1
+    mark xmix_g$ph   metal3 $xbus1 [dict get $yg $ph]
+    mark xmix_lob$ph metal3 [lindex $pin(na$ph,d) 0] $ydn_lob
+    mark xmix_s$ph   metal3 [lindex $pin(nb$ph,d) 0] $ydn_s
+}
+mark en   metal2 [lindex $pin(mean,g) 0] $ym(s) 1
+mark mute metal2 [lindex $pin(mi1n,g) 0] $ym(s) 1
+dict for {net y} $ymix { mark $net metal3 [expr {$xa + 70.0}] $y 1 }
+mark rf_p         metal3 [lindex $pin(ncg,d) 0] $yrf
+mark rf_n         metal3 [lindex $pin(pcs,d) 0] $yrf
+mark xlna_g_cg    metal3 [lindex $pin(ncg,g) 0] $ya(g_cg)
+mark xlna_g_cs    metal3 [lindex $pin(pcs,g) 0] $ya(g_cs)
+mark xlna_mute_p  metal3 [lindex $pin(mmp,d) 0] 136.0
+mark xlna_mute_bp metal3 [lindex $pin(mmb,d) 0] 104.0
+mark xlna_mute_bn metal3 [lindex $pin(mmb,s) 0] 120.0
+mark xlna_mute_g  metal3 $xmg $ya(mute_g)
+mark xlna_mute_b  metal3 [lindex $pin(mi1n,d) 0] $ydn_lob
+mark xmix_en_b    metal3 [lindex $pin(mean,d) 0] $ydn_lob
+mark xmix_en_i    metal3 $bx0 $ym(en_i)
+
+# ----------------------------------------------------------------------------
+# Spacing check
+# ----------------------------------------------------------------------------
+# Wires of two nets on one layer closer than 0.7 um between centre lines
+# (a via pad and the spacing rule) stop the script.
+set clash 0
+set n [llength $wires]
+for {set i 0} {$i < $n} {incr i} {
+    lassign [lindex $wires $i] l1 n1 ax1 ay1 ax2 ay2
+    for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+        lassign [lindex $wires $j] l2 n2 bx1 by1 bx2 by2
+        if {$l1 ne $l2 || $n1 eq $n2} continue
+        if {$ax1 < $bx2 + 0.7 && $bx1 < $ax2 + 0.7 && $ay1 < $by2 + 0.7 && $by1 < $ay2 + 0.7} {
+            puts "clash: $l1 $n1 ($ax1 $ay1 $ax2 $ay2) and $n2 ($bx1 $by1 $bx2 $by2)"
+            incr clash
         }
     }
-    foreach chan $chans($net) {
-        set yt [ytrack $chan $net]
-        set xa [tcl::mathfunc::min {*}$span($net,$chan)]
-        set xb [tcl::mathfunc::max {*}$span($net,$chan)]
-        rect metal3 [expr {$xa-0.3}] [expr {$yt-0.15}] [expr {$xb+0.3}] [expr {$yt+0.15}]
-    }
-    set chan [lindex $chans($net) 0]
-    set xa [tcl::mathfunc::min {*}$span($net,$chan)]
-    set yt [ytrack $chan $net]
-    box values [expr {$xa-0.3}] [expr {$yt-0.15}] [expr {$xa+0.3}] [expr {$yt+0.15}]
-    label [flat $net] c metal3
-    if {$net in $ports} { port make }
 }
+if {$clash} { puts "clashes: $clash"; quit -noprompt }
 
 select top cell
 file mkdir build/layout
 gds write build/layout/core.gds
-puts "core: [llength $pins] pins"
+puts "core: [llength $wires] wires"
 quit -noprompt
