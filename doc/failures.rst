@@ -480,3 +480,29 @@ both are open and listed on the pending list.
        grid.
      - Left as drawn: 0.2% over, within LVS's 1%; the extracted netlist
        simulates 2.05 um fingers.
+   * - The merged extraction of the core (Magic's own, parallel devices
+       merged) held no rppd: the five resistors were missing.
+     - EXTBlock was added to the GDS in the top cell only. Magic reads
+       each GDS cell's layers apart, so the resistor cells came back as
+       plain poly.
+     - EXTBlock is inserted in each resistor's own cell; the merged
+       netlist holds all five and matches the schematic.
+   * - DRC, 13 devices with Act.c, Act.e, Gat.f, Cnt.b, Cnt.e, Cnt.f,
+       Act.b, M1.b, M1.d and M2.c1 markers, and LVS with mix_ip, mix_in,
+       mix_qp and mix_qn shorted, in the first hand floorplan.
+     - Magic's generator names a cell by a short hash of its parameters
+       and draws into a cell of that name if one exists. An NMOS of
+       w 1.0 nf 1 and one of w 2.0 nf 5 share the name, so the enable
+       inverter's device was drawn on top of the lower quad's segments.
+     - The layout script predicts the name before each generator call and,
+       where other parameters already hold it, writes w with more
+       decimals, which changes the hash and not the device.
+   * - DRC Slt.c.M5 and Slt.c.TM1 (plate metal wider than 30 um without a
+       slit), and LVS with 2 of the 5 capacitors: 12 of the 14 MIM units
+       were missing.
+     - The generator drops each new cell at the box, then at (0, 0),
+       where the pad-side capacitor's first unit already lay. Magic
+       refuses a copy on top of itself; the call failed and the next
+       delete removed the unit placed before it.
+     - The box is moved far from every placed cell before each generator
+       call; the deck is clean and LVS matches.
