@@ -308,11 +308,15 @@ foreach {ph k} {0 a 90 a 180 a 270 a 270 b 180 b 90 b 0 b} {
 # LO buffers: NMOS row, middle channel, PMOS row (flipped), n-well tap.
 # Each phase is the same drawing moved by one pitch, so the four drive
 # alike. Both drivers are separate one-finger devices (matching).
-set yn 168.5
-set yp 184.5
-array set ym {s 175.6 vss 176.5 lo 177.4 en_i 178.3 lob 179.2 vdd 180.1}
-set ydn_lob 161.6; set ydn_s 162.5
-set yup_lob 189.0; set yup_g 189.9
+# Heights from the block's foot yb: its lower straps, the NMOS row, the
+# middle channel, the PMOS row, its upper straps, the n-well tap.
+set yb 166.1
+set ydn_lob $yb; set ydn_s [expr {$yb+0.9}]
+set yn [expr {$yb+6.9}]
+set yp [expr {$yb+22.9}]
+foreach {net dy} {s 14.0 vss 14.9 lo 15.8 en_i 16.7 lob 17.6 vdd 18.5} { set ym($net) [expr {$yb+$dy}] }
+set yup_lob [expr {$yb+27.4}]; set yup_g [expr {$yb+28.3}]
+set yptap [expr {$yb+12.7}]; set yntap [expr {$yb+29.7}]
 set bx0 [expr {$xa - 36.0}]
 foreach ph {0 90 180 270} {
     set bx [expr {$bx0 + [lsearch {0 90 180 270} $ph]*18.0}]
@@ -342,9 +346,9 @@ mos mi1p sg13_lv_pmos mute_b mute   vdd 1   0.13 1
 mos mi2p sg13_lv_pmos mute_g mute_b vdd 4   0.13 2
 set flip 0
 set xend [expr {$cx + 12.0}]
-tapstrip vss [expr {$bx0-1.0}] $xend 174.3
-tapstrip vdd [expr {$bx0-1.0}] $xend 191.3
-rect nwell [expr {$bx0-1.6}] 180.7 [expr {$xend+0.6}] 192.2
+tapstrip vss [expr {$bx0-1.0}] $xend $yptap
+tapstrip vdd [expr {$bx0-1.0}] $xend $yntap
+rect nwell [expr {$bx0-1.6}] [expr {$yb+19.1}] [expr {$xend+0.6}] [expr {$yb+30.6}]
 
 # ----------------------------------------------------------------------------
 # Routes
@@ -404,9 +408,13 @@ via via3 $xv2 106.3 0.25
 tie vss [expr {$xa-57.5}] 148.5 $ya(vss)
 
 # mix outputs and the gate bus over the quads
-# Tracks from the quads up: the four IF nets, then g0 g90 g180 g270.
+# Tracks from the quads up: the four IF nets, then g0 g90 g180 g270,
+# each gate track between two vss shields, so that every phase sees the
+# same neighbours (without them g270, on the edge, had 8% less wiring
+# capacitance than the other three).
 set ymix [dict create mix_ip 154.4 mix_in 155.3 mix_qp 156.2 mix_qn 157.1]
-set yg   [dict create 0 158.0 90 158.9 180 159.8 270 160.7]
+set yg   [dict create 0 158.9 90 160.7 180 162.5 270 164.3]
+set yshield {158.0 159.8 161.6 163.4 165.2}
 set xbus1 [expr {$xa - 58.0}]; set xbus2 [expr {$xa + 66.0}]
 dict for {net y} $ymix {
     set ps {}
@@ -434,10 +442,10 @@ foreach ph {0 90 180 270} {
     # sources and tap ties
     foreach p "nda$ph,s ndb$ph,s nb$ph,s" { drop $p $ym(vss) }
     foreach p "pda$ph,s pdb$ph,s pdc$ph,s pdd$ph,s pa$ph,s pb$ph,s" { drop $p $ym(vdd) }
-    tie vss [expr {$bx + 11.3}] 174.3 $ym(vss)
+    tie vss [expr {$bx + 11.3}] $yptap $ym(vss)
     set xt [expr {$bx + 16.0}]
-    via via1 $xt 191.3 0.2; via via2 $xt 191.3 0.2
-    riser vdd $xt 191.3 $ym(vdd)
+    via via1 $xt $yntap 0.2; via via2 $xt $yntap 0.2
+    riser vdd $xt $yntap $ym(vdd)
     foreach p "nb$ph,g pb$ph,g" { drop $p $ym(en_i) }
 }
 strap vss  $ym(vss)  $xv3 $xend
@@ -458,11 +466,11 @@ foreach {n p} {mean meap mebn mebp mi1n mi1p mi2n mi2p} {
 foreach {net n p x next} [list en_b mean meap [expr {$cx-0.5}] mebn mute_b mi1n mi1p [expr {$cx+7.0}] mi2n] {
     join $net $ydn_lob "$n,d" [list $x]
     join $net $yup_lob "$p,d" [list $x]
-    riser $net $x $ydn_lob 177.4
-    riser $net $x 177.4 $yup_lob
+    riser $net $x $ydn_lob $ym(lo)
+    riser $net $x $ym(lo) $yup_lob
     set xg [lindex $pin($next,g) 0]
-    strap $net 177.4 $x $xg
-    via via2 $xg 177.4 0.2
+    strap $net $ym(lo) $x $xg
+    via via2 $xg $ym(lo) 0.2
 }
 drop4 mebn,d $ym(en_i)
 drop4 mebp,d $ym(en_i)
@@ -475,9 +483,10 @@ riser mute_g $xmg $ya(mute_g) $ydn_s
 # Each phase: the bus track over the whole quad row, five segment gate
 # taps in Metal2, two driver drains and the PMOS drivers' riser in
 # Metal4. The tracks lie at different heights, so the drawn lengths came
-# to 207.18, 209.88, 212.58 and 215.28 um (g0, g90, g180, g270); a stub
-# on each shorter bus's right end makes all four 215.28 um, with the same
-# five gates and two drivers on each.
+# to 218.88, 224.28, 229.68 and 235.08 um (g0, g90, g180, g270); a stub
+# on each shorter bus's right end makes all four 235.08 um, with the same
+# five gates, two drivers and two shields on each. Magic's extraction
+# then gives 49.8, 49.7, 49.6 and 49.4 fF of wiring a phase.
 foreach ph {0 90 180 270} {
     set y [dict get $yg $ph]
     foreach s $segs { if {$pinnet($s,g) eq "g$ph"} { drop $s,g $y } }
@@ -489,10 +498,16 @@ foreach ph {0 90 180 270} {
 }
 set longest 0
 foreach ph {0 90 180 270} { set longest [expr {max($longest, $length(g$ph))}] }
+set maxstub 0
 foreach ph {0 90 180 270} {
     set stub [expr {$longest - $length(g$ph)}]
+    set maxstub [expr {max($maxstub, $stub)}]
     if {$stub > 0.01} { strap g$ph [dict get $yg $ph] $xbus2 [expr {$xbus2 + $stub}] }
     puts [format "gate route g%s: %.2f um, stub %.2f um" $ph $length(g$ph) $stub]
+}
+foreach y $yshield {
+    strap vss $y $xv3 [expr {$xbus2 + $maxstub}]
+    via via3 $xv3 $y 0.25
 }
 foreach net {rf_p rf_n rf_in} { puts [format "route %s: %.2f um" $net $length($net)] }
 
