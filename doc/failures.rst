@@ -467,3 +467,64 @@ both are open and listed on the pending list.
        with the passives; the decision never resolves within the strobe.
      - Open. The comparator's input common mode and tail need a check at
        this crossing; listed on the pending list.
+
+6 Layout of the core
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A 120 um square MIM capacitor cannot be drawn: the kit's deck
+       refuses any MIM over 5625 um2 in one piece (MIM.g), and Magic's
+       generator clamps cap_cmim at 30 um unless its limits are lifted.
+     - The schematic's three 21 pF capacitors (mute pad shunt and stack
+       bridge) were sized as single 14,400 um2 plates.
+     - Each is four 60 um units in parallel, m=4 in the schematic, the
+       same area; LVS merges the units only when their w and l agree, so
+       the schematic names the unit. The perimeter adds 0.4%.
+   * - LVS: the mute pad shunt's net and the vss port each lacked a
+       source/drain.
+     - The layout script gave the mute shunt switch mute_p as its source
+       instead of vss.
+     - Source set to vss; the layout matched.
+   * - DRC TV1.d, 30 markers: TopMetal1 enclosure of TopVia1 under 0.42 um
+       at each capacitor's top-plate exit.
+     - A 1.8 um TopVia1 area in a 2 um TopMetal1 strap: Magic fills the
+       area with cuts up to its edge.
+     - TopVia1 area cut to 1 um inside the 2 um strap; the deck is clean.
+   * - The upper quad's 45 um in 22 fingers is 2.045 um a finger, which
+       Magic rounds to its grid as 2.05 um (45.1 um in all).
+     - The schematic's width does not divide into fingers on the 5 nm
+       grid.
+     - Left as drawn: 0.2% over, within LVS's 1%; the extracted netlist
+       simulates 2.05 um fingers.
+   * - The merged extraction of the core (Magic's own, parallel devices
+       merged) held no rppd: the five resistors were missing.
+     - EXTBlock was added to the GDS in the top cell only. Magic reads
+       each GDS cell's layers apart, so the resistor cells came back as
+       plain poly.
+     - EXTBlock is inserted in each resistor's own cell; the merged
+       netlist holds all five and matches the schematic.
+   * - DRC, 13 devices with Act.c, Act.e, Gat.f, Cnt.b, Cnt.e, Cnt.f,
+       Act.b, M1.b, M1.d and M2.c1 markers, and LVS with mix_ip, mix_in,
+       mix_qp and mix_qn shorted, in the first hand floorplan.
+     - Magic's generator names a cell by a short hash of its parameters
+       and draws into a cell of that name if one exists. An NMOS of
+       w 1.0 nf 1 and one of w 2.0 nf 5 share the name, so the enable
+       inverter's device was drawn on top of the lower quad's segments.
+     - The layout script predicts the name before each generator call and,
+       where other parameters already hold it, writes w with more
+       decimals, which changes the hash and not the device.
+   * - DRC Slt.c.M5 and Slt.c.TM1 (plate metal wider than 30 um without a
+       slit), and LVS with 2 of the 5 capacitors: 12 of the 14 MIM units
+       were missing.
+     - The generator drops each new cell at the box, then at (0, 0),
+       where the pad-side capacitor's first unit already lay. Magic
+       refuses a copy on top of itself; the call failed and the next
+       delete removed the unit placed before it.
+     - The box is moved far from every placed cell before each generator
+       call; the deck is clean and LVS matches.
