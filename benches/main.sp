@@ -68,7 +68,7 @@ set wr_vecnames
 set numdgt=15
 save v(src) v(pin) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(enable) v(ready) v(clk_cal) v(cmp_clk_en)
 save v(xdut.xcmp_i.gp) v(xdut.xcmp_i.gn) v(xdut.xcmp_q.gp) v(xdut.xcmp_q.gn)
-save @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[ids]
 save @n.xdut.xdac_i.xmref.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xmref.nsg13_lv_nmos[ids]
 save @n.xdut.xload_i.xmb0.nsg13_lv_nmos[ids] @n.xdut.xload_q.xmb0.nsg13_lv_nmos[ids]
 tran 7p 1100n
@@ -83,8 +83,8 @@ let clk = v(clk_cal)
 let cmp_clk_en = v(cmp_clk_en)
 let cmpi = v(xdut.xcmp_i.gp) - v(xdut.xcmp_i.gn)
 let cmpq = v(xdut.xcmp_q.gp) - v(xdut.xcmp_q.gn)
-let ib_cs = abs(@n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids])
-let ib_cg = abs(@n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids])
+let ib_cs = abs(@n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[ids])
+let ib_cg = abs(@n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[ids])
 let ib_dac_i = abs(@n.xdut.xdac_i.xmref.nsg13_lv_nmos[ids])
 let ib_dac_q = abs(@n.xdut.xdac_q.xmref.nsg13_lv_nmos[ids])
 let ib_load_i = abs(@n.xdut.xload_i.xmb0.nsg13_lv_nmos[ids])

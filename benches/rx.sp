@@ -58,12 +58,12 @@ set numdgt=10
 * moved by 0.005 and 0.010 dB and S11 by 0.003 dB, for 0.83 of the CPU
 * (README, section "Simulation cost").
 save v(src) v(pin) v(vdd) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.xcore.rf_p) v(xdut.xcore.rf_n) i(vsup)
-save @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[ids]
 save v(xdut.mix_ip) v(xdut.mix_in) v(xdut.mix_qp) v(xdut.mix_qn)
-save @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[vds] @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[vds] @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[vdss]
-save @n.xdut.xcore.xmix.xs5.nsg13_lv_nmos[vgt] @n.xdut.xcore.xmix.xs6.nsg13_lv_nmos[vgt]
-save @n.xdut.xcore.xmix.xs7.nsg13_lv_nmos[vgt] @n.xdut.xcore.xmix.xs8.nsg13_lv_nmos[vgt]
+save @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[vds] @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[vds] @n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[vdss]
+save @n.xdut.xcore.xmix_xs5.nsg13_lv_nmos[vgt] @n.xdut.xcore.xmix_xs6.nsg13_lv_nmos[vgt]
+save @n.xdut.xcore.xmix_xs7.nsg13_lv_nmos[vgt] @n.xdut.xcore.xmix_xs8.nsg13_lv_nmos[vgt]
 foreach polarity pos neg
   strcmp second $polarity neg
   if $second = 0
@@ -80,7 +80,7 @@ foreach polarity pos neg
   let rfp = v(xdut.xcore.rf_p)
   let rfn = v(xdut.xcore.rf_n)
   let psupply = -v(vdd) * i(vsup)
-  let isurplus = abs(@n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[ids]) - abs(@n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[ids])
+  let isurplus = abs(@n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[ids]) - abs(@n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[ids])
   wrdata rx_{$polarity}.txt pin iport ifi ifq rfp rfn psupply isurplus
   if $second <> 0
     * Headroom over the last 40 ns
@@ -88,12 +88,12 @@ foreach polarity pos neg
     * the one of largest overdrive; a drop is taken from the mixer nodes'
     * mean, since every node sits at a virtual ground.
     let mixmean = (v(xdut.mix_ip) + v(xdut.mix_in) + v(xdut.mix_qp) + v(xdut.mix_qn))/4
-    let ncgm = @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[vds] - @n.xdut.xcore.xlna.xmcg.nsg13_lv_nmos[vdss]
-    let pcsm = @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[vds] - @n.xdut.xcore.xlna.xmcs.nsg13_lv_pmos[vdss]
-    let vgt5 = @n.xdut.xcore.xmix.xs5.nsg13_lv_nmos[vgt]
-    let vgt6 = @n.xdut.xcore.xmix.xs6.nsg13_lv_nmos[vgt]
-    let vgt7 = @n.xdut.xcore.xmix.xs7.nsg13_lv_nmos[vgt]
-    let vgt8 = @n.xdut.xcore.xmix.xs8.nsg13_lv_nmos[vgt]
+    let ncgm = @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[vds] - @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[vdss]
+    let pcsm = @n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[vds] - @n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[vdss]
+    let vgt5 = @n.xdut.xcore.xmix_xs5.nsg13_lv_nmos[vgt]
+    let vgt6 = @n.xdut.xcore.xmix_xs6.nsg13_lv_nmos[vgt]
+    let vgt7 = @n.xdut.xcore.xmix_xs7.nsg13_lv_nmos[vgt]
+    let vgt8 = @n.xdut.xcore.xmix_xs8.nsg13_lv_nmos[vgt]
     let vgta = vgt5*(vgt5 ge vgt6) + vgt6*(vgt6 gt vgt5)
     let vgtb = vgt7*(vgt7 ge vgt8) + vgt8*(vgt8 gt vgt7)
     let vgtup = vgta*(vgta ge vgtb) + vgtb*(vgtb gt vgta)
