@@ -53,6 +53,8 @@ cload_qn  if_qn 0 1.02p
 set wr_singlescale
 set wr_vecnames
 save v(src) v(pin)
+* Step ceiling 7 ps: beside the 5 ps ceiling at tt and 2.44 GHz on the
+* drawn core, S11 moved by 0.007 dB for 0.80 of the CPU.
 foreach sign 1 -1
   if $sign < 0
     set polarity = neg
@@ -61,7 +63,7 @@ foreach sign 1 -1
   else
     set polarity = pos
   end
-  tran 5p 50n
+  tran 7p 50n
   let pin = v(pin)
   let iport = (v(src) - v(pin)) / 50
   wrdata match_{$polarity}.txt pin iport
