@@ -297,7 +297,13 @@ each finding with the fix taken and the run that covers it.
      - One main run per corner carries the wake-up rows and the whole
        function; the wake bench is gone. rx runs one channel a run at
        ``{frf}``, as two transients of 80 ns. The bench LO starts with
-       every switch on, so the LO-running runs settle within 40 ns.
+       every switch on, so the LO-running runs settle within 40 ns. The
+       logic's event-driven instances had made ngspice cut the step at
+       every LO edge in main; main sets a charge tolerance of 100 fC,
+       which restores the 5 ps steps. main, rx and match run at a 7 ps
+       ceiling, each shown beside its 5 ps run at tt, and main's restart
+       pulse comes 62.5 ns sooner. The core is simulated as its merged
+       extraction, with no more devices than its schematic.
      - The sign-off run's total CPU seconds and wall time, in the README.
    * - DR-11
      - The first cut's noise deck saw the OTA at a noise gain of about 1,

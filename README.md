@@ -143,11 +143,18 @@ The tests, the build and the whole sign-off, as CI runs them:
 
     make check
 
-`make check` compiles the calibration logic for ngspice's d_cosim, runs the
+`make check` compiles the calibration logic for ngspice's d_cosim, draws
+and extracts the core (`make layout`), runs the
 measurement code's tests, runs `signoff run` on `signoff/core.toml` (the
 drawn core's own configuration) and on `signoff/blixer.toml`, and prints
 `signoff/pending`. It fails unless each verdict is SIGNOFF PASS or SIGNOFF
 OPEN.
+
+`make layout` runs `layout/core.tcl` in Magic, which draws the core from
+the kit's generators into `build/layout/core.gds`, adds EXTBlock over the
+resistors, and runs `layout/pex.tcl`, Magic's flat extraction with parallel
+fingers merged, into `build/layout/core_pex.spice`, the netlist that every
+bench simulates for the core. `make layout-png` draws `doc/core_layout.png`.
 
 Two recorded runs stay outside CI. `make blocker` runs main at tt with an
 in-band tone present from enable at -50 and -30 dBm and prints the residual
@@ -163,10 +170,13 @@ and hot at 1.08 V, and passives at the opposite corner to the transistors);
 | signoff | the project's sign-off command; only its verdict SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item stands on `signoff/pending` |
 | ngspice 45 with the IHP SG13G2 models (OSDI) | every bench |
 | Icarus Verilog 13 | the calibration logic inside ngspice (d_cosim) |
+| Magic 8.3 with the kit's device generators | the core's layout (`layout/core.tcl`) and its merged extraction (`layout/pex.tcl`) |
+| KLayout 0.30 and its Python module | the kit's DRC deck (through signoff), the resistors' EXTBlock layer, the layout picture |
 | Python 3.11 with numpy, scipy, pytest, matplotlib | measurement code, its tests, plots |
 
 `.ci/run` installs the Python packages and checks that the other tools are
-on the machine.
+on the machine, and that its Python (or `$PYTHON_EXE`) has the klayout
+module.
 
 ## Layout of the repository
 
@@ -174,6 +184,7 @@ on the machine.
 |---|---|
 | spice/ | one block a file: lna, mixer, core, if_load, stack_balance, bias, trim_dac, comparator, and the analog top blixer_analog |
 | rtl/ | cal_sar.sv, the calibration logic |
+| layout/ | the core's layout script, its EXTBlock step and its merged extraction |
 | benches/ | the sign-off benches (rx, noise, offset, main, cmfb, startup, lo_mismatch, match), the blocker run, the crossings configuration, their shared surroundings, the d_cosim wrapper, and development benches in dev/ |
 | blixer/ | measurement code run after the benches |
 | tests/ | tests of the measurement code (inputs in tests/cases/) and the planted faults (tests/faults/) |
