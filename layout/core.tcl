@@ -407,15 +407,14 @@ via via2 $xv2 106.3 0.2
 via via3 $xv2 106.3 0.25
 tie vss [expr {$xa-57.5}] 148.5 $ya(vss)
 
-# mix outputs and the gate bus over the quads
-# Tracks from the quads up: the four IF nets, then g0 g90 g180 g270,
-# each gate track between two vss shields, so that every phase sees the
-# same neighbours (without them g270, on the edge, had 8% less wiring
-# capacitance than the other three).
-set ymix [dict create mix_ip 154.4 mix_in 155.3 mix_qp 156.2 mix_qn 157.1]
-set yg   [dict create 0 158.9 90 160.7 180 162.5 270 164.3]
-set yshield {158.0 159.8 161.6 163.4 165.2}
-set xbus1 [expr {$xa - 58.0}]; set xbus2 [expr {$xa + 66.0}]
+# gate bus and mix outputs over the quads
+# Tracks from the quads up: g0 g90 g180 g270 at a 1.5 um pitch, then the
+# four IF nets. The gate tracks lie nearest the gates, so the taps are
+# short; no vss shields, which cost about two thirds of each track's
+# wiring. The top gate track's upper neighbour is the first IF track at
+# the same pitch, so all four see like neighbours.
+set yg   [dict create 0 154.4 90 155.9 180 157.4 270 158.9]
+set ymix [dict create mix_ip 160.4 mix_in 161.3 mix_qp 162.2 mix_qn 163.1]
 dict for {net y} $ymix {
     set ps {}
     foreach s $segs { if {$pinnet($s,s) eq $net} { lappend ps $s,s } }
@@ -480,34 +479,31 @@ riser mute_g $xmg $ydn_s $yup_g
 riser mute_g $xmg $ya(mute_g) $ydn_s
 
 # gate bus
-# Each phase: the bus track over the whole quad row, five segment gate
-# taps in Metal2, two driver drains and the PMOS drivers' riser in
-# Metal4. The tracks lie at different heights, so the drawn lengths came
-# to 218.88, 224.28, 229.68 and 235.08 um (g0, g90, g180, g270); a stub
-# on each shorter bus's right end makes all four 235.08 um, with the same
-# five gates, two drivers and two shields on each. Magic's extraction
-# then gives 49.8, 49.7, 49.6 and 49.4 fF of wiring a phase.
+# Each phase: the bus track over the span of the quads' gate taps, five
+# segment gate taps in Metal2, the NMOS drivers' drains joined under the
+# buffer and dropped once in Metal4, the PMOS drivers' riser. The tracks
+# lie at different heights, so their drawn lengths differ by a few um; a
+# stub on each shorter bus's right end makes all four as long as the
+# longest, with the same five gates and two drivers on each.
+set xg {}
+foreach s $segs { lappend xg [lindex $pin($s,g) 0] }
+set xbus1 [tcl::mathfunc::min {*}$xg]; set xbus2 [tcl::mathfunc::max {*}$xg]
 foreach ph {0 90 180 270} {
     set y [dict get $yg $ph]
     foreach s $segs { if {$pinnet($s,g) eq "g$ph"} { drop $s,g $y } }
-    drop4 nda$ph,d $y
-    drop4 ndb$ph,d $y
+    set xd [drop4 nda$ph,d $y]
+    join g$ph $ydn_lob "ndb$ph,d" [list $xd]
+    via via3 $xd $ydn_lob 0.25
     join g$ph $yup_g "pda$ph,d pdb$ph,d pdc$ph,d pdd$ph,d"
     riser g$ph [lindex $pin(nda$ph,d) 0] [lindex $pin(nda$ph,d) 1] $yup_g
     strap g$ph $y $xbus1 $xbus2
 }
 set longest 0
 foreach ph {0 90 180 270} { set longest [expr {max($longest, $length(g$ph))}] }
-set maxstub 0
 foreach ph {0 90 180 270} {
     set stub [expr {$longest - $length(g$ph)}]
-    set maxstub [expr {max($maxstub, $stub)}]
     if {$stub > 0.01} { strap g$ph [dict get $yg $ph] $xbus2 [expr {$xbus2 + $stub}] }
     puts [format "gate route g%s: %.2f um, stub %.2f um" $ph $length(g$ph) $stub]
-}
-foreach y $yshield {
-    strap vss $y $xv3 [expr {$xbus2 + $maxstub}]
-    via via3 $xv3 $y 0.25
 }
 foreach net {rf_p rf_n rf_in} { puts [format "route %s: %.2f um" $net $length($net)] }
 
