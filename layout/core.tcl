@@ -307,7 +307,11 @@ foreach {ph k} {0 a 90 a 180 a 270 a 270 b 180 b 90 b 0 b} {
 
 # LO buffers: NMOS row, middle channel, PMOS row (flipped), n-well tap.
 # Each phase is the same drawing moved by one pitch, so the four drive
-# alike. Both drivers are separate one-finger devices (matching).
+# alike. Each driver is one device of interleaved fingers: the NMOS's
+# two drains and the PMOS's two inner fingers carry the gate net, whose
+# PMOS side faces the middle channel, so the driver's output stays
+# short. (Drawn as six one-finger devices, with the PMOS drains on the
+# far side, the driver's own wiring came to about 16 fF a phase.)
 # Heights from the block's foot yb: its lower straps, the NMOS row, the
 # middle channel, the PMOS row, its upper straps, the n-well tap.
 set yb 166.1
@@ -321,12 +325,11 @@ set bx0 [expr {$xa - 36.0}]
 foreach ph {0 90 180 270} {
     set bx [expr {$bx0 + [lsearch {0 90 180 270} $ph]*18.0}]
     set rowy $yn; set cursor $bx
-    mos nda$ph sg13_lv_nmos g$ph   lob$ph vss   4.5 0.13 1
-    mos ndb$ph sg13_lv_nmos g$ph   lob$ph vss   4.5 0.13 1
+    mos nd$ph  sg13_lv_nmos g$ph   lob$ph vss   9   0.13 2
     mos na$ph  sg13_lv_nmos lob$ph lo$ph  s$ph  12  0.26 2
     mos nb$ph  sg13_lv_nmos s$ph   en_i   vss   16  0.13 2
     set rowy $yp; set cursor $bx; set flip 1; set axis $yp
-    foreach f {a b c d} { mos pd$f$ph sg13_lv_pmos g$ph lob$ph vdd 4.5 0.13 1 }
+    mos pd$ph  sg13_lv_pmos vdd    lob$ph g$ph  18  0.13 4
     mos pa$ph  sg13_lv_pmos lob$ph lo$ph  vdd   10  0.26 2
     mos pb$ph  sg13_lv_pmos lob$ph en_i   vdd   0.5 0.13 1
     set flip 0
@@ -427,7 +430,7 @@ foreach ph {0 90 180 270} {
     # lob: NAND output, drivers' gates, a riser through both rows
     set xl [expr {$bx + 12.8}]
     join lob$ph $ydn_lob "na$ph,d" [list $xl]
-    join lob$ph $ym(lob) "nda$ph,g ndb$ph,g pda$ph,g pdb$ph,g pdc$ph,g pdd$ph,g" [list $xl]
+    join lob$ph $ym(lob) "nd$ph,g pd$ph,g" [list $xl]
     join lob$ph $yup_lob "pa$ph,d pb$ph,d" [list $xl]
     riser lob$ph $xl $ydn_lob $ym(lob)
     riser lob$ph $xl $ym(lob) $yup_lob
@@ -439,8 +442,12 @@ foreach ph {0 90 180 270} {
     # lo input
     join lo$ph $ym(lo) "na$ph,g pa$ph,g"
     # sources and tap ties
-    foreach p "nda$ph,s ndb$ph,s nb$ph,s" { drop $p $ym(vss) }
-    foreach p "pda$ph,s pdb$ph,s pdc$ph,s pdd$ph,s pa$ph,s pb$ph,s" { drop $p $ym(vdd) }
+    foreach p "nd$ph,s nb$ph,s" { drop $p $ym(vss) }
+    foreach p "pa$ph,s pb$ph,s" { drop $p $ym(vdd) }
+    # PMOS driver's outer fingers straight up to the n-well tap
+    lassign $pin(pd$ph,d) x y0
+    wire metal2 vdd $x $y0 $x $yntap
+    via via1 $x $yntap 0.2
     tie vss [expr {$bx + 11.3}] $yptap $ym(vss)
     set xt [expr {$bx + 16.0}]
     via via1 $xt $yntap 0.2; via via2 $xt $yntap 0.2
@@ -490,12 +497,22 @@ foreach s $segs { lappend xg [lindex $pin($s,g) 0] }
 set xbus1 [tcl::mathfunc::min {*}$xg]; set xbus2 [tcl::mathfunc::max {*}$xg]
 foreach ph {0 90 180 270} {
     set y [dict get $yg $ph]
-    foreach s $segs { if {$pinnet($s,g) eq "g$ph"} { drop $s,g $y } }
-    set xd [drop4 nda$ph,d $y]
-    join g$ph $ydn_lob "ndb$ph,d" [list $xd]
-    via via3 $xd $ydn_lob 0.25
-    join g$ph $yup_g "pda$ph,d pdb$ph,d pdc$ph,d pdd$ph,d"
-    riser g$ph [lindex $pin(nda$ph,d) 0] [lindex $pin(nda$ph,d) 1] $yup_g
+    set gx($ph) {}
+    foreach s $segs { if {$pinnet($s,g) eq "g$ph"} { lappend gx($ph) [drop $s,g $y] } }
+    lassign $pin(nd$ph,d) xd yd
+    drop4 nd$ph,d $y
+    set yt [lindex $pin(pd$ph,s) 1]
+    riser g$ph $xd $yd $yt
+    join g$ph $yt "pd$ph,s" [list $xd]
+    # Via pads closer than a pad apart leave a Metal3 notch (M3.b):
+    # one filled pad over both.
+    set xps [lindex $pin(pd$ph,s) 0]
+    rect metal3 [expr {min($xd,$xps)-0.25}] [expr {$yt-0.25}] [expr {max($xd,$xps)+0.25}] [expr {$yt+0.25}]
+    foreach x $xg {
+        if {abs($x - $xd) < 0.9 && [lsearch $gx($ph) $x] >= 0} {
+            rect metal3 [expr {min($xd,$x)-0.25}] [expr {$y-0.25}] [expr {max($xd,$x)+0.25}] [expr {$y+0.25}]
+        }
+    }
     strap g$ph $y $xbus1 $xbus2
 }
 set longest 0
