@@ -258,7 +258,9 @@ res rmbp mute_bp vss 0.5 40 [expr {$xa-12.0}] 60.0
 res rmbn mute_bn vss 0.5 40 [expr {$xa+12.0}] 60.0
 
 # channel A, under the stack devices
-array set ya {vss 130.0 mute_g 130.9 g_cs 131.8 g_cg 132.7 rf_in 133.6 vdd 134.5}
+# rf_in on its own, 2.3 um above g_cg: at 0.9 um the two ran side by
+# side for 130 um and shared 11.5 fF.
+array set ya {vss 130.0 mute_g 130.9 g_cs 131.8 g_cg 132.7 vdd 134.5 rf_in 135.0}
 
 # pad side: mute shunt switch and its hold resistor, gate capacitor,
 # coupling capacitor (plates leaving downward, into channel A)
@@ -411,13 +413,13 @@ via via3 $xv2 106.3 0.25
 tie vss [expr {$xa-57.5}] 148.5 $ya(vss)
 
 # gate bus and mix outputs over the quads
-# Tracks from the quads up: g0 g90 g180 g270 at a 1.5 um pitch, then the
+# Tracks from the quads up: g0 g90 g180 g270 at a 2 um pitch, then the
 # four IF nets. The gate tracks lie nearest the gates, so the taps are
-# short; no vss shields, which cost about two thirds of each track's
-# wiring. The top gate track's upper neighbour is the first IF track at
-# the same pitch, so all four see like neighbours.
-set yg   [dict create 0 154.4 90 155.9 180 157.4 270 158.9]
-set ymix [dict create mix_ip 160.4 mix_in 161.3 mix_qp 162.2 mix_qn 163.1]
+# short. No vss shields: a shield at 0.6 um costs more than the track
+# itself. At a 1.5 um pitch the bottom track, with one neighbour, had
+# 3% less wiring than the others; at 2 um the four are within 1.2%.
+set yg   [dict create 0 154.4 90 156.4 180 158.4 270 160.4]
+set ymix [dict create mix_ip 162.4 mix_in 163.3 mix_qp 164.2 mix_qn 165.1]
 dict for {net y} $ymix {
     set ps {}
     foreach s $segs { if {$pinnet($s,s) eq $net} { lappend ps $s,s } }
