@@ -201,6 +201,13 @@ proc drop4 {pin y} {
     return $x
 }
 
+# A quad's tap to the channel: Metal2 from the lower quad, Metal4 from
+# the upper, so that taps from above and below never meet on one layer.
+proc tap {pin y} {
+    if {[string match su* $pin]} { return [drop4 $pin $y] }
+    return [drop $pin $y]
+}
+
 # A Metal3 strap at y over x1..x2; a Metal4 riser at x between two straps.
 proc strap {net y x1 x2} { wire metal3 $net $x1 $y $x2 $y }
 proc riser {net x y1 y2} {
@@ -284,28 +291,37 @@ set flip 0
 ring vss [expr {$xa-30.0-8.7}] 135.1 [expr {$xa-30.0+8.5}] 144.9
 ring vdd [expr {$xa+30.0-12.8}] 135.1 [expr {$xa+30.0+12.6}] 144.9
 
-# switch quads, interdigitated
+# switch quads, interdigitated, one above the other on the axis
 # Lower quad (rf_p, 30 um a switch): three 5-finger segments a switch in
 # the order 0 90 180 270 180 0 270 90 270 90 180 0, so that opposite
 # phases share a centroid (0 and 180 at 5.33 segments, 90 and 270 at
 # 5.67). Upper quad (rf_n, 45 um): two 11-finger segments a switch,
-# 0 90 180 270 270 180 90 0, all four centroids on its centre.
-set yrf 147.0
+# 0 90 180 270 270 180 90 0, all four centroids on its centre. The
+# upper quad is flipped, so both quads' gates and IF sources face the
+# channel between them, where the gate bus runs: each bus spans one
+# quad's width, not both side by side. rf_p leaves the lower quad
+# downward; rf_n leaves the upper quad upward and rises beside the
+# quads from P_CS.
+set yrf 147.0; set yrfn 145.5
 set rowy 151.5
-tapstrip vss [expr {$xa-58.0}] [expr {$xa+65.0}] 148.5
+set rowu 168.1; set yrfu [expr {$rowu + 4.5}]
+tapstrip vss [expr {$xa-29.0}] [expr {$xa+29.0}] 148.5
+tapstrip vss [expr {$xa-31.5}] [expr {$xa+31.5}] [expr {$rowu + 3.0}]
 array set lower {0 mix_ip 90 mix_qp 180 mix_in 270 mix_qn}
 array set upper {0 mix_in 90 mix_qn 180 mix_ip 270 mix_qp}
-set cursor [expr {$xa - 57.6}]
+set cursor [expr {$xa - 28.5}]
 set segs {}
 foreach {ph k} {0 a 90 a 180 a 270 a 180 b 0 b 270 b 90 b 270 c 90 c 180 c 0 c} {
     mos sl$ph$k sg13_lv_nmos rf_p g$ph $lower($ph) 10 0.13 5
     lappend segs sl$ph$k
 }
-set cursor [expr {$xa + 1.8}]
+set rowy $rowu; set flip 1; set axis $rowu
+set cursor [expr {$xa - 31.6}]
 foreach {ph k} {0 a 90 a 180 a 270 a 270 b 180 b 90 b 0 b} {
     mos su$ph$k sg13_lv_nmos rf_n g$ph $upper($ph) 22.5 0.13 11
     lappend segs su$ph$k
 }
+set flip 0
 
 # LO buffers: NMOS row, middle channel, PMOS row (flipped), n-well tap.
 # Each phase is the same drawing moved by one pitch, so the four drive
@@ -316,7 +332,7 @@ foreach {ph k} {0 a 90 a 180 a 270 a 270 b 180 b 90 b 0 b} {
 # far side, the driver's own wiring came to about 16 fF a phase.)
 # Heights from the block's foot yb: its lower straps, the NMOS row, the
 # middle channel, the PMOS row, its upper straps, the n-well tap.
-set yb 166.1
+set yb 174.1
 set ydn_lob $yb; set ydn_s [expr {$yb+0.9}]
 set yn [expr {$yb+6.9}]
 set yp [expr {$yb+22.9}]
@@ -365,10 +381,13 @@ set pp {ncg,d}; set pn {pcs,d}
 foreach s $segs {
     if {[string match sl* $s]} { lappend pp $s,d } else { lappend pn $s,d }
 }
+set xrn [expr {$xa + 33.0}]
 join rf_p $yrf $pp
-join rf_n $yrf $pn
+join rf_n $yrfn {pcs,d} [list $xrn [lindex $pin(cmbn,t) 0]]
+join rf_n $yrfu [lrange $pn 1 end] [list $xrn]
+riser rf_n $xrn $yrfn $yrfu
 riser rf_p [lindex $pin(cmbp,t) 0] [lindex $pin(cmbp,t) 1] $yrf
-riser rf_n [lindex $pin(cmbn,t) 0] [lindex $pin(cmbn,t) 1] $yrf
+riser rf_n [lindex $pin(cmbn,t) 0] [lindex $pin(cmbn,t) 1] $yrfn
 
 # channel A: the stack devices' gates and sources, the pad side's plates
 join rf_in $ya(rf_in) {ncg,s}
@@ -410,7 +429,12 @@ riser vss $xv2 36.0 $ya(vss)
 via via1 $xv2 106.3 0.2
 via via2 $xv2 106.3 0.2
 via via3 $xv2 106.3 0.25
-tie vss [expr {$xa-57.5}] 148.5 $ya(vss)
+# quads' tap strips, from the buffers' vss column
+foreach {x y} [list [expr {$xa-28.7}] 148.5 [expr {$xa-31.2}] [expr {$rowu + 3.0}]] {
+    tie vss $x $y $y
+    strap vss $y $xv3 $x
+    via via3 $xv3 $y 0.25
+}
 
 # gate bus and mix outputs over the quads
 # Tracks from the quads up: g0 g90 g180 g270 at a 2 um pitch, then the
@@ -423,7 +447,9 @@ set ymix [dict create mix_ip 162.4 mix_in 163.3 mix_qp 164.2 mix_qn 165.1]
 dict for {net y} $ymix {
     set ps {}
     foreach s $segs { if {$pinnet($s,s) eq $net} { lappend ps $s,s } }
-    join $net $y $ps [list [expr {$xa + 70.0}]]
+    set xs [list [expr {$xa + 70.0}]]
+    foreach p $ps { lappend xs [tap $p $y] }
+    strap $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
 # buffers' own wiring, one phase after another, all alike
@@ -496,11 +522,13 @@ riser mute_g $xmg $ya(mute_g) $ydn_s
 # longest, with the same five gates and two drivers on each.
 set xg {}
 foreach s $segs { lappend xg [lindex $pin($s,g) 0] }
-set xbus1 [tcl::mathfunc::min {*}$xg]; set xbus2 [tcl::mathfunc::max {*}$xg]
+set xn {}
+foreach ph {0 90 180 270} { lappend xn [lindex $pin(nd$ph,d) 0] }
+set xbus1 [tcl::mathfunc::min {*}$xg {*}$xn]; set xbus2 [tcl::mathfunc::max {*}$xg {*}$xn]
 foreach ph {0 90 180 270} {
     set y [dict get $yg $ph]
     set gx($ph) {}
-    foreach s $segs { if {$pinnet($s,g) eq "g$ph"} { lappend gx($ph) [drop $s,g $y] } }
+    foreach s $segs { if {$pinnet($s,g) eq "g$ph"} { lappend gx($ph) [tap $s,g $y] } }
     lassign $pin(nd$ph,d) xd yd
     drop4 nd$ph,d $y
     set yt [lindex $pin(pd$ph,s) 1]
@@ -544,7 +572,7 @@ mark en   metal2 [lindex $pin(mean,g) 0] $ym(s) 1
 mark mute metal2 [lindex $pin(mi1n,g) 0] $ym(s) 1
 dict for {net y} $ymix { mark $net metal3 [expr {$xa + 70.0}] $y 1 }
 mark rf_p         metal3 [lindex $pin(ncg,d) 0] $yrf
-mark rf_n         metal3 [lindex $pin(pcs,d) 0] $yrf
+mark rf_n         metal3 [lindex $pin(pcs,d) 0] $yrfn
 mark xlna_g_cg    metal3 [lindex $pin(ncg,g) 0] $ya(g_cg)
 mark xlna_g_cs    metal3 [lindex $pin(pcs,g) 0] $ya(g_cs)
 mark xlna_mute_p  metal3 [lindex $pin(mmp,d) 0] 136.0
