@@ -545,10 +545,16 @@ foreach ph {0 90 180 270} {
     }
     strap g$ph $y $xbus1 $xbus2
 }
+# The four buses come out equally long, but not equally loaded: their
+# neighbours and the drops that cross them differ (the bottom track, g0,
+# had 29.4 fF against 31.8 fF for g180). A trim stub on each lighter
+# bus, sized from the merged extraction at about 0.075 fF a um, brings
+# the four within 2% of each other.
+array set trim {0 32.0 90 7.0 180 0.0 270 9.5}
 set longest 0
 foreach ph {0 90 180 270} { set longest [expr {max($longest, $length(g$ph))}] }
 foreach ph {0 90 180 270} {
-    set stub [expr {$longest - $length(g$ph)}]
+    set stub [expr {$longest - $length(g$ph) + $trim($ph)}]
     if {$stub > 0.01} { strap g$ph [dict get $yg $ph] $xbus2 [expr {$xbus2 + $stub}] }
     puts [format "gate route g%s: %.2f um, stub %.2f um" $ph $length(g$ph) $stub]
 }
