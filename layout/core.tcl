@@ -241,13 +241,14 @@ proc mark {net layer x y {port 0}} {
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# The pad is on the left. The stack's two RF nodes meet the switch quads
-# on a vertical axis xa: rf_p, N_CG, its bridge capacitor and the lower
-# quad to the left, rf_n, P_CS, its bridge capacitor and the upper quad
-# mirrored to the right, the bridge switch on the axis between the two
+# The pad is on the left. The stack devices sit either side of a
+# vertical axis xa: N_CG and rf_p's bridge capacitor to the left, P_CS
+# and rf_n's to the right, the bridge switch on the axis between the two
 # capacitors. N_CG sits nearest the pad so that rf_in stays short;
-# g_cs, behind 5.3 pF, takes the long way to P_CS. The LO buffers sit
-# above the quads and drive a four-track gate bus between them.
+# g_cs, behind 5.3 pF, takes the long way to P_CS. The switch quads are
+# centred on the axis above the stack, the lower quad (rf_p) under the
+# upper (rf_n), with the four-track gate bus in the channel between
+# them; the LO buffers sit above the upper quad.
 set xa 282.2
 
 # bottom: pad-side capacitor, bridge capacitors, bridge switch
@@ -374,9 +375,10 @@ rect nwell [expr {$bx0-1.6}] [expr {$yb+19.1}] [expr {$xend+0.6}] [expr {$yb+30.
 # ----------------------------------------------------------------------------
 # Routes
 # ----------------------------------------------------------------------------
-# rf_p and rf_n: one strap each under its quad, mirrored about xa; the
-# drains of the stack device and of every segment drop straight onto it,
-# and the bridge capacitor's top plate rises to it beside the axis.
+# rf_p: one strap under the lower quad; N_CG's drain, every segment's
+# drain and the bridge capacitor's top plate drop or rise straight onto
+# it. rf_n: a short strap over P_CS and its bridge capacitor's riser,
+# a Metal4 riser beside the quads, a strap over the upper quad.
 set pp {ncg,d}; set pn {pcs,d}
 foreach s $segs {
     if {[string match sl* $s]} { lappend pp $s,d } else { lappend pn $s,d }

@@ -31,10 +31,10 @@ regsub -all -line {^(\.subckt|\.ends) core_flat\M} $text {\1 core} text
 # Magic writes n merged fingers as one finger with M=n, which ngspice would
 # give one finger's mismatch draw. Written as the whole device (w, areas
 # and perimeters times n, ng = n), its draw covers the device's whole area,
-# as the schematic's does. The LO drivers, drawn as separate one-finger
-# devices so that their length draws average, merge as well, so a mismatch
-# run of this netlist gives each driver one draw; the LO mismatch bench
-# simulates the mixer's schematic.
+# as the schematic's does. The LO drivers, drawn as one device of
+# interleaved fingers each, merge as well, so a mismatch run of this
+# netlist gives each driver one draw; the LO mismatch bench simulates the
+# mixer's schematic.
 proc fingers {line} {
     if {![regexp {^X.* M=([0-9]+)} $line -> n]} { return $line }
     regsub { M=[0-9]+} $line {} line
