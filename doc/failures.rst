@@ -528,3 +528,119 @@ both are open and listed on the pending list.
        delete removed the unit placed before it.
      - The box is moved far from every placed cell before each generator
        call; the deck is clean and LVS matches.
+   * - Gate bus: 49.4 to 49.8 fF of wiring a phase in the merged
+       extraction (8 fF estimated in the schematic); 235 um a bus.
+     - Each track ran between two vss shields 0.6 um away, over both
+       quads side by side (124 um), plus 5 to 16 um of length-matching
+       stub; the buffers' PMOS drivers faced away from the bus, so each
+       output crossed the buffer in a 22 um riser.
+     - Four attempts, below. The shields went, the drivers became one
+       device of interleaved fingers each with the gate net facing the
+       bus, and the quads now sit one above the other with the bus in the
+       channel between them: 31.6 to 31.8 fF. Still above the 20 fF
+       target; see the floor below.
+   * - DRC M3.b, 10 markers, on the gate bus after the drivers were
+       redrawn.
+     - A via3 pad and a via2 pad of one net 0.14 um apart leave a Metal3
+       notch under 0.21 um.
+     - Where a driver's drop lands within 0.9 um of a gate tap on its
+       own track, one Metal3 pad covers both.
+   * - The layout script's spacing check stopped on 4 clashes when the
+       upper quad was first flipped over the channel.
+     - Taps from the lower quad (Metal2, upward) and the upper quad
+       (Metal2, downward) met at the same x; no shift of the upper quad
+       clears all of them.
+     - The upper quad's taps run in Metal4, the lower quad's in Metal2.
+   * - Then one Metal4 clash: an upper-quad tap 0.59 um from the g270
+       driver's drop.
+     - The drivers' drops cross the upper quad's row.
+     - The upper quad moved 0.2 um left; its taps are at least 0.76 um
+       from every driver drop.
+   * - LVS: the rf_n bridge capacitor's top plate open.
+     - With the quads stacked, rf_n's strap over P_CS no longer spanned
+       the capacitor's riser, which the old strap under the upper quad
+       had crossed.
+     - The strap spans the riser; LVS matches.
+   * - After stacking, g0 had 29.4 fF against 31.8 fF on g180 (8%).
+     - Equal lengths but unequal neighbours: g0, the bottom track, has one
+       gate neighbour, and the crossings of the taps differ by track.
+     - Trim stubs on the three lighter buses (32, 7 and 9.5 um), sized
+       from the extraction: 31.60 to 31.78 fF, within 0.6%.
+   * - A narrower gap between quad segments (0.6 um in place of 1.2 um)
+       failed DRC and gained 0.07 fF a bus.
+     - The markers were not examined.
+     - Not taken.
+
+Gate bus and RF nets: attempts
+------------------------------
+
+Wiring is the sum of the capacitors on each net in
+build/layout/core_pex.spice (merged extraction, ``make layout``), in fF.
+Receive figures are from ``signoff sim signoff/blixer.toml rx --corner
+ss_cold --at frf=2.44e9 -j 1`` and ``--corner tt --at frf=2.4835e9``, each
+on a copy of the worktree at the named commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 16 8 8 8 8
+
+   * - Commit
+     - Change
+     - LO buses
+     - rf_p
+     - rf_n
+     - rf_in
+     - rx run
+   * - 7c47d5d
+     - Before: shielded tracks over the quads side by side
+     - 49.4 to 49.8
+     - 157.8
+     - 202.3
+     - 132.3
+     - not rerun
+   * - dad340a
+     - Shields removed; tracks at 1.5 um next to the gates, IF tracks
+       above; NMOS drivers' drains joined under the buffer
+     - 37.5 to 38.6
+     - 157.8
+     - 202.3
+     - 132.3
+     - not run
+   * - 86d62ea
+     - Each driver one device of interleaved fingers; the PMOS driver's
+       gate-net fingers face the middle channel (no 22 um riser)
+     - 34.2 to 35.3
+     - 157.8
+     - 202.3
+     - 132.3
+     - ss_cold: gain 19.44 / 19.86 dB; tt: 7.25 mW, 25.59 / 26.14 dB
+   * - fea2fda
+     - Gate tracks at 2 um (1.5 um left g0 3% light); rf_in 2.3 um clear
+       of g_cg
+     - 33.6 to 34.0
+     - 157.8
+     - 202.3
+     - 127.0
+     - not run
+   * - e595f18
+     - Quads stacked on the axis, bus between them (128 um a bus, no
+       length stub); trim stubs for equal load
+     - 31.6 to 31.8
+     - 158.2
+     - 206.3
+     - 127.0
+     - below
+
+The floor of the gate bus. Extractions of partial drawings (not
+committed) put a phase's own device wiring at about 9.4 fF in its five
+quad segments (1.3 fF a lower segment, 2.7 fF an upper one) and 6.1 fF in
+the PMOS driver's fingers alone (to vdd); the driver with its drops came
+to 13.2 fF. What the bus itself adds is now about 9 fF, so 20 fF is out of
+reach without smaller devices or a driver beside each quad.
+
+rf_p and rf_n. 50.9 fF of each is top plate to bottom plate outside the
+bridge capacitor's MIM units, in parallel with its 21 pF; rf_n carries
+55.7 fF to vdd and rf_p 31.7 fF to rf_in, both mostly between the
+interleaved fingers of P_CS (160 um) and N_CG (96 um), and 40 to 60 fF to
+the IF nets inside the quads. The straps are a small part, so rf_n stays
+about 30% above rf_p, against the 10% asked.
