@@ -629,7 +629,17 @@ on a copy of the worktree at the named commit.
      - 158.2
      - 206.3
      - 127.0
-     - below
+     - ss_cold: gain 19.53 / 20.02 dB; tt: 7.20 mW, 25.53 / 26.23 dB
+
+At e595f18 (run on a copy of the worktree at f3b02d1, the same drawing)
+the rx bench gives, at ss_cold and 2.44 GHz, 19.53 dB (I) and 20.02 dB (Q)
+against at least 20 dB, P_CS 0.40 V over saturation, N_CG 0.051 V, upper
+overdrive 0.19 V, rf_n rising 22.6 mV; at tt and 2.4835 GHz, 7.20 mW
+against at most 7.5 mW and 25.53 / 26.23 dB. The match bench of the core
+(``signoff sim signoff/core.toml match --corner ff_hot --at frf=2.44e9
+-j 1``) gives s11 -10.82 dB against at most -7 dB. The I gain at ss_cold
+is still 0.47 dB short: the gate bus's 15 fF from 49.6 to 34.7 fF a phase
+gained 0.65 dB (I), the next 3 fF 0.09 dB.
 
 The floor of the gate bus. Extractions of partial drawings (not
 committed) put a phase's own device wiring at about 9.4 fF in its five
