@@ -631,7 +631,7 @@ on a copy of the worktree at the named commit.
      - 127.0
      - ss_cold: gain 19.53 / 20.02 dB; tt: 7.20 mW, 25.53 / 26.23 dB
 
-At e595f18 (run on a copy of the worktree at f3b02d1, the same drawing)
+At e595f18 (run on a copy of the worktree at 733eb06, the same drawing)
 the rx bench gives, at ss_cold and 2.44 GHz, 19.53 dB (I) and 20.02 dB (Q)
 against at least 20 dB, P_CS 0.40 V over saturation, N_CG 0.051 V, upper
 overdrive 0.19 V, rf_n rising 22.6 mV; at tt and 2.4835 GHz, 7.20 mW
