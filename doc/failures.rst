@@ -597,7 +597,8 @@ on a copy of the worktree at the named commit.
      - 157.8
      - 202.3
      - 132.3
-     - not rerun
+     - ss_cold: gain 18.79 / 19.36 dB; tt at 2.44 GHz: 7.43 mW, 25.34 /
+       26.08 dB
    * - dad340a
      - Shields removed; tracks at 1.5 um next to the gates, IF tracks
        above; NMOS drivers' drains joined under the buffer
