@@ -415,8 +415,11 @@ and the fix taken. Entries that are still open say so.
        control: at the default charge tolerance the run took steps of
        about 3.6 ps at every LO edge and rejected a point in five. 100 ns
        of main at tt took 33,719 points and 7,808 rejections where rx's
-       100 ns take 20,008 points at the 5 ps ceiling and none. trtol and
-       itl4 changed nothing; the charge tolerance did.
+       100 ns take 20,008 points at the 5 ps ceiling and none; 20 ns of an
+       rx-like deck with one bridge pair joined to nothing took 5,574
+       points and 855 rejections against 4,017 and none without it
+       (development decks of main and rx cut short, not committed). trtol
+       and itl4 changed nothing; the charge tolerance did.
      - main and blocker set chgtol to 100 fC (1e-13 C): 20,067 points
        and no rejection in the same 100 ns, 215 against 287 seconds of
        analysis. 30 fC still rejected 162 points in 20 ns. The figures
