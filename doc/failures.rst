@@ -573,6 +573,24 @@ both are open and listed on the pending list.
        failed DRC and gained 0.07 fF a bus.
      - The markers were not examined.
      - Not taken.
+   * - With the drawn core, every operating point of rx, main and match
+       failed gmin and source stepping and came from ngspice's transient
+       fallback (singular matrix at a node named after a position).
+     - Magic gives each rppd body a node of its own that only capacitors
+       reach (the five bodies carry 0.1 to 5.3 fF), so the node floats at
+       DC.
+     - layout/pex.tcl splits each capacitor on a body into halves, one to
+       each end of its resistor, and stops if any such node is left.
+       match at tt then converges by gmin stepping (-13.29 dB).
+   * - Whole receiver on the drawn core: gain at ss_cold 18.79 dB (I),
+       19.36 dB (Q) at 2.44 GHz, and 7.43 mW at tt against at most 7.5 mW
+       (rx, first drawn layout, run in this session).
+     - The extracted gate buses carry 49.6 fF a phase against the 8 fF
+       that the schematic estimated, which slows the buffered LO edges.
+     - The gate bus was shortened (attempts below) to 31.7 fF: 19.53 dB
+       (I) and 20.02 dB (Q) at ss_cold, 7.20 mW at tt and 2.4835 GHz. The
+       I gain stays short and is listed; the drivers and the switch
+       widths must be sized again for the real bus.
 
 Gate bus and RF nets: attempts
 ------------------------------

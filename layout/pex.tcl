@@ -77,9 +77,41 @@ proc named {line} {
     }
     return $line
 }
+# Resistor bodies
+# Magic gives each rppd body a node of its own that only capacitors reach,
+# so the DC operating point has a floating node and falls back on
+# ngspice's transient one. Each capacitor on a body is split in halves,
+# one to each end of its resistor.
+set bodies {}
+set file [open build/layout/core_flat.ext]
+foreach line [split [read $file] \n] {
+    if {[regexp {^device rsubckt rppd .*? "[^"]*" "([^"]+)" \S+ \S+ "([^"]+)" \S+ \S+ "([^"]+)"} $line -> body end1 end2]} {
+        dict set bodies $body [list $end1 $end2]
+    }
+}
+close $file
+proc unbody {line} {
+    if {![regexp {^(C\S+) (\S+) (\S+) ([0-9.eE+-]+)([a-zA-Z]*)} $line -> name a b value unit]} { return $line }
+    if {![dict exists $::bodies $a] && ![dict exists $::bodies $b]} { return $line }
+    set as [expr {[dict exists $::bodies $a] ? [dict get $::bodies $a] : [list $a]}]
+    set bs [expr {[dict exists $::bodies $b] ? [dict get $::bodies $b] : [list $b]}]
+    set part [expr {$value / ([llength $as] * [llength $bs])}]
+    set out {}
+    set k 0
+    foreach x $as {
+        foreach y $bs {
+            if {$x ne $y} { lappend out "${name}_[incr k] $x $y [format %.6g $part]$unit" }
+        }
+    }
+    return [join $out \n]
+}
 set lines {}
-foreach line [split $text \n] { lappend lines [named [fingers $line]] }
+foreach line [split $text \n] { lappend lines [unbody [named [fingers $line]]] }
 set text [join $lines \n]
+if {[dict size $bodies] != 5 || [regexp {a_[0-9_]+#} $text]} {
+    puts "core_pex: resistor bodies not all joined to their ends"
+    exit 1
+}
 if {[dict size $probed]} {
     puts "core_pex: no device for [dict keys $probed]"
     exit 1
