@@ -95,7 +95,7 @@ crossings: rtl
 # The datasheet plot, from the main bench of the last sign-off run
 plots:
 	$(PYTHON) doc/plots/plot_main.py $(BUILD)/signoff/blixer/spec/main/tt/main.txt doc/main_tt.png \
-	    "main bench at tt (extracted core): enable at 10 ns, low from 47.5 to 87.5 ns, -50 dBm at 2.440 GHz from 937.5 ns"
+	    "main bench at tt (extracted core): enable at 10 ns, low from 110 to 150 ns, -50 dBm at 2.440 GHz from 1000 ns"
 
 clean:
 	rm -rf $(BUILD)

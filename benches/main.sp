@@ -27,19 +27,21 @@ main : whole circuit, enable with a restart, calibrate, then receive
 * -50 dBm available from the 50 ohm port: 2 mV peak EMF
 .param emf=2m
 * Tone switched on after ready and the stretch that gives the residual;
-* the run ends at 1037.5 ns, about 190 ns after ready
-.param tone_on=937.5n
+* the run ends at 1100 ns, about 190 ns after ready
+.param tone_on=1000n
 
 * Supplies and pins
 * Enable rises at 10 ns, drops for 40 ns inside the bias wait, and rises
-* again at 87.5 ns, at the same phase of the calibration clock as 150 ns
-* would be; ready is timed from that last rise.
+* again at 150 ns; ready is timed from that last rise. A restart 62.5 ns
+* sooner (low from 47.5 to 87.5 ns) left the stack unsettled at the first
+* decision and calibration failed at tt and ss_cold (doc/failures.rst,
+* section 4), so the first enable stays high for 100 ns.
 vsup      vdd     0       {vdd}
 vrf       src     0       sin(0 {emf} {frf} {tone_on})
 xboard    src pin rf_in   rf_board lmatch={lmatch}
 xlo       lo0 lo90 lo180 lo270 lo_quad flo={frf-2e6}
 xclk      clk_cal         cal_clock
-venable   en_src  0       pwl(0 0 10n 0 10.1n {vdd} 47.5n {vdd} 47.6n 0 87.5n 0 87.6n {vdd})
+venable   en_src  0       pwl(0 0 10n 0 10.1n {vdd} 110n {vdd} 110.1n 0 150n 0 150.1n {vdd})
 renable   en_src  enable  100
 
 * Calibration logic
@@ -72,7 +74,7 @@ save v(xdut.xcmp_i.gp) v(xdut.xcmp_i.gn) v(xdut.xcmp_q.gp) v(xdut.xcmp_q.gn)
 save @n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[ids]
 save @n.xdut.xdac_i.xmref.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xmref.nsg13_lv_nmos[ids]
 save @n.xdut.xload_i.xmb0.nsg13_lv_nmos[ids] @n.xdut.xload_q.xmb0.nsg13_lv_nmos[ids]
-tran 7p 1037.5n
+tran 7p 1100n
 let tone = v(src)
 let pin = v(pin)
 let iport = (v(src) - v(pin)) / 50

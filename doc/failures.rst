@@ -425,6 +425,20 @@ and the fix taken. Entries that are still open say so.
        analysis. 30 fC still rejected 162 points in 20 ns. The figures
        beside the 5 ps run of the clean-clone revision are in the
        README, section "Simulation cost".
+   * - With the restart pulse moved 62.5 ns sooner (enable high from 10
+       to 47.5 ns, low to 87.5 ns) to shorten main, calibration failed at
+       tt and ss_cold: residual 5.82 / -10.52 mV at tt and 34.49 / 1.52 mV
+       at ss_cold after ready (clean-clone run of commit 89a541b).
+     - The stack had not settled by the first decision: the comparator
+       saw 33.0 / 19.5 mV at tt and 70.2 / 30.5 mV at ss_cold there,
+       against the stand-in offsets of +12 / -8 mV, falling over the
+       search. With the first enable high for 100 ns the stack had
+       started before the restart; after 37.5 ns it had not, and the
+       bias wait of three periods is shorter than the stack's settling
+       (pending row stack-settling).
+     - The restart stays at 110 to 150 ns. A wake from a long sleep faces
+       the same settling; the wait or the stack's start must change, and
+       the case is listed.
 
 5 Corner crossings
 ==================

@@ -105,6 +105,46 @@ and -8 mV (Q) are trimmed away during the search, ready rises three
 periods after the mute's release, and the -50 dBm tone appears at 2 MHz
 once it is applied at 1000 ns.
 
+## Drawn core
+
+![Layout of the LNA and mixer core](doc/core_layout.png)
+
+`layout/core.tcl` draws the LNA and mixer core in Magic from the kit's
+device generators, every wire net by net; `doc/plots/layout_png.py` makes
+the picture from its GDS (`make layout-png`). The three 21 pF capacitors
+(four 60 um units each, since the kit's deck allows at most 5625 um2 of MIM
+in one piece) and the 5.3 pF and 3 pF ones fill the lower part. The two
+switch quads stand one above the other on one axis, each switch split in
+segments so that opposite phases share a centroid (the lower quad in three
+5-finger segments a switch, the upper in two 11-finger segments); the four
+LO gate buses run between the quads, 128 um each, trimmed to equal load.
+The rf_p and rf_n straps mirror each other about the axis; a p+ ring to vss
+surrounds N_CG and an n-well ring to vdd surrounds P_CS; every port is
+labelled on metal in the top cell. The core covers 87,233 um2 (signoff's
+figure `core.area_um2`), mostly capacitor.
+
+`layout/pex.tcl` extracts it with capacitance only: Magic's flat
+extraction with parallel fingers merged, each merged device written as one
+device of ng fingers (so that its mismatch draw covers its whole area), the
+devices that benches probe named after their schematic instances, and each
+resistor body's capacitors split between the resistor's ends. signoff/core.toml
+and signoff/blixer.toml give it as the core's `extracted` netlist, which
+signoff matches against the schematic. signoff's own extraction keeps one
+device per finger (353 MOS against the schematic's 60) and ran the match
+bench at about 3.6 times the CPU on the first drawn layout. In this
+revision's extraction (`make layout`) the wiring adds 1410 fF in all:
+
+| Net | Wiring |
+|---|---|
+| LO gate buses g0, g90, g180, g270 | 31.6, 31.7, 31.8, 31.7 fF |
+| rf_in, rf_p, rf_n | 127.0, 158.1, 206.3 fF |
+| mix_ip, mix_in, mix_qp, mix_qn | 44.2, 48.0, 47.6, 44.1 fF |
+
+The gate buses carry four times the 8 fF that the schematic had estimated,
+and the receive gain at ss_cold falls below its row (see Results and
+`signoff/pending`); the attempts at a shorter bus are in
+`doc/failures.rst`, section 6.
+
 ## Simulation cost
 
 The clean-clone run of this revision took 99 minutes of wall time and
