@@ -37,10 +37,7 @@ blocker : main with an in-band tone present during calibration
 
 * Supplies and pins
 * Enable rises at 10 ns, drops for 40 ns inside the bias wait, and rises
-* again at 150 ns; ready is timed from that last rise. A restart 62.5 ns
-* sooner (low from 47.5 to 87.5 ns) left the stack unsettled at the first
-* decision and calibration failed at tt and ss_cold (doc/failures.rst,
-* section 4), so the first enable stays high for 100 ns.
+* again at 150 ns; ready is timed from that last rise.
 vsup      vdd     0       {vdd}
 vrf       src     blk     sin(0 {emf} {frf} {tone_on})
 bblocker  blk     0       v = {2*sqrt(0.1*exp(0.2302585*level))}*sin(2*pi*{frf}*time)*((time < 200n) || (v(rf_mute) > {vdd/2}))

@@ -32,10 +32,7 @@ main : whole circuit, enable with a restart, calibrate, then receive
 
 * Supplies and pins
 * Enable rises at 10 ns, drops for 40 ns inside the bias wait, and rises
-* again at 150 ns; ready is timed from that last rise. A restart 62.5 ns
-* sooner (low from 47.5 to 87.5 ns) left the stack unsettled at the first
-* decision and calibration failed at tt and ss_cold (doc/failures.rst,
-* section 4), so the first enable stays high for 100 ns.
+* again at 150 ns; ready is timed from that last rise.
 vsup      vdd     0       {vdd}
 vrf       src     0       sin(0 {emf} {frf} {tone_on})
 xboard    src pin rf_in   rf_board lmatch={lmatch}

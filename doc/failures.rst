@@ -427,18 +427,14 @@ and the fix taken. Entries that are still open say so.
        README, section "Simulation cost".
    * - With the restart pulse moved 62.5 ns sooner (enable high from 10
        to 47.5 ns, low to 87.5 ns) to shorten main, calibration failed at
-       tt and ss_cold: residual 5.82 / -10.52 mV at tt and 34.49 / 1.52 mV
-       at ss_cold after ready (clean-clone run of commit 89a541b).
-     - The stack had not settled by the first decision: the comparator
-       saw 33.0 / 19.5 mV at tt and 70.2 / 30.5 mV at ss_cold there,
-       against the stand-in offsets of +12 / -8 mV, falling over the
-       search. With the first enable high for 100 ns the stack had
-       started before the restart; after 37.5 ns it had not, and the
-       bias wait of three periods is shorter than the stack's settling
-       (pending row stack-settling).
-     - The restart stays at 110 to 150 ns. A wake from a long sleep faces
-       the same settling; the wait or the stack's start must change, and
-       the case is listed.
+       tt and ss_cold (clean-clone run of commit 89a541b).
+     - Not the restart: with it back at 110 to 150 ns the same drawn core
+       failed the same way (clean-clone run of commit 413c9ad). The drawn
+       core's floorplan adds a systematic IF offset with the LO running
+       (section 6).
+     - The restart is back at 110 to 150 ns all the same, since the
+       shorter run was never shown beside the longer one on a core that
+       calibrates.
 
 5 Corner crossings
 ==================
@@ -605,6 +601,22 @@ both are open and listed on the pending list.
        (I) and 20.02 dB (Q) at ss_cold, 7.20 mW at tt and 2.4835 GHz. The
        I gain stays short and is listed; the drivers and the switch
        widths must be sized again for the real bus.
+   * - With the stacked quads (the present floorplan) calibration fails
+       at tt and ss_cold: main's first decision sees 33.2 / 20.2 mV (tt)
+       and 71.8 / 29.3 mV (ss_cold), beyond the trim range, and the
+       residual after ready is 5.83 / -10.55 mV and 34.49 / 1.52 mV
+       (clean-clone run of commit 413c9ad). ff_hot calibrates.
+     - The drawn core adds a systematic IF offset with the LO running: rx
+       at 2.44 GHz with the trim at midscale gives +1.38 / +9.59 mV at tt
+       and +26.34 / +23.91 mV at ss_cold, against -14.92 / +0.44 mV and
+       -9.69 / +3.42 mV on the first drawn layout (side by side quads,
+       shielded 235 um buses), whose main calibrated at tt and ss_cold
+       (development runs of this session). Which coupling of the stacked
+       quads does it (gate bus to IF tracks, segment order, or the trim
+       stubs) was not found.
+     - Open, and listed (t_ready, function_tt, function). The next
+       floorplan must keep the first layout's offsets with the present
+       one's bus.
 
 Gate bus and RF nets: attempts
 ------------------------------

@@ -201,13 +201,6 @@ proc drop4 {pin y} {
     return $x
 }
 
-# A quad's tap to the channel: Metal2 from the lower quad, Metal4 from
-# the upper, so that taps from above and below never meet on one layer.
-proc tap {pin y} {
-    if {[string match su* $pin]} { return [drop4 $pin $y] }
-    return [drop $pin $y]
-}
-
 # A Metal3 strap at y over x1..x2; a Metal4 riser at x between two straps.
 proc strap {net y x1 x2} { wire metal3 $net $x1 $y $x2 $y }
 proc riser {net x y1 y2} {
@@ -241,14 +234,13 @@ proc mark {net layer x y {port 0}} {
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# The pad is on the left. The stack devices sit either side of a
-# vertical axis xa: N_CG and rf_p's bridge capacitor to the left, P_CS
-# and rf_n's to the right, the bridge switch on the axis between the two
+# The pad is on the left. The stack's two RF nodes meet the switch quads
+# on a vertical axis xa: rf_p, N_CG, its bridge capacitor and the lower
+# quad to the left, rf_n, P_CS, its bridge capacitor and the upper quad
+# mirrored to the right, the bridge switch on the axis between the two
 # capacitors. N_CG sits nearest the pad so that rf_in stays short;
-# g_cs, behind 5.3 pF, takes the long way to P_CS. The switch quads are
-# centred on the axis above the stack, the lower quad (rf_p) under the
-# upper (rf_n), with the four-track gate bus in the channel between
-# them; the LO buffers sit above the upper quad.
+# g_cs, behind 5.3 pF, takes the long way to P_CS. The LO buffers sit
+# above the quads and drive a four-track gate bus between them.
 set xa 282.2
 
 # bottom: pad-side capacitor, bridge capacitors, bridge switch
@@ -266,9 +258,7 @@ res rmbp mute_bp vss 0.5 40 [expr {$xa-12.0}] 60.0
 res rmbn mute_bn vss 0.5 40 [expr {$xa+12.0}] 60.0
 
 # channel A, under the stack devices
-# rf_in on its own, 2.3 um above g_cg: at 0.9 um the two ran side by
-# side for 130 um and shared 11.5 fF.
-array set ya {vss 130.0 mute_g 130.9 g_cs 131.8 g_cg 132.7 vdd 134.5 rf_in 135.0}
+array set ya {vss 130.0 mute_g 130.9 g_cs 131.8 g_cg 132.7 rf_in 133.6 vdd 134.5}
 
 # pad side: mute shunt switch and its hold resistor, gate capacitor,
 # coupling capacitor (plates leaving downward, into channel A)
@@ -292,48 +282,35 @@ set flip 0
 ring vss [expr {$xa-30.0-8.7}] 135.1 [expr {$xa-30.0+8.5}] 144.9
 ring vdd [expr {$xa+30.0-12.8}] 135.1 [expr {$xa+30.0+12.6}] 144.9
 
-# switch quads, interdigitated, one above the other on the axis
+# switch quads, interdigitated
 # Lower quad (rf_p, 30 um a switch): three 5-finger segments a switch in
 # the order 0 90 180 270 180 0 270 90 270 90 180 0, so that opposite
 # phases share a centroid (0 and 180 at 5.33 segments, 90 and 270 at
 # 5.67). Upper quad (rf_n, 45 um): two 11-finger segments a switch,
-# 0 90 180 270 270 180 90 0, all four centroids on its centre. The
-# upper quad is flipped, so both quads' gates and IF sources face the
-# channel between them, where the gate bus runs: each bus spans one
-# quad's width, not both side by side. rf_p leaves the lower quad
-# downward; rf_n leaves the upper quad upward and rises beside the
-# quads from P_CS.
-set yrf 147.0; set yrfn 145.5
+# 0 90 180 270 270 180 90 0, all four centroids on its centre.
+set yrf 147.0
 set rowy 151.5
-set rowu 168.1; set yrfu [expr {$rowu + 4.5}]
-tapstrip vss [expr {$xa-29.0}] [expr {$xa+29.0}] 148.5
-tapstrip vss [expr {$xa-31.5}] [expr {$xa+31.5}] [expr {$rowu + 3.0}]
+tapstrip vss [expr {$xa-58.0}] [expr {$xa+65.0}] 148.5
 array set lower {0 mix_ip 90 mix_qp 180 mix_in 270 mix_qn}
 array set upper {0 mix_in 90 mix_qn 180 mix_ip 270 mix_qp}
-set cursor [expr {$xa - 28.5}]
+set cursor [expr {$xa - 57.6}]
 set segs {}
 foreach {ph k} {0 a 90 a 180 a 270 a 180 b 0 b 270 b 90 b 270 c 90 c 180 c 0 c} {
     mos sl$ph$k sg13_lv_nmos rf_p g$ph $lower($ph) 10 0.13 5
     lappend segs sl$ph$k
 }
-set rowy $rowu; set flip 1; set axis $rowu
-set cursor [expr {$xa - 31.6}]
+set cursor [expr {$xa + 1.8}]
 foreach {ph k} {0 a 90 a 180 a 270 a 270 b 180 b 90 b 0 b} {
     mos su$ph$k sg13_lv_nmos rf_n g$ph $upper($ph) 22.5 0.13 11
     lappend segs su$ph$k
 }
-set flip 0
 
 # LO buffers: NMOS row, middle channel, PMOS row (flipped), n-well tap.
 # Each phase is the same drawing moved by one pitch, so the four drive
-# alike. Each driver is one device of interleaved fingers: the NMOS's
-# two drains and the PMOS's two inner fingers carry the gate net, whose
-# PMOS side faces the middle channel, so the driver's output stays
-# short. (Drawn as six one-finger devices, with the PMOS drains on the
-# far side, the driver's own wiring came to about 16 fF a phase.)
+# alike. Both drivers are separate one-finger devices (matching).
 # Heights from the block's foot yb: its lower straps, the NMOS row, the
 # middle channel, the PMOS row, its upper straps, the n-well tap.
-set yb 174.1
+set yb 166.1
 set ydn_lob $yb; set ydn_s [expr {$yb+0.9}]
 set yn [expr {$yb+6.9}]
 set yp [expr {$yb+22.9}]
@@ -344,11 +321,12 @@ set bx0 [expr {$xa - 36.0}]
 foreach ph {0 90 180 270} {
     set bx [expr {$bx0 + [lsearch {0 90 180 270} $ph]*18.0}]
     set rowy $yn; set cursor $bx
-    mos nd$ph  sg13_lv_nmos g$ph   lob$ph vss   9   0.13 2
+    mos nda$ph sg13_lv_nmos g$ph   lob$ph vss   4.5 0.13 1
+    mos ndb$ph sg13_lv_nmos g$ph   lob$ph vss   4.5 0.13 1
     mos na$ph  sg13_lv_nmos lob$ph lo$ph  s$ph  12  0.26 2
     mos nb$ph  sg13_lv_nmos s$ph   en_i   vss   16  0.13 2
     set rowy $yp; set cursor $bx; set flip 1; set axis $yp
-    mos pd$ph  sg13_lv_pmos vdd    lob$ph g$ph  18  0.13 4
+    foreach f {a b c d} { mos pd$f$ph sg13_lv_pmos g$ph lob$ph vdd 4.5 0.13 1 }
     mos pa$ph  sg13_lv_pmos lob$ph lo$ph  vdd   10  0.26 2
     mos pb$ph  sg13_lv_pmos lob$ph en_i   vdd   0.5 0.13 1
     set flip 0
@@ -375,21 +353,17 @@ rect nwell [expr {$bx0-1.6}] [expr {$yb+19.1}] [expr {$xend+0.6}] [expr {$yb+30.
 # ----------------------------------------------------------------------------
 # Routes
 # ----------------------------------------------------------------------------
-# rf_p: one strap under the lower quad; N_CG's drain, every segment's
-# drain and the bridge capacitor's top plate drop or rise straight onto
-# it. rf_n: a short strap over P_CS and its bridge capacitor's riser,
-# a Metal4 riser beside the quads, a strap over the upper quad.
+# rf_p and rf_n: one strap each under its quad, mirrored about xa; the
+# drains of the stack device and of every segment drop straight onto it,
+# and the bridge capacitor's top plate rises to it beside the axis.
 set pp {ncg,d}; set pn {pcs,d}
 foreach s $segs {
     if {[string match sl* $s]} { lappend pp $s,d } else { lappend pn $s,d }
 }
-set xrn [expr {$xa + 33.0}]
 join rf_p $yrf $pp
-join rf_n $yrfn {pcs,d} [list $xrn [lindex $pin(cmbn,t) 0]]
-join rf_n $yrfu [lrange $pn 1 end] [list $xrn]
-riser rf_n $xrn $yrfn $yrfu
+join rf_n $yrf $pn
 riser rf_p [lindex $pin(cmbp,t) 0] [lindex $pin(cmbp,t) 1] $yrf
-riser rf_n [lindex $pin(cmbn,t) 0] [lindex $pin(cmbn,t) 1] $yrfn
+riser rf_n [lindex $pin(cmbn,t) 0] [lindex $pin(cmbn,t) 1] $yrf
 
 # channel A: the stack devices' gates and sources, the pad side's plates
 join rf_in $ya(rf_in) {ncg,s}
@@ -431,27 +405,21 @@ riser vss $xv2 36.0 $ya(vss)
 via via1 $xv2 106.3 0.2
 via via2 $xv2 106.3 0.2
 via via3 $xv2 106.3 0.25
-# quads' tap strips, from the buffers' vss column
-foreach {x y} [list [expr {$xa-28.7}] 148.5 [expr {$xa-31.2}] [expr {$rowu + 3.0}]] {
-    tie vss $x $y $y
-    strap vss $y $xv3 $x
-    via via3 $xv3 $y 0.25
-}
+tie vss [expr {$xa-57.5}] 148.5 $ya(vss)
 
-# gate bus and mix outputs over the quads
-# Tracks from the quads up: g0 g90 g180 g270 at a 2 um pitch, then the
-# four IF nets. The gate tracks lie nearest the gates, so the taps are
-# short. No vss shields: a shield at 0.6 um costs more than the track
-# itself. At a 1.5 um pitch the bottom track, with one neighbour, had
-# 3% less wiring than the others; at 2 um the four are within 1.2%.
-set yg   [dict create 0 154.4 90 156.4 180 158.4 270 160.4]
-set ymix [dict create mix_ip 162.4 mix_in 163.3 mix_qp 164.2 mix_qn 165.1]
+# mix outputs and the gate bus over the quads
+# Tracks from the quads up: the four IF nets, then g0 g90 g180 g270,
+# each gate track between two vss shields, so that every phase sees the
+# same neighbours (without them g270, on the edge, had 8% less wiring
+# capacitance than the other three).
+set ymix [dict create mix_ip 154.4 mix_in 155.3 mix_qp 156.2 mix_qn 157.1]
+set yg   [dict create 0 158.9 90 160.7 180 162.5 270 164.3]
+set yshield {158.0 159.8 161.6 163.4 165.2}
+set xbus1 [expr {$xa - 58.0}]; set xbus2 [expr {$xa + 66.0}]
 dict for {net y} $ymix {
     set ps {}
     foreach s $segs { if {$pinnet($s,s) eq $net} { lappend ps $s,s } }
-    set xs [list [expr {$xa + 70.0}]]
-    foreach p $ps { lappend xs [tap $p $y] }
-    strap $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    join $net $y $ps [list [expr {$xa + 70.0}]]
 }
 
 # buffers' own wiring, one phase after another, all alike
@@ -460,7 +428,7 @@ foreach ph {0 90 180 270} {
     # lob: NAND output, drivers' gates, a riser through both rows
     set xl [expr {$bx + 12.8}]
     join lob$ph $ydn_lob "na$ph,d" [list $xl]
-    join lob$ph $ym(lob) "nd$ph,g pd$ph,g" [list $xl]
+    join lob$ph $ym(lob) "nda$ph,g ndb$ph,g pda$ph,g pdb$ph,g pdc$ph,g pdd$ph,g" [list $xl]
     join lob$ph $yup_lob "pa$ph,d pb$ph,d" [list $xl]
     riser lob$ph $xl $ydn_lob $ym(lob)
     riser lob$ph $xl $ym(lob) $yup_lob
@@ -472,12 +440,8 @@ foreach ph {0 90 180 270} {
     # lo input
     join lo$ph $ym(lo) "na$ph,g pa$ph,g"
     # sources and tap ties
-    foreach p "nd$ph,s nb$ph,s" { drop $p $ym(vss) }
-    foreach p "pa$ph,s pb$ph,s" { drop $p $ym(vdd) }
-    # PMOS driver's outer fingers straight up to the n-well tap
-    lassign $pin(pd$ph,d) x y0
-    wire metal2 vdd $x $y0 $x $yntap
-    via via1 $x $yntap 0.2
+    foreach p "nda$ph,s ndb$ph,s nb$ph,s" { drop $p $ym(vss) }
+    foreach p "pda$ph,s pdb$ph,s pdc$ph,s pdd$ph,s pa$ph,s pb$ph,s" { drop $p $ym(vdd) }
     tie vss [expr {$bx + 11.3}] $yptap $ym(vss)
     set xt [expr {$bx + 16.0}]
     via via1 $xt $yntap 0.2; via via2 $xt $yntap 0.2
@@ -516,49 +480,34 @@ riser mute_g $xmg $ydn_s $yup_g
 riser mute_g $xmg $ya(mute_g) $ydn_s
 
 # gate bus
-# Each phase: the bus track over the span of the quads' gate taps, five
-# segment gate taps in Metal2, the NMOS drivers' drains joined under the
-# buffer and dropped once in Metal4, the PMOS drivers' riser. The tracks
-# lie at different heights, so their drawn lengths differ by a few um; a
-# stub on each shorter bus's right end makes all four as long as the
-# longest, with the same five gates and two drivers on each.
-set xg {}
-foreach s $segs { lappend xg [lindex $pin($s,g) 0] }
-set xn {}
-foreach ph {0 90 180 270} { lappend xn [lindex $pin(nd$ph,d) 0] }
-set xbus1 [tcl::mathfunc::min {*}$xg {*}$xn]; set xbus2 [tcl::mathfunc::max {*}$xg {*}$xn]
+# Each phase: the bus track over the whole quad row, five segment gate
+# taps in Metal2, two driver drains and the PMOS drivers' riser in
+# Metal4. The tracks lie at different heights, so the drawn lengths came
+# to 218.88, 224.28, 229.68 and 235.08 um (g0, g90, g180, g270); a stub
+# on each shorter bus's right end makes all four 235.08 um, with the same
+# five gates, two drivers and two shields on each. Magic's extraction
+# then gives 49.8, 49.7, 49.6 and 49.4 fF of wiring a phase.
 foreach ph {0 90 180 270} {
     set y [dict get $yg $ph]
-    set gx($ph) {}
-    foreach s $segs { if {$pinnet($s,g) eq "g$ph"} { lappend gx($ph) [tap $s,g $y] } }
-    lassign $pin(nd$ph,d) xd yd
-    drop4 nd$ph,d $y
-    set yt [lindex $pin(pd$ph,s) 1]
-    riser g$ph $xd $yd $yt
-    join g$ph $yt "pd$ph,s" [list $xd]
-    # Via pads closer than a pad apart leave a Metal3 notch (M3.b):
-    # one filled pad over both.
-    set xps [lindex $pin(pd$ph,s) 0]
-    rect metal3 [expr {min($xd,$xps)-0.25}] [expr {$yt-0.25}] [expr {max($xd,$xps)+0.25}] [expr {$yt+0.25}]
-    foreach x $xg {
-        if {abs($x - $xd) < 0.9 && [lsearch $gx($ph) $x] >= 0} {
-            rect metal3 [expr {min($xd,$x)-0.25}] [expr {$y-0.25}] [expr {max($xd,$x)+0.25}] [expr {$y+0.25}]
-        }
-    }
+    foreach s $segs { if {$pinnet($s,g) eq "g$ph"} { drop $s,g $y } }
+    drop4 nda$ph,d $y
+    drop4 ndb$ph,d $y
+    join g$ph $yup_g "pda$ph,d pdb$ph,d pdc$ph,d pdd$ph,d"
+    riser g$ph [lindex $pin(nda$ph,d) 0] [lindex $pin(nda$ph,d) 1] $yup_g
     strap g$ph $y $xbus1 $xbus2
 }
-# The four buses come out equally long, but not equally loaded: their
-# neighbours and the drops that cross them differ (the bottom track, g0,
-# had 29.4 fF against 31.8 fF for g180). A trim stub on each lighter
-# bus, sized from the merged extraction at about 0.075 fF a um, brings
-# the four within 2% of each other.
-array set trim {0 32.0 90 7.0 180 0.0 270 9.5}
 set longest 0
 foreach ph {0 90 180 270} { set longest [expr {max($longest, $length(g$ph))}] }
+set maxstub 0
 foreach ph {0 90 180 270} {
-    set stub [expr {$longest - $length(g$ph) + $trim($ph)}]
+    set stub [expr {$longest - $length(g$ph)}]
+    set maxstub [expr {max($maxstub, $stub)}]
     if {$stub > 0.01} { strap g$ph [dict get $yg $ph] $xbus2 [expr {$xbus2 + $stub}] }
     puts [format "gate route g%s: %.2f um, stub %.2f um" $ph $length(g$ph) $stub]
+}
+foreach y $yshield {
+    strap vss $y $xv3 [expr {$xbus2 + $maxstub}]
+    via via3 $xv3 $y 0.25
 }
 foreach net {rf_p rf_n rf_in} { puts [format "route %s: %.2f um" $net $length($net)] }
 
@@ -580,7 +529,7 @@ mark en   metal2 [lindex $pin(mean,g) 0] $ym(s) 1
 mark mute metal2 [lindex $pin(mi1n,g) 0] $ym(s) 1
 dict for {net y} $ymix { mark $net metal3 [expr {$xa + 70.0}] $y 1 }
 mark rf_p         metal3 [lindex $pin(ncg,d) 0] $yrf
-mark rf_n         metal3 [lindex $pin(pcs,d) 0] $yrfn
+mark rf_n         metal3 [lindex $pin(pcs,d) 0] $yrf
 mark xlna_g_cg    metal3 [lindex $pin(ncg,g) 0] $ya(g_cg)
 mark xlna_g_cs    metal3 [lindex $pin(pcs,g) 0] $ya(g_cs)
 mark xlna_mute_p  metal3 [lindex $pin(mmp,d) 0] 136.0
