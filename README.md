@@ -45,54 +45,57 @@ capacitors alone.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no
-block is laid out yet) and comes from the clean-clone sign-off run of this
-revision, `.ci/run` with `signoff run` on both configurations (reports in
-`build/signoff/blixer/report.json` and `build/signoff/core/report.json`),
-unless the row names another run. That run was made on commit d129e2a;
-the commits after it change documents, the pending list's wording and the
-make targets that stay outside CI. Both verdicts were SIGNOFF OPEN. tt is 1.2 V and 27 C, ss_cold 1.08 V and
+The LNA and mixer core is drawn (section "Drawn core"), and every bench
+of the receiver simulates its merged extraction (capacitance only); the
+other blocks are schematics with estimated wire loads. The table marks
+each figure accordingly. Every figure comes from the clean-clone sign-off
+run of this revision, `.ci/run` with `signoff run` on both configurations
+(reports in `build/signoff/blixer/report.json` and
+`build/signoff/core/report.json`), made on commit ff641f3, unless the row
+names another run; the commits after it change documents and the pending
+list alone. The core's verdict was SIGNOFF PASS and the receiver's
+SIGNOFF FAIL, for three pending rows (t_ready, function_tt, offset_residual) that a second floorplan had needed and under which nothing failed; they were removed after the run, which leaves every failing item of that run on the list. tt is 1.2 V and 27 C, ss_cold 1.08 V and
 -40 C with resistors and capacitors at their worst case, ff_hot 1.32 V and
 85 C at their best case. The receive rows give the worst of 2.400, 2.440
 and 2.4835 GHz. Rows not yet met and parts not yet built stand on
 `signoff/pending` with their reasons.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+| Row | Limit | tt | ss_cold | ff_hot | Bench (netlist) |
 |---|---|---|---|---|---|
-| Conversion gain I | at least 20 dB | 25.81 dB | 21.47 dB | 26.22 dB | rx |
-| Conversion gain Q | at least 20 dB | 26.21 dB | 21.99 dB | 26.35 dB | rx |
-| S11 | at most -7 dB | -13.24 dB | -16.42 dB | -10.71 dB | rx |
-| S11 of the core with its IF stages | at most -7 dB | -12.90 dB | -15.68 dB | -10.56 dB | match (schematic; the row is judged on the extraction, pending) |
-| DSB noise figure, estimate | at most 9 dB | 7.47 dB | | | noise |
-| Supply power while receiving | at most 7.5 mW | 6.73 mW | | | rx |
-| Enable to ready, after a 40 ns restart inside the bias wait | at most 1000 ns | 757.3 ns | 757.3 ns | 757.3 ns | main |
-| Bias current error at ready, both stack currents included | at most 2% | 0.17% | 0.66% | 0.08% | main |
-| Residual IF offset, worst of 20 samples, I and Q | at most 5 mV | 2.89 mV | 3.94 mV | 3.60 mV | offset |
-| Uncalibrated IF offset, worst of 20 samples (reported) | none | 5.04 mV | 4.89 mV | 5.13 mV | offset |
-| Whole function: gain of I and Q after calibration, tone applied after ready | at least 20 dB | 25.60 dB | 20.33 dB | 26.20 dB | main |
-| Phase margin, worst of every loop | at least 60 deg | 66.8 deg | 66.4 deg | 65.4 deg | cmfb |
-| Bias start-up, worst supply ramp | at most 500 ns | 181 ns | 341 ns | 70 ns | startup |
-| LO pulse-width difference, sigma of 20 samples, lo0 - lo180 / lo90 - lo270 (stretch) | none | 0.78 / 0.81 ps | 0.95 / 1.07 ps | 0.70 / 0.75 ps | lo_mismatch |
+| Conversion gain I | at least 20 dB | 25.32 dB | 18.69 dB (missed) | 26.18 dB | rx (extracted core) |
+| Conversion gain Q | at least 20 dB | 26.06 dB | 19.27 dB (missed) | 26.53 dB | rx (extracted core) |
+| S11 | at most -7 dB | -13.01 dB | -16.98 dB | -10.70 dB | rx (extracted core) |
+| S11 of the core with its IF stages | at most -7 dB | -13.22 dB | -17.76 dB | -10.82 dB | match (extracted core) |
+| DSB noise figure, estimate | at most 9 dB | 7.96 dB | | | noise (extracted core) |
+| Supply power while receiving | at most 7.5 mW | 7.49 mW | | | rx (extracted core) |
+| Enable to ready, after a 40 ns restart inside the bias wait | at most 1000 ns | 757.3 ns | 757.3 ns | 757.3 ns | main (extracted core) |
+| Bias current error at ready, both stack currents included | at most 2% | 0.14% | 0.51% | 0.10% | main (extracted core) |
+| Residual IF offset, worst of 20 samples, I and Q | at most 5 mV | 1.93 mV | 3.23 mV | 2.55 mV | offset (extracted core, LO held low) |
+| Uncalibrated IF offset, worst of 20 samples (reported) | none | 3.15 mV | 3.04 mV | 3.43 mV | offset (extracted core, LO held low) |
+| Whole function: gain of I and Q after calibration, tone applied after ready | at least 20 dB | 25.19 dB | 18.37 dB (missed) | 26.16 dB | main (extracted core) |
+| Phase margin, worst of every loop | at least 60 deg | 66.8 deg | 66.4 deg | 65.5 deg | cmfb (schematic) |
+| Bias start-up, worst supply ramp | at most 500 ns | 181 ns | 341 ns | 70 ns | startup (schematic) |
+| LO pulse-width difference, sigma of 20 samples, lo0 - lo180 / lo90 - lo270 (stretch) | none | 0.85 / 0.89 ps | 1.04 / 1.22 ps | 0.74 / 0.77 ps | lo_mismatch (mixer schematic, extracted gate-bus load) |
 
-rx also prints the I/Q balance (at tt 0.43 dB and 90.0 degrees at
-2.44 GHz, at ss_cold 0.52 dB and 90.9 degrees) and the headroom of the
-stack over its 40 to 80 ns window. At ss_cold the mixer common mode is
-0.318 V, P_CS is 0.44 V over its V_DSsat, N_CG 0.059 V, and the conducting
-upper switch has 0.20 V of gate overdrive; at phase changes rf_n rises 23
-mV (14 mV at tt, 32 mV at ff_hot). The noise estimate at tt counts 2.55
-units of the source's noise on the RF side (P_CS 1.67) and 2.04 units on
-the IF side (the OTA input pair 1.35), against 6.94 units for 9 dB. Supply
-power at ff_hot reaches 9.9 mW; the specification bounds it at tt only.
+The three misses at ss_cold are the drawn core's: its LO gate buses carry
+49.6 fF of wiring against the 8 fF that the schematic estimated, so the
+buffered gates reach vdd for less of each pulse and the upper quad cannot
+carry the stack (on the schematic the gains were 21.47 and 21.99 dB and
+the function 20.33 dB, clean-clone run of commit d129e2a). They stand on
+`signoff/pending`. rx also prints the I/Q balance at 2.44 GHz (at tt 0.74
+dB and 93.5 degrees, at ss_cold 0.57 dB and 96.4 degrees, at ff_hot 0.36
+dB and 90.9 degrees) and the headroom of the stack; at phase changes rf_n
+rises 8.5 mV at tt, 39 mV at ss_cold and 21 mV at ff_hot. The noise
+estimate at tt counts 2.97 units of the source's noise on the RF side
+(P_CS 1.54) and 2.28 on the IF side, against 6.94 units for 9 dB. Supply
+power at ff_hot reaches 10.9 mW; the specification bounds it at tt only.
 
 In main the residual offset after ready, from the stretch with no tone, is
--0.54 and -2.20 mV (I and Q) at tt, -0.18 and 0.77 mV at ss_cold and -1.57
-and 0.01 mV at ff_hot; the worst bias current at ready is P_CS's in every
-corner. The function's gain at ss_cold is 20.33 dB, about 1.2 dB under rx
-there: main fits the tone over 80 ns after it is applied, with the offset
-from before the tone removed, and its margin at that corner is thin. The
-corner crossings of doc/crossings.rst find two cases that miss (listed on
-`signoff/pending`), and a -30 dBm tone present during calibration left a
-residual of 4.77 mV at tt in the blocker run on an earlier state of the
+-2.31 and 4.00 mV (I and Q) at tt, 0.55 and 1.47 mV at ss_cold and 2.43
+and -1.30 mV at ff_hot. The corner crossings of doc/crossings.rst (an
+earlier, schematic state of the design) find two cases that miss (listed
+on `signoff/pending`), and a -30 dBm tone present during calibration left
+a residual of 4.77 mV at tt in the blocker run on an earlier state of the
 design.
 
 The sign-off run's cost is given in section "Simulation cost" below.
@@ -114,61 +117,99 @@ device generators, every wire net by net; `doc/plots/layout_png.py` makes
 the picture from its GDS (`make layout-png`). The three 21 pF capacitors
 (four 60 um units each, since the kit's deck allows at most 5625 um2 of MIM
 in one piece) and the 5.3 pF and 3 pF ones fill the lower part. The two
-switch quads stand one above the other on one axis, each switch split in
-segments so that opposite phases share a centroid (the lower quad in three
-5-finger segments a switch, the upper in two 11-finger segments); the four
-LO gate buses run between the quads, 128 um each, trimmed to equal load.
-The rf_p and rf_n straps mirror each other about the axis; a p+ ring to vss
-surrounds N_CG and an n-well ring to vdd surrounds P_CS; every port is
-labelled on metal in the top cell. The core covers 87,233 um2 (signoff's
-figure `core.area_um2`), mostly capacitor.
+switch quads stand side by side, each switch split in segments so that
+opposite phases share a centroid (the lower quad in three 5-finger
+segments a switch, the upper in two 11-finger segments). Each of the four
+LO gate buses runs 235.08 um between two vss shields, so that all four
+carry the same load. The rf_p and rf_n straps mirror each other about the
+quads' axis; a p+ ring to vss surrounds N_CG and an n-well ring to vdd
+surrounds P_CS; every port is labelled on metal in the top cell. The core
+covers 85,315 um2 (signoff's figure `core.area_um2`), mostly capacitor.
 
 `layout/pex.tcl` extracts it with capacitance only: Magic's flat
 extraction with parallel fingers merged, each merged device written as one
 device of ng fingers (so that its mismatch draw covers its whole area), the
 devices that benches probe named after their schematic instances, and each
-resistor body's capacitors split between the resistor's ends. signoff/core.toml
-and signoff/blixer.toml give it as the core's `extracted` netlist, which
-signoff matches against the schematic. signoff's own extraction keeps one
-device per finger (353 MOS against the schematic's 60) and ran the match
-bench at about 3.6 times the CPU on the first drawn layout. In this
-revision's extraction (`make layout`) the wiring adds 1410 fF in all:
+resistor body's capacitors split between the resistor's ends.
+signoff/core.toml and signoff/blixer.toml give it as the core's
+`extracted` netlist, which signoff matches against the schematic.
+signoff's own extraction keeps one device per finger (353 MOS against the
+schematic's 60) and ran the match bench at about 3.6 times the CPU. In this
+revision's extraction (`make layout`) the wiring adds 1507 fF in all:
 
 | Net | Wiring |
 |---|---|
-| LO gate buses g0, g90, g180, g270 | 31.6, 31.7, 31.8, 31.7 fF |
-| rf_in, rf_p, rf_n | 127.0, 158.1, 206.3 fF |
-| mix_ip, mix_in, mix_qp, mix_qn | 44.2, 48.0, 47.6, 44.1 fF |
+| LO gate buses g0, g90, g180, g270 | 49.8, 49.7, 49.6, 49.4 fF |
+| rf_in, rf_p, rf_n | 132.3, 157.8, 202.3 fF |
+| mix_ip, mix_in, mix_qp, mix_qn | 43.8, 48.4, 49.0, 48.5 fF |
 
-The gate buses carry four times the 8 fF that the schematic had estimated,
+The gate buses carry six times the 8 fF that the schematic had estimated,
 and the receive gain at ss_cold falls below its row (see Results and
-`signoff/pending`); the attempts at a shorter bus are in
-`doc/failures.rst`, section 6.
+`signoff/pending`). A second floorplan, with the quads stacked and the
+bus between them at 31.7 fF, gained 0.7 dB there but added a systematic
+IF offset with the LO running that the trim could not remove at tt and
+ss_cold; its attempts are recorded in `doc/failures.rst`, section 6, and
+the core went back to the first floorplan.
 
 ## Simulation cost
 
-The clean-clone run of this revision took 99 minutes of wall time and
-about 21,800 CPU seconds (user and system time of `.ci/run`, from bash's
+The clean-clone run of this revision took 46 minutes of wall time and
+about 13,800 CPU seconds (user and system time of `.ci/run`, from bash's
 `time`) on this 8-core machine, against the 30 minutes and 12,000 CPU
-seconds aimed at. The table gives each bench's share, from its run
-folders' times (one ngspice thread a run).
+seconds aimed at (listed on `signoff/pending` as ci-cost). The table gives
+each bench's share, from its run folders' times (one ngspice thread a run).
 
 | Bench | Runs | CPU seconds | Longest run |
 |---|---|---|---|
-| main (1.1 us of the whole circuit with the logic) | 3 | 15,046 | 5,380 s at tt |
-| rx (two 80 ns runs a channel) | 9 | 3,063 | 386 s |
-| offset (DC trim search a sample) | 60 | 2,080 | 69 s |
-| match (core configuration) | 9 | 873 | 100 s |
-| noise | 1 | 486 | 486 s |
-| lo_mismatch | 60 | 371 | 9 s |
-| startup, and its planted fault | 6 | 104 | 28 s |
-| cmfb | 3 | 31 | 13 s |
+| main (1.1 us of the whole circuit with the logic) | 3 | 6,358 | 2,144 s at ff_hot |
+| rx (two 80 ns runs a channel) | 9 | 3,196 | 368 s |
+| offset (DC trim search a sample) | 60 | 2,131 | 72 s |
+| match (core configuration) | 9 | 1,023 | 127 s |
+| lo_mismatch | 60 | 494 | 10 s |
+| noise | 1 | 478 | 478 s |
+| startup | 3 | 96 | 33 s |
+| cmfb | 3 | 44 | 20 s |
 
-The main run costs about 4,500 CPU seconds per simulated microsecond,
-about twice the first cut's rate and twice rx's (about 2,100), and sets the
-wall time. The step ceiling is still 5 ps. A 2-core machine would need
-about three hours for one run, so the main run's cost is the first thing to
-cut (listed on `signoff/pending`).
+The two planted faults, DRC, LVS and the layout took under a minute each.
+
+main costs about 1,900 CPU seconds per simulated microsecond, rx about
+2,200. On a 2-core machine the run would take about 115 minutes,
+just inside CI's 120. The run before this session's
+changes took 99 minutes and about 21,800 CPU seconds (clean-clone run of
+commit d129e2a), with main at 15,046.
+
+Three changes of step control, each run at tt beside the run it replaces,
+on the schematic core with estimated wire loads (development runs of this
+session, `signoff sim ... --corner tt`, one ngspice thread each; CPU from
+the run folders' times):
+
+| main at tt, 2.44 GHz | 5 ps, charge tolerance 10 fC (clean-clone run of d129e2a) | 5 ps, 100 fC | 7 ps, 100 fC |
+|---|---|---|---|
+| Function gain, I / Q | 25.60 dB (worst) | 25.68 / 26.28 dB | 25.68 / 26.28 dB |
+| Enable to ready | 757.3 ns | 757.28 ns | 757.28 ns |
+| Residual offset after ready, I / Q | -0.54 / -2.20 mV | -0.56 / -2.18 mV | -0.58 / -2.20 mV |
+| Bias error at ready | 0.17% | 0.172% | 0.175% |
+| CPU of the run | 5,380 s | about 2,880 s | about 2,100 s |
+
+The charge tolerance (`.option chgtol=1e-13` in main and blocker) undoes
+what the logic's event-driven instances did to ngspice's step control
+(doc/failures.rst, section 4); it moved the function's gain by 0.08 dB,
+and at ss_cold the 5 ps run at 100 fC gave 20.335 dB against the clean-clone
+run's 20.33 dB. The 7 ps ceiling then changed the gain by under 0.002 dB,
+ready not at all and the residuals by 0.02 mV.
+
+| rx at tt, 2.44 GHz | 5 ps | 7 ps |
+|---|---|---|
+| Gain I / Q | 25.816 / 26.245 dB | 25.821 / 26.255 dB |
+| S11 | -13.249 dB | -13.252 dB |
+| I/Q phase | 90.01 deg | 89.98 deg |
+| Supply power | 6.681 mW | 6.685 mW |
+| CPU of the run (two transients) | 428 s | 355 s |
+
+| match at tt, 2.44 GHz (drawn core, first merged extraction) | 5 ps | 7 ps |
+|---|---|---|
+| S11 | -13.307 dB | -13.300 dB |
+| CPU of the run | 104 s | 83 s |
 
 ## Use
 
