@@ -598,10 +598,12 @@ both are open and listed on the pending list.
      - The extracted gate buses carry 49.6 fF a phase against the 8 fF
        that the schematic estimated, which slows the buffered LO edges.
      - The gate bus was shortened (attempts below) to 31.7 fF: 19.53 dB
-       (I) and 20.02 dB (Q) at ss_cold, 7.20 mW at tt and 2.4835 GHz. The
-       I gain stays short and is listed; the drivers and the switch
-       widths must be sized again for the real bus.
-   * - With the stacked quads (the present floorplan) calibration fails
+       (I) and 20.02 dB (Q) at ss_cold, 7.20 mW at tt and 2.4835 GHz, but
+       that floorplan failed calibration (next row) and was given up. On
+       the first floorplan the gains at ss_cold are 18.69 / 19.27 dB
+       (clean-clone run of commit ff641f3), listed; the drivers and the
+       switch widths must be sized again for the real bus.
+   * - With the stacked quads (the second floorplan) calibration fails
        at tt and ss_cold: main's first decision sees 33.2 / 20.2 mV (tt)
        and 71.8 / 29.3 mV (ss_cold), beyond the trim range, and the
        residual after ready is 5.83 / -10.55 mV and 34.49 / 1.52 mV
@@ -614,9 +616,11 @@ both are open and listed on the pending list.
        (development runs of this session). Which coupling of the stacked
        quads does it (gate bus to IF tracks, segment order, or the trim
        stubs) was not found.
-     - Open, and listed (t_ready, function_tt, function). The next
-       floorplan must keep the first layout's offsets with the present
-       one's bus.
+     - The core went back to the first floorplan, which calibrates at
+       every corner in the clean-clone run of commit ff641f3 (residual
+       after ready within 4.0 mV, offset bench within 3.23 mV). The next
+       floorplan must keep its offsets with the second floorplan's
+       shorter bus.
 
 Gate bus and RF nets: attempts
 ------------------------------
