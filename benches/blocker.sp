@@ -14,7 +14,7 @@ blocker : main with an in-band tone present during calibration
 * The logic's event-driven instances (d_cosim and its bridges) change how
 * ngspice controls the step: at the default charge tolerance of 10 fC
 * the run took steps of about 3.6 ps at every LO edge and rejected a point
-* in five, where rx, with no event instance, runs at the 5 ps ceiling.
+* in five, where rx, with no event instance, ran at its 5 ps ceiling.
 * A tolerance of 100 fC gives main the same 5 ps steps (in 100 ns at tt,
 * 20,067 points and none rejected, against 33,719 and 7,808).
 .option chgtol=1e-13
