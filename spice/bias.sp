@@ -59,11 +59,23 @@ XMR1   vb_cg  vb_cg  rs1  vss  sg13_lv_nmos w=4u    l=0.13u ng=1  as=0 ad=0
 XRR1   rs1    vss    vss       rppd         w=2u    l=2.08u b=0               $ 312 ohm, 24 x 13 ohm pad path
 
 * P_CS replica, one finger of 40
-* The stack-balance amplifier sinks its own 10 to 15 uA from vb_p beside
-* this feed, so the replica alone starts P_CS near its final current.
-XMF2   nf     ng     vss  vss  sg13_lv_nmos w=14u   l=1u    ng=3  as=0 ad=0   $ 3.5 units
-XMC3   vb_p   vbn    nf   vss  sg13_lv_nmos w=14u   l=0.5u  ng=3  as=0 ad=0
+* The stack-balance amplifier sinks 0 to 40 uA from vb_p beside this feed.
+* At 3.5 units the feed alone overfed P_CS at ss, 1.32 V, -40 C and the
+* amplifier rested at zero; at 3 units it sinks about 3 to 21 uA from
+* that crossing to ff, 1.08 V, 85 C.
+XMF2   nf     ng     vss  vss  sg13_lv_nmos w=12u   l=1u    ng=3  as=0 ad=0   $ 3 units
+XMC3   vb_p   vbn    nf   vss  sg13_lv_nmos w=12u   l=0.5u  ng=3  as=0 ad=0
 XMR2   vb_p   vb_p   vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=1  as=0 ad=0
+
+* wake boost on vb_p
+* P_CS's gate holds 5.6 pF behind 1.5 kohm, which the feed alone brought
+* down from vdd in about 100 ns. While a quarter finger at vb_p carries
+* less than the 5 uA sink, ws stays low and XMWB pulls vb_p down hard;
+* it lets go near half of the finger's final current.
+XMWS   ws     vb_p   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  as=0 ad=0   $ quarter replica finger
+XMWR   ws     ng     vss  vss  sg13_lv_nmos w=2u    l=1u    ng=1  as=0 ad=0   $ 5 uA
+XMWB   vss    ws     vb_p vb_p sg13_lv_pmos w=8u    l=0.13u ng=2  as=0 ad=0   $ boost, bulk on vb_p
+XMWD   ws     en_i   vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  as=0 ad=0   $ boost off while disabled
 
 * mixer common mode
 * A half finger of N_CG on its share of the pad resistance, under a lower
