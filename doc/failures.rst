@@ -706,3 +706,87 @@ bridge capacitor's MIM units, in parallel with its 21 pF; rf_n carries
 interleaved fingers of P_CS (160 um) and N_CG (96 um), and 40 to 60 fF to
 the IF nets inside the quads. The straps are a small part, so rf_n stays
 about 30% above rf_p, against the 10% asked.
+
+7 Stack balance at the crossings
+================================
+
+Figures marked "signoff" come from ``signoff sim`` runs of the named bench
+and corner (``signoff/blixer.toml`` for cmfb and startup,
+``benches/dev/dev.toml`` for settle, ``benches/crossings.toml`` for the
+crossings). Figures marked "development" come from the same decks with
+the same corner lines run straight in ngspice on scratch copies of the
+blocks, while sizing. settle is the time from enable until P_CS stays
+within 2% of its value at the end of the run; "at the wait" is P_CS's
+error 187 ns after enable, when the first decision is taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ss, 1.32 V, -40 C the stack-balance loop had no gain (-86 dB)
+       and cmfb found no crossing; mixer common mode 21.4 mV above vcm
+       (signoff, before this section's changes).
+     - With the P_CS replica fed 3.5 units P_CS needed 2.4 uA less than
+       the feed alone gave it there, and the amplifier can only sink. The
+       sink that each corner needs beside a 3.5-unit feed, from a DC sweep
+       with the amplifier's output opened (development): tt 3.9, ss_cold
+       2.3, ff_hot 6.6, ss_cold_high -2.4, ff_hot_low 16.4, ss_cold_bcs
+       11.4, ff_hot_wcs 3.5 uA.
+     - Feed cut to 3 units, so that the amplifier sinks about 3 to 21 uA
+       over all seven corners, inside its 0 to 40 uA range. Stack-balance
+       loop 65.7 to 83.1 degrees and 11.2 to 25.1 dB at DC over the seven
+       corners, muted and unmuted (development); at tt, ss_cold and
+       ff_hot 66.6, 65.6 and 68.3 degrees at 3.2, 2.7 and 3.9 MHz
+       (signoff).
+   * - P_CS settled 245 ns (tt) and 342 ns (ss_cold) after enable, 10.1%
+       and 9.5% off at the wait (signoff, before this section's changes).
+     - P_CS's gate holds 5.6 pF behind 1.5 kohm, which the feed and the
+       amplifier's sink (together about 70 uA) brought down from vdd in
+       about 100 ns after the bias woke; meanwhile the mixer nets stayed
+       under vcm and the amplifier's 3 pF node wound up, so P_CS
+       overshot by 18% at tt.
+     - Wake boost in the bias block: a quarter replica finger at vb_p
+       against a 5 uA sink keeps a pull-down on vb_p until P_CS nears
+       half its current. P_CS 178, 467 and 132 ns at tt, ss_cold and
+       ff_hot, 1.08%, 5.0% and 1.04% off at the wait (signoff). The 150 ns
+       aimed at is met at ff_hot only.
+   * - First attempt: output sink as a 1.5 times copy of a degenerated
+       load mirror (8 kohm), feed 2.5 units, compensation capacitor from
+       the amplifier's output to the mirror's diode so that the output
+       starts at its balance. Loop 66 to 78 degrees at all seven corners,
+       but P_CS settled 235, 504 and 152 ns at tt, ss_cold and ff_hot
+       (development).
+     - At ss_cold the mixer nets stay under vcm for over 100 ns while
+       vcm itself overshoots to 0.84 V (the bias core's start-up kick
+       overshoots and its loop relaxes over about 150 ns, and the lower
+       switch replica is near saturation at 20 uA), so the output still
+       winds up; the stronger output then drives P_CS 20% over and
+       the IF outputs to 0.8 V, from where the output CM loop slews for
+       about 150 ns.
+     - Kept the first-cut amplifier, whose weaker output overshoots
+       less; the compensation capacitor back to vss (the same sizes with
+       it at vss gave 337 and 543 ns at tt and ss_cold).
+   * - Second attempt: the first attempt with the wake boost gave 188, 476
+       and 202 ns; a third, with the output a plain copy of the
+       degenerated load (8 kohm, feed 3 units, capacitor at vss, boost),
+       174, 473 and 136 ns, but 56.9 degrees at ss, 1.08 V, -40 C with
+       best-case passives (development).
+     - More loop gain (26 to 30 dB) moved the stack balance's crossing to
+       4.7 MHz at that crossing, against its 9 MHz gate pole.
+     - The first-cut amplifier with the 3-unit feed and the boost: 62.5
+       degrees at that crossing, the worst loop of the seven corners
+       (development); this is what is built.
+   * - P_CS still reaches 2% only 178 ns (tt) and 467 ns (ss_cold) after
+       enable, against 150 ns.
+     - At ss_cold P_CS holds within about 2.5% from 260 ns and drifts
+       through the 2% line for 200 ns more. Three slow parts remain
+       outside the loop: the bias core's relaxation after its start-up
+       kick (pg within 1 mV only after 200 ns at ss_cold), which moves vcm
+       and N_CG; the mixer nets rising from below 0 V at about 5 mV/ns;
+       and the LNA's mute holds (21 pF bridge capacitors on 20 kohm, 420
+       ns), through which P_CS still carried 1.1% more than the mixer nets
+       took 280 ns after enable at tt (development).
+     - Open (pending row stack-settling).
