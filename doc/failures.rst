@@ -738,9 +738,10 @@ error 187 ns after enable, when the first decision is taken.
      - Feed cut to 3 units, so that the amplifier sinks about 3 to 21 uA
        over all seven corners, inside its 0 to 40 uA range. Stack-balance
        loop 65.7 to 83.1 degrees and 11.2 to 25.1 dB at DC over the seven
-       corners, muted and unmuted (development); at tt, ss_cold and
-       ff_hot 66.6, 65.6 and 68.3 degrees at 3.2, 2.7 and 3.9 MHz
-       (signoff).
+       corners, muted and unmuted; at tt, ss_cold and ff_hot 66.6, 65.6
+       and 68.3 degrees at 3.2, 2.7 and 3.9 MHz; worst loop of every
+       corner and crossing 62.5 degrees, at ss_cold_bcs (signoff, nominal
+       runs without mismatch samples).
    * - P_CS settled 245 ns (tt) and 342 ns (ss_cold) after enable, 10.1%
        and 9.5% off at the wait (signoff, before this section's changes).
      - P_CS's gate holds 5.6 pF behind 1.5 kohm, which the feed and the
