@@ -11,34 +11,35 @@ main : whole circuit, enable with a restart, calibrate, then receive
 .param lmatch=7.5n
 
 * Step control
-* The logic's event-driven instances (d_cosim and its bridges) change how
-* ngspice controls the step: at the default charge tolerance of 10 fC
-* the run took steps of about 3.6 ps at every LO edge and rejected a point
-* in five, where rx, with no event instance, ran at its 5 ps ceiling.
-* A tolerance of 100 fC gives main the same 5 ps steps (in 100 ns at tt,
-* 20,067 points and none rejected, against 33,719 and 7,808).
+* Any event-driven instance (the logic's d_cosim and its bridges) makes
+* ngspice lower trtol from 7 to 1 for the whole circuit. At the default
+* charge tolerance of 10 fC the run then took steps of about 3.6 ps at
+* every LO edge and rejected a point in five. A tolerance of 100 fC gave
+* the 5 ps steps back, and xtrtol (in the control section) restores the
+* trtol of 7 that rx runs with, under which the step reaches a 12 ps
+* ceiling with no rejected points.
 .option chgtol=1e-13
-* Step ceiling 7 ps
-* Beside the 5 ps ceiling at tt and at the same charge tolerance, 7 ps gave
-* the same gain within 0.002 dB, the same ready time and residuals within
-* 0.02 mV, for four fifths of the CPU (README, section "Simulation cost").
+* Step ceiling 12 ps
+* Beside the 5 and 7 ps runs at tt, 12 ps moved the gain by under 0.1 dB,
+* ready by under 0.01 ns and the residuals by under 0.05 mV, for about
+* three fifths of the 7 ps run's CPU (README, section "Simulation cost").
 * Times are written with 15 digits: around a breakpoint ngspice takes steps
 * that six digits cannot tell apart.
 * -50 dBm available from the 50 ohm port: 2 mV peak EMF
 .param emf=2m
 * Tone switched on after ready and the stretch that gives the residual;
-* the run ends at 1100 ns, about 190 ns after ready
-.param tone_on=1000n
+* the run ends at 1037.5 ns, about 190 ns after ready
+.param tone_on=937.5n
 
 * Supplies and pins
-* Enable rises at 10 ns, drops for 40 ns inside the bias wait, and rises
-* again at 150 ns; ready is timed from that last rise.
+* Enable rises at 10 ns, drops for 40 ns while the bias starts, and rises
+* again at 87.5 ns; ready is timed from that last rise.
 vsup      vdd     0       {vdd}
 vrf       src     0       sin(0 {emf} {frf} {tone_on})
 xboard    src pin rf_in   rf_board lmatch={lmatch}
 xlo       lo0 lo90 lo180 lo270 lo_quad flo={frf-2e6}
 xclk      clk_cal         cal_clock
-venable   en_src  0       pwl(0 0 10n 0 10.1n {vdd} 110n {vdd} 110.1n 0 150n 0 150.1n {vdd})
+venable   en_src  0       pwl(0 0 10n 0 10.1n {vdd} 47.5n {vdd} 47.6n 0 87.5n 0 87.6n {vdd})
 renable   en_src  enable  100
 
 * Calibration logic
@@ -71,7 +72,8 @@ save v(xdut.xcmp_i.gp) v(xdut.xcmp_i.gn) v(xdut.xcmp_q.gp) v(xdut.xcmp_q.gn)
 save @n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[ids]
 save @n.xdut.xdac_i.xmref.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xmref.nsg13_lv_nmos[ids]
 save @n.xdut.xload_i.xmb0.nsg13_lv_nmos[ids] @n.xdut.xload_q.xmb0.nsg13_lv_nmos[ids]
-tran 7p 1100n
+set xtrtol=7
+tran 12p 1037.5n
 let tone = v(src)
 let pin = v(pin)
 let iport = (v(src) - v(pin)) / 50
