@@ -32,9 +32,10 @@ blocker : main with an in-band tone present during calibration
 * RF is muted. It stops when the mute releases, so that the stretch after
 * ready gives the residual offset that the calibration left.
 .param level=-50
-* Tone switched on after ready and the stretch that gives the residual;
-* the run ends at 1037.5 ns, about 190 ns after ready
-.param tone_on=937.5n
+* Tone switched on 35 ns after ready, once the stretch that gives the
+* residual is over; the gain fit starts 50 ns later and the run ends at
+* 1037.5 ns, about 190 ns after ready
+.param tone_on=880n
 
 * Supplies and pins
 * Enable rises at 10 ns, drops for 40 ns while the bias starts, and rises

@@ -27,9 +27,10 @@ main : whole circuit, enable with a restart, calibrate, then receive
 * that six digits cannot tell apart.
 * -50 dBm available from the 50 ohm port: 2 mV peak EMF
 .param emf=2m
-* Tone switched on after ready and the stretch that gives the residual;
-* the run ends at 1037.5 ns, about 190 ns after ready
-.param tone_on=937.5n
+* Tone switched on 35 ns after ready, once the stretch that gives the
+* residual is over; the gain fit starts 50 ns later and the run ends at
+* 1037.5 ns, about 190 ns after ready
+.param tone_on=880n
 
 * Supplies and pins
 * Enable rises at 10 ns, drops for 40 ns while the bias starts, and rises

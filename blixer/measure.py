@@ -20,7 +20,7 @@ READY_LIMIT_NS = 1000.0
 FIT_WINDOW = 200e-9         # sine fits: 0.4 IF periods, after settling
 RX_SETTLE = 40e-9           # reversed pairs: the LO's start and the tone's own have settled by then
 STRETCH = 30e-9             # main: no tone for this long after ready, for the residual offset
-TONE_SETTLE = 20e-9         # main: the tone's own start, left out of the gain fit
+TONE_SETTLE = 50e-9         # main: the tone's own start, left out of the gain fit
 TAIL = 150e-9               # main: shortest run after ready that gives the final bias currents
 FINAL_AVERAGE = 20e-9       # main: final bias currents, mean over the end of the run
 MATCH_WINDOW = 20e-9        # match: the last 20 ns of each run
@@ -209,6 +209,9 @@ def tone_gain(table, f_rf, start, stop, offsets, path=""):
 
     The window is a fraction of an IF period, so the offsets measured with
     no tone are subtracted and the fit has no baseline terms of its own.
+    A term decaying over 10 to 20 ns follows the tone's start, a few mV at
+    20 ns, and its size depends on the IF phase at the start, so main's fit
+    begins TONE_SETTLE after the tone.
     """
     f_lo = f_rf - F_IF
     time = column(table, "time", path)

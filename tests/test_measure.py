@@ -297,6 +297,18 @@ def test_main_gain_residual_and_ready(tmp_path, monkeypatch, capsys):
     assert sorted(found["gain_db"]) == [pytest.approx(20.0, abs=0.05), pytest.approx(26.02, abs=0.05)]
 
 
+def test_main_gain_after_the_tone_start_transient(tmp_path, monkeypatch, capsys):
+    table = main_table()
+    start = np.where(table["time"] >= 1000e-9, np.exp(-(table["time"] - 1000e-9) / 12e-9), 0.0)
+    table["ifi"] = table["ifi"] + 5e-3 * start
+    table["ifq"] = table["ifq"] - 5e-3 * start
+    np.savetxt(tmp_path / "main.txt", np.column_stack(list(table.values())), header=" ".join(table), comments="")
+    monkeypatch.delenv("SIGNOFF_FRF", raising=False)
+    measure.main(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert sorted(found["gain_db"]) == [pytest.approx(20.0, abs=0.1), pytest.approx(26.02, abs=0.1)]
+
+
 def test_main_bias_error_at_ready():
     table = main_table()
     name, error, _ = measure.bias_error(table, 250e-9, 1080e-9, 1100e-9, ["ib_cs", "ib_cg"])
