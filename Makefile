@@ -4,7 +4,6 @@
 PYTHON  ?= python3
 BUILD   := build
 SIGNOFF := signoff/blixer.toml
-CONFIGS := signoff/core.toml signoff/blixer.toml
 
 .PHONY: all rtl layout layout-png test check signoff main blocker plots clean
 
@@ -55,12 +54,16 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
-# item stands on signoff/pending, which is printed after the run.
+# item stands on signoff/pending, which is printed after the run. The
+# core's configuration runs beside the receiver's on two cores, since the
+# receiver's three whole-circuit main runs set the wall time.
 signoff: rtl layout
 	@mkdir -p $(BUILD)
-	@for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    signoff run $$config 2>&1 | tee $(BUILD)/signoff_$$name.log; \
+	@signoff run signoff/core.toml -j 2 > $(BUILD)/signoff_core.log 2>&1 & core=$$!; \
+	signoff run signoff/blixer.toml 2>&1 | tee $(BUILD)/signoff_blixer.log; \
+	wait $$core; \
+	cat $(BUILD)/signoff_core.log; \
+	for name in core blixer; do \
 	    tail -n 1 $(BUILD)/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
 	done
 
