@@ -706,3 +706,188 @@ bridge capacitor's MIM units, in parallel with its 21 pF; rf_n carries
 interleaved fingers of P_CS (160 um) and N_CG (96 um), and 40 to 60 fF to
 the IF nets inside the quads. The straps are a small part, so rf_n stays
 about 30% above rf_p, against the 10% asked.
+
+7 Gain at ss_cold on the drawn core
+===================================
+
+On the first floorplan's extraction the receive gain at ss_cold was
+18.69 dB (I) and 19.27 dB (Q) at 2.4835 GHz against at least 20 dB, with
+the upper quad dropping 0.365 V. Every figure below is from a development
+run of this work (folders under build/dev, not committed):
+``signoff sim signoff/blixer.toml rx --corner ss_cold --at frf=2.4835e9
+-j 1`` and ``signoff sim signoff/blixer.toml rx --corner tt --at
+frf=2.4835e9 -j 1``, each on the extraction of its attempt (``make
+layout``). Bus wiring is the sum of the capacitors on each gate bus in
+build/layout/core_pex.spice. The LO drive figures (time within 50 mV of
+vdd, overlap at vdd/2) come from the development bench
+benches/dev/bus_tb.sh, the mixer schematic with each gate bus loaded by
+a lumped capacitor of the extraction's size.
+
+Attribution
+-----------
+
+The rx run at ss_cold and 2.4835 GHz was copied (run.sp, cells.spice),
+every capacitor on the named nets removed from the copy's cells.spice,
+ngspice rerun as the run's run.log.cmd does, and the copy measured with
+``python3 -m blixer.measure rx``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Wiring removed
+     - Removed
+     - Gain I / Q
+     - Change
+   * - None (the extraction as drawn)
+     - 
+     - 18.69 / 19.27 dB
+     - 
+   * - The four LO gate buses (every capacitor touching one)
+     - 195.9 fF
+     - 21.21 / 21.70 dB
+     - +2.52 / +2.43 dB
+   * - rf_n
+     - 202.3 fF
+     - 19.09 / 19.68 dB
+     - +0.40 / +0.41 dB
+   * - rf_p
+     - 157.8 fF
+     - 18.85 / 19.53 dB
+     - +0.17 / +0.26 dB
+
+The gate buses cost five times what rf_n costs. With 50 fF on each bus
+the drivers, sized for 8 fF, held each gate within 50 mV of vdd for 46
+ps of a pulse at ss_cold, against 85 ps on the schematic; the fix is in
+the LO chain, and rf_n's strap was left alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the PMOS driver at 24 um (four 6 um fingers) and the enable
+       NMOS at 24 um, the gain at ss_cold reached 20.23 / 20.95 dB, but
+       the supply at tt rose to 7.79 mW against at most 7.5 mW, and the
+       I/Q phase at tt to 95.3 degrees (attempt A).
+     - A driver's own gate and drain capacitance, both across its
+       switching edge, cost about 0.05 mW at tt per micron of PMOS
+       driver on the bus bench, three times what a micron of lower
+       switch costs.
+     - The lower quad went from 30 to 21 um (its sources sit near 0.2 V,
+       with about twice the upper quad's overdrive), and the gate tracks
+       and their shields were spaced at 1.5 um in place of 0.9 um: 44.5
+       fF a bus in place of 52. The PMOS driver settled at 22 um.
+   * - With the LO input NMOS at 18 um in three fingers (attempt C1) the
+       IF offset with the LO running was -26.3 / +15.6 mV at tt and
+       -22.9 / +14.4 mV at ss_cold, against -14.8 / +0.6 and -9.8 /
+       +3.5 mV before; the ss_cold trim range is 15.5 mV.
+     - Not found. Equalising the four buses to 0.02% (C2) and the lower
+       quad back at 30 um (C3) left it within 1.2 mV; with the LO input
+       NMOS back at 12 um in two fingers (C4) it went back to -14.8 /
+       +1.3 mV.
+     - The LO input NMOS stays at 12 um. The enable NMOS in series with
+       it (static gate) took its part: 36 um in six fingers.
+   * - The I/Q phase at tt follows the lower quad's width: 95.5 degrees
+       at 30 um against 94.0 at 21 um, everything else equal (C3, C2).
+     - Not analysed; the lower quad's drains and overlaps are rf_p's
+       own load.
+     - Kept at 21 um; 18 um (attempt F2) gave 93.7 degrees but cost the
+       ss_cold gain 0.3 to 0.45 dB (lower quad drop 0.131 V, N_CG 0.030 V
+       over saturation).
+   * - With the tracks at 1.5 um and equal lengths, g0 carried 1.9% less
+       wiring than g270 (42.92 against 43.73 fF).
+     - Each track's neighbours and crossings differ with its height.
+     - A trim on each stub, from the extraction (0.08 fF a micron):
+       44.51 to 44.52 fF.
+   * - LO pulse-width difference at tt, sigma of 20 samples, 0.87 ps
+       (lo0 - lo180) and 0.91 ps (lo90 - lo270) for F1, against 0.85 /
+       0.89 ps before and 0.85 ps asked (``signoff sim
+       signoff/blixer.toml lo_mismatch --corner tt --samples 20 -j 2``).
+     - Not analysed. The bench still loads each bus with 50 fF.
+     - Open. The weak pull-up at 14 / 0.36 um (twice the area, the same
+       W/L) gave 0.76 / 0.78 ps, but the buffers took 0.11 mW more on
+       that bench (3.61 against 3.49 mW), which the supply row at tt
+       cannot carry; not taken.
+   * - DRC M3.b, 8 markers, with the LO input NMOS in three fingers.
+     - The NAND node's riser (via3 pad) stood 0.15 um from the source
+       drop's via2 pad, a Metal3 notch.
+     - The riser stands on the source pin.
+   * - The layout script's spacing check stopped on 4 clashes with the
+       LO input NMOS in four fingers.
+     - The enable NMOS's gate drop moved to 0.56 um of the pull-up's LO
+       gate drop above it.
+     - Not taken; the four-finger device was dropped.
+
+Attempts
+--------
+
+Sizes are a phase's PMOS driver (four fingers), NMOS driver (two
+fingers), enable NMOS, LO input NMOS and one lower switch; the first
+floorplan's bus at 0.9 um or 1.5 um pitch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 14 40
+
+   * - Attempt
+     - Sizes (um), bus
+     - Bus wiring
+     - ss_cold gain I / Q
+     - tt: supply, gain I / Q, I/Q phase, IF offset I / Q
+   * - Before
+     - 18, 9, 16, 12, 30; 0.9 um
+     - 49.4 to 49.8 fF
+     - 18.69 / 19.27 dB
+     - 7.49 mW, 25.32 / 26.06 dB, 93.6 deg, -14.8 / +0.6 mV (clean-clone
+       run of commit ff641f3)
+   * - A
+     - 24, 9, 24, 12, 30; 0.9 um
+     - 51.7 to 52.2 fF
+     - 20.23 / 20.95 dB
+     - 7.79 mW, 25.20 / 25.94 dB, 95.3 deg, -14.4 / +1.5 mV
+   * - C1
+     - 20, 9, 24, 18, 21; 1.5 um
+     - 42.9 to 43.7 fF
+     - 21.09 / 21.75 dB
+     - 7.45 mW, 24.92 / 25.50 dB, 94.0 deg, -26.3 / +15.6 mV
+   * - C2
+     - C1 with trimmed stubs
+     - 43.72 to 43.73 fF
+     - not run
+     - 7.46 mW, 24.92 / 25.51 dB, 94.0 deg, -26.2 / +14.3 mV
+   * - C3
+     - C2, lower switch 30
+     - 43.90 to 43.93 fF
+     - not run
+     - 7.64 mW, 25.03 / 25.73 dB, 95.5 deg, -25.7 / +15.2 mV
+   * - C4
+     - 20, 9, 24, 12, 21; 1.5 um, trimmed
+     - 43.72 to 43.74 fF
+     - 19.60 / 19.98 dB
+     - 7.34 mW, 25.24 / 25.93 dB, 93.6 deg, -14.8 / +1.3 mV
+   * - C5
+     - 22, 9, 24, 12, 21; 0.9 um
+     - 50.8 to 51.2 fF
+     - not run
+     - 7.52 mW, 25.16 / 25.86 dB, 93.6 deg, -14.7 / +0.6 mV
+   * - F1 (kept)
+     - 22, 9, 36, 12, 21; 1.5 um, trimmed
+     - 44.51 to 44.52 fF
+     - 20.51 / 20.94 dB
+     - 7.44 mW, 25.12 / 25.76 dB, 94.3 deg, -14.4 / +1.2 mV
+   * - F2
+     - 22, 10, 36, 12, 18; 1.5 um, trimmed
+     - 44.85 to 44.86 fF
+     - 20.18 / 20.49 dB
+     - 7.42 mW, 25.06 / 25.68 dB, 93.7 deg, -14.5 / +0.7 mV
+
+F1 is kept: its ss_cold gain clears the row by 0.5 dB, which main, 0.3 dB
+below rx at ss_cold on the first floorplan, needs. Its I/Q phase at tt
+is 0.7 degrees further from 90 than before; F2 holds the phase but
+leaves 0.18 dB of gain margin. At ss_cold F1 gives the upper quad 0.123
+V of drop (0.365 before), 0.208 V of overdrive, N_CG 0.045 V and P_CS
+0.48 V over saturation, and rf_n rises 6.3 mV at a phase change; only
+2.4835 GHz was run at each corner, and ff_hot was not run.

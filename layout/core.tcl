@@ -283,11 +283,12 @@ ring vss [expr {$xa-30.0-8.7}] 135.1 [expr {$xa-30.0+8.5}] 144.9
 ring vdd [expr {$xa+30.0-12.8}] 135.1 [expr {$xa+30.0+12.6}] 144.9
 
 # switch quads, interdigitated
-# Lower quad (rf_p, 30 um a switch): three 5-finger segments a switch in
+# Lower quad (rf_p, 21 um a switch): three 5-finger segments a switch in
 # the order 0 90 180 270 180 0 270 90 270 90 180 0, so that opposite
 # phases share a centroid (0 and 180 at 5.33 segments, 90 and 270 at
 # 5.67). Upper quad (rf_n, 45 um): two 11-finger segments a switch,
 # 0 90 180 270 270 180 90 0, all four centroids on its centre.
+set wswl 21.0                ;# lower switch, as spice/mixer.sp
 set yrf 147.0
 set rowy 151.5
 tapstrip vss [expr {$xa-58.0}] [expr {$xa+65.0}] 148.5
@@ -296,7 +297,7 @@ array set upper {0 mix_in 90 mix_qn 180 mix_ip 270 mix_qp}
 set cursor [expr {$xa - 57.6}]
 set segs {}
 foreach {ph k} {0 a 90 a 180 a 270 a 180 b 0 b 270 b 90 b 270 c 90 c 180 c 0 c} {
-    mos sl$ph$k sg13_lv_nmos rf_p g$ph $lower($ph) 10 0.13 5
+    mos sl$ph$k sg13_lv_nmos rf_p g$ph $lower($ph) [expr {$wswl/3.0}] 0.13 5
     lappend segs sl$ph$k
 }
 set cursor [expr {$xa + 1.8}]
@@ -310,7 +311,7 @@ foreach {ph k} {0 a 90 a 180 a 270 a 270 b 180 b 90 b 0 b} {
 # alike. Both drivers are separate one-finger devices (matching).
 # Heights from the block's foot yb: its lower straps, the NMOS row, the
 # middle channel, the PMOS row, its upper straps, the n-well tap.
-set yb 166.1
+set yb 170.9
 set ydn_lob $yb; set ydn_s [expr {$yb+0.9}]
 set yn [expr {$yb+6.9}]
 set yp [expr {$yb+22.9}]
@@ -318,15 +319,17 @@ foreach {net dy} {s 14.0 vss 14.9 lo 15.8 en_i 16.7 lob 17.6 vdd 18.5} { set ym(
 set yup_lob [expr {$yb+27.4}]; set yup_g [expr {$yb+28.3}]
 set yptap [expr {$yb+12.7}]; set yntap [expr {$yb+29.7}]
 set bx0 [expr {$xa - 36.0}]
+# driver fingers, NAND sizes, as spice/mixer.sp
+set wdn 4.5; set wdp 5.5; set wnen 36; set wnlo 12
 foreach ph {0 90 180 270} {
     set bx [expr {$bx0 + [lsearch {0 90 180 270} $ph]*18.0}]
     set rowy $yn; set cursor $bx
-    mos nda$ph sg13_lv_nmos g$ph   lob$ph vss   4.5 0.13 1
-    mos ndb$ph sg13_lv_nmos g$ph   lob$ph vss   4.5 0.13 1
-    mos na$ph  sg13_lv_nmos lob$ph lo$ph  s$ph  12  0.26 2
-    mos nb$ph  sg13_lv_nmos s$ph   en_i   vss   16  0.13 2
+    mos nda$ph sg13_lv_nmos g$ph   lob$ph vss   $wdn 0.13 1
+    mos ndb$ph sg13_lv_nmos g$ph   lob$ph vss   $wdn 0.13 1
+    mos na$ph  sg13_lv_nmos lob$ph lo$ph  s$ph  $wnlo 0.26 2
+    mos nb$ph  sg13_lv_nmos s$ph   en_i   vss   $wnen 0.13 6
     set rowy $yp; set cursor $bx; set flip 1; set axis $yp
-    foreach f {a b c d} { mos pd$f$ph sg13_lv_pmos g$ph lob$ph vdd 4.5 0.13 1 }
+    foreach f {a b c d} { mos pd$f$ph sg13_lv_pmos g$ph lob$ph vdd $wdp 0.13 1 }
     mos pa$ph  sg13_lv_pmos lob$ph lo$ph  vdd   10  0.26 2
     mos pb$ph  sg13_lv_pmos lob$ph en_i   vdd   0.5 0.13 1
     set flip 0
@@ -411,10 +414,12 @@ tie vss [expr {$xa-57.5}] 148.5 $ya(vss)
 # Tracks from the quads up: the four IF nets, then g0 g90 g180 g270,
 # each gate track between two vss shields, so that every phase sees the
 # same neighbours (without them g270, on the edge, had 8% less wiring
-# capacitance than the other three).
+# capacitance than the other three). Tracks and shields alternate at
+# 1.5 um (1.2 um gaps): at 0.9 um the shields alone made a fifth of each
+# bus's 50 fF.
 set ymix [dict create mix_ip 154.4 mix_in 155.3 mix_qp 156.2 mix_qn 157.1]
-set yg   [dict create 0 158.9 90 160.7 180 162.5 270 164.3]
-set yshield {158.0 159.8 161.6 163.4 165.2}
+set yg   [dict create 0 159.5 90 162.5 180 165.5 270 168.5]
+set yshield {158.0 161.0 164.0 167.0 170.0}
 set xbus1 [expr {$xa - 58.0}]; set xbus2 [expr {$xa + 66.0}]
 dict for {net y} $ymix {
     set ps {}
@@ -433,7 +438,7 @@ foreach ph {0 90 180 270} {
     riser lob$ph $xl $ydn_lob $ym(lob)
     riser lob$ph $xl $ym(lob) $yup_lob
     # s: between the LO input NMOS and the enable NMOS
-    set xs [expr {$bx + 8.0}]
+    set xs [lindex $pin(na$ph,s) 0]
     join s$ph $ydn_s "nb$ph,d" [list $xs]
     join s$ph $ym(s) "na$ph,s" [list $xs]
     riser s$ph $xs $ydn_s $ym(s)
@@ -482,11 +487,12 @@ riser mute_g $xmg $ya(mute_g) $ydn_s
 # gate bus
 # Each phase: the bus track over the whole quad row, five segment gate
 # taps in Metal2, two driver drains and the PMOS drivers' riser in
-# Metal4. The tracks lie at different heights, so the drawn lengths came
-# to 218.88, 224.28, 229.68 and 235.08 um (g0, g90, g180, g270); a stub
-# on each shorter bus's right end makes all four 235.08 um, with the same
-# five gates, two drivers and two shields on each. Magic's extraction
-# then gives 49.8, 49.7, 49.6 and 49.4 fF of wiring a phase.
+# Metal4. The tracks lie at different heights, so the drawn lengths
+# differ by 9 um a track; a stub on each shorter bus's right end makes
+# them equal, with the same five gates, two drivers and two shields on
+# each. Equal lengths left g0 1.9% lighter than g270 in Magic's
+# extraction, so each stub carries a trim (trim, in um, set from the
+# extraction): 44.51 to 44.52 fF of wiring a phase.
 foreach ph {0 90 180 270} {
     set y [dict get $yg $ph]
     foreach s $segs { if {$pinnet($s,g) eq "g$ph"} { drop $s,g $y } }
@@ -496,11 +502,12 @@ foreach ph {0 90 180 270} {
     riser g$ph [lindex $pin(nda$ph,d) 0] [lindex $pin(nda$ph,d) 1] $yup_g
     strap g$ph $y $xbus1 $xbus2
 }
+set trim [dict create 0 10.0 90 6.5 180 2.4 270 0.0]
 set longest 0
 foreach ph {0 90 180 270} { set longest [expr {max($longest, $length(g$ph))}] }
 set maxstub 0
 foreach ph {0 90 180 270} {
-    set stub [expr {$longest - $length(g$ph)}]
+    set stub [expr {$longest - $length(g$ph) + [dict get $trim $ph]}]
     set maxstub [expr {max($maxstub, $stub)}]
     if {$stub > 0.01} { strap g$ph [dict get $yg $ph] $xbus2 [expr {$xbus2 + $stub}] }
     puts [format "gate route g%s: %.2f um, stub %.2f um" $ph $length(g$ph) $stub]
