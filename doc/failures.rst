@@ -889,5 +889,12 @@ below rx at ss_cold on the first floorplan, needs. Its I/Q phase at tt
 is 0.7 degrees further from 90 than before; F2 holds the phase but
 leaves 0.18 dB of gain margin. At ss_cold F1 gives the upper quad 0.123
 V of drop (0.365 before), 0.208 V of overdrive, N_CG 0.045 V and P_CS
-0.48 V over saturation, and rf_n rises 6.3 mV at a phase change; only
-2.4835 GHz was run at each corner, and ff_hot was not run.
+0.48 V over saturation, and rf_n rises 6.3 mV at a phase change. At
+ss_cold and 2.400 and 2.440 GHz (``--at frf=2.4e9`` and ``--at
+frf=2.44e9``) F1 gives 20.70 / 21.14 and 20.61 / 21.05 dB, so 2.4835 GHz
+stays the worst channel. Only 2.4835 GHz was run at tt, and ff_hot was
+not run; nor was main. With F1 drawn,
+``signoff run signoff/core.toml -j 2`` gave SIGNOFF PASS: drc, lvs and
+pex clean, the core's S11 from -18.17 to -11.27 dB over the nine corner
+and channel runs (worst ff_hot, 2.4835 GHz, against at most -7 dB), the
+planted fault lo_swap_layout caught by lvs, and 85,869 um2 of core.

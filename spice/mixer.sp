@@ -45,19 +45,20 @@ XMEBP   en_i    en_b    vdd     vdd     sg13_lv_pmos w=2u     l=0.13u  ng=1     
 * Drawn gate bus: the drivers were sized for 8 fF of bus (18 um PMOS,
 * 9 um NMOS a phase), and the drawn core gave each bus 50 fF. The PMOS
 * driver is now 22 um in four fingers, paid for by the lower quad (30 to
-* 21 um) and a shorter-coupled bus. A wider LO input NMOS (18 um) also
-* widened the pulse but added an LO-running IF offset of -26 / +15 mV at
-* tt; it stays at 12 um.
+* 21 um) and wider gaps to the bus shields. A wider LO input NMOS (18 um)
+* also widened the pulse but added an LO-running IF offset of -26 / +15
+* mV at tt; it stays at 12 um.
 * Slow, cold corner: the static enable NMOS in series with the LO input
 * sets, with it, how fast the NAND output falls, and so how soon the gate
 * reaches vdd. At 8 um the gates spent 66 ps of each pulse within 50 mV
 * of vdd at ss_cold and the upper quad passed 0.79 mA (swing bench, vcm
 * 0.33 V, rf_n 0.65 V); at 16 um, 85 ps and 1.12 mA; it is 36 um now,
 * for the drawn bus. Its gate is static,
-* so it adds no switching power, only its drain junction. The overlap at
-* vdd/2 grows to about 60 ps at tt and 69 ps at ss_cold, and the matching
-* holds: 0.78 / 0.81 ps sigma at tt, 0.95 / 1.07 ps at ss_cold
-* (lo_mismatch, 20 samples). A stronger
+* so it adds no switching power, only its drain junction. With the drawn
+* bus and these sizes the overlap at vdd/2 is about 74 ps at tt
+* (lo_mismatch) and 88 ps at ss_cold (bus development bench), and the
+* pulse-width sigma 0.87 / 0.91 ps at tt (lo_mismatch, 20 samples; not
+* run at ss_cold). A stronger
 * pull-up instead swallowed the pulse at ss_cold (gate peak 0.65 to
 * 1.04 V), since the weak pull-up is what holds the pulse open.
 

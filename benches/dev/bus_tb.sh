@@ -2,16 +2,18 @@
 # ============================================================================
 # bus_tb.sh : LO drive into the extracted gate-bus load
 # ============================================================================
-# usage: bus_tb.sh CORNER [CONFIGS]   (tt or ss_cold; CONFIGS a file of
-# "wdp wdn wnen wswu wplo" lines, default the mixer's own sizes)
-# The mixer schematic with each gate bus loaded by the merged extraction's
-# wiring (cbus, 50 fF a phase to ground), mixer nodes and RF nodes held by
-# sources. Prints per configuration the gate peak, the time each pulse
-# spends within 50 mV of vdd, the overlap at vdd/2, the current each quad
-# passes and the buffers' supply power. Development only: writes
-# build/dev/bus/CORNER.
+# usage: bus_tb.sh CORNER CONFIGS   (tt, ss_cold or ff_hot; CONFIGS a
+# file of "wdp wdn wnen wswu wplo wswl cbus wnlo" lines, each a value with
+# its unit; configuration 0 is always the first cut's widths on 50 fF)
+# The mixer schematic with each gate bus loaded by a lumped capacitor of
+# the merged extraction's wiring (cbus, to ground), mixer nodes and RF
+# nodes held by sources. Prints per configuration the gate peak, the time
+# each pulse spends within 50 mV of vdd, the overlap at vdd/2, the current
+# each quad passes and the buffers' supply power. Development only:
+# writes build/dev/bus/CORNER; fails when no configuration printed.
 set -e
 corner=$1; configs=${2:-}
+[ -r "$configs" ] || { echo "usage: bus_tb.sh CORNER CONFIGS" >&2; exit 2; }
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=$root/build/dev/bus/$corner
 mkdir -p "$out"
@@ -20,11 +22,11 @@ case $corner in
   tt)      mos=mos_tt; res=res_typ; cap=cap_typ; vdd=1.2;  temp=27 ;;
   ss_cold) mos=mos_ss; res=res_wcs; cap=cap_wcs; vdd=1.08; temp=-40 ;;
   ff_hot)  mos=mos_ff; res=res_bcs; cap=cap_bcs; vdd=1.32; temp=85 ;;
+  *)       echo "bus_tb.sh: unknown corner $corner" >&2; exit 2 ;;
 esac
 sed 's/^\.ends mixer/cbus0 g0 vss {cbus}\ncbus90 g90 vss {cbus}\ncbus180 g180 vss {cbus}\ncbus270 g270 vss {cbus}\n.ends mixer/' \
     "$root/spice/mixer.sp" > "$out/mixer_bus.sp"
 sed -i 's/^\.subckt mixer .*/& cbus=50f/' "$out/mixer_bus.sp"
-[ -n "$configs" ] || configs=/dev/null
 {
 cat <<HEAD
 bus_tb : LO drive into the gate-bus load at $corner
@@ -124,5 +126,8 @@ end
 .end
 BODY
 } > "$out/bus_tb.sp"
-cd "$out" && SPICE_USERINIT_DIR=$root/build/dev/rx_ss0/spice ngspice -b bus_tb.sp > bus_tb.log 2>&1 || true
-grep '^cfg' bus_tb.log || tail -20 bus_tb.log
+osdi=/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi
+{ printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\n'
+  for f in mosvar psp103 psp103_nqs r3_cmc; do echo "osdi $osdi/$f.osdi"; done; } > "$out/.spiceinit"
+cd "$out" && SPICE_USERINIT_DIR=$out ngspice -b bus_tb.sp > bus_tb.log 2>&1 || true
+grep '^cfg' bus_tb.log || { tail -20 bus_tb.log; exit 1; }
