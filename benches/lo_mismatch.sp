@@ -31,11 +31,11 @@ xcl270    lo270   0       cparasitic c=20f
 * Gate bus
 * The mixer's schematic has no wire loads, since the drawn core's
 * extraction carries them. Each buffered phase drives the gate-bus wiring
-* of the drawn core: 49.4 to 49.8 fF a phase in its merged extraction.
-xcw0      xmix.g0   0     cparasitic c=50f
-xcw90     xmix.g90  0     cparasitic c=50f
-xcw180    xmix.g180 0     cparasitic c=50f
-xcw270    xmix.g270 0     cparasitic c=50f
+* of the drawn core: 44.5 fF a phase in its merged extraction.
+xcw0      xmix.g0   0     cparasitic c=44.5f
+xcw90     xmix.g90  0     cparasitic c=44.5f
+xcw180    xmix.g180 0     cparasitic c=44.5f
+xcw270    xmix.g270 0     cparasitic c=44.5f
 
 * Stack stand-in
 * P_CS sources the stack current and its surplus into rf_n, N_CG sinks the
