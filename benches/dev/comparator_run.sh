@@ -1,0 +1,49 @@
+#!/bin/sh
+# ============================================================================
+# comparator_run.sh : run a comparator bench at one corner
+# ============================================================================
+# usage: comparator_run.sh BENCH CORNER OUTDIR [FILE NAME]
+#   BENCH  comparator_tb (offset, 20 samples), comparator_dyn_tb or
+#          comparator_load_tb
+#   CORNER tt, ss_cold or ff_hot, as in the sign-off configuration
+#   FILE NAME  the comparator that comparator_load_tb puts on the pins
+#          (default spice/comparator.sp, subcircuit comparator)
+# The bench's corner.inc (models, temperature, supply) is written into
+# OUTDIR, and ngspice runs there with the kit's OSDI models.
+set -e
+here=$(cd "$(dirname "$0")" && pwd)
+bench=$1 corner=$2 out=$3 loadfile=${4:-} loadname=${5:-comparator}
+models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+case $bench in
+  comparator_tb) mos=_mismatch ;;
+  *)             mos= ;;
+esac
+case $corner in
+  tt)      set -- tt 27  1.2  typ ;;
+  ss_cold) set -- ss -40 1.08 wcs ;;
+  ff_hot)  set -- ff 85  1.32 bcs ;;
+  *) echo "unknown corner $corner" >&2; exit 2 ;;
+esac
+mkdir -p "$out"
+cat > "$out/corner.inc" <<INC
+* corner $corner
+.lib $models/cornerMOSlv.lib mos_$1$mos
+.lib $models/cornerRES.lib res_$4
+.lib $models/cornerCAP.lib cap_$4
+.param vdd=$3
+.temp $2
+INC
+{
+  [ -n "$loadfile" ] && echo ".include $(cd "$(dirname "$loadfile")" && pwd)/$(basename "$loadfile")"
+  echo ".subckt cmpload inp inn clk clk_en out vdd vss"
+  echo "x1 inp inn clk clk_en out vdd vss $loadname"
+  echo ".ends cmpload"
+} > "$out/load.inc"
+cat > "$out/.spiceinit" <<INIT
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'
+set num_threads=1
+INIT
+cd "$out"
+ngspice -b "$here/$bench.sp" > run.log 2>&1
