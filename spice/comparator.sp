@@ -38,17 +38,19 @@ XMGN1  strb  clk   gs    vss sg13_lv_nmos w=2u   l=0.13u as=0 ad=0
 XMGN2  gs    ena   vss   vss sg13_lv_nmos w=2u   l=0.13u as=0 ad=0
 
 * StrongARM, PMOS input, bulks to vdd
-* The tail is deliberately weak and the pair wide. Near weak inversion
-* the pair gains most before the cross pairs switch, so their mismatch is
-* divided down; the first cut's pair at 20/1 and a 0.5 um tail lost that
-* gain at ff_hot, where the tail runs strongest and |Vtp| is lowest.
-XMT    tail  strb  vdd   vdd sg13_lv_pmos w=1u   l=1u    as=0 ad=0      $ current-limiting tail
+* The tail is deliberately weak and the pair wide. Nearer weak inversion
+* the pair gains more before the cross pairs switch, so their mismatch is
+* divided down; at 20/2 the pair lost that gain at ff_hot, where the tail
+* runs strongest and |Vtp| is lowest. A weaker tail or larger cross pairs
+* divide more but resolve too slowly at ss_cold for the offset search,
+* which reads the decision 10 ns after the strobe.
+XMT    tail  strb  vdd   vdd sg13_lv_pmos w=1u   l=0.5u  as=0 ad=0      $ current-limiting tail
 XMIP   xp    gp    tail  vdd sg13_lv_pmos w=40u  l=1u    ng=8 as=0 ad=0 $ 40 um2 a side, W/L 40
 XMIN   xn    gn    tail  vdd sg13_lv_pmos w=40u  l=1u    ng=8 as=0 ad=0
-XMCP   op    on    xp    vdd sg13_lv_pmos w=12u  l=0.5u  ng=4 as=0 ad=0 $ 6 um2, about 0.2 mV at the input
-XMCN   on    op    xn    vdd sg13_lv_pmos w=12u  l=0.5u  ng=4 as=0 ad=0
-XMLP   op    on    vss   vss sg13_lv_nmos w=8u   l=1u    ng=4 as=0 ad=0 $ 8 um2, about 0.2 mV at the input
-XMLN   on    op    vss   vss sg13_lv_nmos w=8u   l=1u    ng=4 as=0 ad=0
+XMCP   op    on    xp    vdd sg13_lv_pmos w=6u   l=0.5u  ng=2 as=0 ad=0 $ 3 um2, small for a fast regeneration
+XMCN   on    op    xn    vdd sg13_lv_pmos w=6u   l=0.5u  ng=2 as=0 ad=0
+XMLP   op    on    vss   vss sg13_lv_nmos w=4u   l=1u    ng=2 as=0 ad=0 $ 4 um2, the same
+XMLN   on    op    vss   vss sg13_lv_nmos w=4u   l=1u    ng=2 as=0 ad=0
 
 * Reset to vss, bulks to vss
 XMRP   op    strb  vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0 ad=0
