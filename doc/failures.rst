@@ -706,3 +706,106 @@ bridge capacitor's MIM units, in parallel with its 21 pF; rf_n carries
 interleaved fingers of P_CS (160 um) and N_CG (96 um), and 40 to 60 fF to
 the IF nets inside the quads. The straps are a small part, so rf_n stays
 about 30% above rf_p, against the 10% asked.
+
+7 Comparator settling and offset
+================================
+
+The development benches are ``benches/dev/comparator_tb.sp`` (offset and
+resolve time over 20 mismatch samples, by bisection),
+``comparator_dyn_tb.sp`` (settling after a 32 mV change with the pins
+stepped ideally 5 ns after the falling edge, shift of gp-gn at the strobe,
+kick at the pins behind the stage's measured output impedance, LO ripple)
+and ``comparator_load_tb.sp`` (the transimpedance stage of one branch
+driving the comparator, a 16-step current change at its mixer nodes on
+the falling edge), each run as ``benches/dev/comparator_run.sh BENCH
+CORNER build/dev/NAME``. The first cut's comparator in the same benches
+(``FILE NAME`` arguments of the script) gave, in the load bench, gp-gn
+0.10, 0.74 and 0.12 mV from final at the strobe after the change (tt,
+ss_cold, ff_hot), and in the first dynamic bench (1.2 kohm pin stand-in)
+a shift of gp-gn at the strobe of plus or minus 0.13 mV with the last
+decision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first cut's gp-gn followed the last decision by 0.13 mV at
+       the strobe, and sat below the pins while the clock ran.
+     - The input gates' decision-dependent kick charge and tunnel current
+       flow through 25 kohm of filter.
+     - Filter resistance cut to 5 kohm in all: plus or minus 15 to 19 uV.
+   * - Two sections of 1 kohm with 2 pF and 2 kohm with 0.5 pF left
+       1.0 mV of a 32 mV change at the strobe (tt, first dynamic bench).
+     - The inverted input pair adds several tenths of a pF at gp, and the
+       1.2 kohm stand-in for the pins added its own lag; one pole near 7
+       ns remained.
+     - Three sections of about 0.5 ns each, which take the ripple down
+       as the cube of frequency; the stand-in replaced by the stage's
+       measured output impedance and an ideal step for settling.
+   * - Three sections of 500 ohm / 1 pF, 700 ohm / 0.5 pF, 1 kohm /
+       0.3 pF gave 0.13 mV of LO ripple at gp-gn (tt, clock stopped).
+     - In reset the input pair is off and adds little capacitance at gp.
+     - Larger capacitors: 600 ohm / 1 pF, 1 kohm / 0.6 pF, 1.2 kohm /
+       0.5 pF, ripple 0.038 mV.
+   * - That filter left gp-gn 0.51 mV from final at the strobe with the
+       transimpedance stage driving it (load bench, tt), against 0.10 mV
+       for the first cut.
+     - 2.1 pF behind 600 ohm on a pin whose output impedance rises to
+       about 450 ohm near 50 MHz: the stage overshoots and settles late.
+     - A 2.5 kohm first resistor isolates the stage: 2.5 kohm / 0.4 pF,
+       1.5 kohm / 0.3 pF, 1 kohm / 0.3 pF. Tried at tt: 2 kohm first
+       0.27 mV, 1.5 kohm first 0.34 mV, 3 kohm first 0.19 mV with more
+       filter resistance; chosen 0.23 mV at tt, 0.09 at ss_cold.
+   * - Offset sigma 1.23 mV at ff_hot (0.64 at tt, 0.46 at ss_cold) with
+       the input pair at 20/2 um and the cross pairs doubled.
+     - At ff_hot the tail runs strongest and the pair sits in moderate
+       inversion, and |Vtp| is lowest, so the pair gains little before
+       the cross pairs switch and their mismatch reaches the input.
+     - Tried at ff_hot: cross pairs at twice the length 1.10 mV; tail at
+       1.5 um 0.72 mV but no decision within the half period near the
+       threshold; tail at 1 um 0.92 mV; pair 40/1 um 0.73 mV, with a 1 um
+       tail 0.61 mV (0.46 tt, 0.39 ss_cold).
+   * - The offset search (signoff sim offset, tt) missed by far: residual
+       3.8 to 21.4 mV, a +6 mV trial decided 0.
+     - The 40/1 um pair on a 1 um tail with doubled cross pairs took 12
+       to 14 ns to resolve; the search reads the decision 10 ns after the
+       strobe, so it read the latch's state from the operating point.
+     - First cut's cross pairs and 0.5 um tail with the 40/1 um pair:
+       7.7 ns at 0.2 mV and ss_cold (first cut 7.4 ns), sigma 0.81 mV at
+       ff_hot and 0.58 mV at tt.
+   * - With the 40/1 um pair, first cut's cross pairs and 0.5 um tail,
+       the offset search missed at ss_cold: 8.66 mV in sample 18 (19 of
+       20 within 5 mV); tt gave 2.39 mV worst against the first cut's
+       1.93.
+     - The transimpedance stage holds the pins 45 to 60 mV above vcm, at
+       0.537 V in that sample at ss_cold, so the PMOS pair has about 0.46
+       V of gate drive at 1.08 V and -40 C and integrates slowly: 11.3 ns
+       at 0.2 mV, nominal, past the search's 10 ns. The development
+       benches had the input common mode at 0.40 V.
+     - The first cut's StrongARM behind the new filter (it takes 12.8 ns
+       in the same case); the benches take the pins' common mode of each
+       corner (0.415, 0.537 and 0.46 V at tt, ss_cold, ff_hot).
+   * - The first cut's StrongARM behind the new filter still missed the
+       first cut's figures: offset search worst 2.73 mV at tt and 4.69 mV
+       at ss_cold (first cut 1.93 and 3.23); sigma 1.08 mV at tt in the
+       development bench once resistors and capacitors carry their
+       mismatch too.
+     - At each strobe the input pair's channel draws some 100 fC from
+       each gate; behind low-impedance sections whose resistors and
+       capacitors are mismatched, that common-mode kick reaches gp-gn
+       unequally while the pair integrates. The development benches had
+       drawn mismatch for the MOS devices alone, which hid it; the I
+       branch of the search decided alike with both StrongARMs behind
+       the filter.
+     - Open. spice/comparator.sp is back at the first cut; the filter
+       redesign stays in the history of this section's commits. A next
+       attempt must size the filter's matching (or isolate the gates
+       from the kick, for example with a preamplifier) and be judged by
+       the offset search, not by the block bench alone.
+   * - The first offset bench took a minute a sample at 0.2 mV steps.
+     - A 41-period staircase per sample.
+     - Bisection, one strobe from a fresh operating point per trial, ten
+       trials to 12 uV: 7 s a sample.

@@ -37,7 +37,7 @@ Vpw    pw    0     PWL(0 {vbig} {t1} {vbig} {t1+100p} {-vbig} {t2} {-vbig} {t2+1
 +                      {t3} {vbig} {t3+100p} 0)
 Vsel   sel   0     1
 Bdf    vdf   0     V=v(sel)*v(pw)
-Vcm    cm    0     0.40
+Vcm    cm    0     {vcmin}
 Bp     sp    0     V=v(cm) + 0.5*v(vdf)
 Bn     sn    0     V=v(cm) - 0.5*v(vdf)
 

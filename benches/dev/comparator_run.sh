@@ -18,19 +18,21 @@ case $bench in
   comparator_tb) mos=_mismatch ;;
   *)             mos= ;;
 esac
+# The last field is the IF pins' common mode at the operating point of the
+# offset search (tt and ff_hot sample 1, ss_cold sample 18).
 case $corner in
-  tt)      set -- tt 27  1.2  typ ;;
-  ss_cold) set -- ss -40 1.08 wcs ;;
-  ff_hot)  set -- ff 85  1.32 bcs ;;
+  tt)      set -- tt 27  1.2  typ 0.415 ;;
+  ss_cold) set -- ss -40 1.08 wcs 0.537 ;;
+  ff_hot)  set -- ff 85  1.32 bcs 0.46 ;;
   *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
 mkdir -p "$out"
 cat > "$out/corner.inc" <<INC
 * corner $corner
 .lib $models/cornerMOSlv.lib mos_$1$mos
-.lib $models/cornerRES.lib res_$4
-.lib $models/cornerCAP.lib cap_$4
-.param vdd=$3
+.lib $models/cornerRES.lib res_$4$mos
+.lib $models/cornerCAP.lib cap_$4$mos
+.param vdd=$3 vcmin=$5
 .temp $2
 INC
 {

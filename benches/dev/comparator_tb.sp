@@ -20,9 +20,9 @@ Rclk   ck    clk   100
 Ven    en    0     {vdd}
 Ren    en    clk_en 100
 
-* Differential input at 0.40 V common mode
+* Differential input at the pins' common mode of the corner
 Vdif   vdf   0     0
-Vcm    cm    0     0.40
+Vcm    cm    0     {vcmin}
 Bp     inp   0     V=v(cm) + 0.5*v(vdf)
 Bn     inn   0     V=v(cm) - 0.5*v(vdf)
 
