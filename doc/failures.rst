@@ -799,7 +799,9 @@ decision.
        unequally while the pair integrates. The development benches had
        drawn mismatch for the MOS devices alone, which hid it; the I
        branch of the search decided alike with both StrongARMs behind
-       the filter.
+       the filter. The first cut itself gives 1.26 mV at tt in the
+       corrected bench (0.90 in the first one), so its own pending sigma
+       is understated.
      - Open. spice/comparator.sp is back at the first cut; the filter
        redesign stays in the history of this section's commits. A next
        attempt must size the filter's matching (or isolate the gates
