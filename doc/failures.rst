@@ -435,6 +435,31 @@ and the fix taken. Entries that are still open say so.
      - The restart is back at 110 to 150 ns all the same, since the
        shorter run was never shown beside the longer one on a core that
        calibrates.
+   * - With the restart 62.5 ns sooner and main's timing otherwise
+       alike, main's function gain at tt moved from 25.19 / 25.77 dB to
+       26.18 / 24.80 dB (I / Q), while rx gave 25.34 / 26.08 dB
+       (development run of the 12 ps step).
+     - The tone's IF phase at the start of the fit window changed with the
+       start time. A term decaying over 10 to 20 ns follows the tone's
+       start, a few mV 20 ns after it, and its size depends on that phase;
+       the fit began 20 ns after the tone and took it for tone.
+     - The fit starts 50 ns after the tone, which the tone now meets 35 ns
+       after ready, so the window is 107 ns long. Refitted with a 50 ns
+       start, the two runs give 25.45 / 25.73 and 25.53 / 25.61 dB. A
+       measurement test adds a 5 mV start term of 12 ns and fails with
+       the 20 ns start.
+   * - At ss_cold the offset search read a decision of 1 for trials of
+       -1.43 and -0.42 mV (sample 18 of the clean-clone run of ff641f3,
+       residual 3.23 mV).
+     - The search read each decision 10 ns after the strobe. A trial
+       within about 1.5 mV of zero took over 10 ns to resolve there, so
+       the latch still held its previous state. The logic reads the
+       decision 31 ns after the strobe.
+     - The search reads it 31 ns after the strobe, at a 200 ps step
+       ceiling, for less CPU than before; the same sample then ends at
+       codes 16 and 17 with residuals of -0.66 and 1.73 mV. A development
+       bench of the comparator with the IF stage as its source found
+       the short read (section 9).
 
 5 Corner crossings
 ==================
