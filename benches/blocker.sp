@@ -21,7 +21,7 @@ blocker : main with an in-band tone present during calibration
 .option chgtol=1e-13
 * Step ceiling 10 ps
 * Beside the 5 and 7 ps runs at tt, 10 ps moved the gain by under 0.03 dB,
-* ready by under 0.01 ns and the residuals by under 0.06 mV, for about
+* ready by under 0.01 ns and the residuals by under 0.07 mV, for about
 * seven tenths of the 7 ps run's CPU; 12 ps moved the gain by up to
 * 0.24 dB at ss_cold and ff_hot (README, section "Simulation cost").
 * Times are written with 15 digits: around a breakpoint ngspice takes steps
