@@ -47,9 +47,47 @@ XMD5   vbn    enb    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0 ad=0
 * reference outputs
 XMO1   iref_ifi   pg vdd vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0   $ 10 uA each
 XMO2   iref_ifq   pg vdd vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
-XMO3   iref_dac_i pg vdd vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
-XMO4   iref_dac_q pg vdd vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
 XMO5   iref_sb    pg vdd vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0   $ stack balance
+
+* DAC reference voltage
+* The trim step is I_unit x R_F, so each DAC reference is V/R with R an
+* rppd like R_F, and the step follows V alone. V is the source-gate voltage
+* of a PMOS at the constant-gm current density, turned to face vss: its
+* overdrive rises with temperature about as fast as its threshold falls,
+* and it takes no part of vdd.
+XMG1   vrd    pg     vdd  vdd  sg13_lv_pmos w=1u    l=1u    ng=1  as=0 ad=0   $ 2.5 uA, XMP1's density
+XMG2   vss    vss    vrd  vrd  sg13_lv_pmos w=1u    l=1u    ng=1  as=0 ad=0   $ V = 0.595 V at tt, bulk on source
+XMG3   vrd    enb    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0 ad=0   $ V off
+
+* I reference, V over R
+* The Miller capacitor makes gi the dominant pole, and its series resistor
+* moves the pass device's zero into the left half-plane (45 to 76 degrees
+* at ss_cold). The 2 uA tail slews gi down from vdd at wake about as fast
+* as the sinks' gates charge.
+XMAI1  pai    ng     vss  vss  sg13_lv_nmos w=2u    l=2.5u  ng=1  as=0 ad=0   $ 2 uA tail
+XMAI2  dai    xi     pai  vss  sg13_lv_nmos w=2u    l=1u    ng=1  as=0 ad=0   $ R side, diode load
+XMAI3  gi     vrd    pai  vss  sg13_lv_nmos w=2u    l=1u    ng=1  as=0 ad=0
+XMAI4  dai    dai    vdd  vdd  sg13_lv_pmos w=1u    l=2u    ng=1  as=0 ad=0
+XMAI5  gi     dai    vdd  vdd  sg13_lv_pmos w=1u    l=2u    ng=1  as=0 ad=0
+XMPI   xi     gi     vdd  vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0   $ pass, V/R = 3.9 uA at tt
+XMCI   iref_dac_i gi vdd  vdd  sg13_lv_pmos w=8u    l=1u    ng=2  as=0 ad=0   $ copy, twice the pass
+XRDI   xi     vss    vss       rppd         w=1u    l=612u  b=0               $ 154 kohm, sets the step
+XCCI   gi     zi     cap_cmim  w=11u   l=11u                                  $ 0.2 pF, Miller
+XRZI   zi     xi     vss       rppd         w=1u    l=120u  b=0               $ 31 kohm, zero into the left half-plane
+XMDI   gi     en_i   vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  as=0 ad=0   $ off
+
+* Q reference
+XMAQ1  paq    ng     vss  vss  sg13_lv_nmos w=2u    l=2.5u  ng=1  as=0 ad=0
+XMAQ2  daq    xq     paq  vss  sg13_lv_nmos w=2u    l=1u    ng=1  as=0 ad=0
+XMAQ3  gq     vrd    paq  vss  sg13_lv_nmos w=2u    l=1u    ng=1  as=0 ad=0
+XMAQ4  daq    daq    vdd  vdd  sg13_lv_pmos w=1u    l=2u    ng=1  as=0 ad=0
+XMAQ5  gq     daq    vdd  vdd  sg13_lv_pmos w=1u    l=2u    ng=1  as=0 ad=0
+XMPQ   xq     gq     vdd  vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
+XMCQ   iref_dac_q gq vdd  vdd  sg13_lv_pmos w=8u    l=1u    ng=2  as=0 ad=0
+XRDQ   xq     vss    vss       rppd         w=1u    l=612u  b=0
+XCCQ   gq     zq     cap_cmim  w=11u   l=11u
+XRZQ   zq     xq     vss       rppd         w=1u    l=120u  b=0
+XMDQ   gq     en_i   vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  as=0 ad=0
 
 * N_CG replica, one finger of 24
 * The replica runs at Vds = Vgs while the N_CG drain sits near 0.37 V, so it

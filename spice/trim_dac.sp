@@ -8,12 +8,12 @@
 * trim range, because every sink is built from the same finger.
 .param wunit = 0.8u
 .param lsink = 6u
-.param nref  = 16
+.param nref  = 8
 .param wsw   = 0.5u
 .param lsw   = 0.13u
 
 * Reference mirror, bulk to vss
-XMREF  ibias ibias vss vss sg13_lv_nmos w={nref*wunit} l={lsink} ng={nref} as=0 ad=0 $ 10 uA over nref unit fingers
+XMREF  ibias ibias vss vss sg13_lv_nmos w={nref*wunit} l={lsink} ng={nref} as=0 ad=0 $ 7.7 uA at tt over nref fingers
 XCW1   ibias vss cparasitic c=10f
 
 * Binary sinks, one draw each
