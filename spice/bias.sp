@@ -60,10 +60,10 @@ XMG2   vss    vss    vrd  vrd  sg13_lv_pmos w=1u    l=1u    ng=1  as=0 ad=0   $ 
 XMG3   vrd    enb    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0 ad=0   $ V off
 
 * I reference, V over R
-* The Miller capacitor makes gi the dominant pole, and its series resistor
-* moves the pass device's zero into the left half-plane (45 to 76 degrees
-* at ss_cold). The 2 uA tail slews gi down from vdd at wake about as fast
-* as the sinks' gates charge.
+* The Miller capacitor makes gi the dominant pole. Its series resistor
+* moves the pass device's zero into the left half-plane, which took the
+* phase margin at ss_cold from 41 to 76 degrees. The 2 uA tail slews gi
+* down from vdd at wake about as fast as the sinks' gates charge.
 XMAI1  pai    ng     vss  vss  sg13_lv_nmos w=2u    l=2.5u  ng=1  as=0 ad=0   $ 2 uA tail
 XMAI2  dai    xi     pai  vss  sg13_lv_nmos w=2u    l=1u    ng=1  as=0 ad=0   $ R side, diode load
 XMAI3  gi     vrd    pai  vss  sg13_lv_nmos w=2u    l=1u    ng=1  as=0 ad=0
@@ -136,5 +136,10 @@ XCV    vcm    vss    cap_cmim  w=18u   l=18u                                  $ 
 * wire loads
 XCW1   pg     vss    cparasitic c=20f
 XCW2   ng     vss    cparasitic c=20f
+XCW3   vrd    vss    cparasitic c=20f
+XCW4   xi     vss    cparasitic c=20f
+XCW5   xq     vss    cparasitic c=20f
+XCW6   gi     vss    cparasitic c=10f
+XCW7   gq     vss    cparasitic c=10f
 
 .ends bias

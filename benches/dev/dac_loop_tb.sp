@@ -7,7 +7,7 @@ trim reference loop development bench: loop gain of the V/R amplifier
 * a large capacitor injects the test signal there.
 .param vdd=1.2
 .param vref=0.595
-.param lload=2u wpair=2u lpair=1u lz=0.5u cc=11u
+.param lload=2u wpair=2u lpair=1u lz=120u cc=11u
 
 * Supply, V and tail current stand-ins
 vsup   vdd     0       {vdd}
@@ -24,6 +24,10 @@ xmc    ref     g       vdd  vdd sg13_lv_pmos w=8u  l=1u  ng=2
 xrd    x       0       0    rppd w=1u l=612u b=0
 xcc    g       z       cap_cmim w={cc} l={cc}
 xrz    z       x       0    rppd w=1u l={lz} b=0
+
+* Wire loads as in the schematic
+xcwx   x       0    cparasitic c=20f
+xcwg   g       0    cparasitic c=10f
 
 * DAC reference diode and sink gates
 xref   ref     ref     0    0   sg13_lv_nmos w=6.4u l=6u ng=8
