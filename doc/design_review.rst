@@ -366,11 +366,25 @@ each finding with the fix taken and the run that covers it.
 
 DR-14 asks whether plus and minus four sigma of the combined IF offset, the
 DC terms and the LO pulse-width term together, fits the 5-bit range. The
-figures below come from the clean-clone sign-off run of this revision
-(lo_mismatch and offset, 20 samples at each corner) and from the
-development bench of IF offset per picosecond (benches/dev/lo_offset_tb.sp,
-LO running, at tt, on a sizing of the LO buffers close to the present
-one).
+pulse-width sigmas below come from the clean-clone sign-off run before the
+DAC reference was changed (lo_mismatch, 20 samples at each corner), the
+IF offset per picosecond from the development bench
+(benches/dev/lo_offset_tb.sp, LO running, at tt, on a sizing of the LO
+buffers close to the present one), and the DC offset and the step from
+development runs of the offset bench on the present DAC reference
+(``signoff sim signoff/blixer.toml offset --corner CORNER --samples 20``,
+drawn core extracted, on commit 75fcf2b at tt and ss_cold and c242f70 at
+ff_hot, which adds only wire loads).
+
+The DAC reference is now V/R. R is an rppd like R_F, so the step, I_unit
+times R_F, follows V alone. V is the source-gate voltage of a PMOS at the
+constant-gm current density with its gate at vss: the overdrive that the
+constant-gm loop sets rises with temperature about as fast as the
+threshold falls, so V reads 0.595, 0.601 and 0.584 V at tt, ss_cold and
+ff_hot, and it moves by 5 mV (0.9%) between 1.08 and 1.32 V at tt
+(block bench benches/dev/dac_step_tb.sp). An amplifier with a PMOS pass
+device holds V across R, and a copy at twice the pass current feeds the
+DAC's 8-finger reference mirror.
 
 The table gives the measured terms.
 
@@ -394,29 +408,63 @@ The table gives the measured terms.
      - not run
      - not run
    * - Sigma of the uncalibrated DC offset, I / Q
-     - 1.78 / 1.70 mV
-     - 1.74 / 1.77 mV
-     - 1.77 / 1.65 mV
-   * - Mean trim step (LSB)
-     - 1.43 mV
-     - 1.00 mV
-     - 1.87 mV
+     - 1.40 / 2.17 mV
+     - 1.50 / 2.27 mV
+     - 1.28 / 1.97 mV
+   * - Mean trim step (LSB), I / Q
+     - 2.19 / 2.17 mV
+     - 2.18 / 2.16 mV
+     - 2.16 / 2.15 mV
 
-The LO term of a branch is sqrt((6.85 s_own)^2 + (3.4 s_other)^2), with
-tt's offset per picosecond at every corner: 6.0 mV at tt and 7.5 mV at
-ss_cold. With the DC term the combined sigma is 6.3 mV at tt and 7.7 mV at
-ss_cold, so plus and minus four sigma is 25 mV and 31 mV. The range of the
-5-bit search with its half step is plus and minus 15.5 steps, 22 mV at tt
-and 15.5 mV at ss_cold. The range does not hold four sigma at either
-corner: the LO term, not the DC offset, sets it.
+The LO term of a branch is sqrt((own s_own)^2 + (other s_other)^2), with
+tt's offset per picosecond at every corner. The next table gives it with
+the combined sigma of the worse branch and the range that plus and minus
+15.5 mean steps cover.
 
-Two things must change, and both wait for the next revision. The step
-must be set from this combined sigma at the corner where it is smallest
-(about 2 mV at ss_cold), and it must spread less over corners, since it
-now follows 1/(mu R) through the constant-gm reference (1.87 mV at ff_hot
-against 1.00 mV at ss_cold) and a larger step at ff_hot eats the residual
-budget; a DAC reference of V/R that tracks R_F would hold it. The
-pulse-width sigma is 0.8 ps at tt against the plan's 0.5 ps, because the
-kit's per-device length draw moves the weak pull-up's slow edge; a skew
-made at the input threshold with fast internal edges is the next
-candidate. The case stays on the pending list (``offset-lo-timing``).
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - LO term, I / Q
+     - 6.0 / 5.9 mV
+     - 7.5 / 7.7 mV
+     - 5.4 / 5.5 mV
+   * - Combined sigma, I / Q
+     - 6.2 / 6.3 mV
+     - 7.6 / 8.0 mV
+     - 5.6 / 5.8 mV
+   * - Plus and minus four sigma, worse branch
+     - 25.3 mV (Q)
+     - 32.1 mV (Q)
+     - 23.2 mV (Q)
+   * - Plus and minus 15.5 steps, that branch
+     - 33.6 mV
+     - 33.4 mV
+     - 33.2 mV
+
+Plus and minus 15.5 steps now hold four sigma of the combined offset at
+every corner. The margin is thin at ss_cold, where the step needed is 2.07
+mV against the 2.16 mV mean (4%); at tt and ff_hot it is about 30%. No
+sample ended at a code rail (codes 13 to 18), the worst residual after the
+search is 3.90, 1.96 and 4.10 mV at tt, ss_cold and ff_hot against 5 mV,
+and the worst uncalibrated offset is 5.34, 5.68 and 4.83 mV. The whole
+circuit at ss_cold (main, development run on commit 75fcf2b) left residuals of 1.94 and 0.59
+mV after ready, with ready at 757.3 ns.
+
+The step was set from ss_cold, where the combined sigma is largest, and
+it now spreads by under 2% over the three corners, where it had ranged
+from 1.00 to 1.87 mV. The uncalibrated offsets have a mean of 1 to 2 mV,
+most of it the DAC's own 0.75 step at midscale with the half-step cell
+off, which the search starts from, so the range is taken about zero as
+before. The half step is now 1.1 mV against the plan's 1.0 mV, which
+takes the plan's residual from 3.8 to 3.9 mV, and the residual's margin
+rests on the comparator: in the samples with the worst residuals (3.90 mV
+at tt, 4.10 mV at ff_hot) the comparator decided positive with 2.8 and
+2.9 mV of negative input. The pulse-width sigma is still 0.8 ps at tt
+against the plan's 0.5 ps, because the kit's per-device length draw moves
+the weak pull-up's slow edge. The offset per picosecond has been run at tt
+only, and no check yet shows that one step keeps its value with the LO
+running.

@@ -791,3 +791,91 @@ error 187 ns after enable, when the first decision is taken.
        ns), through which P_CS still carried 1.1% more than the mixer nets
        took 280 ns after enable at tt (development).
      - Open (pending row stack-settling).
+
+8 Trim step against the combined offset
+=======================================
+
+The DAC reference became V/R (spice/bias.sp, section "DAC reference
+voltage"), so that plus and minus 15.5 steps hold four sigma of the
+combined IF offset at every corner (design review, section 5). Figures
+marked "block" come from ``signoff sim benches/dev/dac.toml dac_step``
+(the bias, one IF stage and its DAC, with the offset search's 691 ohm
+stand-ins) or ``dac_loop`` (the reference loop alone, broken at the
+amplifier's gate), each with ``--schematic`` at the named corner. Figures
+marked "offset" come from ``signoff sim signoff/blixer.toml offset
+--samples 20`` at the named corner, on commit 75fcf2b at tt and ss_cold
+and c242f70 at ff_hot unless the entry says otherwise. The wake time is the time from enable
+until the IF difference at code 31 stays within 0.1 step of its end value
+in the block bench; the constant-gm reference gave 200 ns at tt and 217 ns
+at ss_cold there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The step followed 1/(mu R): 1.48, 1.04 and 1.94 mV at tt, ss_cold
+       and ff_hot (block), so plus and minus 15.5 steps held neither tt nor
+       ss_cold.
+     - The DAC reference was a copy of the constant-gm current, whose
+       product with R_F goes as 1/(mu R_S) times R_F/R_S.
+     - Reference current V/R with R an rppd like R_F, and V the
+       source-gate voltage of a PMOS at the constant-gm density turned to
+       face vss: 0.595, 0.601 and 0.584 V at tt, ss_cold and ff_hot, 5 mV
+       between 1.08 and 1.32 V at tt (block). The NMOS gate-source
+       voltage at the same current (0.361, 0.409 and 0.323 V) spread
+       1.27 to 1.
+   * - First sizing woke slowly: 606 ns at tt and 796 ns at ss_cold
+       (block).
+     - The amplifier's 1 uA tail slewed a 0.5 pF Miller capacitor down
+       from vdd, and V itself sat on 0.5 pF fed by 2.5 uA.
+     - A 2 uA tail, 0.2 pF, no capacitor on V: 198, 233 and 189 ns
+       (block).
+   * - That loop had 45, 41 and 49 degrees of phase margin at tt, ss_cold
+       and ff_hot (block), and V overshot 40 to 65 mV at wake.
+     - The Miller capacitor's right half-plane zero, gm of the pass device
+       over 0.2 pF, lay near the 14 to 17 MHz crossover.
+     - 31 kohm in series with the capacitor: 71, 76 and 68 degrees,
+       overshoot 3 to 16 mV, wake 212, 238 and 176 ns (block). With wire
+       loads on V, the pass device's drain and its gate (20, 20 and 10
+       fF): 67, 71 and 65 degrees, overshoot 6 to 21 mV, wake 216, 243 and
+       185 ns (block). The cmfb bench does not include this loop.
+   * - First step setting (R of 580 um, no series resistor) gave a mean
+       step of 2.29 and 2.31 mV (I and Q) at tt (offset), at the 2.3 mV
+       ceiling, single samples up to 2.45 mV.
+     - The ratio of the offset search's step to the block bench's had been
+       taken from the constant-gm reference (0.966); with V/R the two
+       agree within 1%.
+     - R of 612 um (154 kohm): 2.19 and 2.17 mV at tt, 2.18 and 2.16 mV
+       at ss_cold, 2.16 and 2.15 mV at ff_hot (offset).
+   * - At ss_cold one sample of 20 walked to code 0 in both branches with
+       a step of -1.08 mV and gave no figures (offset, sample 18, before
+       the series resistor was added).
+     - vcm sat at 0.72 V against about 0.33 V: the lower switch replica of
+       the mixer common mode (XMVS, 0.6 um by 0.13 um) had a threshold of
+       0.58 V in that draw and left the linear region at 17 uA with 0.45
+       V across it, so the IF stages could not hold the mixer nodes at
+       vcm. The DAC reference does not touch that circuit; adding devices
+       reorders the kit's mismatch draws, and this draw had not come up
+       before.
+     - Open. With the series resistors added the draws moved again and
+       all 20 samples at ss_cold gave figures (offset), so the failure
+       rests on one draw of that device. The switch replica needs more
+       width or less current to stay linear at ss_cold over its mismatch;
+       it is not part of the DAC reference.
+   * - The residual reaches 3.90 mV at tt and 4.10 mV at ff_hot (offset),
+       against 1.93 and 2.55 mV with the 1.4 mV step.
+     - In those samples the comparator decided positive with -2.8 and
+       -2.9 mV at its input, so its offset there is at least that, and the
+       half step is now 1.1 mV against the plan's 1.0 mV.
+     - Open, within 5 mV. The comparator's offset (pending row
+       comparator-settling) sets the residual's margin.
+   * - The DAC draws more supply current. At tt the references take 10.8
+       uA more (block) and the sinks about 20 uA more at code 16, about 37
+       uW in all, while receive power stood at 7.49 mW against 7.5 mW.
+     - The step is I_unit x R_F, so a 1.5 times larger step takes 1.5
+       times the sinks' current. The references were cut to 8 unit
+       fingers and a pass device at half the copy's current.
+     - Open until rx is run at tt on this revision.
