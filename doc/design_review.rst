@@ -454,6 +454,17 @@ and the worst uncalibrated offset is 5.34, 5.68 and 4.83 mV. The whole
 circuit at ss_cold (main, development run on commit 75fcf2b) left residuals of 1.94 and 0.59
 mV after ready, with ready at 757.3 ns.
 
+The arithmetic above counts sigmas alone, as DR-14 does. The drawn core
+also has a systematic IF offset with the LO running: rx at 2.44 GHz with
+the trim at midscale reads -14.50 / +0.98 mV at tt, -8.95 / +4.16 mV at
+ss_cold and -14.84 / -1.70 mV at ff_hot (I / Q, development runs on
+commit c242f70, the DAC's own 0.75 step included). The trim cancels
+offsets from -15.75 to +15.25 steps, so with that mean the I branch holds
+its range to about 3 sigma at every corner (2.96 at tt), not 4; the Q
+branch keeps 3.8 sigma or more. A step large enough for 4 sigma about
+that mean would be 2.6 mV at tt, beyond the 2.3 mV that the residual
+allows, so the mean must come out of the core.
+
 The step was set from ss_cold, where the combined sigma is largest, and
 it now spreads by under 2% over the three corners, where it had ranged
 from 1.00 to 1.87 mV. The uncalibrated offsets have a mean of 1 to 2 mV,

@@ -874,8 +874,10 @@ at ss_cold there.
        comparator-settling) sets the residual's margin.
    * - The DAC draws more supply current. At tt the references take 10.8
        uA more (block) and the sinks about 20 uA more at code 16, about 37
-       uW in all, while receive power stood at 7.49 mW against 7.5 mW.
+       uW in all, where receive power had stood at 7.49 mW against 7.5 mW.
      - The step is I_unit x R_F, so a 1.5 times larger step takes 1.5
-       times the sinks' current. The references were cut to 8 unit
-       fingers and a pass device at half the copy's current.
-     - Open until rx is run at tt on this revision.
+       times the sinks' current.
+     - The references were cut to 8 unit fingers and a pass device at half
+       the copy's current. rx at tt and 2.44 GHz on commit c242f70 gives
+       7.458 mW (``signoff sim signoff/blixer.toml rx --corner tt --at
+       frf=2.44e9``); the other channels were not run.
