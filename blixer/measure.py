@@ -103,8 +103,7 @@ def rx(folder):
     found = reversed_conversion(positive, negative, f_rf, start, stop, "rx")
     found |= swing(positive, start, stop, "rx_pos.txt")
     inside = time >= start
-    found["offset_i_mv"] = 1e3 * float(np.mean(column(positive, "ifi")[inside]))
-    found["offset_q_mv"] = 1e3 * float(np.mean(column(positive, "ifq")[inside]))
+    found |= reversed_offset(positive, negative, start, stop)
     found["supply_mw"] = 1e3 * float(np.mean(column(positive, "psupply", "rx_pos.txt")[inside]))
     found["stack_surplus_ua"] = 1e6 * float(np.mean(column(positive, "isurplus", "rx_pos.txt")[inside]))
     pair = [(column(table, "time"), column(table, name)) for name in ("rfp", "pin") for table in (positive, negative)]
@@ -113,6 +112,24 @@ def rx(folder):
     found["rf_p_over_pin_db"] = db20(abs(rf_p) / abs(pin))
     print(f"channel {f_rf / 1e6:.1f} MHz")
     report(found)
+
+
+def reversed_offset(positive, negative, start, stop):
+    """IF offsets in mV, the mean of the two runs over [start, stop].
+
+    The window holds a fraction of an IF period, so one run's mean carries
+    the tone's own; the tone's sign is reversed in the other run and its
+    odd-order response cancels in the sum.
+    """
+    time = column(positive, "time", "rx_pos.txt")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 16:
+        raise WaveformError(f"rx: the window {start:.4g} to {stop:.4g} s holds too few samples")
+    found = {}
+    for name in ("ifi", "ifq"):
+        other = np.interp(time[inside], column(negative, "time", "rx_neg.txt"), column(negative, name, "rx_neg.txt"))
+        found[f"offset_{name[-1]}_mv"] = 1e3 * float(np.mean(0.5 * (column(positive, name, "rx_pos.txt")[inside] + other)))
+    return found
 
 
 def reflection(positive, negative, f_rf, start, stop, path=""):

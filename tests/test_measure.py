@@ -87,6 +87,30 @@ def test_reversed_pair_gain_on_a_drifting_rippled_baseline():
     assert found["s11_db"] < -60
 
 
+def test_reversed_pair_offset_without_the_tone():
+    time = np.arange(0, 80e-9, 1e-12)
+    phase = 2 * np.pi * 2e6 * time + 0.3
+    ripple = 0.02 * np.cos(2 * np.pi * F_LO * time)
+    positive, negative = ({"time": time, "ifi": sign * 0.01 * np.cos(phase) + ripple + 0.004,
+                           "ifq": sign * 0.01 * np.sin(phase) - ripple - 0.002} for sign in (1, -1))
+    found = measure.reversed_offset(positive, negative, 40e-9, 80e-9)
+    assert found["offset_i_mv"] == pytest.approx(4.0, abs=0.05)
+    assert found["offset_q_mv"] == pytest.approx(-2.0, abs=0.05)
+
+
+def test_reversed_pair_offset_with_the_same_tone_twice_is_off():
+    time = np.arange(0, 80e-9, 1e-12)
+    table = {"time": time, "ifi": 0.01 * np.cos(2 * np.pi * 2e6 * time + 0.3) + 0.004, "ifq": np.zeros_like(time)}
+    found = measure.reversed_offset(table, table, 40e-9, 80e-9)
+    assert abs(found["offset_i_mv"] - 4.0) > 1.0
+
+
+def test_reversed_pair_offset_of_an_empty_window_fails():
+    positive, negative = reversed_pair(stop=70e-9)
+    with pytest.raises(WaveformError):
+        measure.reversed_offset(positive, negative, 75e-9, 80e-9)
+
+
 def test_reversed_pair_i_and_q_swapped():
     positive, negative = reversed_pair(gain_i=10.0, gain_q=20.0)
     swap = lambda table: dict(table, ifi=table["ifq"], ifq=table["ifi"])
