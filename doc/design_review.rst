@@ -123,10 +123,12 @@ it, where one exists.
      - high
      - The offset bench holds every LO phase low, so no switch joins the IF
        nodes, and injects the stack surplus into the IF pins from bench
-       current sources. The run fails if the LSB step is not positive. A
-       check of one step against its value with the LO running is not
-       built yet (pending).
-     - offset (``step_i_mv``, ``step_q_mv``, ``uncal_*_steps``).
+       current sources. The run fails if the LSB step is not positive.
+       With the LO running one step is 1.90 / 2.14 mV (I / Q) at tt, 1.97
+       / 2.08 at ss_cold and 1.82 / 2.10 at ff_hot, against the offset
+       bench's mean of 2.15 to 2.19 mV (section 5).
+     - offset (``step_i_mv``, ``step_q_mv``, ``uncal_*_steps``);
+       ``benches/dev/step_lo_tb.sp`` for the step with the LO running.
    * - R2-2
      - Trim polarity was undefined, so a logic that assumes the wrong sign
        walks every code to a rail while every row still passes.
@@ -454,16 +456,21 @@ and the worst uncalibrated offset is 5.34, 5.68 and 4.83 mV. The whole
 circuit at ss_cold (main, development run on commit 75fcf2b) left residuals of 1.94 and 0.59
 mV after ready, with ready at 757.3 ns.
 
-The arithmetic above counts sigmas alone, as DR-14 does. The drawn core
-also has a systematic IF offset with the LO running: rx at 2.44 GHz with
-the trim at midscale reads -14.50 / +0.98 mV at tt, -8.95 / +4.16 mV at
-ss_cold and -14.84 / -1.70 mV at ff_hot (I / Q, development runs on
-commit c242f70, the DAC's own 0.75 step included). The trim cancels
-offsets from -15.75 to +15.25 steps, so with that mean the I branch holds
-its range to about 3 sigma at every corner (2.96 at tt), not 4; the Q
-branch keeps 3.8 sigma or more. A step large enough for 4 sigma about
-that mean would be 2.6 mV at tt, beyond the 2.3 mV that the residual
-allows, so the mean must come out of the core.
+The arithmetic above counts sigmas alone, as DR-14 does. With the LO
+running one step is smaller than in the DC bench: the development bench
+of one step with the LO running (``benches/dev/step_lo_tb.sp``, no tone,
+the trim at midscale and one LSB above, nominal devices, run after the DAC
+change) gives 1.90 / 2.14 mV (I / Q) at tt, 1.97 / 2.08 mV at ss_cold and
+1.82 / 2.10 mV at ff_hot, and the IF at midscale reads +0.50 / +1.32,
++0.67 / +4.51 and +0.04 / +0.39 mV. Plus and minus 15.5 of those steps is
+29.5, 30.5 and 28.2 mV on I and 33.2, 32.2 and 32.6 mV on Q, against four
+combined sigma of 24.7, 30.4 and 22.3 mV on I (by the method above, with
+the I pair's sigmas) and 25.3, 32.1 and 23.2 mV on Q. Q at ss_cold thus
+holds four sigma with no margin, and less once its +4.5 mV at midscale is
+counted. An earlier reading of about -15 mV on I with the LO running was
+not an offset: rx took it from one run's mean over a fraction of an IF
+period, which carries the tone's own mean, and now takes it from the mean
+of its two runs of opposite tone sign.
 
 The step was set from ss_cold, where the combined sigma is largest, and
 it now spreads by under 2% over the three corners, where it had ranged
@@ -477,5 +484,4 @@ at tt, 4.10 mV at ff_hot) the comparator decided positive with 2.8 and
 2.9 mV of negative input. The pulse-width sigma is still 0.8 ps at tt
 against the plan's 0.5 ps, because the kit's per-device length draw moves
 the weak pull-up's slow edge. The offset per picosecond has been run at tt
-only, and no check yet shows that one step keeps its value with the LO
-running.
+only. The case stays on the pending list (``offset-lo-timing``).
