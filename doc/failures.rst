@@ -460,6 +460,19 @@ and the fix taken. Entries that are still open say so.
        codes 16 and 17 with residuals of -0.66 and 1.73 mV. A development
        bench of the comparator with the IF stage as its source found
        the short read (section 9).
+   * - rx's offset items read -14.8 / +0.6 mV (I / Q) at tt with the trim
+       at midscale on the first drawn layout (clean-clone run of
+       ff641f3), and sections 6, 8 and 10 compared layouts and sizings by
+       such figures.
+     - rx took each offset from one run's mean over its 40 ns window, a
+       fraction of an IF period, so it carried the tone's own mean, which
+       follows the IF phase.
+     - The offsets are the mean of the two runs, where the tone cancels:
+       the same run gives -0.37 / +0.28 mV at tt and -2.29 / +1.58 mV at
+       ss_cold. The figures compared in sections 6, 8 and 10 are
+       therefore not offsets. The second floorplan's failed calibration
+       in section 6 stands on main's own decisions, and its cause is
+       still unknown.
 
 5 Corner crossings
 ==================
