@@ -16,16 +16,16 @@ main : whole circuit, enable with a restart, calibrate, then receive
 * charge tolerance of 10 fC the run then took steps of about 3.6 ps at
 * every LO edge and rejected a point in five. A tolerance of 100 fC gave
 * the 5 ps steps back, and xtrtol (in the control section) restores the
-* trtol of 7 that rx runs with, under which the step reaches a 12 ps
+* trtol of 7 that rx runs with, under which the step reaches an 11 ps
 * ceiling with no rejected points.
 .option chgtol=1e-13
-* Step ceiling 12 ps
-* Beside the 5 ps run at tt, 12 ps moved the gain by under 0.08 dB, ready
+* Step ceiling 11 ps
+* Beside the 5 ps run at tt, 11 ps moved the gain by under 0.09 dB, ready
 * by under 0.01 ns and the residuals by under 0.05 mV, for under half of
-* its CPU; beside the 7 ps runs at ss_cold and ff_hot the gain moved by
-* up to 0.24 dB (README, section "Simulation cost"). A 10 ps ceiling
-* stopped at 62.5 ns with "timestep too small" at ff_hot, a breakpoint
-* met within rounding after a run of equal steps.
+* its CPU; 12 ps moved the gain by 0.10 dB at tt and by up to 0.24 dB at
+* ss_cold and ff_hot beside the 7 ps runs (README, section "Simulation
+* cost"). A 10 ps ceiling stopped at 62.5 ns with "timestep too small" at
+* ff_hot, a breakpoint met within rounding after a run of equal steps.
 * Times are written with 15 digits: around a breakpoint ngspice takes steps
 * that six digits cannot tell apart.
 * -50 dBm available from the 50 ohm port: 2 mV peak EMF
@@ -77,7 +77,7 @@ save @n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna_xmcg.nsg13_lv
 save @n.xdut.xdac_i.xmref.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xmref.nsg13_lv_nmos[ids]
 save @n.xdut.xload_i.xmb0.nsg13_lv_nmos[ids] @n.xdut.xload_q.xmb0.nsg13_lv_nmos[ids]
 set xtrtol=7
-tran 12p 1037.5n
+tran 11p 1037.5n
 let tone = v(src)
 let pin = v(pin)
 let iport = (v(src) - v(pin)) / 50
