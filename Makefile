@@ -94,6 +94,8 @@ crossings: rtl
 	    --samples 2 --out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.log
 	-signoff sim benches/crossings.toml rx --corner $(CROSSINGS) \
 	    --at frf=2.44e9 --out $(BUILD)/crossings_rx 2>&1 | tee -a $(BUILD)/crossings.log
+	$(PYTHON) doc/plots/crossings_table.py "the make crossings run of commit $$(git rev-parse --short HEAD)" \
+	    doc/crossings.rst $(BUILD)/crossings.log $(BUILD)/crossings/spec $(BUILD)/crossings_rx/spec
 
 # The datasheet plot, from the main bench of the last sign-off run
 plots:
