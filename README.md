@@ -120,11 +120,12 @@ in one piece) and the 5.3 pF and 3 pF ones fill the lower part. The two
 switch quads stand side by side, each switch split in segments so that
 opposite phases share a centroid (the lower quad in three 5-finger
 segments a switch, the upper in two 11-finger segments). Each of the four
-LO gate buses runs 235.08 um between two vss shields, so that all four
-carry the same load. The rf_p and rf_n straps mirror each other about the
-quads' axis; a p+ ring to vss surrounds N_CG and an n-well ring to vdd
-surrounds P_CS; every port is labelled on metal in the top cell. The core
-covers 85,315 um2 (signoff's figure `core.area_um2`), mostly capacitor.
+LO gate buses runs between two vss shields on tracks 1.5 um apart, with a
+stub trimmed from the extraction so that all four carry the same load
+(their drawn lengths are 256 to 266 um). The rf_p and rf_n straps mirror
+each other about the quads' axis; a p+ ring to vss surrounds N_CG and an
+n-well ring to vdd surrounds P_CS; every port is labelled on metal in the
+top cell. The core covers about 85,900 um2, mostly capacitor.
 
 `layout/pex.tcl` extracts it with capacitance only: Magic's flat
 extraction with parallel fingers merged, each merged device written as one
@@ -135,21 +136,23 @@ signoff/core.toml and signoff/blixer.toml give it as the core's
 `extracted` netlist, which signoff matches against the schematic.
 signoff's own extraction keeps one device per finger (353 MOS against the
 schematic's 60) and ran the match bench at about 3.6 times the CPU. In this
-revision's extraction (`make layout`) the wiring adds 1507 fF in all:
+revision's extraction (`make layout`) the wiring adds 1504 fF in all:
 
 | Net | Wiring |
 |---|---|
-| LO gate buses g0, g90, g180, g270 | 49.8, 49.7, 49.6, 49.4 fF |
-| rf_in, rf_p, rf_n | 132.3, 157.8, 202.3 fF |
-| mix_ip, mix_in, mix_qp, mix_qn | 43.8, 48.4, 49.0, 48.5 fF |
+| LO gate buses g0, g90, g180, g270 | 44.51, 44.52, 44.52, 44.52 fF |
+| rf_in, rf_p, rf_n | 132.3, 145.1, 202.3 fF |
+| mix_ip, mix_in, mix_qp, mix_qn | 40.6, 45.3, 45.8, 45.3 fF |
 
-The gate buses carry six times the 8 fF that the schematic had estimated,
-and the receive gain at ss_cold falls below its row (see Results and
-`signoff/pending`). A second floorplan, with the quads stacked and the
-bus between them at 31.7 fF, gained 0.7 dB there but added a systematic
-IF offset with the LO running that the trim could not remove at tt and
-ss_cold; its attempts are recorded in `doc/failures.rst`, section 6, and
-the core went back to the first floorplan.
+The gate buses carry between five and six times the 8 fF that the
+schematic had estimated when the LO buffers were first sized. Removing
+their wiring from the first floorplan's extraction was worth 2.5 dB of
+gain at ss_cold, against 0.4 dB for rf_n's and 0.2 dB for rf_p's
+(development runs, doc/failures.rst, section 8), so the LO drivers, the
+enable NMOS and the lower switches were sized again for the drawn bus. A
+second floorplan, with the quads stacked and the bus between them at
+31.7 fF, failed calibration at tt and ss_cold for reasons not found; its
+attempts are recorded in doc/failures.rst, section 6.
 
 ## Simulation cost
 
