@@ -32,7 +32,8 @@ main : whole circuit, enable with a restart, calibrate, then receive
 .param emf=2m
 * Tone switched on 35 ns after ready, once the stretch that gives the
 * residual is over; the gain fit starts 50 ns later and the run ends at
-* 1037.5 ns, about 190 ns after ready
+* 1000 ns, 155 ns after ready, the shortest tail that gives the final bias
+* currents
 .param tone_on=880n
 
 * Supplies and pins
@@ -77,7 +78,7 @@ save @n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna_xmcg.nsg13_lv
 save @n.xdut.xdac_i.xmref.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xmref.nsg13_lv_nmos[ids]
 save @n.xdut.xload_i.xmb0.nsg13_lv_nmos[ids] @n.xdut.xload_q.xmb0.nsg13_lv_nmos[ids]
 set xtrtol=7
-tran 11p 1037.5n
+tran 11p 1000n
 let tone = v(src)
 let pin = v(pin)
 let iport = (v(src) - v(pin)) / 50

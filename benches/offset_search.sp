@@ -147,9 +147,10 @@ repeat 6
     * The decision is read 31 ns after the strobe's rising edge, where the
     * logic reads it. At ss_cold a trial 1.4 mV from zero took over 10 ns
     * to resolve, and a read at 10 ns gave the latch's previous state
-    * (doc/failures.rst, section 4). A 200 ps ceiling gave the same trials
-    * and codes as 50 ps at tt and at ss_cold.
-    tran 200p 33n
+    * (doc/failures.rst, section 4). A 100 ps ceiling gave the same trials
+    * and codes as 50 ps; at 200 ps one sample's trial stopped with
+    * "timestep too small".
+    tran 100p 33n
     let const.decision_i = v(cmp_i)[length(v(cmp_i)) - 1]
     let const.decision_q = v(cmp_q)[length(v(cmp_q)) - 1]
     let const.input_i = v(if_ip)[0] - v(if_in)[0]
