@@ -473,6 +473,27 @@ and the fix taken. Entries that are still open say so.
        therefore not offsets. The second floorplan's failed calibration
        in section 6 stands on main's own decisions, and its cause is
        still unknown.
+   * - main at a 10 ps ceiling stopped with "timestep too small" at
+       62.5 ns in 150 ns runs at ff_hot (and at ss_cold in a whole run
+       on the revision before the DAC change); 11 and 12 ps ran through.
+     - With trtol at 7 the step sits at its ceiling, so a run of equal
+       10 ps steps from one clock breakpoint met the next one (62.5 ns is
+       a whole number of them) within rounding, and the next step was
+       1e-23 s.
+     - main and blocker run at 11 ps, which no breakpoint of the clock
+       or enable divides and which stays within the 0.1 dB, 1 ns and
+       0.2 mV of the 5 ps run at tt (README, section "Simulation cost").
+   * - The offset search at a 200 ps ceiling failed one sample of the
+       clean-clone run of commit 1cb7266 (tt sample 6): a trial stopped
+       with "timestep too small" at 6.8 ns, its decision was the latch's
+       old state, and the search ended with -9.4 mV. The bench reported
+       the ngspice failure, and the row gave no value.
+     - Steps of 200 ps let the board network's node pin ring up through
+       the comparator's regeneration.
+     - The search runs at a 100 ps ceiling: that sample then gives
+       -0.65 / +0.58 mV, as at 50 and 150 ps, and every sample of the
+       three corners runs through (development run of 20 samples a
+       corner).
 
 5 Corner crossings
 ==================
