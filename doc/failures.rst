@@ -488,8 +488,8 @@ and the fix taken. Entries that are still open say so.
        with "timestep too small" at 6.8 ns, its decision was the latch's
        old state, and the search ended with -9.4 mV. The bench reported
        the ngspice failure, and the row gave no value.
-     - Steps of 200 ps let the board network's node pin ring up through
-       the comparator's regeneration.
+     - Not traced further: ngspice named the board network's node pin,
+       and the same trial ran through at 50, 100 and 150 ps.
      - The search runs at a 100 ps ceiling: that sample then gives
        -0.65 / +0.58 mV, as at 50 and 150 ps, and every sample of the
        three corners runs through (development run of 20 samples a
