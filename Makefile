@@ -55,12 +55,13 @@ test: rtl
 
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
 # item stands on signoff/pending, which is printed after the run. The
-# core's configuration runs beside the receiver's at the lowest priority,
-# so that it takes the cores that the receiver's last runs leave idle:
-# the receiver's three whole-circuit main runs set the wall time.
+# core's configuration runs beside the receiver's at a lower priority, so
+# that it takes most of its time from the cores that the receiver's last
+# runs leave idle: the receiver's three whole-circuit main runs set the
+# wall time.
 signoff: rtl layout
 	@mkdir -p $(BUILD)
-	@nice -n 19 signoff run signoff/core.toml -j 4 > $(BUILD)/signoff_core.log 2>&1 & core=$$!; \
+	@nice -n 10 signoff run signoff/core.toml -j 4 > $(BUILD)/signoff_core.log 2>&1 & core=$$!; \
 	signoff run signoff/blixer.toml 2>&1 | tee $(BUILD)/signoff_blixer.log; \
 	wait $$core; \
 	cat $(BUILD)/signoff_core.log; \
