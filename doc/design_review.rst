@@ -300,11 +300,12 @@ each finding with the fix taken and the run that covers it.
        function; the wake bench is gone. rx runs one channel a run at
        ``{frf}``, as two transients of 80 ns. The bench LO starts with
        every switch on, so the LO-running runs settle within 40 ns. The
-       logic's event-driven instances had made ngspice cut the step at
-       every LO edge in main; main sets a charge tolerance of 100 fC,
-       which restores the 5 ps steps. main, rx and match run at a 7 ps
-       ceiling, each shown beside its 5 ps run at tt, and main's restart
-       pulse comes 62.5 ns sooner. The core is simulated as its merged
+       logic's event-driven instances had made ngspice lower trtol to 1
+       and cut the step at every LO edge in main; main sets a charge
+       tolerance of 100 fC and keeps trtol at 7 (xtrtol), and runs at an
+       11 ps ceiling, rx and match at 7 ps, each shown beside its 5 ps
+       run at tt. main's restart pulse comes 62.5 ns sooner and its run
+       ends 155 ns after ready. The core is simulated as its merged
        extraction, with no more devices than its schematic.
      - The sign-off run's total CPU seconds and wall time, in the README.
    * - DR-11
