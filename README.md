@@ -229,9 +229,9 @@ The tests, the build and the whole sign-off, as CI runs them:
 
 `make check` compiles the calibration logic for ngspice's d_cosim, draws
 and extracts the core (`make layout`), runs the
-measurement code's tests, runs `signoff run` on `signoff/core.toml` (the
-drawn core's own configuration) and on `signoff/blixer.toml`, and prints
-`signoff/pending`. It fails unless each verdict is SIGNOFF PASS or SIGNOFF
+measurement code's tests, runs `signoff run` on `signoff/blixer.toml` and,
+beside it at a lower priority, on `signoff/core.toml` (the drawn core's own
+configuration), and prints `signoff/pending`. It fails unless each verdict is SIGNOFF PASS or SIGNOFF
 OPEN.
 
 `make layout` runs `layout/core.tcl` in Magic, which draws the core from
@@ -244,8 +244,8 @@ Two recorded runs stay outside CI. `make blocker` runs main at tt with an
 in-band tone present from enable at -50 and -30 dBm and prints the residual
 offset after ready. `make crossings` runs each block's shortest bench at
 the crossings of the specification's ranges (slow and cold at 1.32 V, fast
-and hot at 1.08 V, and passives at the opposite corner to the transistors);
-`doc/crossings.rst` gives the results.
+and hot at 1.08 V, and passives at the opposite corner to the transistors)
+and writes `doc/crossings.rst` from its results.
 
 ## Tools
 
@@ -271,6 +271,6 @@ module.
 | layout/ | the core's layout script, its EXTBlock step and its merged extraction |
 | benches/ | the sign-off benches (rx, noise, offset, main, cmfb, startup, lo_mismatch, match), the blocker run, the crossings configuration, their shared surroundings, the d_cosim wrapper, and development benches in dev/ |
 | blixer/ | measurement code run after the benches |
-| tests/ | tests of the measurement code (inputs in tests/cases/) and the planted faults (tests/faults/) |
+| tests/ | tests of the measurement code and of the crossing table's generator (inputs in tests/cases/) and the planted faults (tests/faults/) |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | doc/ | design review, design failures, corner crossings, datasheet plot |
