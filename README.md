@@ -49,54 +49,58 @@ The LNA and mixer core is drawn (section "Drawn core"), and every bench
 of the receiver simulates its merged extraction (capacitance only); the
 other blocks are schematics with estimated wire loads. The table marks
 each figure accordingly. Every figure comes from the clean-clone sign-off
-run of this revision, `.ci/run` with `signoff run` on both configurations
-(reports in `build/signoff/blixer/report.json` and
-`build/signoff/core/report.json`), made on commit ff641f3, unless the row
-names another run; the commits after it change documents and the pending
-list alone. The core's verdict was SIGNOFF PASS and the receiver's
-SIGNOFF FAIL, for three pending rows (t_ready, function_tt, offset_residual) that a second floorplan had needed and under which nothing failed; they were removed after the run, which leaves every failing item of that run on the list. tt is 1.2 V and 27 C, ss_cold 1.08 V and
--40 C with resistors and capacitors at their worst case, ff_hot 1.32 V and
-85 C at their best case. The receive rows give the worst of 2.400, 2.440
-and 2.4835 GHz. Rows not yet met and parts not yet built stand on
-`signoff/pending` with their reasons.
+run of this revision, `.ci/run` with an empty HOME on a clone beside the
+project (reports in `build/signoff/blixer/report.json` and
+`build/signoff/core/report.json`), made on commit 738d758, unless the row
+names another run; the commits after it change documents, the pending
+list's project rows and the datasheet plot alone. The receiver's verdict
+was SIGNOFF OPEN (every failing item is a row of the model and the logic,
+not built yet, on the list) and the core's SIGNOFF PASS. tt is 1.2 V and
+27 C, ss_cold 1.08 V and -40 C with resistors and capacitors at their
+worst case, ff_hot 1.32 V and 85 C at their best case. The receive rows
+give the worst of 2.400, 2.440 and 2.4835 GHz. Rows not yet met and parts
+not yet built stand on `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench (netlist) |
 |---|---|---|---|---|---|
-| Conversion gain I | at least 20 dB | 25.32 dB | 18.69 dB (missed) | 26.18 dB | rx (extracted core) |
-| Conversion gain Q | at least 20 dB | 26.06 dB | 19.27 dB (missed) | 26.53 dB | rx (extracted core) |
-| S11 | at most -7 dB | -13.01 dB | -16.98 dB | -10.70 dB | rx (extracted core) |
-| S11 of the core with its IF stages | at most -7 dB | -13.22 dB | -17.76 dB | -10.82 dB | match (extracted core) |
-| DSB noise figure, estimate | at most 9 dB | 7.96 dB | | | noise (extracted core) |
-| Supply power while receiving | at most 7.5 mW | 7.49 mW | | | rx (extracted core) |
-| Enable to ready, after a 40 ns restart inside the bias wait | at most 1000 ns | 757.3 ns | 757.3 ns | 757.3 ns | main (extracted core) |
-| Bias current error at ready, both stack currents included | at most 2% | 0.14% | 0.51% | 0.10% | main (extracted core) |
-| Residual IF offset, worst of 20 samples, I and Q | at most 5 mV | 1.93 mV | 3.23 mV | 2.55 mV | offset (extracted core, LO held low) |
-| Uncalibrated IF offset, worst of 20 samples (reported) | none | 3.15 mV | 3.04 mV | 3.43 mV | offset (extracted core, LO held low) |
-| Whole function: gain of I and Q after calibration, tone applied after ready | at least 20 dB | 25.19 dB | 18.37 dB (missed) | 26.16 dB | main (extracted core) |
-| Phase margin, worst of every loop | at least 60 deg | 66.8 deg | 66.4 deg | 65.5 deg | cmfb (schematic) |
-| Bias start-up, worst supply ramp | at most 500 ns | 181 ns | 341 ns | 70 ns | startup (schematic) |
-| LO pulse-width difference, sigma of 20 samples, lo0 - lo180 / lo90 - lo270 (stretch) | none | 0.85 / 0.89 ps | 1.04 / 1.22 ps | 0.74 / 0.77 ps | lo_mismatch (mixer schematic, extracted gate-bus load) |
+| Conversion gain I | at least 20 dB | 25.10 dB | 20.65 dB | 25.61 dB | rx (extracted core) |
+| Conversion gain Q | at least 20 dB | 25.72 dB | 21.11 dB | 25.88 dB | rx (extracted core) |
+| S11 | at most -7 dB | -13.67 dB | -16.98 dB | -11.19 dB | rx (extracted core) |
+| S11 of the core with its IF stages | at most -7 dB | -13.87 dB | -18.02 dB | -11.30 dB | match (extracted core) |
+| DSB noise figure, estimate | at most 9 dB | 8.09 dB | | | noise (extracted core) |
+| Supply power while receiving | at most 7.5 mW | 7.47 mW | | | rx (extracted core) |
+| Enable to ready, after a 40 ns restart while the bias starts | at most 1000 ns | 757.3 ns | 757.3 ns | 757.3 ns | main (extracted core) |
+| Bias current error at ready, both stack currents included | at most 2% | 0.17% | 0.21% | 0.09% | main (extracted core) |
+| Residual IF offset, worst of 20 samples, I and Q | at most 5 mV | 2.83 mV | 1.96 mV | 4.10 mV | offset (extracted core, LO held low) |
+| Uncalibrated IF offset, worst of 20 samples (reported) | none | 5.34 mV | 5.68 mV | 4.83 mV | offset (extracted core, LO held low) |
+| Whole function: gain of I and Q after calibration, tone applied after ready | at least 20 dB | 25.28 dB | 20.60 dB | 25.66 dB | main (extracted core) |
+| Phase margin, worst of every loop | at least 60 deg | 66.6 deg | 65.6 deg | 65.4 deg | cmfb (schematic) |
+| Bias start-up, worst supply ramp | at most 500 ns | 182.5 ns | 343.4 ns | 86.5 ns | startup (schematic) |
+| LO pulse-width difference, sigma of 20 samples, lo0 - lo180 / lo90 - lo270 (stretch) | none | 0.86 / 0.91 ps | 1.05 / 1.18 ps | 0.76 / 0.84 ps | lo_mismatch (mixer schematic, extracted gate-bus load) |
 
-The three misses at ss_cold are the drawn core's: its LO gate buses carry
-49.6 fF of wiring against the 8 fF that the schematic estimated, so the
-buffered gates reach vdd for less of each pulse and the upper quad cannot
-carry the stack (on the schematic the gains were 21.47 and 21.99 dB and
-the function 20.33 dB, clean-clone run of commit d129e2a). They stand on
-`signoff/pending`. rx also prints the I/Q balance at 2.44 GHz (at tt 0.74
-dB and 93.5 degrees, at ss_cold 0.57 dB and 96.4 degrees, at ff_hot 0.36
-dB and 90.9 degrees) and the headroom of the stack; at phase changes rf_n
-rises 8.5 mV at tt, 39 mV at ss_cold and 21 mV at ff_hot. The noise
-estimate at tt counts 2.97 units of the source's noise on the RF side
-(P_CS 1.54) and 2.28 on the IF side, against 6.94 units for 9 dB. Supply
-power at ff_hot reaches 10.9 mW; the specification bounds it at tt only.
+rx also prints the I/Q balance at 2.44 GHz (at tt 0.63 dB and 94.2
+degrees, at ss_cold 0.46 dB and 96.3 degrees, at ff_hot 0.27 dB and 91.5
+degrees) and the headroom of the stack: at ss_cold N_CG is 45 mV and P_CS
+0.49 V over saturation, the upper switches have 0.21 V of overdrive and
+the upper quad drops 0.12 V, and at phase changes rf_n rises 16 mV at
+tt, 6.5 mV at ss_cold and 31 mV at ff_hot. Its IF offsets with the LO
+running and the trim at midscale are +0.38 / +1.32 mV (I / Q) at tt,
++0.70 / +4.46 mV at ss_cold and -0.10 / +0.40 mV at ff_hot. The noise
+estimate at tt counts 3.02 units of the source's noise on the RF side
+(P_CS 1.54) and 2.42 on the IF side, against 6.94 units for 9 dB. Supply
+power at ff_hot reaches 10.8 mW; the specification bounds it at tt only.
+The trim step of the offset bench is 2.03 to 2.36 mV over the samples of
+every corner (section 5 of doc/design_review.rst gives it against the
+combined offset).
 
 In main the residual offset after ready, from the stretch with no tone, is
--2.31 and 4.00 mV (I and Q) at tt, 0.55 and 1.47 mV at ss_cold and 2.43
-and -1.30 mV at ff_hot. The corner crossings of doc/crossings.rst (an
-earlier, schematic state of the design) find two cases that miss (listed
-on `signoff/pending`), and a -30 dBm tone present during calibration left
-a residual of 4.77 mV at tt in the blocker run on an earlier state of the
-design.
++2.94 and +0.30 mV (I and Q) at tt, +4.62 and -1.27 mV at ss_cold and
++1.39 and -0.01 mV at ff_hot; the gain of I and Q after calibration is
+25.28 / 25.39, 20.60 / 21.05 and 25.70 / 25.66 dB. The corner crossings
+of doc/crossings.rst (the crossings run of commit f39761c) find three
+cases that miss (listed on `signoff/pending`), and a -30 dBm tone present
+during calibration left a residual of 4.77 mV at tt in the blocker run on
+an earlier state of the design.
 
 The sign-off run's cost is given in section "Simulation cost" below.
 
@@ -106,7 +110,7 @@ The plot shows the main bench at tt (`doc/plots/plot_main.py`, from the
 main bench's waveform file of the same run): stand-in offsets of +12 mV (I)
 and -8 mV (Q) are trimmed away during the search, ready rises three
 periods after the mute's release, and the -50 dBm tone appears at 2 MHz
-once it is applied at 1000 ns.
+once it is applied at 880 ns.
 
 ## Drawn core
 
@@ -156,35 +160,74 @@ attempts are recorded in doc/failures.rst, section 6.
 
 ## Simulation cost
 
-The clean-clone run of this revision took 46 minutes of wall time and
-about 13,800 CPU seconds (user and system time of `.ci/run`, from bash's
-`time`) on this 8-core machine, against the 30 minutes and 12,000 CPU
-seconds aimed at (listed on `signoff/pending` as ci-cost). The table gives
-each bench's share, from its run folders' times (one ngspice thread a run).
+The clean-clone run of this revision took 32.6 minutes of wall time and
+about 12,530 CPU seconds (user and system time of `.ci/run`, from
+`/usr/bin/time`) on this 8-core machine, against the 30 minutes and 12,000
+CPU seconds aimed at (listed on `signoff/pending` as ci-cost). The table gives each bench's share, from its run
+folders' times (one ngspice thread a run; the times include waits for a
+core, so they add up to more than the CPU seconds).
 
-| Bench | Runs | CPU seconds | Longest run |
+| Bench | Runs | Seconds | Longest run |
 |---|---|---|---|
-| main (1.1 us of the whole circuit with the logic) | 3 | 6,358 | 2,144 s at ff_hot |
-| rx (two 80 ns runs a channel) | 9 | 3,196 | 368 s |
-| offset (DC trim search a sample) | 60 | 2,131 | 72 s |
-| match (core configuration) | 9 | 1,023 | 127 s |
-| lo_mismatch | 60 | 494 | 10 s |
-| noise | 1 | 478 | 478 s |
-| startup | 3 | 96 | 33 s |
-| cmfb | 3 | 44 | 20 s |
+| main (1.0 us of the whole circuit with the logic) | 3 | 4,436 | 1,490 s at ff_hot |
+| rx (two 80 ns runs a channel) | 9 | 3,475 | 396 s |
+| offset (DC trim search a sample) | 60 | 2,804 | 62 s |
+| match (core configuration, at nice 10, mostly waiting) | 9 | 5,623 | 1,275 s |
+| noise | 1 | 517 | 517 s |
+| lo_mismatch | 60 | 433 | 9 s |
+| startup | 3 | 120 | 41 s |
+| cmfb | 3 | 71 | 44 s |
 
-The two planted faults, DRC, LVS and the layout took under a minute each.
+The planted faults, DRC, LVS and the layout took under a minute each.
+signoff starts the runs in the order of the rows of the locked limits, so
+rx's nine runs take the cores first and main's three start when the first
+of them end, 7.1 minutes in; main's runs then took 24.8 minutes and set
+the wall time.
+`make signoff` runs the core's configuration beside the receiver's at a
+lower priority (nice 10), so that its match runs mostly take the cores
+that the receiver's last runs leave idle; their time-out is set for that
+wait. On a 2-core machine the run would take about 105 minutes
+(the CPU seconds over two cores), inside CI's 120.
 
-main costs about 1,900 CPU seconds per simulated microsecond, rx about
-2,200. On a 2-core machine the run would take about 115 minutes,
-just inside CI's 120. The run before this session's
-changes took 99 minutes and about 21,800 CPU seconds (clean-clone run of
-commit d129e2a), with main at 15,046.
+The run before this session's changes took 46 minutes and about 13,800
+CPU seconds (clean-clone run of commit ff641f3), with main at 6,358. Three
+changes cut main: ngspice's trtol is kept at 7 with the logic present
+(`set xtrtol=7`), which lets the step reach its ceiling with no rejected
+points; the ceiling is 11 ps; and the run is 1000 ns long, with the
+restart pulse 62.5 ns sooner and the tone 35 ns after ready.
 
-Three changes of step control, each run at tt beside the run it replaces,
-on the schematic core with estimated wire loads (development runs of this
-session, `signoff sim ... --corner tt`, one ngspice thread each; CPU from
-the run folders' times):
+The ceiling of main's step was chosen from runs of one revision (commit
+1b3fc94, the drawn core's first floorplan, the earlier timing with the
+restart at 110 to 150 ns and the tone at 1000 ns), each measured with the
+present measurement code, whose gain fit starts 50 ns after the tone (so
+over the last 50 ns of those runs). The 5 ps run keeps ngspice's trtol of
+1, the 7 ps one is the clean-clone run of ff641f3, and the others set
+xtrtol to 7. CPU is from the run folders' times, with the machine shared
+by other runs, so it compares roughly.
+
+| main at tt, 2.44 GHz | 5 ps | 7 ps | 10 ps | 11 ps | 12 ps | 14 ps | 20 ps |
+|---|---|---|---|---|---|---|---|
+| Function gain, I / Q (dB) | 25.460 / 25.764 | 25.444 / 25.732 | 25.463 / 25.748 | 25.402 / 25.676 | 25.390 / 25.662 | 25.361 / 25.612 | 25.465 / 25.537 |
+| Enable to ready (ns) | 757.281 | 757.281 | 757.284 | 757.289 | 757.283 | 757.292 | 757.299 |
+| Residual offset after ready, I / Q (mV) | -2.329 / 4.007 | -2.313 / 3.996 | -2.261 / 3.972 | -2.313 / 3.967 | -2.311 / 3.961 | -2.328 / 3.906 | -2.056 / 3.785 |
+| Bias error at ready | 0.140% | 0.140% | 0.157% | 0.132% | 0.134% | 0.126% | 0.111% |
+| CPU of the run | 2,933 s | 2,130 s | 1,458 s | 1,114 s | 1,328 s | 998 s | 798 s |
+
+Against the 5 ps run, 11 ps moves the gain by 0.058 and 0.088 dB, ready by
+0.008 ns and the residuals by 0.016 and 0.040 mV, inside the 0.1 dB, 1 ns
+and 0.2 mV allowed; 12 ps moves Q's gain by 0.102 dB. Beside the 7 ps
+runs at the other corners, 12 ps moved the gain from 18.861 / 18.919 to
+18.959 / 18.730 dB at ss_cold and from 26.210 / 26.421 to 26.234 /
+26.660 dB at ff_hot. A 10 ps ceiling stopped with "timestep too small" at
+62.5 ns in 150 ns runs at ff_hot (and at ss_cold on another revision): a
+run of equal 10 ps steps from a clock breakpoint met the next one within
+rounding. The 11 ps ceiling ran through 150 ns at every corner before
+the clean-clone run.
+
+Earlier changes of step control, each run at tt beside the run it
+replaced, on the schematic core with estimated wire loads or on the first
+drawn core (development runs of the session before, `signoff sim ...
+--corner tt`, one ngspice thread each; CPU from the run folders' times):
 
 | main at tt, 2.44 GHz | 5 ps, charge tolerance 10 fC (clean-clone run of d129e2a) | 5 ps, 100 fC | 7 ps, 100 fC |
 |---|---|---|---|
