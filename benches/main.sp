@@ -16,8 +16,8 @@ main : whole circuit, enable with a restart, calibrate, then receive
 * charge tolerance of 10 fC the run then took steps of about 3.6 ps at
 * every LO edge and rejected a point in five. A tolerance of 100 fC gave
 * the 5 ps steps back, and xtrtol (in the control section) restores the
-* trtol of 7 that rx runs with, under which the step reaches an 11 ps
-* ceiling with no rejected points.
+* trtol of 7 that rx runs with, under which the step sits at its ceiling
+* (at 10 and 14 ps in 15 ns at tt, with no point rejected).
 .option chgtol=1e-13
 * Step ceiling 11 ps
 * Beside the 5 ps run at tt, 11 ps moved the gain by under 0.09 dB, ready
