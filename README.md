@@ -192,8 +192,8 @@ wait. On a 2-core machine the run would take about 105 minutes
 The run before this session's changes took 46 minutes and about 13,800
 CPU seconds (clean-clone run of commit ff641f3), with main at 6,358. Three
 changes cut main: ngspice's trtol is kept at 7 with the logic present
-(`set xtrtol=7`), which lets the step reach its ceiling with no rejected
-points; the ceiling is 11 ps; and the run is 1000 ns long, with the
+(`set xtrtol=7`), which lets the step sit at its ceiling (in 15 ns at
+tt, at 10 and 14 ps with no point rejected); the ceiling is 11 ps; and the run is 1000 ns long, with the
 restart pulse 62.5 ns sooner and the tone 35 ns after ready.
 
 The ceiling of main's step was chosen from runs of one revision (commit
