@@ -98,9 +98,13 @@ In main the residual offset after ready, from the stretch with no tone, is
 +1.39 and -0.01 mV at ff_hot; the gain of I and Q after calibration is
 25.28 / 25.39, 20.60 / 21.05 and 25.70 / 25.66 dB. The corner crossings
 of doc/crossings.rst (the crossings run of commit f39761c) find three
-cases that miss (listed on `signoff/pending`), and a -30 dBm tone present
-during calibration left a residual of 4.77 mV at tt in the blocker run on
-an earlier state of the design.
+cases that miss (listed on `signoff/pending`). With an in-band tone
+present from enable through calibration (`make blocker` at tt, run of
+commit 2bd010f), -50 dBm left residuals of +2.94 and +0.30 mV after ready,
+as with no tone, and -30 dBm left -7.22 mV on I, so calibration failed
+there: the highest in-band level during calibration that keeps the
+residual within 5 mV is -50 dBm of the two levels run, and the levels
+between them were not run.
 
 The sign-off run's cost is given in section "Simulation cost" below.
 
