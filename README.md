@@ -133,7 +133,8 @@ stub trimmed from the extraction so that all four carry the same load
 (their drawn lengths are 256 to 266 um). The rf_p and rf_n straps mirror
 each other about the quads' axis; a p+ ring to vss surrounds N_CG and an
 n-well ring to vdd surrounds P_CS; every port is labelled on metal in the
-top cell. The core covers about 85,900 um2, mostly capacitor.
+top cell. The core covers 85,869 um2 (signoff's figure `core.area_um2` in
+the clean-clone run of commit 738d758), mostly capacitor.
 
 `layout/pex.tcl` extracts it with capacitance only: Magic's flat
 extraction with parallel fingers merged, each merged device written as one
@@ -164,7 +165,7 @@ attempts are recorded in doc/failures.rst, section 6.
 
 ## Simulation cost
 
-The clean-clone run of this revision took 32.6 minutes of wall time and
+The clean-clone run of commit 738d758 took 32.6 minutes of wall time and
 about 12,530 CPU seconds (user and system time of `.ci/run`, from
 `/usr/bin/time`) on this 8-core machine, against the 30 minutes and 12,000
 CPU seconds aimed at (listed on `signoff/pending` as ci-cost). The table gives each bench's share, from its run
