@@ -5,7 +5,7 @@ PYTHON  ?= python3
 BUILD   := build
 SIGNOFF := signoff/blixer.toml
 
-.PHONY: all rtl layout layout-png test check signoff main blocker plots clean
+.PHONY: all rtl layout layout-png test check signoff main blocker logic logic-package plots clean
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -75,6 +75,14 @@ check: test signoff
 
 main: rtl
 	signoff sim $(SIGNOFF) main --corner tt
+
+# The logic bench and reset test in Icarus (the bench compiles the RTL itself)
+logic:
+	signoff sim $(SIGNOFF) logic --corner tt --out $(BUILD)/logic
+
+# The model's figures for the logic bench, committed with their generator
+logic-package:
+	$(PYTHON) -m blixer.logic_package
 
 # The wake with an in-band blocker during calibration, a recorded run outside
 # CI: the residual offset after ready at each blocker level (dBm available).
