@@ -21,7 +21,7 @@ module cal_sar (
     // SETTLE_PERIODS runs from the mute's release to ready: the switches
     // inject charge when they open, and every bias current must be back
     // within 2% of final at ready (set from the mute bench at tt).
-    localparam int WAIT_PERIODS   = 3;
+    localparam int WAIT_PERIODS   = 2;
     localparam int SETTLE_PERIODS = 3;
 
     // Gray-coded states
@@ -53,10 +53,15 @@ module cal_sar (
 
     // Sequencer
     // The comparators strobe on the rising edge; decisions are read and the
-    // next trial code is applied on the falling edge.
+    // next trial code is applied on the falling edge. The trials of bits 3
+    // to 1 move the IF by 8, 4 and 2 steps, more than half a period of
+    // settling (16 ns time constant) brings within a quarter step, so each
+    // of them is held one period longer and the strobe in between is not
+    // read. Bit 0's trial moves it by one step and is read at once.
     state_t     state;
     logic [1:0] count;
     logic [2:0] bit_index;
+    logic       hold;
     logic       ready_q;
 
     always_ff @(negedge clk or negedge enable) begin
@@ -64,6 +69,7 @@ module cal_sar (
             state     <= WAIT;
             count     <= '0;
             bit_index <= 3'd4;
+            hold      <= 1'b0;
             trim_i    <= 5'b10000;
             trim_q    <= 5'b10000;
             ready_q   <= 1'b0;
@@ -79,17 +85,22 @@ module cal_sar (
                 end
 
                 SEARCH: begin
-                    // A 1 on a trim bit raises the positive IF side, so a
-                    // positive decision clears the bit under trial.
-                    if (cmp_i) trim_i[bit_index] <= 1'b0;
-                    if (cmp_q) trim_q[bit_index] <= 1'b0;
-
-                    if (bit_index == 3'd0) begin
-                        state <= SETTLE;
+                    if (hold) begin
+                        hold <= 1'b0;
                     end else begin
-                        trim_i[bit_index - 3'd1] <= 1'b1;
-                        trim_q[bit_index - 3'd1] <= 1'b1;
-                        bit_index                <= bit_index - 3'd1;
+                        // A 1 on a trim bit raises the positive IF side, so
+                        // a positive decision clears the bit under trial.
+                        if (cmp_i) trim_i[bit_index] <= 1'b0;
+                        if (cmp_q) trim_q[bit_index] <= 1'b0;
+
+                        if (bit_index == 3'd0) begin
+                            state <= SETTLE;
+                        end else begin
+                            trim_i[bit_index - 3'd1] <= 1'b1;
+                            trim_q[bit_index - 3'd1] <= 1'b1;
+                            bit_index                <= bit_index - 3'd1;
+                            hold                     <= (bit_index != 3'd1);
+                        end
                     end
                 end
 

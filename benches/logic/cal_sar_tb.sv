@@ -12,7 +12,7 @@ module cal_sar_tb;
     // READY_EDGE-th, SETTLE_PERIODS after the mute's release.
     localparam realtime PERIOD         = 62.5;
     localparam int      DECISIONS      = 5;
-    localparam int      READY_EDGE     = 13;
+    localparam int      READY_EDGE     = 15;
     localparam int      SETTLE_PERIODS = 3;
     localparam real     READY_LIMIT_NS = 1000.0;
     localparam int      MIDSCALE       = 16;
@@ -323,6 +323,7 @@ module cal_sar_tb;
         judge_branch("Q", offset_q, STEP_Q_MV, comparator_q, worst_error_q, trim_q, front_q.residual_mv(trim_q),
                      seen_q, bad_q);
         seen = {seen, sequence_seen, " ", seen_i, " | ", seen_q};
+        seen = {seen, $sformatf(" | unsettled %.3f / %.3f mV", worst_settle_i, worst_settle_q)};
         if (ready_time >= 0.0) seen = {seen, $sformatf(" | ready %.3f ns", ready_time - rise_time)};
         bad = bad_pulse || bad_sequence || bad_i || bad_q;
         report(name, listed, bad, seen);
