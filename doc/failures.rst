@@ -1237,3 +1237,52 @@ at ss_cold there.
        the copy's current. rx at tt and 2.44 GHz on commit c242f70 gives
        7.458 mW (``signoff sim signoff/blixer.toml rx --corner tt --at
        frf=2.44e9``); the other channels were not run.
+
+11 Calibration logic
+====================
+
+The logic bench (``signoff sim signoff/blixer.toml logic --corner tt``)
+runs cal_sar in Icarus around a model of the two branches built from the
+model's typical figures: steps of 1.90 and 2.14 mV, a comparator offset
+sigma of 1.26 mV, 0.29 mV rms of comparator noise and a settling time
+constant of 16 ns. The table gives the failures it found, with the commit
+of each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every calibration read the decision on bit 3 with its input 2.16 mV
+       (I) and 2.43 mV (Q) short of the settled value, and 99 of the 100
+       cases failed (commit 6f31c43). Judged without the unsettled part,
+       the residual exceeded half a step plus the comparator's offset and
+       noise by up to 1.26 mV (-13.47 mV on I left +2.68 mV against
+       1.42 mV).
+     - Each trial code was applied on a falling edge and strobed on the
+       next rising one, 31.25 ns or about two time constants later, which
+       leaves 14% of the eight-step change of bit 3's trial and 14% of the
+       four-step change of bit 2's.
+     - The trials of bits 3 to 1 are held one period longer (93.75 ns,
+       0.3% left) and the strobe in between is not read; bit 0's one-step
+       trial is still read after half a period. The bias wait went from
+       three periods to two so that ready stays within 1 us: it now rises
+       on the fifteenth falling edge after enable's rise, 875 to 937.5 ns
+       after it, where it was 750 to 812.5 ns. The largest unsettled part
+       at a decision is 0.27 / 0.30 mV, and every case passes (commit
+       d3dac99).
+   * - With enable high from power-up the logic never calibrates: ready
+       and both trim words stay unknown in Icarus.
+     - Enable is the logic's only reset, so with enable high its flops
+       keep whatever they powered up with.
+     - None in the logic. The chip must hold enable low at power-up
+       (design review, DR-9), and the first enable low afterwards gives a
+       whole calibration. The case stays in the bench as a listed miss.
+   * - The first reset test counted every output unknown after enable low
+       while the outputs were known.
+     - Icarus 13's ``$isunknown`` returns 1 for a bit of an unpacked array
+       element and for a concatenation of ports.
+     - The benches test for unknown bits with the reduction XOR
+       (``(^value) === 1'bx``).
