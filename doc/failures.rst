@@ -1259,8 +1259,8 @@ of each run.
        (I) and 2.43 mV (Q) short of the settled value, and 99 of the 100
        cases failed (commit 6f31c43). Judged without the unsettled part,
        the residual exceeded half a step plus the comparator's offset and
-       noise by up to 1.26 mV (-13.47 mV on I left +2.68 mV against
-       1.42 mV).
+       noise by up to 1.40 mV (+13.47 mV on I left -2.68 mV against
+       1.28 mV) in 11 branches.
      - Each trial code was applied on a falling edge and strobed on the
        next rising one, 31.25 ns or about two time constants later, which
        leaves 14% of the eight-step change of bit 3's trial and 14% of the
