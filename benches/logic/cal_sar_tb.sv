@@ -15,7 +15,6 @@ module cal_sar_tb;
     localparam int      READY_EDGE     = 15;
     localparam int      SETTLE_PERIODS = 3;
     localparam real     READY_LIMIT_NS = 1000.0;
-    localparam int      MIDSCALE       = 16;
     localparam real     RANGE_STEPS    = 15.5;
 
     // Each decision must read an input settled within a quarter step
@@ -71,7 +70,7 @@ module cal_sar_tb;
         .decision  (cmp_q)
     );
 
-    // Fixed seeds: noise of each comparator, and the comparator offsets
+    // Fixed seeds for the comparators' noise and offsets
     integer offset_seed = 20261220;
 
     initial begin
@@ -87,7 +86,7 @@ module cal_sar_tb;
     // step ends; its decision is the strobe half a period before.
     realtime rise_time, ready_time, mute_fall, half_fall, clk_en_fall, last_decision;
     integer  decisions, mute_falls, half_falls, clk_en_falls, ready_falls, late_changes;
-    integer  blind_decisions, unknown_decisions, blind_strobes;
+    integer  blind_decisions, unknown_decisions, unmuted_decisions, blind_strobes;
     real     worst_settle_i, worst_settle_q, worst_error_i, worst_error_q;
     logic    watching = 1'b0;
 
@@ -106,6 +105,7 @@ module cal_sar_tb;
         late_changes      = 0;
         blind_decisions   = 0;
         unknown_decisions = 0;
+        unmuted_decisions = 0;
         blind_strobes     = front_i.blind_strobes + front_q.blind_strobes;
         worst_settle_i    = 0.0;
         worst_settle_q    = 0.0;
@@ -123,12 +123,13 @@ module cal_sar_tb;
 
     always @(negedge clk) begin : decision_edges
         logic [4:0] before_i, before_q;
-        logic       half_before, decision_i, decision_q;
+        logic       half_before, mute_before, decision_i, decision_q;
         realtime    edge_time;
         edge_time   = $realtime;
         before_i    = trim_i;
         before_q    = trim_q;
         half_before = half_step;
+        mute_before = rf_mute;
         decision_i  = cmp_i;
         decision_q  = cmp_q;
         #0.1;
@@ -140,6 +141,8 @@ module cal_sar_tb;
                     blind_decisions = blind_decisions + 1;
                 if ((^{decision_i, decision_q}) === 1'bx)
                     unknown_decisions = unknown_decisions + 1;
+                if (mute_before !== 1'b1)
+                    unmuted_decisions = unmuted_decisions + 1;
                 worst_settle_i = larger(worst_settle_i, magnitude(front_i.settle_mv));
                 worst_settle_q = larger(worst_settle_q, magnitude(front_q.settle_mv));
                 worst_error_i  = larger(worst_error_i, magnitude(front_i.settle_mv + front_i.noise_mv));
@@ -237,6 +240,8 @@ module cal_sar_tb;
             why = {why, $sformatf(" %0d decisions read with no strobe half a period before;", blind_decisions)};
         if (unknown_decisions != 0)
             why = {why, $sformatf(" %0d decisions unknown;", unknown_decisions)};
+        if (unmuted_decisions != 0)
+            why = {why, $sformatf(" %0d decisions with the RF not muted;", unmuted_decisions)};
         if (front_i.blind_strobes + front_q.blind_strobes != blind_strobes)
             why = {why, " comparator strobed on an unknown trim word;"};
         if (worst_settle_i > SETTLE_SHARE * STEP_I_MV || worst_settle_q > SETTLE_SHARE * STEP_Q_MV)
@@ -307,6 +312,12 @@ module cal_sar_tb;
             enable = 1'b1;
             clear_records();
         end
+        #1;
+        if (ready !== 1'b0 || rf_mute !== 1'b1 || half_step !== 1'b1 || trim_i !== 5'b10000 || trim_q !== 5'b10000) begin
+            bad_pulse = 1'b1;
+            seen = {seen, $sformatf(" after enable's rise ready %b, mute %b, half step %b, trim words %b %b;",
+                                    ready, rf_mute, half_step, trim_i, trim_q)};
+        end
         rise_from_edge = rise_time - ($floor(rise_time / PERIOD)) * PERIOD;
         if (rise_from_edge < 0.1 || magnitude(rise_from_edge - PERIOD / 2) < 0.1 || rise_from_edge > PERIOD - 0.1) begin
             bad_pulse = 1'b1;
@@ -350,7 +361,7 @@ module cal_sar_tb;
         judge_branch("Q", -5.1, STEP_Q_MV, 0.0, worst_error_q, trim_q, front_q.residual_mv(trim_q), seen_q, bad_q);
         seen = {seen, " ", seen_i, " | ", seen_q};
         bad = ready !== 1'b1 || bad_i || bad_q;
-        report("power_up_enable_high", "no reset but enable: the plan requires enable low at power-up", bad, seen);
+        report("power_up_enable_high", "no reset but enable, which must be low at power-up (design review, DR-9)", bad, seen);
     endtask
 
     // ------------------------------------------------------------------------
