@@ -32,9 +32,9 @@ main : whole circuit, enable with a restart, calibrate, then receive
 .param emf=2m
 * Tone switched on 35 ns after ready, once the stretch that gives the
 * residual is over; the gain fit starts 50 ns later and the run ends at
-* 1000 ns, 155 ns after ready, the shortest tail that gives the final bias
+* 1125 ns, 155 ns after ready, the shortest tail that gives the final bias
 * currents
-.param tone_on=880n
+.param tone_on=1005n
 
 * Supplies and pins
 * Enable rises at 10 ns, drops for 40 ns while the bias starts, and rises
@@ -78,7 +78,7 @@ save @n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna_xmcg.nsg13_lv
 save @n.xdut.xdac_i.xmref.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xmref.nsg13_lv_nmos[ids]
 save @n.xdut.xload_i.xmb0.nsg13_lv_nmos[ids] @n.xdut.xload_q.xmb0.nsg13_lv_nmos[ids]
 set xtrtol=7
-tran 11p 1000n
+tran 11p 1125n
 let tone = v(src)
 let pin = v(pin)
 let iport = (v(src) - v(pin)) / 50
