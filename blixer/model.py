@@ -25,6 +25,8 @@ PARAMETERS = Path(__file__).resolve().parent / "parameters"
 CONVERSION = math.sqrt(2) / math.pi
 # Noise folded from the LO harmonics of a 25% mixer
 FOLDING = math.pi ** 2 / 8
+# Channel-noise factor of the short-channel transconductors
+GAMMA = 1.0
 
 
 # ----------------------------------------------------------------------------
@@ -78,29 +80,29 @@ def rf_current(parameters):
     return common_gate * switch_share(parameters, "p") + common_source * switch_share(parameters, "n")
 
 
-def source_impedance(parameters):
+def core_transconductance(parameters):
+    """The core's IF current per volt at the pin into held mixer nodes, from its small-signal parameters."""
+    return CONVERSION * abs(rf_current(parameters))
+
+
+def source_impedance(parameters, branch="i", frequency=F_IF):
     """Impedance from one mixer node to the IF common mode with the LO running.
 
-    Each RF node's capacitance is switched to every mixer node once a period
-    (C f_LO each), and each node's conductance reaches a mixer node a
-    quarter of the time.
+    For the wanted sideband it is half the differential impedance that the
+    core showed with its nodes loaded; at DC, where a step holds both
+    sidebands, the lower one that a step showed.
     """
-    omega = 2 * math.pi * parameters["f_rf"]
-    conductance = capacitance = 0.0
-    for side in ("p", "n"):
-        node = rf_node(parameters, side)[0]
-        capacitance += node.imag / omega
-        conductance += node.real / 4
-    return 1 / (parameters["f_lo"] * capacitance + conductance)
+    if frequency == 0:
+        return parameters["z_dc"] / 2
+    return _complex(parameters[f"z_if_{branch}"]) / 2
 
 
 def amplifier_gain(parameters, frequency):
-    """Differential gain of the IF stage's amplifier, loaded by its feedback, at a frequency."""
+    """Inverting gain of the IF stage's amplifier, loaded by its feedback, at a frequency."""
     table = np.array(parameters["amplifier"])
     log_f = np.log10(table[:, 0])
-    real = np.interp(math.log10(frequency), log_f, table[:, 1])
-    imag = np.interp(math.log10(frequency), log_f, table[:, 2])
-    return complex(real, imag)
+    where = math.log10(max(frequency, table[0, 0]))
+    return -complex(np.interp(where, log_f, table[:, 1]), np.interp(where, log_f, table[:, 2]))
 
 
 def feedback_impedance(parameters, frequency):
@@ -108,21 +110,20 @@ def feedback_impedance(parameters, frequency):
     return 1 / (1 / parameters["r_f"] + 2j * math.pi * frequency * parameters["c_f"])
 
 
-def transimpedance(parameters, frequency=F_IF):
-    """IF output per unit of current into a mixer node, with the amplifier's finite gain.
+def transimpedance(parameters, branch="i", frequency=F_IF):
+    """Differential IF output per unit of differential current into the mixer nodes.
 
-    v_out = -i Z_F / (1 + (1 + Z_F / Z_s) / A), with Z_s the node's source impedance.
+    v_out = -i Z_F / (1 + (1 + Z_F / Z_s) / A), with Z_s a node's source impedance.
     """
     z_f = feedback_impedance(parameters, frequency)
     gain = amplifier_gain(parameters, frequency)
-    z_s = source_impedance(parameters)
-    return z_f / (1 + (1 + z_f / z_s) / abs(gain))
+    z_s = source_impedance(parameters, branch, frequency)
+    return z_f / (1 + (1 + z_f / z_s) / gain)
 
 
-def conversion_gain_db(parameters):
+def conversion_gain_db(parameters, branch="i"):
     """Differential IF voltage per volt at the pin, in dB."""
-    current = CONVERSION * abs(rf_current(parameters))
-    return 20 * math.log10(current * abs(transimpedance(parameters)))
+    return 20 * math.log10(core_transconductance(parameters) * abs(transimpedance(parameters, branch)))
 
 
 def if_pole_hz(parameters):
@@ -133,60 +134,74 @@ def if_pole_hz(parameters):
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
-def rf_side_noise_units(parameters, gamma=1.0):
+def rf_side_noise_units(parameters, gamma=GAMMA):
     """RF-side noise in units of the source's own, folded by the 25% mixer.
 
-    N_CG's channel noise reaches rf_p and, through the pad, P_CS's gate in
-    opposite phase, so it cancels to the extent g_m,CS R_s matches one;
-    P_CS's own noise is divided by its gain g_m,CS R_s.
+    The mixer takes rf_p's current less rf_n's. N_CG's channel noise reaches
+    both, through the pad to P_CS's gate in the same phase, so it leaves
+    (1 - g_cs R_s) / (1 + g_cg R_s) of itself; P_CS's noise reaches rf_n in
+    full. The signal is (g_cg + g_cs) v_s / 2 with the input matched.
     """
     g_cg = parameters["gm_cg"] + parameters["gmb_cg"]
     g_cs = parameters["gm_cs"] * abs(_complex(parameters["gate"]))
-    cancelled = gamma * g_cg * R_SOURCE * (1 - g_cs * R_SOURCE) ** 2 / (1 + g_cs * R_SOURCE) ** 2
-    common_source = gamma / (g_cs * R_SOURCE) * 4 / (1 + g_cs * R_SOURCE) ** 2 * 2
-    return FOLDING * (cancelled + common_source)
+    common_gate = g_cg * ((1 - g_cs * R_SOURCE) / (1 + g_cg * R_SOURCE)) ** 2
+    signal = ((g_cg + g_cs) / 2) ** 2 * R_SOURCE
+    return FOLDING * gamma * (common_gate + g_cs) / signal
 
 
-def if_side_noise_units(parameters):
-    """IF-side noise in units of the source's own over both sidebands.
+def if_side_noise_units(parameters, branch="i"):
+    """IF-side noise in units of the source's own over both sidebands, 2 G^2 kT R_s at the output.
 
-    R_F's current noise and the amplifier's input noise at its operating
-    noise gain 1 + Z_F/Z_s, against 2 G^2 kT R_s at the output.
+    The amplifier's input noise (its output noise with the inputs held,
+    over its loaded gain) at the operating noise gain 1 + Z_F/Z_s, and
+    R_F's current noise through Z_F.
     """
     kelvin = parameters["temperature_c"] + 273.15
-    z_s = source_impedance(parameters)
-    r_f = parameters["r_f"]
-    gain = 10 ** (conversion_gain_db(parameters) / 20)
-    resistor = 2 * 4 * BOLTZMANN * kelvin * r_f
-    amplifier = parameters["amplifier_noise_v2"] * (1 + r_f / z_s) ** 2
-    return (resistor + amplifier) / (2 * gain ** 2 * 4 * BOLTZMANN * kelvin * R_SOURCE)
+    z_f = feedback_impedance(parameters, F_IF)
+    amplifier = parameters["amplifier_noise_v2"] / abs(amplifier_gain(parameters, F_IF)) ** 2
+    amplifier *= abs(1 + z_f / source_impedance(parameters, branch)) ** 2
+    resistor = 2 * 4 * BOLTZMANN * kelvin / parameters["r_f"] * abs(z_f) ** 2
+    gain = 10 ** (conversion_gain_db(parameters, branch) / 20)
+    return (amplifier + resistor) / (2 * gain ** 2 * BOLTZMANN * kelvin * R_SOURCE)
 
 
-def noise_figure_db(parameters):
-    return 10 * math.log10(1 + rf_side_noise_units(parameters) + if_side_noise_units(parameters))
+def noise_figure_db(parameters, branch="i"):
+    """DSB noise figure, 10 log(1 + units)."""
+    return 10 * math.log10(1 + rf_side_noise_units(parameters) + if_side_noise_units(parameters, branch))
 
 
 # ----------------------------------------------------------------------------
 # Offset and calibration
 # ----------------------------------------------------------------------------
 def dac_step(parameters):
-    """IF step of one LSB: a unit moves from one mixer node to the other."""
-    return 2 * parameters["i_unit"] * abs(transimpedance(parameters, 0.0 + 1.0))
+    """IF step of one LSB: a unit moves from one mixer node to the other, at DC."""
+    return 2 * parameters["i_unit"] * abs(transimpedance(parameters, "i", 0.0))
 
 
 def lo_offset_per_second(parameters):
     """IF offset per second of pulse-width difference between opposite phases.
 
-    A longer pulse on one phase lets that phase's mixer nodes take the stack
-    current for longer each period, so one node gains and its partner loses
+    A longer pulse on one phase lets its mixer nodes take the stack current
+    for longer each period, so one node gains and its partner loses
     I f_LO for each second of difference.
     """
     stack = (parameters["id_cg"] + abs(parameters["id_cs"])) / 2
-    return 2 * stack * parameters["f_lo"] * abs(transimpedance(parameters, 1.0))
+    return 2 * stack * parameters["f_lo"] * abs(transimpedance(parameters, "i", 0.0))
+
+
+def gain_bandwidth(parameters, frequency=10e6):
+    """The amplifier's gain-bandwidth product, |A| f where its gain falls at 20 dB a decade."""
+    return abs(amplifier_gain(parameters, frequency)) * frequency
+
+
+def settle_tau(parameters):
+    """Time constant of the IF after a trim change, 1 / (2 pi GBW beta) at the DC source resistance."""
+    z_s = source_impedance(parameters, "i", 0.0)
+    return (1 + parameters["r_f"] / z_s) / (2 * math.pi * gain_bandwidth(parameters))
 
 
 def offset_sigma(parameters):
-    """Sigma of the uncalibrated IF offset: the DC terms and the LO pulse-width term."""
+    """Sigma of the uncalibrated IF offset: the stages' own DC terms and the LO pulse-width term."""
     lo_term = lo_offset_per_second(parameters) * parameters["lo_pulse_sigma_s"]
     return math.hypot(parameters["dc_offset_sigma_v"], lo_term)
 
@@ -218,7 +233,7 @@ def residual_yield(parameters, parts=10000, limit=5e-3, seed=1):
     rng = np.random.default_rng(seed)
     offset = rng.normal(0.0, offset_sigma(parameters), parts)
     comparator = rng.normal(0.0, parameters["comparator_sigma_v"], parts)
-    settling = math.exp(-parameters["strobe_delay_s"] / parameters["settle_tau_s"])
+    settling = math.exp(-parameters["strobe_delay_s"] / settle_tau(parameters))
     _, residual = calibrate(offset, dac_step(parameters), comparator, comparator_noise(parameters), settling, rng)
     return float(np.mean(np.abs(residual) <= limit)), residual
 
@@ -248,14 +263,48 @@ def strike_recovery(parameters, charge, tolerance=10e-3):
 # ----------------------------------------------------------------------------
 def logic_numbers(parameters):
     """The front-end figures that the logic bench's model of the analog side uses, in mV and ns."""
+    step = dac_step(parameters)
+    sigma = offset_sigma(parameters)
     return {
-        "step_i_mv": parameters["step_i_mv"],
-        "step_q_mv": parameters["step_q_mv"],
-        "half_step_i_mv": parameters["half_step_fraction"] * parameters["step_i_mv"],
-        "half_step_q_mv": parameters["half_step_fraction"] * parameters["step_q_mv"],
-        "comparator_sigma_mv": parameters["comparator_sigma_mv"],
+        "step_i_mv": 1e3 * step,
+        "step_q_mv": 1e3 * step,
+        "half_step_i_mv": 1e3 * step / 2,
+        "half_step_q_mv": 1e3 * step / 2,
+        "comparator_sigma_mv": 1e3 * parameters["comparator_sigma_v"],
         "comparator_noise_mv": 1e3 * comparator_noise(parameters),
-        "settle_tau_ns": parameters["settle_tau_ns"],
-        "offset_sigma_i_mv": parameters["offset_sigma_i_mv"],
-        "offset_sigma_q_mv": parameters["offset_sigma_q_mv"],
+        "settle_tau_ns": 1e9 * settle_tau(parameters),
+        "offset_sigma_i_mv": 1e3 * sigma,
+        "offset_sigma_q_mv": 1e3 * sigma,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Predictions
+# ----------------------------------------------------------------------------
+def predictions(parameters, strike_charge=0.96e-12):
+    """The model's figures beside the transistors, as the model bench prints them."""
+    rate, residual = residual_yield(parameters)
+    return {
+        "core_gm_model_ms": 1e3 * core_transconductance(parameters),
+        "core_gm_held_i_ms": 1e3 * abs(_complex(parameters["g_mix_i"])),
+        "core_gm_held_q_ms": 1e3 * abs(_complex(parameters["g_mix_q"])),
+        "source_impedance_if_ohm": abs(source_impedance(parameters)),
+        "source_impedance_dc_ohm": source_impedance(parameters, "i", 0.0),
+        "if_pole_mhz": 1e-6 * if_pole_hz(parameters),
+        "gain_bandwidth_mhz": 1e-6 * gain_bandwidth(parameters),
+        "nf_dsb_db": noise_figure_db(parameters),
+        "rf_side_units": rf_side_noise_units(parameters),
+        "if_side_units": if_side_noise_units(parameters),
+        "dac_step_mv": 1e3 * dac_step(parameters),
+        "lo_offset_mv_per_ps": 1e3 * 1e-12 * lo_offset_per_second(parameters),
+        "lo_pulse_sigma_ps": 1e12 * parameters["lo_pulse_sigma_s"],
+        "dc_offset_sigma_mv": 1e3 * parameters["dc_offset_sigma_v"],
+        "offset_sigma_mv": 1e3 * offset_sigma(parameters),
+        "range_sigmas": 15.5 * dac_step(parameters) / offset_sigma(parameters),
+        "comparator_sigma_mv": 1e3 * parameters["comparator_sigma_v"],
+        "comparator_noise_mv": 1e3 * comparator_noise(parameters),
+        "settle_tau_ns": 1e9 * settle_tau(parameters),
+        "residual_yield": rate,
+        "residual_worst_mv": 1e3 * float(np.max(np.abs(residual))),
+        "strike_recovery_ns": 1e9 * strike_recovery(parameters, strike_charge),
     }

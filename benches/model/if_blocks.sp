@@ -90,4 +90,9 @@ while k < length(frequency)
   echo "RESULT ac $&f $&gr $&gi $&yr $&yi"
   let k = k + 1
 end
+
+* Output noise of the first stage with its mixer nodes held
+noise v(aop,aon) vap lin 1 2e6 2e6
+let onoise = onoise_spectrum
+echo "RESULT output_noise $&onoise"
 .endc
