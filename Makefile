@@ -5,7 +5,7 @@ PYTHON  ?= python3
 BUILD   := build
 SIGNOFF := signoff/blixer.toml
 
-.PHONY: all rtl layout layout-png test check signoff main blocker plots clean
+.PHONY: all rtl layout layout-png flow flow-png test check signoff main blocker plots clean
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -46,6 +46,29 @@ $(BUILD)/layout/core_pex.spice: $(BUILD)/layout/core.gds layout/pex.tcl
 # The layout picture of the documents
 layout-png: layout
 	$(PYTHON_EXE) doc/plots/layout_png.py $(BUILD)/layout/core.gds doc/core_layout.png
+
+# ----------------------------------------------------------------------------
+# Calibration logic through the kit's stock OpenROAD flow, then its slack and
+# routing figures from the flow's final reports
+# ----------------------------------------------------------------------------
+FLOW_WORK  ?= $(BUILD)/flow
+FLOW_CORES ?= 2
+FLOW_GDS   := $(FLOW_WORK)/results/ihp-sg13g2/cal_sar/base/6_final.gds
+
+# Yosys's ABC hangs on a long TMPDIR, so the flow runs with /tmp.
+flow:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
+	@mkdir -p $(FLOW_WORK)
+	@rm -rf $(addprefix $(FLOW_WORK)/,logs objects reports results)
+	@TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/config.mk \
+	    WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(FLOW_CORES) > $(FLOW_WORK)/flow.log 2>&1 \
+	    || { tail -n 20 $(FLOW_WORK)/flow.log >&2; echo "flow failed, see $(FLOW_WORK)/flow.log" >&2; exit 1; }
+	@$(PYTHON) -m blixer.flow_report $(FLOW_WORK)
+
+# The layout picture of the documents, from the last make flow
+flow-png:
+	@test -f $(FLOW_GDS) || { echo "$(FLOW_GDS) is missing: run make flow first" >&2; exit 1; }
+	$(PYTHON_EXE) doc/plots/flow_png.py $(FLOW_GDS) doc/cal_sar_layout.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
