@@ -1,8 +1,8 @@
 # ============================================================================
 # test_flow_report.py : figures of the logic's flow from its reports
 # ============================================================================
-# tests/cases/flow holds the final reports of one make flow run, copied
-# unchanged from build/flow.
+# tests/cases/flow holds the final reports of the make flow run of commit
+# 722869f, copied unchanged from build/flow.
 import json
 from pathlib import Path
 
