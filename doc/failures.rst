@@ -1237,3 +1237,30 @@ at ss_cold there.
        the copy's current. rx at tt and 2.44 GHz on commit c242f70 gives
        7.458 mW (``signoff sim signoff/blixer.toml rx --corner tt --at
        frf=2.44e9``); the other channels were not run.
+
+11 Logic flow
+=============
+
+Figures come from ``make flow`` (the kit's stock OpenROAD flow on the
+ihp-sg13g2 platform, NUM_CORES of 2, timed with ``/usr/bin/time``) in two
+development runs before commit 722869f, with the same logic and
+constraints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first run took 169 CPU seconds and 2.0 minutes for about a
+       hundred cells, 64 s of its 77 s of stage time in global and
+       detailed routing (42 CPU seconds in pin access alone).
+     - The platform's routing tracks do not lie on the cells' grid
+       (0.48 um sites, 3.78 um rows), so pin access searches off-grid
+       and the detailed router needs more iterations.
+     - Tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and
+       30% of each layer kept from global routing (flow/tracks.tcl,
+       flow/fastroute.tcl): 97 CPU seconds and 78 s, routing 22 s, pin
+       access 13 CPU seconds, three router iterations against four;
+       worst setup slack 0.24 ns against 0.23 ns, hold 0.13 ns in both.
