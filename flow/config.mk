@@ -26,9 +26,6 @@ export PLACE_DENSITY = 0.35
 export MAKE_TRACKS   = flow/tracks.tcl
 export FASTROUTE_TCL = flow/fastroute.tcl
 
-# Fill cells alone: the decap cells break the kit's rule M1.b
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-
 # Clock tree
 # Liberty's fanout limit of 8 binds the tree's leaves too.
 export CTS_CLUSTER_SIZE = 8
