@@ -1267,10 +1267,13 @@ of each run.
        four-step change of bit 2's.
      - The trials of bits 3 to 1 are held one period longer (93.75 ns,
        0.3% left) and the strobe in between is not read; bit 0's one-step
-       trial is still read after half a period. The bias wait went from
-       three periods to two so that ready stays within 1 us: it now rises
-       on the fifteenth falling edge after enable's rise, 875 to 937.5 ns
-       after it, where it was 750 to 812.5 ns. The largest unsettled part
+       trial is still read after half a period. Ready now follows the
+       mute's release by two periods, where it was three, so that it
+       stays within 1 us: it rises on the fifteenth falling edge after
+       enable's rise, 875 to 937.5 ns after it, where it was 750 to 812.5
+       ns (at first the bias wait was cut to two periods instead; main at
+       tt then ran with three wait periods and two settle periods, see the
+       README). The largest unsettled part
        at a decision is 0.27 / 0.30 mV, and every case passes (commit
        d3dac99).
    * - With enable high from power-up the logic never calibrates: ready
@@ -1286,3 +1289,30 @@ of each run.
        element and for a concatenation of ports.
      - The benches test for unknown bits with the reduction XOR
        (``(^value) === 1'bx``).
+
+12 Logic flow
+=============
+
+Figures come from ``make flow`` (the kit's stock OpenROAD flow on the
+ihp-sg13g2 platform, NUM_CORES of 2, timed with ``/usr/bin/time``) in two
+development runs before commit 722869f, with the same logic and
+constraints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first run took 169 CPU seconds and 2.0 minutes for about a
+       hundred cells, 64 s of its 77 s of stage time in global and
+       detailed routing (42 CPU seconds in pin access alone).
+     - The platform's routing tracks do not lie on the cells' grid
+       (0.48 um sites, 3.78 um rows), so pin access searches off-grid
+       and the detailed router needs more iterations.
+     - Tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and
+       30% of each layer kept from global routing (flow/tracks.tcl,
+       flow/fastroute.tcl): 97 CPU seconds and 78 s, routing 22 s, pin
+       access 13 CPU seconds, three router iterations against four;
+       worst setup slack 0.24 ns against 0.23 ns, hold 0.13 ns in both.
