@@ -1,0 +1,106 @@
+# ============================================================================
+# test_model_bench.py : reading the model bench's block runs
+# ============================================================================
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from blixer import model_bench
+from blixer.waveform import WaveformError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_result_lines():
+    text = "noise\nRESULT gm_cg 0.0186\nRESULT z11 p 39.5 -23.7\nRESULT ac 1e4 -59.5 0.39 8e-4 1e-7\nRESULT ac 1e5 -59.2 3.9 8e-4 1e-6\n"
+    found = model_bench.results(text)
+    assert found["gm_cg"] == [[0.0186]]
+    assert found["z11_p"] == [[39.5, -23.7]]
+    assert len(found["ac"]) == 2 and found["ac"][1][0] == 1e5
+
+
+@pytest.mark.parametrize("text", ["RESULT gm_cg\n", "RESULT gm_cg 1.0 nan\n", "RESULT gm_cg 1.0 x\n", "nothing here\n", ""])
+def test_garbled_or_missing_results_fail(text):
+    with pytest.raises(WaveformError):
+        model_bench.results(text)
+
+
+def test_one_value():
+    found = model_bench.results("RESULT pad 1.03 -0.43\nRESULT vcm 0.35\nRESULT vcm 0.36\n")
+    assert model_bench.one(found, "pad", 2) == [1.03, -0.43]
+    with pytest.raises(WaveformError):
+        model_bench.one(found, "vcm")
+    with pytest.raises(WaveformError):
+        model_bench.one(found, "gm_cs")
+
+
+def test_mismatch_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text((CASES / "model_header.spice").read_text())
+    text = model_bench.mismatch_header(header, 7)
+    assert "cornerMOSlv.lib mos_tt_mismatch" in text and "cornerRES.lib res_typ_mismatch" in text
+    assert "cornerCAP.lib cap_typ_mismatch" in text and "dio_tt_mismatch" not in text
+    assert "seed=7 " in text and "seed=1" not in text
+    header.write_text("* nokit\n.option reltol=1e-3\n")
+    with pytest.raises(WaveformError):
+        model_bench.mismatch_header(header, 7)
+
+
+def _write_pair(folder, case, pin, current_i, current_q, step=0.0):
+    """Two runs of the core with the tone's sign reversed: a pin tone and IF currents of known phasors."""
+    time = np.linspace(0, 40e-9, 8001)
+    for name, sign in (("pos", 1), ("neg", -1)):
+        tone = sign * np.cos(2 * np.pi * 2.44e9 * time)
+        ripple = 1e-6 * np.cos(2 * np.pi * 2.438e9 * time)
+        columns = {
+            "time": time,
+            "pin": 2e-3 * tone + ripple,
+            "pad": 2e-3 * tone,
+            "ii": sign * 2e-3 * abs(current_i) * np.cos(2 * np.pi * 2e6 * time + np.angle(current_i)) + sign * step + 5e-6,
+            "iq": sign * 2e-3 * abs(current_q) * np.cos(2 * np.pi * 2e6 * time + np.angle(current_q)) - 3e-6,
+        }
+        lines = [" ".join(columns)] + [" ".join(f"{columns[key][k]:.9e}" for key in columns) for k in range(time.size)]
+        (folder / f"core_{case}_{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_core_parameters_known_norton(tmp_path):
+    # short-circuit current 15 mS; with 200 ohm across the pair a source of 600 ohm keeps 0.75 of it
+    held, source = 15e-3, 600.0
+    loaded = held * source / (source + 2 * model_bench.LOAD)
+    _write_pair(tmp_path, "tone", 1.0, held, held * 0.5j)
+    _write_pair(tmp_path, "load", 1.0, loaded, loaded * 0.9 * 0.5j)
+    # a 10 mV step that draws 50 uA: 2 * 10 mV / (2 * 50 uA) = 200 ohm
+    _write_pair(tmp_path, "step", 1.0, 0.0, 0.0, step=50e-6)
+    found = model_bench.core_parameters(tmp_path)
+    assert abs(complex(*found["g_mix_i"])) == pytest.approx(held, rel=1e-3)
+    assert abs(complex(*found["z_if_i"])) == pytest.approx(source, rel=1e-2)
+    # Q: half the current held, and 0.9 of that loaded, which is a lower source impedance
+    assert abs(complex(*found["g_mix_q"])) == pytest.approx(held / 2, rel=1e-3)
+    assert abs(complex(*found["z_if_q"])) < abs(complex(*found["z_if_i"]))
+    assert found["z_dc"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_core_parameters_missing_run_fails(tmp_path):
+    _write_pair(tmp_path, "tone", 1.0, 15e-3, 15e-3j)
+    _write_pair(tmp_path, "step", 1.0, 0.0, 0.0, step=50e-6)
+    with pytest.raises(WaveformError):
+        model_bench.core_parameters(tmp_path)
+
+
+def test_if_parameters():
+    rows = []
+    for frequency in np.logspace(4, 10, 121):
+        admittance = 1 / 1200 + 2j * np.pi * frequency * 2e-12
+        gain = -60 / (1 + 1j * frequency / 1.5e6)
+        rows.append([frequency, gain.real, gain.imag, admittance.real, admittance.imag])
+    found = {"ac": rows, "dac_p_16": [[-14.24e-6]], "dac_n_16": [[-15.66e-6]], "dac_p_17": [[-13.29e-6]],
+             "dac_n_17": [[-16.61e-6]], "output_noise": [[3e-8]]}
+    parameters = model_bench.if_parameters(found)
+    assert parameters["r_f"] == pytest.approx(1200, rel=1e-3)
+    assert parameters["c_f"] == pytest.approx(2e-12, rel=1e-3)
+    assert parameters["i_unit"] == pytest.approx(0.95e-6, rel=1e-3)
+    assert parameters["amplifier_noise_v2"] == pytest.approx(9e-16)
+    found["ac"] = rows[:5]
+    with pytest.raises(WaveformError):
+        model_bench.if_parameters(found)
