@@ -5,7 +5,7 @@ PYTHON  ?= python3
 BUILD   := build
 SIGNOFF := signoff/blixer.toml
 
-.PHONY: all rtl layout layout-png flow flow-png test check signoff main blocker logic logic-package plots clean
+.PHONY: all rtl layout layout-png flow flow-png test check signoff main blocker logic logic-package model-parameters plots clean
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -102,6 +102,11 @@ main: rtl
 # The logic bench and reset test in Icarus (the bench compiles the RTL itself)
 logic:
 	signoff sim $(SIGNOFF) logic --corner tt --out $(BUILD)/logic
+
+# The model's parameters at tt from the model bench of the last sign-off run
+MODEL_RUN ?= the sign-off run of commit $$(git rev-parse --short HEAD)
+model-parameters:
+	$(PYTHON) -m blixer.model_bench keep $(BUILD)/signoff/blixer/spec/model/tt/model_parameters.json "$(MODEL_RUN)"
 
 # The model's figures for the logic bench, committed with their generator
 logic-package:

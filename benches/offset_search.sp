@@ -35,9 +35,9 @@ vq0 trim_q0 0 0
 * The point is a source set to vcm after a first operating point: driven
 * from vcm by a controlled source, every operating point failed gmin and
 * source stepping and fell back on a slow transient one.
-* 691 ohm a node is the source resistance that benches/dev/source_impedance.sp
-* gives at tt (1382 ohm between the I nodes).
-.param zs=691
+* 107.5 ohm a node is half the 215 ohm between the I nodes that the model
+* bench's LO-running core runs give at tt (source_impedance_dc_ohm).
+.param zs=107.5
 rzs_ip    xdut.mix_ip  common  {zs} noisy=0
 rzs_in    xdut.mix_in  common  {zs} noisy=0
 rzs_qp    xdut.mix_qp  common  {zs} noisy=0

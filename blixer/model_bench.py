@@ -289,7 +289,21 @@ def figures(parameters, transistors):
     return found | model.predictions(parameters)
 
 
+def keep(source, run):
+    """Copy a model run's parameters to blixer/parameters/tt.json, naming the run that made them."""
+    parameters = json.loads(Path(source).read_text())
+    corner = parameters.get("corner") or "tt"
+    text = {"generated": f"by the model bench (blixer/model_bench.py) at {corner}, {run}; make model-parameters copies a run's file here"}
+    (model.PARAMETERS / f"{corner}.json").write_text(json.dumps(text | parameters, indent=1) + "\n")
+    return 0
+
+
 def main():
+    if sys.argv[1:2] == ["keep"]:
+        if len(sys.argv) != 4:
+            print("usage: python3 -m blixer.model_bench keep MODEL_PARAMETERS_JSON RUN", file=sys.stderr)
+            return 2
+        return keep(sys.argv[2], sys.argv[3])
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]

@@ -28,7 +28,10 @@ case, its severity, the fix taken and the bench or run that covers it.
      - Each RF node held to about 0.1 pF, switches sized for that, shared
        drains, R_L of 1.2 kohm.
      - rx prints ``rf_p_over_pin_db`` beside the gains at every corner. The
-       model and its comparison are not built yet (pending).
+       model bench prints the core's IF current per volt at the pin from
+       the RF nodes' two-ports beside the one that the LO-running core
+       gives (15.53 against 15.25 mS at tt) and the model's gain beside the
+       transistors' (DR-24).
    * - DR-2
      - Neighbouring LO phases cross at vdd/2, below every switch's threshold,
        so for tens of picoseconds no switch conducts, rf_n jumps up and N_CG
@@ -62,8 +65,8 @@ case, its severity, the fix taken and the bench or run that covers it.
        step on one side.
      - high
      - Half-step cell on during the search, removed at ready.
-     - offset at every corner (residual after the half step is removed).
-       The logic bench case just under half a step is not built yet.
+     - offset at every corner (residual after the half step is removed);
+       the logic bench's case of an offset just under half a step.
    * - DR-6
      - LO-rate ripple of about 100 mV between the IF nodes reaches the
        comparator, and one large RC leaves a DAC change unsettled.
@@ -97,8 +100,9 @@ case, its severity, the fix taken and the bench or run that covers it.
      - medium
      - Enable low clears the logic at once, its rise is released through two
        flops, and enable is low at power-up.
-     - main with a 40 ns enable low pulse inside the bias wait. The logic bench
-       with pulses at eight clock phases is not built yet.
+     - main with a 40 ns enable low pulse inside the bias wait; the logic
+       bench with pulses of 10, 40 and 70 ns at eight clock phases, and its
+       case of enable high from power-up, a listed miss.
 
 2 Second review
 ===============
@@ -216,10 +220,11 @@ table gives the findings.
      - A DC offset bench that closes the switch ring (two opposite phases
        on) shorts the OTA inputs, multiplying its offset about 97 times.
      - high
-     - The offset bench holds every LO phase low, so no switch is on. It
-       still misses the mixer node's source resistance, which raises the
-       OTA's offset gain to 1.6 to 2.5 in operation (open, pending).
-     - offset; pending ``offset-source-resistance``.
+     - The offset bench holds every LO phase low, so no switch is on, and
+       noiseless resistors give each mixer node the source resistance that
+       the running mixer presents, which sets the OTA's offset gain in
+       operation: 107.5 ohm a node, measured by the model bench (DR-21).
+     - offset at every corner.
    * - R3-4
      - Two two-stage OTAs and four common-mode loops need about 1.7 mA, not
        0.8 mA, which leaves little under 7.5 mW.
@@ -486,3 +491,69 @@ at tt, 4.10 mV at ff_hot) the comparator decided positive with 2.8 and
 against the plan's 0.5 ps, because the kit's per-device length draw moves
 the weak pull-up's slow edge. The offset per picosecond has been run at tt
 only. The case stays on the pending list (``offset-lo-timing``).
+
+6 Findings of the model and the logic bench
+===========================================
+
+The model, the logic bench and the logic's flow were built after
+revision 2 of the plan. Their first runs found the cases below, each shown
+by a run named in its row. DR-23 changed the calibration logic's timing
+within the 1 us, as DR-16 proposed, and no other finding changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-21
+     - The LO buffers' make-before-break overlap (about 74 ps at each of
+       the four crossings at tt) joins neighbouring mixer nodes through two
+       switches for most of each period. The model bench's LO-running core
+       runs give 215 ohm between the I nodes, for a step and for the wanted
+       sideband alike, where the noise and offset benches stood in with
+       1382 ohm from an earlier drawing. The IF stages' noise and offset
+       gain 1 + R_F/Z_s rises from 2.7 to 12: the noise bench gives 15.3 dB
+       at tt with the measured value, against at most 9 dB; the trim step
+       with the LO running (1.89 mV) is the model's figure for it.
+     - high
+     - None yet. The benches now stand in with the measured 107.5 ohm a
+       node, so nf_dsb is listed as missed. Less overlap, or switches
+       that present more source resistance, is the lever for a later
+       revision; the overlap was widened for rf_n's rise at phase changes
+       (DR-2), which must then be held some other way.
+     - model (``source_impedance_dc_ohm``, ``nf_dsb_db``); noise; offset
+       with the measured value at every corner.
+   * - DR-22
+     - The planted fault with C_F at a quarter of its value fails no row:
+       the loops keep 64.9, 66.7 and 61.0 deg at tt, ss_cold and ff_hot
+       (cmfb on a patched copy), because each crosses below the feedback
+       zero that C_F sets. Only the model's IF pole shows it.
+     - medium
+     - None: the fault stays planted and is listed as not caught. A row on
+       the IF bandwidth would need a requirement that the specification
+       does not give.
+     - The sign-off run's faults check; the model's ``if_pole_mhz``.
+   * - DR-23
+     - The logic bench's model of the front end, with the IF settling at
+       the model's time constant, showed the search deciding bits 3 and 2
+       on an IF 14% short of its settled value, as DR-16 found in main: 99
+       of 100 cases failed.
+     - high
+     - The trials of bits 3 to 1 are held one period longer and the strobe
+       between is not read, and ready follows the mute's release by two
+       periods instead of three. Ready rises 882 ns after enable's last
+       rise in main at tt and ss_cold.
+     - logic bench (``logic_bench``); main at every corner.
+   * - DR-24
+     - The model's gain is 1.11 dB under the transistors' Q gain at tt:
+       the transistors give Q 0.63 dB above I, where the core's block runs
+       show the branches within 0.13 dB.
+     - medium
+     - None yet: the model treats each branch alone. Listed
+       (``model_gain``) with its three attempts in doc/failures.rst,
+       section 13.
+     - model (``gain_error_db``).

@@ -1316,3 +1316,64 @@ constraints.
        flow/fastroute.tcl): 97 CPU seconds and 78 s, routing 22 s, pin
        access 13 CPU seconds, three router iterations against four;
        worst setup slack 0.24 ns against 0.23 ns, hold 0.13 ns in both.
+
+13 Model against the transistors
+================================
+
+The model bench (``signoff sim signoff/blixer.toml model --corner tt``)
+builds the conversion gain from block runs and compares it with one
+transistor rx run at 2.440 GHz, which gave 25.10 dB (I) and 25.73 dB (Q).
+The table gives each attempt at the gain, all on the revision of the
+merge of the logic flow (commit 0bb332d, the model decks as committed after
+it) at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Cause
+   * - 1. Core from its small-signal parameters in one held LO phase (the
+       two-port between each RF node and its mixer node, g_m of N_CG and
+       P_CS, the pad's and P_CS gate's division), stage with the mixer
+       nodes' source impedance taken as the switched RF-node capacitance,
+       1 / (f_LO (C_p + C_n)), and the amplifier's gain magnitude.
+     - 24.34 dB, 0.76 dB under I and 1.39 dB under Q.
+     - The core part holds: it gives 15.53 mS of IF current per volt at the
+       pin, against 15.25 mS (I) and 15.11 mS (Q) with the LO running and
+       the mixer nodes held. The stage part does not: the switched
+       capacitance alone gives 322 ohm a node, and the amplifier's phase
+       was dropped.
+   * - 2. The same core, stage loaded by the source resistance that a
+       differential step across the held I nodes gives with the LO running
+       (215 ohm between the nodes), gain magnitude only.
+     - 23.4 dB, 1.7 and 2.3 dB under.
+     - The step holds both sidebands; with the amplifier's 126 degrees at
+       2 MHz the loss is in quadrature with the signal and mostly cancels,
+       which the magnitude alone cannot show.
+   * - 3. The same core, stage loaded by the wanted sideband's source
+       impedance (the current that 100 ohm at each held node takes off the
+       LO-running core: 165 - j121 ohm between the I nodes), complex
+       amplifier gain and feedback.
+     - 24.69 dB (I) and 24.62 dB (Q), 0.41 dB under I and 1.11 dB under Q.
+     - The transistors give Q 0.63 dB above I; the held and loaded core
+       runs give I 0.08 and 0.13 dB above Q, so the imbalance comes from
+       the branches' coupling through the mixer at the stages' own,
+       inductive input impedance (about 21 + j25 ohm a node at 2 MHz).
+       A run with that impedance as a bench inductor and resistor at each
+       node was tried and gave nothing: in a 40 ns run the inductors' 100
+       ns time constant had not settled.
+
+The miss stays on the pending list with the third attempt's figure. The
+I branch agrees within 0.41 dB, and rx's I/Q gains moved by under 0.1 dB
+when its fit window started from 30 to 60 ns (refit of the same run), so
+the imbalance is not rx's window.
+
+The model bench's LO-running core runs also showed the mixer nodes' source
+resistance to be 107.5 ohm a node where the noise and offset benches stood
+in with 691 ohm, the figure of an earlier drawing. Both benches now use
+the measured value. The offset bench at tt then gave a worst residual of
+2.81 mV and uncalibrated offsets up to 16.0 mV with no code at a rail
+(``signoff sim signoff/blixer.toml offset --corner tt --samples 20``), and
+the noise bench 15.3 dB (design review, DR-21).
