@@ -55,6 +55,24 @@ xdut rf_in lo0 lo90 lo180 lo270 clk_cal enable rf_mute half_step cmp_clk_en
 + cmp_i cmp_q if_ip if_in if_qp if_qn vdd 0 blixer_analog
 
 * Five runs with tone 1's phase stepped by 72 degrees
+* Weighting run k by exp(-j 2 pi m k / 5) keeps the products in which
+* tone 1 appears m times: m = 1 gives the fundamental at 4 MHz and m = 2
+* the product at 2 MHz, while the settling, offset, LO ripple, tone 2 and
+* the fundamentals' start transients cancel. Lines of the same order in
+* tone 1 (2 f1 at 8 MHz, 2 f1 + f2 at 14 MHz, 3 f1 at -12 MHz through the
+* LO's harmonics) are fitted beside the product over 40 to 100 ns; the IF
+* pole's transient (about 17 ns) has decayed by then. Each transient takes
+* about 105 to 150 s of CPU at tt, about 620 s for the five.
+*
+* Development runs at tt (window 40 to 100 ns, one set of five each): the
+* product read 10.7 / 6.9 uV (I / Q) at -46 dBm, 15.4 / 5.1 uV at -40 dBm
+* and 258 / 454 uV at -34 dBm, so it did not rise 3 dB per dB. With tone
+* 2 off, the same fit read 38 / 43 uV at 2 MHz, above the two-tone
+* product at -40 dBm. That floor is content of order 2 in tone 1 which
+* the fitted lines do not take up; how much of it is numerical (reltol
+* 1e-3) was not separated. Terms even in tone 2 would cancel in a second
+* set of five runs with tone 2's sign reversed, which was not run. Until
+* then the printed IIP3 is not a valid intercept.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -65,7 +83,7 @@ foreach phase 0 72 144 216 288
     alterparam phase1 = $phase
     reset
   end
-  tran 11p 100n
+  tran 7p 100n
   let emf = v(src)
   let pin = v(pin)
   let ifi = v(if_ip) - v(if_in)

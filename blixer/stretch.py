@@ -68,9 +68,10 @@ def cycled(runs, name, order, frequencies, start, stop, step=2e-12, path=""):
 def two_tone(runs, f_rf, start, stop, path=""):
     """Tone level, gain, fundamental, product and IIP3 of I and Q from runs with tone 1's phase cycled.
 
-    The product 2 f1 - f2 shares its order in tone 1 with 2 f1 + f2 and
-    with the conjugate of 3 f1, which the LO's third harmonic brings to
-    the IF, so those lines are fitted beside it.
+    The product 2 f1 - f2 shares its order in tone 1 with 2 f1 (second
+    order, through the LO's second harmonic), with 2 f1 + f2 and with the
+    conjugate of 3 f1 (through its third), so those lines are fitted
+    beside it.
     """
     f_lo = f_rf - F_IF
     tones = [f_rf + offset for offset in TONE_OFFSETS]
@@ -92,7 +93,7 @@ def two_tone(runs, f_rf, start, stop, path=""):
     found = {"tone_dbm": tone_dbm}
     for branch in ("i", "q"):
         fundamental = abs(cycled(runs, f"if{branch}", 1, [lines[0]], start, stop, path=path)[0])
-        beside = [2 * lines[0] + lines[1], -3 * lines[0]]
+        beside = [2 * lines[0], 2 * lines[0] + lines[1], -3 * lines[0]]
         third = abs(cycled(runs, f"if{branch}", 2, [product, *beside], start, stop, path=path)[0])
         found |= {
             f"gain_{branch}_db": db20(fundamental / pin),

@@ -1237,3 +1237,43 @@ at ss_cold there.
        the copy's current. rx at tt and 2.44 GHz on commit c242f70 gives
        7.458 mW (``signoff sim signoff/blixer.toml rx --corner tt --at
        frf=2.44e9``); the other channels were not run.
+
+11 Stretch benches
+==================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first two-tone bench (tones 20 and 40 MHz above the channel,
+       two runs with the tones' signs reversed, a 50 ns fit) read the
+       product on the channel anywhere from 4.5 mV to 38 uV as the window
+       moved from 20 to 100 ns, and the tones' gains were 20.5 and
+       14.8 dB (development run at tt).
+     - The IF response has fallen by about 5 and 11 dB at 22 and 42 MHz,
+       and the tones' start excites the IF pole (about 17 ns), whose
+       decay a 2 MHz line cannot be told from in 50 ns.
+     - Tones 2 and 4 MHz above the channel, inside the IF band, and five
+       runs with tone 1's phase stepped by 72 degrees, so that the product
+       is taken by its order in tone 1 and the fundamentals' transients
+       cancel.
+   * - With five runs, a 10 ns reading of the product wandered from 5 to
+       97 uV at -40 dBm (development run at tt).
+     - 2 f1 + f2 and 3 f1, which the LO's third harmonic brings to 14 and
+       -12 MHz, and 2 f1 through its second harmonic at 8 MHz, have the
+       same order in tone 1 and are as large as the product.
+     - Those lines are fitted beside the product over 40 to 100 ns.
+   * - The product did not rise 3 dB per dB: 10.7 / 6.9 uV (I / Q) at
+       -46 dBm, 15.4 / 5.1 uV at -40 dBm, 258 / 454 uV at -34 dBm, and
+       with tone 2 off the fit still read 38 / 43 uV at 2 MHz (development
+       runs at tt, window 40 to 100 ns).
+     - Content of order 2 in tone 1 that the fitted lines do not take up
+       lies above the product; how much of it is numerical was not
+       separated.
+     - Open. A second set of five runs with tone 2's sign reversed would
+       cancel every term even in tone 2, at twice the CPU (about
+       1,250 s); it was not run. The printed IIP3 is not yet a valid
+       intercept.

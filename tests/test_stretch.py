@@ -27,7 +27,7 @@ def cubic_runs(iip3_i=-10.0, iip3_q=-14.0, tone_dbm=-40.0, gain_i=18.0, gain_q=2
     matched 50 ohm source reaches at twice that EMF. Each IF line is the
     RF line's amplitude times the gain, I leads Q by 90 degrees, and every
     run settles alike. The lines 2 f1 + f2 and 3 f1 of the LO's third
-    harmonic are added at the level beside.
+    harmonic, and 2 f1 of its second, are added at the level beside.
     """
     time = np.arange(0, stop, 1e-12)
     emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (tone_dbm / 10))
@@ -52,7 +52,8 @@ def cubic_runs(iip3_i=-10.0, iip3_q=-14.0, tone_dbm=-40.0, gain_i=18.0, gain_q=2
                                     + product * np.cos((2 * lines[0] - lines[1]) * angle + 2 * phase + shift)
                                     + product * np.cos((2 * lines[1] - lines[0]) * angle - phase + shift)
                                     + beside * np.cos((2 * lines[0] + lines[1]) * angle + 2 * phase + 1.0)
-                                    + beside * np.cos(3 * lines[0] * angle + 3 * phase + 2.0))
+                                    + beside * np.cos(3 * lines[0] * angle + 3 * phase + 2.0)
+                                    + beside * np.cos(2 * lines[0] * angle + 2 * phase + 0.5))
         runs.append(table)
     return runs
 
