@@ -5,7 +5,7 @@ PYTHON  ?= python3
 BUILD   := build
 SIGNOFF := signoff/blixer.toml
 
-.PHONY: all rtl layout layout-png test check signoff main blocker plots clean
+.PHONY: all rtl layout layout-png test check signoff main blocker stretch plots clean
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -85,6 +85,10 @@ blocker: rtl
 	signoff sim $(SIGNOFF) blocker --corner tt --at level=$(BLOCKER_LEVELS) -j 2 \
 	    --out $(BUILD)/blocker 2>&1 | tee $(BUILD)/blocker.log
 	@grep -E 'level|residual_[iq]_mv|t_ready_ns|bias_error_pct|calibration failed' $(BUILD)/blocker.log
+
+# The stretch benches at tt: two-tone IIP3 and the strike beside its twin
+stretch: rtl layout
+	signoff sim $(SIGNOFF) iip3 strike --corner tt --out $(BUILD)/stretch
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # a recorded run outside CI; doc/crossings.rst gives its results.
