@@ -62,7 +62,7 @@ xdut rf_in lo0 lo90 lo180 lo270 clk_cal enable rf_mute half_step cmp_clk_en
 * tone 1 (2 f1 at 8 MHz, 2 f1 + f2 at 14 MHz, 3 f1 at -12 MHz through the
 * LO's harmonics) are fitted beside the product over 40 to 100 ns; the IF
 * pole's transient (about 17 ns) has decayed by then. Each transient takes
-* about 105 to 150 s of CPU at tt, about 620 s for the five.
+* about 95 to 150 s of CPU at tt, 550 to 620 s for the five.
 *
 * Development runs at tt (window 40 to 100 ns, one set of five each): the
 * product read 10.7 / 6.9 uV (I / Q) at -46 dBm, 15.4 / 5.1 uV at -40 dBm
