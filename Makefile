@@ -140,9 +140,11 @@ crossings: rtl
 	    doc/crossings.rst $(BUILD)/crossings.log $(BUILD)/crossings/spec $(BUILD)/crossings_rx/spec
 
 # The datasheet plot, from the main bench of the last sign-off run
+PLOT_RUN ?= sign-off run of commit $$(git rev-parse --short HEAD)
 plots:
 	$(PYTHON) doc/plots/plot_main.py $(BUILD)/signoff/blixer/spec/main/tt/main.txt doc/main_tt.png \
-	    "main bench at tt (extracted core): enable at 10 ns, low from 110 to 150 ns, -50 dBm at 2.440 GHz from 1000 ns"
+	    "main at tt, extracted core: enable low 47.5 to 87.5 ns, -50 dBm at 2.440 GHz from 1005 ns"
+	$(PYTHON) doc/plots/datasheet_plots.py $(BUILD)/signoff/blixer/spec doc "$(PLOT_RUN)"
 
 clean:
 	rm -rf $(BUILD)

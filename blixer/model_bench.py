@@ -244,13 +244,19 @@ def bench_deck(name, header, netlist, changes=()):
     return "\n".join([f"* {name} for the model", f'.include "{header}"', f'.include "{netlist}"', *body, ".end", ""])
 
 
-def transistor_gain(folder, header, netlist):
+def start_transistor_run(folder, header, netlist):
+    """Start the transistor rx run, which takes longest, beside the block runs."""
     deck = folder / "rx.sp"
     deck.write_text(bench_deck("rx", header, netlist, [("frf", F_RF)]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "rx.log").write_text(log)
-    if done.returncode != 0 or FAILURE.search(log):
+    log = (folder / "rx.log").open("w")
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
+
+
+def transistor_gain(folder, run):
+    """Gain, I/Q balance and match of the finished transistor rx run."""
+    code = run.wait()
+    log = (folder / "rx.log").read_text()
+    if code != 0 or FAILURE.search(log):
         raise WaveformError(f"ngspice failed on the transistor rx run; see {folder / 'rx.log'}")
     positive, negative = (read_table(folder / f"rx_{name}.txt") for name in ("pos", "neg"))
     stop = min(column(positive, "time")[-1], column(negative, "time")[-1])
@@ -310,13 +316,17 @@ def main():
     except KeyError as missing:
         print(f"{missing} is not set: run this through the model bench", file=sys.stderr)
         return 2
+    run = start_transistor_run(folder, header, netlist)
     try:
         parameters = parameters_from_runs(folder, header, netlist)
         (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
-        found = figures(parameters, transistor_gain(folder, header, netlist))
+        found = figures(parameters, transistor_gain(folder, run))
     except (WaveformError, np.linalg.LinAlgError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
+    finally:
+        if run.poll() is None:
+            run.kill()
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
