@@ -402,20 +402,25 @@ def report(figures):
 BENCHES = {"rx": rx, "main": main, "match": match, "noise": noise}
 
 
-def run(argv):
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m blixer.measure {{{','.join(BENCHES)}}}", file=sys.stderr)
+def post(argv, benches, module):
+    """A bench's post script: the named bench's figures from its run folder, $SIGNOFF_DIR."""
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m {module} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[0]](folder)
+        benches[argv[0]](folder)
     except WaveformError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def run(argv):
+    return post(argv, BENCHES, "blixer.measure")
 
 
 if __name__ == "__main__":

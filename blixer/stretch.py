@@ -4,13 +4,12 @@
 """Post scripts of the stretch benches: each reads the files that its deck wrote and prints 'name = number'."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .measure import F_IF, Z_PORT, report
+from .measure import F_IF, Z_PORT, post, report
 from .waveform import WaveformError, column, db20, phasors, read_table, uniform
 
 F_RF = 2.44e9                       # both benches run at the middle channel
@@ -209,19 +208,7 @@ BENCHES = {"iip3": iip3, "strike": strike}
 
 
 def run(argv):
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m blixer.stretch {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        BENCHES[argv[0]](folder)
-    except WaveformError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post(argv, BENCHES, "blixer.stretch")
 
 
 if __name__ == "__main__":
