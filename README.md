@@ -276,17 +276,24 @@ The tests, the build and the whole sign-off, as CI runs them:
     make check
 
 `make check` compiles the calibration logic for ngspice's d_cosim, draws
-and extracts the core (`make layout`), runs the
-measurement code's tests, runs `signoff run` on `signoff/blixer.toml` and,
-beside it at a lower priority, on `signoff/core.toml` (the drawn core's own
-configuration), and prints `signoff/pending`. It fails unless each verdict is SIGNOFF PASS or SIGNOFF
-OPEN.
+and extracts the core (`make layout`), runs the measurement code's tests,
+runs `signoff run` on `signoff/blixer.toml` and, beside it at a lower
+priority, on `signoff/core.toml` (the drawn core's own configuration), and
+prints `signoff/pending`. It fails unless each verdict is SIGNOFF PASS or
+SIGNOFF OPEN. The receiver's configuration runs the model bench, the
+logic bench and the logic's OpenROAD flow among its benches.
 
-`make layout` runs `layout/core.tcl` in Magic, which draws the core from
-the kit's generators into `build/layout/core.gds`, adds EXTBlock over the
-resistors, and runs `layout/pex.tcl`, Magic's flat extraction with parallel
-fingers merged, into `build/layout/core_pex.spice`, the netlist that every
-bench simulates for the core. `make layout-png` draws `doc/core_layout.png`.
+| Target | What it does |
+|---|---|
+| `make layout` | `layout/core.tcl` in Magic draws the core from the kit's generators into `build/layout/core.gds`, adds EXTBlock over the resistors, and `layout/pex.tcl` extracts it with parallel fingers merged into `build/layout/core_pex.spice`, the netlist that every bench simulates for the core |
+| `make layout-png` | `doc/core_layout.png` |
+| `make logic` | the logic bench and reset test in Icarus (bench `logic`) |
+| `make logic-package` | `benches/logic/frontend_pkg.sv` from the model's parameters at tt |
+| `make flow` | `rtl/cal_sar.sv` through the kit's stock OpenROAD flow on sg13g2_stdcell, slow and fast corners with a 5% derate, into `build/flow`, then its slack and routing figures |
+| `make flow-png` | `doc/cal_sar_layout.png` from the last `make flow` |
+| `make stretch` | the iip3 and strike benches at tt |
+| `make model-parameters` | `blixer/parameters/tt.json` from the model bench of the last sign-off run |
+| `make plots` | the datasheet's curves from the last sign-off run |
 
 Two recorded runs stay outside CI. `make blocker` runs main at tt with an
 in-band tone present from enable at -50 and -30 dBm and prints the residual
@@ -301,14 +308,15 @@ and writes `doc/crossings.rst` from its results.
 |---|---|
 | signoff | the project's sign-off command; only its verdict SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item stands on `signoff/pending` |
 | ngspice 45 with the IHP SG13G2 models (OSDI) | every bench |
-| Icarus Verilog 13 | the calibration logic inside ngspice (d_cosim) |
+| Icarus Verilog 13 | the calibration logic inside ngspice (d_cosim), its bench and reset test |
+| OpenROAD-flow-scripts with OpenROAD and Yosys | the calibration logic's flow on sg13g2_stdcell (`make flow`) |
 | Magic 8.3 with the kit's device generators | the core's layout (`layout/core.tcl`) and its merged extraction (`layout/pex.tcl`) |
-| KLayout 0.30 and its Python module | the kit's DRC deck (through signoff), the resistors' EXTBlock layer, the layout picture |
-| Python 3.11 with numpy, scipy, pytest, matplotlib | measurement code, its tests, plots |
+| KLayout 0.30 and its Python module | the kit's DRC deck (through signoff), the resistors' EXTBlock layer, the layout pictures |
+| Python 3.11 with numpy, scipy, pytest, matplotlib | the model, measurement code, its tests, plots |
 
 `.ci/run` installs the Python packages and checks that the other tools are
-on the machine, and that its Python (or `$PYTHON_EXE`) has the klayout
-module.
+on the machine, that `FLOW_HOME` holds the ihp-sg13g2 platform, and that its
+Python (or `$PYTHON_EXE`) has the klayout module.
 
 ## Layout of the repository
 
@@ -316,9 +324,10 @@ module.
 |---|---|
 | spice/ | one block a file: lna, mixer, core, if_load, stack_balance, bias, trim_dac, comparator, and the analog top blixer_analog |
 | rtl/ | cal_sar.sv, the calibration logic |
+| flow/ | the logic's flow configuration and constraints |
 | layout/ | the core's layout script, its EXTBlock step and its merged extraction |
-| benches/ | the sign-off benches (rx, noise, offset, main, cmfb, startup, lo_mismatch, match), the blocker run, the crossings configuration, their shared surroundings, the d_cosim wrapper, and development benches in dev/ |
-| blixer/ | measurement code run after the benches |
-| tests/ | tests of the measurement code and of the crossing table's generator (inputs in tests/cases/) and the planted faults (tests/faults/) |
+| benches/ | the sign-off benches (rx, noise, offset, main, cmfb, startup, lo_mismatch, match, iip3, strike), the model's block decks (model/), the logic bench and its generated package (logic/), the blocker run, the crossings configuration, their shared surroundings, and development benches in dev/ |
+| blixer/ | the model (model.py) and its parameters at tt, the model bench, measurement code run after the benches, the logic bench's command and package generator, the flow's report reader |
+| tests/ | tests of the model and the measurement code (inputs in tests/cases/) and the planted faults (tests/faults/) |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, corner crossings, datasheet plot |
+| doc/ | datasheet, design review, design failures, corner crossings, plots and their scripts |
