@@ -531,7 +531,9 @@ within the 1 us, as DR-16 proposed, and no other finding changed the plan.
      - The planted fault with C_F at a quarter of its value fails no row:
        the loops keep 64.9, 66.7 and 61.0 deg at tt, ss_cold and ff_hot
        (cmfb on a patched copy), because each crosses below the feedback
-       zero that C_F sets. Only the model's IF pole shows it.
+       zero that C_F sets. Only the model's IF pole shows it: its IF block
+       run on a patched copy gives C_F 0.53 pF and a pole of 252.7 MHz
+       against 65.5 MHz, with the model's gain moved by 0.03 dB.
      - medium
      - None: the fault stays planted and is listed as not caught. A row on
        the IF bandwidth would need a requirement that the specification
