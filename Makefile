@@ -5,7 +5,7 @@ PYTHON  ?= python3
 BUILD   := build
 SIGNOFF := signoff/blixer.toml
 
-.PHONY: all rtl layout layout-png flow flow-png test check signoff main blocker stretch logic logic-package model-parameters plots clean
+.PHONY: all rtl layout layout-png flow flow-png test check signoff main blocker stretch logic logic-package model-parameters model-records plots clean
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -107,6 +107,18 @@ logic:
 MODEL_RUN ?= the sign-off run of commit $$(git rev-parse --short HEAD)
 model-parameters:
 	$(PYTHON) -m blixer.model_bench keep $(BUILD)/signoff/blixer/spec/model/tt/model_parameters.json "$(MODEL_RUN)"
+
+# The model's records, too long for CI: the model bench at each corner, its
+# parameters kept, then the tables of doc/model_records.rst
+RECORD_CORNERS := tt ss_cold ff_hot
+model-records: rtl layout
+	signoff sim $(SIGNOFF) model --corner $$(echo $(RECORD_CORNERS) | tr ' ' ,) -j 3 --out $(BUILD)/model_records \
+	    2>&1 | tee $(BUILD)/model_records.log
+	for corner in $(RECORD_CORNERS); do \
+	    $(PYTHON) -m blixer.model_bench keep $(BUILD)/model_records/spec/model/$$corner/model_parameters.json \
+	        "the make model-records run of commit $$(git rev-parse --short HEAD)" || exit 1; \
+	done
+	$(PYTHON) -m blixer.records $(RECORD_CORNERS)
 
 # The model's figures for the logic bench, committed with their generator
 logic-package:

@@ -13,6 +13,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 BOLTZMANN = 1.380649e-23
 F_IF = 2e6
@@ -132,6 +133,54 @@ def if_pole_hz(parameters):
 
 
 # ----------------------------------------------------------------------------
+# Large signals
+# ----------------------------------------------------------------------------
+def pin_amplitude(level_dbm):
+    """Peak voltage at a matched pin for a level available from the 50 ohm source."""
+    return math.sqrt(2 * R_SOURCE * 1e-3 * 10 ** (level_dbm / 10))
+
+
+def if_output(parameters, current, branch="i"):
+    """IF output for an IF current into the mixer nodes, along the stage's measured DC transfer.
+
+    The transfer is scaled so that its slope at zero is the stage's
+    transimpedance at the IF; only the IF stage's own limit is modelled, not
+    the LNA's or the mixer's.
+    """
+    table = np.array(parameters["if_transfer"])
+    middle = len(table) // 2
+    slope = (table[middle + 1, 1] - table[middle - 1, 1]) / (table[middle + 1, 0] - table[middle - 1, 0])
+    scaled = np.asarray(current) * abs(transimpedance(parameters, branch)) / slope
+    inside = np.clip(scaled, table[0, 0], table[-1, 0])
+    return CubicSpline(table[:, 0], table[:, 1])(inside)
+
+
+def _line(samples, harmonic):
+    """Peak amplitude of one harmonic of a periodic record."""
+    return 2 * abs(np.fft.rfft(samples)[harmonic]) / len(samples)
+
+
+def large_signal_gain_db(parameters, level_dbm, branch="i", points=256):
+    """Gain at a tone's level: the IF fundamental per volt at the pin."""
+    amplitude = pin_amplitude(level_dbm)
+    phase = 2 * np.pi * np.arange(points) / points
+    current = core_transconductance(parameters) * amplitude * np.cos(phase)
+    return 20 * math.log10(_line(if_output(parameters, current, branch), 1) / amplitude)
+
+
+def iip3_dbm(parameters, level_dbm, branch="i", points=512):
+    """IIP3 from two equal tones at the level, 2 and 3 units apart on one period: P + (fund - IM3) / 2."""
+    amplitude = pin_amplitude(level_dbm)
+    phase = 2 * np.pi * np.arange(points) / points
+    current = core_transconductance(parameters) * amplitude * (np.cos(2 * phase) + np.cos(3 * phase))
+    output = if_output(parameters, current, branch)
+    fundamental, product = _line(output, 2), _line(output, 1)
+    if not product > 0:
+        return math.inf
+    return level_dbm + 20 * math.log10(fundamental / product) / 2
+
+
+# ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
 def rf_side_noise_units(parameters, gamma=GAMMA):
@@ -229,13 +278,13 @@ def calibrate(offset, step, comparator_offset, noise, settling, rng):
 
 
 def residual_yield(parameters, parts=10000, limit=5e-3, seed=1):
-    """Share of modelled parts whose residual after calibration is within the limit, and the residuals."""
+    """Share of modelled parts whose residual after calibration is within the limit, their residuals and offsets."""
     rng = np.random.default_rng(seed)
     offset = rng.normal(0.0, offset_sigma(parameters), parts)
     comparator = rng.normal(0.0, parameters["comparator_sigma_v"], parts)
     settling = math.exp(-parameters["strobe_delay_s"] / settle_tau(parameters))
     _, residual = calibrate(offset, dac_step(parameters), comparator, comparator_noise(parameters), settling, rng)
-    return float(np.mean(np.abs(residual) <= limit)), residual
+    return float(np.mean(np.abs(residual) <= limit)), residual, offset
 
 
 def comparator_noise(parameters):
@@ -283,7 +332,7 @@ def logic_numbers(parameters):
 # ----------------------------------------------------------------------------
 def predictions(parameters, strike_charge=0.96e-12):
     """The model's figures beside the transistors, as the model bench prints them."""
-    rate, residual = residual_yield(parameters)
+    rate, residual, _ = residual_yield(parameters)
     return {
         "core_gm_model_ms": 1e3 * core_transconductance(parameters),
         "core_gm_held_i_ms": 1e3 * abs(_complex(parameters["g_mix_i"])),
@@ -307,4 +356,5 @@ def predictions(parameters, strike_charge=0.96e-12):
         "residual_yield": rate,
         "residual_worst_mv": 1e3 * float(np.max(np.abs(residual))),
         "strike_recovery_ns": 1e9 * strike_recovery(parameters, strike_charge),
+        "iip3_dbm": iip3_dbm(parameters, -40.0),
     }

@@ -135,6 +135,20 @@ def if_parameters(found):
             "amplifier": [[float(f), float(re_), float(im)] for f, re_, im in table[:, :3]]}
 
 
+def if_transfer(found):
+    """The IF stage's DC transfer: [differential current into the mixer nodes, differential output], rising current."""
+    rows = found.get("swing", [])
+    if len(rows) < 21 or any(len(row) != 2 for row in rows):
+        raise WaveformError("the IF swing run gave no transfer table")
+    # the bench's source drives its current out of one node and into the other
+    table = sorted([2 * current, voltage] for current, voltage in rows)
+    slope = np.diff([row[1] for row in table]) / np.diff([row[0] for row in table])
+    middle = len(table) // 2
+    if not slope[middle] > 0:
+        raise WaveformError("the IF stage's output does not rise with its input current")
+    return table
+
+
 def core_parameters(folder):
     """The core's conversion current and IF source impedances with the LO running, for each branch."""
     tables = {name: read_table(folder / f"core_{name}.txt") for name in
@@ -277,6 +291,8 @@ def parameters_from_runs(folder, header, netlist):
     run_deck(folder, "core_running", header, netlist,
              ["benches/common/surroundings.sp", "benches/model/core_running.sp"], results_needed=False)
     parameters |= core_parameters(folder)
+    parameters["if_transfer"] = if_transfer(run_deck(folder, "if_swing", header, netlist, ["benches/model/if_swing.sp"],
+                                                     changes=[("zs", parameters["z_dc"] / 2)]))
     parameters["lo_pulse_sigma_s"], parameters["lo_pulse_differences_s"] = lo_sigma(folder, header, netlist)
     parameters["comparator_sigma_v"], parameters["comparator_offsets_v"] = comparator_sigma(folder, header, netlist)
     parameters["dc_offset_sigma_v"], parameters["dc_offsets_v"] = if_offset_sigma(folder, header, netlist, parameters["z_dc"])

@@ -126,3 +126,30 @@ def test_missing_parameter_fails():
         model.conversion_gain_db(parameters)
     with pytest.raises(FileNotFoundError):
         model.load_parameters("nokit_corner")
+
+
+def cubic(a=1000.0, b=2e9, span=4e-4, points=401):
+    """A stage transfer v = a i - b i^3 over +-span, as the model bench tabulates it."""
+    current = np.linspace(-span, span, points)
+    return [[float(i), float(a * i - b * i ** 3)] for i in current]
+
+
+def test_large_signal_of_a_cubic_stage():
+    # ideal() has a transimpedance of 1200 ohm at the IF; the table's slope is rescaled to it
+    parameters = ideal(if_transfer=cubic())
+    g = model.core_transconductance(parameters)
+    # the current is scaled by 1.2 so that the slope is 1200 ohm: v = 1200 i - b 1.2^3 i^3
+    a, b = 1200.0, 2e9 * 1.2 ** 3
+    amplitude = math.sqrt(4 / 3 * a / b) / g
+    expected = 10 * math.log10(amplitude ** 2 / (2 * 50) / 1e-3)
+    assert model.iip3_dbm(parameters, -60.0) == pytest.approx(expected, abs=0.2)
+    assert model.large_signal_gain_db(parameters, -60.0) == pytest.approx(model.conversion_gain_db(parameters), abs=0.01)
+    # a cubic term four times as large lowers the intercept by 6 dB
+    stronger = ideal(if_transfer=cubic(b=8e9))
+    assert model.iip3_dbm(stronger, -60.0) == pytest.approx(expected - 6.02, abs=0.2)
+    assert model.large_signal_gain_db(parameters, -25.0) < model.large_signal_gain_db(parameters, -60.0)
+
+
+def test_pin_amplitude():
+    # -50 dBm available from 50 ohm is 2 mV of EMF, 1 mV at a matched pin
+    assert model.pin_amplitude(-50.0) == pytest.approx(1e-3, rel=1e-6)
