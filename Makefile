@@ -111,8 +111,10 @@ model-parameters:
 # The model's records, too long for CI: the model bench at each corner, its
 # parameters kept, then the tables of doc/model_records.rst
 RECORD_CORNERS := tt ss_cold ff_hot
+# signoff sim exits non-zero on a missed row, which a record keeps, so the
+# step after it checks that every corner's parameters were written.
 model-records: rtl layout
-	signoff sim $(SIGNOFF) model --corner $$(echo $(RECORD_CORNERS) | tr ' ' ,) -j 3 --out $(BUILD)/model_records \
+	-signoff sim $(SIGNOFF) model --corner $$(echo $(RECORD_CORNERS) | tr ' ' ,) -j 3 --out $(BUILD)/model_records \
 	    2>&1 | tee $(BUILD)/model_records.log
 	for corner in $(RECORD_CORNERS); do \
 	    $(PYTHON) -m blixer.model_bench keep $(BUILD)/model_records/spec/model/$$corner/model_parameters.json \

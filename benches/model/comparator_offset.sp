@@ -4,10 +4,10 @@
 * Included by the model command after a mismatch header and the cells.
 * Eight copies, each with its own draw, see one slow differential ramp
 * through 100 ohm, the IF stage's output resistors, while the 16 MHz clock
-* strobes them; each copy's offset is the input at which its decision
-* first turns high. The ramp moves 0.25 mV a period. The 1 ns step
-* ceiling leaves each decision to the step control, which follows the
-* latch: against 100 ps, one copy in eight moved by one period.
+* strobes them; each copy's offset is the input at the first strobe whose
+* decision reads high 31 ns later, where the calibration logic reads it.
+* The ramp moves 0.25 mV a period over 48 periods. The 1 ns step ceiling
+* leaves each decision to the step control, which follows the latch.
 
 .param span=6m
 .param periods=48
@@ -36,13 +36,22 @@ tran 1n 3000n
 let half = v(vdd)[0] / 2
 let k = 1
 while k <= 8
-  let tflip = -1
-  meas tran tflip when v(out$&k)=$&half rise=1
-  if tflip > 0
-    let vflip = -1
-    meas tran vflip find v(ramp) at=$&tflip
-    echo "RESULT flip $&k $&tflip $&vflip"
-  else
+  let strobe = 0
+  let found = 0
+  while strobe < 48 and found = 0
+    let decision = 0
+    let t_read = strobe * 62.5e-9 + 31e-9
+    meas tran decision find v(out$&k) at=$&t_read
+    if decision > half
+      let found = 1
+      let vflip = 0
+      let t_strobe = strobe * 62.5e-9
+      meas tran vflip find v(ramp) at=$&t_strobe
+      echo "RESULT flip $&k $&strobe $&vflip"
+    end
+    let strobe = strobe + 1
+  end
+  if found = 0
     echo "RESULT noflip $&k"
   end
   let k = k + 1
