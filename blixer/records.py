@@ -54,7 +54,8 @@ def offset_rows(corners):
         rate, after, before = model.residual_yield(parameters)
         uncalibrated.append([corner, *histogram(1e3 * before, UNCALIBRATED_BINS_MV)])
         residual.append([corner, *histogram(1e3 * after, RESIDUAL_BINS_MV)])
-        summary.append([corner, f"{1e3 * model.offset_sigma(parameters):.2f}", f"{1e3 * model.dac_step(parameters):.2f}",
+        summary.append([corner, f"{1e3 * model.offset_sigma(parameters):.2f}", f"{1e3 * parameters['comparator_sigma_v']:.2f}",
+                        f"{1e3 * model.dac_step(parameters):.2f}",
                         f"{15.5 * model.dac_step(parameters) / model.offset_sigma(parameters):.2f}",
                         f"{100 * rate:.2f}%", "met" if rate == 1.0 else "missed"])
     return uncalibrated, residual, summary
@@ -88,7 +89,7 @@ def document(corners):
               "step, the comparator's offset and noise, and the IF's settling at each",
               "strobe.", ""]
     lines += table("The table gives the spread, the step and the share of parts within 5 mV after calibration.",
-                   ["Corner", "Offset sigma (mV)", "Step (mV)", "Range in sigmas (15.5 steps)", "Within 5 mV",
+                   ["Corner", "Offset sigma (mV)", "Comparator sigma (mV)", "Step (mV)", "Range in sigmas (15.5 steps)", "Within 5 mV",
                     "Residual against at most 5 mV"], summary)
     lines += table("The table gives the parts by uncalibrated offset.", ["Corner", *bin_names(UNCALIBRATED_BINS_MV)],
                    uncalibrated)

@@ -11,7 +11,7 @@ package frontend_pkg;
     localparam real STEP_Q_MV           = 1.8899763600604802;
     localparam real HALF_STEP_I_MV      = 0.9449881800302401;
     localparam real HALF_STEP_Q_MV      = 0.9449881800302401;
-    localparam real COMPARATOR_SIGMA_MV = 1.2423752554683307;
+    localparam real COMPARATOR_SIGMA_MV = 1.213300545737005;
     localparam real COMPARATOR_NOISE_MV = 0.28788949176724044;
     localparam real SETTLE_TAU_NS       = 21.466989794540083;
     localparam real OFFSET_SIGMA_I_MV   = 12.355793986587205;
