@@ -3,8 +3,10 @@
 # ============================================================================
 # Generates doc/cal_sar_layout.png (make flow-png) from the flow's 6_final.gds.
 import sys
+from pathlib import Path
 
-import klayout.lay as lay
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from layout_png import draw  # noqa: E402
 
 # layer: colour, hollow
 LAYERS = {
@@ -20,21 +22,5 @@ LAYERS = {
     (134, 0): (0x606060, True),   # TopMetal2
 }
 
-gds, png = sys.argv[1], sys.argv[2]
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-index = view.load_layout(gds, True)
-view.max_hier()
-view.clear_layers()
-for (layer, datatype), (colour, hollow) in LAYERS.items():
-    props = lay.LayerPropertiesNode()
-    props.source = f"{layer}/{datatype}@{index + 1}"
-    props.fill_color = props.frame_color = colour
-    props.dither_pattern = 1 if hollow else 0
-    props.transparent = False
-    view.insert_layer(view.end_layers(), props)
-view.zoom_fit()
-view.save_image(png, 700, 700)
-print(f"wrote {png}")
+if __name__ == "__main__":
+    draw(sys.argv[1], sys.argv[2], LAYERS, 700, 700)

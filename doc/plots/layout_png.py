@@ -4,7 +4,6 @@
 # Generates doc/core_layout.png (make layout-png) from build/layout/core.gds.
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # layer: colour
@@ -21,21 +20,28 @@ LAYERS = {
     (31, 0): 0xB0B0B0,   # NWell
 }
 
-gds, png = sys.argv[1], sys.argv[2]
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-index = view.load_layout(gds, True)
-view.max_hier()
-view.clear_layers()
-for (layer, datatype), colour in LAYERS.items():
-    props = lay.LayerPropertiesNode()
-    props.source = f"{layer}/{datatype}@{index + 1}"
-    props.fill_color = props.frame_color = colour
-    props.dither_pattern = 1 if layer in (67, 126, 31) else 0
-    props.transparent = False
-    view.insert_layer(view.end_layers(), props)
-view.zoom_fit()
-view.save_image(png, 1000, 700)
-print(f"wrote {png}")
+
+
+def draw(gds, png, layers, width, height):
+    """Each listed layer of the GDS in its colour, (colour, hollow) a layer, as a PNG."""
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    index = view.load_layout(gds, True)
+    view.max_hier()
+    view.clear_layers()
+    for (layer, datatype), (colour, hollow) in layers.items():
+        props = lay.LayerPropertiesNode()
+        props.source = f"{layer}/{datatype}@{index + 1}"
+        props.fill_color = props.frame_color = colour
+        props.dither_pattern = 1 if hollow else 0
+        props.transparent = False
+        view.insert_layer(view.end_layers(), props)
+    view.zoom_fit()
+    view.save_image(png, width, height)
+    print(f"wrote {png}")
+
+
+if __name__ == "__main__":
+    draw(sys.argv[1], sys.argv[2], {key: (colour, key[0] in (67, 126, 31)) for key, colour in LAYERS.items()}, 1000, 700)
