@@ -83,7 +83,157 @@ The table lists the pins of the IP.
 3 Electrical characteristics
 ============================
 
-Section 3 is written from the clean-clone sign-off run of this revision.
+Every figure below comes from the clean-clone sign-off run of commit
+653657c. Extracted means that the bench simulated the drawn core's
+extraction (capacitance only) with the other blocks as schematics,
+schematic that the bench used schematics alone, model that the figure is
+the model's from block runs at the same corner. tt is 1.2 V and 27 C,
+ss_cold 1.08 V and -40 C with passives at their worst case, ff_hot 1.32 V
+and 85 C with passives at their best case. Receive figures are the worst
+of 2.400, 2.440 and 2.4835 GHz.
+
+The table gives the specification's rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Conversion gain, pin to differential I
+     - at least 20 dB
+     - 25.10 dB
+     - 20.65 dB
+     - 25.61 dB
+     - extracted (rx)
+   * - Conversion gain, pin to differential Q
+     - at least 20 dB
+     - 25.72 dB
+     - 21.11 dB
+     - 25.88 dB
+     - extracted (rx)
+   * - S11, LO running
+     - at most -7 dB
+     - -13.67 dB
+     - -16.98 dB
+     - -11.19 dB
+     - extracted (rx)
+   * - DSB noise figure, estimate
+     - at most 9 dB
+     - 15.30 dB, missed
+     -
+     -
+     - extracted (noise)
+   * - Supply power while receiving
+     - at most 7.5 mW
+     - 7.47 mW
+     - 4.85 mW at 2.44 GHz
+     - 10.75 mW at 2.44 GHz
+     - extracted (rx); bounded at tt only
+   * - Enable to ready
+     - at most 1000 ns
+     - 882.3 ns
+     - 882.3 ns
+     - 882.3 ns
+     - extracted (main)
+   * - Worst bias current error at ready
+     - at most 2%
+     - 0.063%
+     - 0.093%
+     - 0.016%
+     - extracted (main)
+   * - Residual IF offset, worst of 20 samples
+     - at most 5 mV
+     - 2.81 mV
+     - 2.41 mV
+     - 4.98 mV
+     - extracted (offset)
+   * - Uncalibrated IF offset, worst of 20 samples
+     - reported
+     - 15.98 mV
+     - 17.73 mV
+     - 13.41 mV
+     - extracted (offset)
+   * - Gain after calibration, tone applied after ready
+     - at least 20 dB
+     - 25.28 dB
+     - 20.63 dB
+     - 25.66 dB
+     - extracted (main)
+   * - Model gain against the transistors
+     - at most 1 dB
+     - 1.11 dB, missed
+     -
+     -
+     - model beside extracted (model)
+   * - IIP3, two tones at -40 dBm
+     - at least -12 dBm, stretch
+     - -5.17 dBm (I), -0.33 dBm (Q), not a valid intercept
+     -
+     -
+     - extracted (iip3)
+   * - Strike recovery, 0.96 pC at the CG input
+     - at most 50 ns, stretch
+     - 21.5 ns
+     -
+     -
+     - extracted (strike)
+
+The next table gives the design's own figures from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Worst phase margin of every loop
+     - 66.6 deg
+     - 65.6 deg
+     - 65.4 deg
+     - schematic (cmfb)
+   * - Bias start-up, worst supply ramp
+     - 182.5 ns
+     - 343.4 ns
+     - 86.5 ns
+     - schematic (startup)
+   * - I/Q gain and phase balance at 2.44 GHz
+     - 0.63 dB, 94.2 deg
+     - 0.46 dB, 96.3 deg
+     - 0.27 dB, 91.5 deg
+     - extracted (rx)
+   * - Residual offset after ready in the whole circuit, I / Q
+     - 0.81 / 0.21 mV
+     - 2.44 / 0.51 mV
+     - -0.66 / -0.12 mV
+     - extracted (main)
+   * - LO pulse-width sigma, lo0 - lo180 / lo90 - lo270
+     - 0.86 / 0.91 ps
+     - 1.05 / 1.18 ps
+     - 0.76 / 0.84 ps
+     - schematic with extracted bus load (lo_mismatch)
+   * - Mixer-node source resistance with the LO running
+     - 107.5 ohm
+     - 142.1 ohm
+     - 89.1 ohm
+     - model bench (tt in CI, the others from make model-records)
+   * - Trim step with the LO's source resistance
+     - 1.78 to 2.06 mV
+     - 1.79 to 2.05 mV
+     - 1.72 to 1.96 mV
+     - extracted (offset)
+   * - Calibration logic setup / hold slack, 5% derate
+     - 0.256 / 0.125 ns
+     -
+     -
+     - routed logic (flow), slow and fast corners
 
 4 Application circuit
 =====================
@@ -142,10 +292,70 @@ low at any time restarts the sequence from edge 1.
 6 Typical curves
 ================
 
-Section 6 is drawn from the clean-clone sign-off run of this revision.
+The curves are drawn by ``make plots`` (doc/plots/plot_main.py and
+doc/plots/datasheet_plots.py) from the clean-clone sign-off run of commit
+653657c.
+
+Gain and S11 across the band, extracted core:
+
+.. image:: band.png
+
+Wake, calibration and reception at tt, main bench: enable with a 40 ns
+restart, the search trimming stand-in offsets of +12 and -8 mV, ready at
+882 ns after enable's last rise, then a -50 dBm tone from 1005 ns.
+
+.. image:: main_tt.png
+
+IF offset before and after calibration over the 20 mismatch samples of
+the offset bench:
+
+.. image:: offset.png
+
+The five largest noise contributors at tt, all in the I stage, with the
+mixer nodes' measured source resistance:
+
+.. image:: noise.png
+
+The drawn LNA and mixer core, and the routed calibration logic:
+
+.. image:: core_layout.png
+
+.. image:: cal_sar_layout.png
 
 7 Rows not yet met
 ==================
 
-Section 7 lists the rows of the pending list at the clean-clone sign-off
-run of this revision.
+The table gives what the clean-clone run of commit 653657c left open; the
+pending list (signoff/pending) holds each with its full reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Row or part
+     - Reason
+   * - DSB noise figure
+     - 15.3 dB against 9 dB. The LO buffers' make-before-break overlap
+       joins neighbouring mixer nodes for most of each period, so each
+       node sees 107.5 ohm and the IF stages' noise gain is about 12
+       (design review, DR-21).
+   * - Model gain
+     - 1.11 dB on Q against 1 dB: the transistors give Q 0.63 dB above I,
+       which the model's branch-by-branch blocks do not show.
+   * - Planted fault, C_F at a quarter
+     - not caught: every loop keeps 61 deg or more; only the model's IF
+       pole moves (65.5 to 252.7 MHz).
+   * - Trim range
+     - the model's combined offset sigma (12.4 mV at tt, 14.7 mV at
+       ff_hot) leaves 2.4 and 1.9 sigma within the range, where four are
+       asked.
+   * - IIP3
+     - the two-tone product did not rise 3 dB per dB; the printed figure
+       is not yet an intercept.
+   * - Power-up with enable high
+     - the logic stays unknown until enable's first low; enable must be
+       low while vdd ramps.
+   * - Earlier open cases
+     - the corner crossings, stack settling, the mute with a blocker, the
+       comparator's settling and kickback, the LO pulse-width sigma and
+       the others on the pending list.

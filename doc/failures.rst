@@ -1242,10 +1242,13 @@ at ss_cold there.
 ====================
 
 The logic bench (``signoff sim signoff/blixer.toml logic --corner tt``)
-runs cal_sar in Icarus around a model of the two branches built from the
-model's typical figures: steps of 1.90 and 2.14 mV, a comparator offset
-sigma of 1.26 mV, 0.29 mV rms of comparator noise and a settling time
-constant of 16 ns. The table gives the failures it found, with the commit
+runs cal_sar in Icarus around a model of the two branches. The runs in
+the table used figures typed in from earlier runs before the model bench
+existed: steps of 1.90 and 2.14 mV, a comparator offset sigma of 1.26 mV,
+0.29 mV rms of comparator noise and a settling time constant of 16 ns.
+The package now holds the model's own tt figures (a step of 1.89 mV, a
+comparator sigma of 1.21 mV, a time constant of 21.5 ns), with which every
+case still passes. The table gives the failures found, with the commit
 of each run.
 
 .. list-table::

@@ -47,19 +47,17 @@ capacitors alone.
 
 The LNA and mixer core is drawn (section "Drawn core"), and every bench
 of the receiver simulates its merged extraction (capacitance only); the
-other blocks are schematics with estimated wire loads. The table marks
-each figure accordingly. Every figure comes from the clean-clone sign-off
-run of this revision, `.ci/run` with an empty HOME on a clone beside the
-project (reports in `build/signoff/blixer/report.json` and
-`build/signoff/core/report.json`), made on commit 738d758, unless the row
-names another run; the commits after it change documents, the pending
-list's project rows and the datasheet plot alone. The receiver's verdict
-was SIGNOFF OPEN (every failing item is a row of the model and the logic,
-not built yet, on the list) and the core's SIGNOFF PASS. tt is 1.2 V and
-27 C, ss_cold 1.08 V and -40 C with resistors and capacitors at their
-worst case, ff_hot 1.32 V and 85 C at their best case. The receive rows
-give the worst of 2.400, 2.440 and 2.4835 GHz. Rows not yet met and parts
-not yet built stand on `signoff/pending` with their reasons.
+other blocks are schematics with estimated wire loads, and the model's
+figures are marked as such. Every figure comes from the clean-clone
+sign-off run of commit 653657c, `.ci/run` with an empty HOME on a clone
+beside the project (reports in `build/signoff/blixer/report.json` and
+`build/signoff/core/report.json`), unless the row names another run. The
+receiver's verdict was SIGNOFF OPEN (every failing item stands on
+`signoff/pending`: nf_dsb, model_gain and the planted fault
+if_cap_quarter) and the core's SIGNOFF PASS. tt is 1.2 V and 27 C,
+ss_cold 1.08 V and -40 C with resistors and capacitors at their worst
+case, ff_hot 1.32 V and 85 C at their best case. The receive rows give the
+worst of 2.400, 2.440 and 2.4835 GHz.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench (netlist) |
 |---|---|---|---|---|---|
@@ -67,54 +65,111 @@ not yet built stand on `signoff/pending` with their reasons.
 | Conversion gain Q | at least 20 dB | 25.72 dB | 21.11 dB | 25.88 dB | rx (extracted core) |
 | S11 | at most -7 dB | -13.67 dB | -16.98 dB | -11.19 dB | rx (extracted core) |
 | S11 of the core with its IF stages | at most -7 dB | -13.87 dB | -18.02 dB | -11.30 dB | match (extracted core) |
-| DSB noise figure, estimate | at most 9 dB | 8.09 dB | | | noise (extracted core) |
+| DSB noise figure, estimate (missed) | at most 9 dB | 15.30 dB | | | noise (extracted core) |
 | Supply power while receiving | at most 7.5 mW | 7.47 mW | | | rx (extracted core) |
-| Enable to ready, after a 40 ns restart while the bias starts | at most 1000 ns | 757.3 ns | 757.3 ns | 757.3 ns | main (extracted core) |
-| Bias current error at ready, both stack currents included | at most 2% | 0.17% | 0.21% | 0.09% | main (extracted core) |
-| Residual IF offset, worst of 20 samples, I and Q | at most 5 mV | 2.83 mV | 1.96 mV | 4.10 mV | offset (extracted core, LO held low) |
-| Uncalibrated IF offset, worst of 20 samples (reported) | none | 5.34 mV | 5.68 mV | 4.83 mV | offset (extracted core, LO held low) |
-| Whole function: gain of I and Q after calibration, tone applied after ready | at least 20 dB | 25.28 dB | 20.60 dB | 25.66 dB | main (extracted core) |
+| Enable to ready, after a 40 ns restart while the bias starts | at most 1000 ns | 882.3 ns | 882.3 ns | 882.3 ns | main (extracted core) |
+| Bias current error at ready, both stack currents included | at most 2% | 0.063% | 0.093% | 0.016% | main (extracted core) |
+| Residual IF offset, worst of 20 samples, I and Q | at most 5 mV | 2.81 mV | 2.41 mV | 4.98 mV | offset (extracted core, LO held low) |
+| Uncalibrated IF offset, worst of 20 samples (reported) | none | 15.98 mV | 17.73 mV | 13.41 mV | offset (extracted core, LO held low) |
+| Whole function: gain of I and Q after calibration, tone applied after ready | at least 20 dB | 25.28 dB | 20.63 dB | 25.66 dB | main (extracted core) |
 | Phase margin, worst of every loop | at least 60 deg | 66.6 deg | 65.6 deg | 65.4 deg | cmfb (schematic) |
 | Bias start-up, worst supply ramp | at most 500 ns | 182.5 ns | 343.4 ns | 86.5 ns | startup (schematic) |
+| Model gain against the transistors (missed) | at most 1 dB | 1.11 dB | | | model (model, extracted core) |
+| Logic bench failures | 0 | 0 of 100 cases | | | logic (RTL in Icarus) |
+| Outputs unknown after reset | 0 | 0 | | | logic (RTL in Icarus) |
+| Setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.256 ns | | | flow (routed logic) |
+| Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.125 ns | | | flow (routed logic) |
+| Violations after detailed routing | 0 | 0 | | | flow (routed logic) |
+| IIP3 (stretch, not a valid intercept yet) | at least -12 dBm | -5.17 dBm (I), -0.33 dBm (Q) | | | iip3 (extracted core) |
+| Strike recovery within 10 mV, 0.96 pC at the CG input (stretch) | at most 50 ns | 21.5 ns | | | strike (extracted core) |
 | LO pulse-width difference, sigma of 20 samples, lo0 - lo180 / lo90 - lo270 (stretch) | none | 0.86 / 0.91 ps | 1.05 / 1.18 ps | 0.76 / 0.84 ps | lo_mismatch (mixer schematic, extracted gate-bus load) |
+
+The residual at ff_hot, 4.98 mV, is within 0.03 mV of the limit. The
+noise and offset benches give the mixer nodes the source resistance that
+the model bench measures with the LO running, 107.5 ohm a node, where
+they had stood in with 691 ohm from an earlier drawing of the core; with
+it the IF stages' noise and offset gain is about 12 rather than 2.7, so
+the noise figure misses (design review, DR-21) and the uncalibrated
+offsets are about three times those of earlier runs.
 
 rx also prints the I/Q balance at 2.44 GHz (at tt 0.63 dB and 94.2
 degrees, at ss_cold 0.46 dB and 96.3 degrees, at ff_hot 0.27 dB and 91.5
 degrees) and the headroom of the stack: at ss_cold N_CG is 45 mV and P_CS
 0.49 V over saturation, the upper switches have 0.21 V of overdrive and
-the upper quad drops 0.12 V, and at phase changes rf_n rises 16 mV at
-tt, 6.5 mV at ss_cold and 31 mV at ff_hot. Its IF offsets with the LO
-running and the trim at midscale are +0.38 / +1.32 mV (I / Q) at tt,
-+0.70 / +4.46 mV at ss_cold and -0.10 / +0.40 mV at ff_hot. The noise
-estimate at tt counts 3.02 units of the source's noise on the RF side
-(P_CS 1.54) and 2.42 on the IF side, against 6.94 units for 9 dB. Supply
-power at ff_hot reaches 10.8 mW; the specification bounds it at tt only.
-The trim step of the offset bench is 2.03 to 2.36 mV over the samples of
-every corner (section 5 of doc/design_review.rst gives it against the
-combined offset).
+the upper quad drops 0.12 V, and at phase changes rf_n rises 16 mV at tt,
+6.5 mV at ss_cold and 31 mV at ff_hot. Supply power at ff_hot reaches
+10.8 mW; the specification bounds it at tt only. The noise figure at tt
+counts 3.02 units of the source's noise on the RF side and 29.87 on the IF
+side, of which the I stage's input pair gives 22.6.
 
-In main the residual offset after ready, from the stretch with no tone, is
-+2.94 and +0.30 mV (I and Q) at tt, +4.62 and -1.27 mV at ss_cold and
-+1.39 and -0.01 mV at ff_hot; the gain of I and Q after calibration is
-25.28 / 25.39, 20.60 / 21.05 and 25.70 / 25.66 dB. The corner crossings
-of doc/crossings.rst (the crossings run of commit f39761c) find three
-cases that miss (listed on `signoff/pending`). With an in-band tone
-present from enable through calibration (`make blocker` at tt, run of
-commit 2bd010f), -50 dBm left residuals of +2.94 and +0.30 mV after ready,
-as with no tone, and -30 dBm left -7.22 mV on I, so calibration failed
-there: the highest in-band level during calibration that keeps the
-residual within 5 mV is -50 dBm of the two levels run, and the levels
-between them were not run.
-
-The sign-off run's cost is given in section "Simulation cost" below.
+In main the residual offset after ready, from the stretch with no tone,
+is +0.81 and +0.21 mV (I and Q) at tt, +2.44 and +0.51 mV at ss_cold and
+-0.66 and -0.12 mV at ff_hot; before the calibration logic held its trial
+codes for one and a half periods (design review, DR-23) the same bench
+had left +2.94 mV on I at tt and +4.62 mV at ss_cold. The gain of I and Q
+after calibration is 25.38 / 25.28, 21.08 / 20.63 and 25.66 / 25.71 dB.
+The corner crossings of doc/crossings.rst come from an earlier revision
+(the crossings run of commit f39761c) and find three cases that miss
+(listed on `signoff/pending`). The blocker run (`make blocker`) is given
+in section "Model, logic and stretch benches".
 
 ![Enable, calibration and reception at tt](doc/main_tt.png)
 
-The plot shows the main bench at tt (`doc/plots/plot_main.py`, from the
-main bench's waveform file of the same run): stand-in offsets of +12 mV (I)
-and -8 mV (Q) are trimmed away during the search, ready rises three
-periods after the mute's release, and the -50 dBm tone appears at 2 MHz
-once it is applied at 880 ns.
+The plot shows the main bench at tt (`make plots`, from the main bench's
+waveform file of the clean-clone run): stand-in offsets of +12 mV (I) and
+-8 mV (Q) are trimmed away during the search, ready rises two periods
+after the mute's release, and the -50 dBm tone appears at 2 MHz once it
+is applied at 1005 ns.
+
+## Model, logic and stretch benches
+
+The model (`blixer/model.py`) builds the front end's figures from block
+runs that the model bench makes at the same corner (`blixer/model_bench.py`
+and the decks in `benches/model/`): the LNA's and the switches'
+small-signal parameters in one held LO phase, the IF stage's feedback,
+gain, noise and DC transfer, the DAC's unit, the core with the LO running
+and its mixer nodes held (its IF current and source impedance), and
+mismatch draws of the LO buffers and the comparator. At tt it gives the
+figures below beside one transistor rx run at 2.440 GHz (clean-clone run).
+
+| Figure | Model | Transistors or bench |
+|---|---|---|
+| Conversion gain I / Q | 24.69 / 24.62 dB | 25.10 / 25.73 dB (rx) |
+| Core's IF current per volt at the pin | 15.53 mS from the RF nodes' two-ports | 15.25 / 15.11 mS with the LO running (I / Q) |
+| Mixer-node source impedance, LO running | 107.5 ohm a node at DC, 102.3 ohm for the wanted sideband | |
+| IF pole, R_F C_F | 65.5 MHz | |
+| DSB noise figure | 17.4 dB | 15.3 dB (noise) |
+| Trim step | 1.89 mV | 1.78 to 2.06 mV (offset, tt) |
+| Uncalibrated offset sigma, DC terms and LO term | 12.4 mV | |
+| Comparator offset sigma | 1.21 mV | |
+| Parts within 5 mV after calibration, 10,000 modelled | 99.3% | |
+| IIP3, IF stage's limit only | -9.7 dBm | see the table above |
+| Strike recovery through the IF pole | 9.4 ns | 21.5 ns (strike) |
+
+The model misses model_gain on Q by 0.11 dB: the transistors give Q
+0.63 dB above I, which the core's block runs do not show (design review,
+DR-24; doc/failures.rst, section 13). `make model-records` runs the model
+bench at every corner and writes doc/model_records.rst, the records too
+long for CI: gain and IIP3 against input level, offset and residual over
+10,000 modelled parts at each corner, and strike recovery against charge.
+
+The logic bench (`blixer/logic_bench.py`, `benches/logic/`) runs
+cal_sar in Icarus around a model of the front end whose numbers come from
+the model's tt parameters through a generated package: 100 cases of
+offsets across the range and beyond its rails, an offset just under half
+a step, the mute's release and ready, enable low pulses of 10, 40 and
+70 ns at eight clock phases, and enable high from power-up, which stays a
+listed miss (the chip must hold enable low at power-up). The reset test
+checks that every output is known after enable low. `make flow` takes the
+logic through the kit's stock OpenROAD flow on sg13g2_stdcell at the slow
+and fast corners with a 5% derate.
+
+![Routed calibration logic](doc/cal_sar_layout.png)
+
+The strike bench runs the whole analog top beside an unstruck twin; the
+Q output recovered last, after a 44.7 mV excursion. The two-tone bench's
+product did not rise 3 dB per dB in development runs, so its IIP3 is not
+yet an intercept (pending iip3-floor).
 
 ## Drawn core
 
@@ -134,7 +189,7 @@ stub trimmed from the extraction so that all four carry the same load
 each other about the quads' axis; a p+ ring to vss surrounds N_CG and an
 n-well ring to vdd surrounds P_CS; every port is labelled on metal in the
 top cell. The core covers 85,869 um2 (signoff's figure `core.area_um2` in
-the clean-clone run of commit 738d758), mostly capacitor.
+the clean-clone run of commit 653657c), mostly capacitor.
 
 `layout/pex.tcl` extracts it with capacitance only: Magic's flat
 extraction with parallel fingers merged, each merged device written as one
@@ -165,36 +220,36 @@ attempts are recorded in doc/failures.rst, section 6.
 
 ## Simulation cost
 
-The clean-clone run of commit 738d758 took 32.6 minutes of wall time and
-about 12,530 CPU seconds (user and system time of `.ci/run`, from
-`/usr/bin/time`) on this 8-core machine, against the 30 minutes and 12,000
-CPU seconds aimed at (listed on `signoff/pending` as ci-cost). The table gives each bench's share, from its run
-folders' times (one ngspice thread a run; the times include waits for a
-core, so they add up to more than the CPU seconds).
+The clean-clone run of commit 653657c took 16.6 minutes of wall time and
+about 5,980 CPU seconds (user and system time of `.ci/run`, from
+`/usr/bin/time`) on this 8-core machine, within the 30 minutes and 12,000
+CPU seconds aimed at. The same benches ran about 2.2 times faster than in
+the clean-clone run of commit 738d758 on the machine of that time (an rx
+run took 140 s against 396 s), so the figures compare within a run only.
+The table gives each bench's share, from its run folders' times (one
+ngspice thread a run, two in the model bench; the times include waits
+for a core).
 
 | Bench | Runs | Seconds | Longest run |
 |---|---|---|---|
-| main (1.0 us of the whole circuit with the logic) | 3 | 4,436 | 1,490 s at ff_hot |
-| rx (two 80 ns runs a channel) | 9 | 3,475 | 396 s |
-| offset (DC trim search a sample) | 60 | 2,804 | 62 s |
-| match (core configuration, at nice 10, mostly waiting) | 9 | 5,623 | 1,275 s |
-| noise | 1 | 517 | 517 s |
-| lo_mismatch | 60 | 433 | 9 s |
-| startup | 3 | 120 | 41 s |
-| cmfb | 3 | 71 | 44 s |
+| main (1.125 us of the whole circuit with the logic) | 3 | 2,026 | 685 s |
+| rx (two 80 ns runs a channel) | 9 | 1,406 | 167 s |
+| offset (DC trim search a sample) | 60 | 1,009 | 23 s |
+| iip3 (five 100 ns runs) | 1 | 400 | 400 s |
+| noise | 1 | 222 | 222 s |
+| lo_mismatch | 60 | 196 | 4 s |
+| strike (95 ns, two copies) | 1 | 177 | 177 s |
+| model (block runs beside a transistor rx run) | 1 | 143 | 143 s |
+| flow (OpenROAD on two cores) | 1 | 78 | 78 s |
+| startup, cmfb, logic | 7 | 74 | 18 s |
 
-The planted faults, DRC, LVS and the layout took under a minute each.
-signoff starts the runs in the order of the rows of the locked limits, so
-rx's nine runs take the cores first and main's three start when the first
-of them end, 7.1 minutes in; main's runs then took 24.8 minutes and set
-the wall time.
-`make signoff` runs the core's configuration beside the receiver's at a
-lower priority (nice 10), so that its match runs mostly take the cores
-that the receiver's last runs leave idle; their time-out is set for that
-wait. On a 2-core machine the run would take about 105 minutes
-(the CPU seconds over two cores), inside CI's 120.
+The core's configuration (drc, lvs and nine match runs at nice 10) took
+12 minutes beside the receiver's. signoff starts the runs in the order of
+the rows of the locked limits, so main's three runs start first and set
+the wall time, and the stretch benches start last. On a 2-core machine
+the run would take about 50 minutes (the CPU seconds over two cores).
 
-The run before this session's changes took 46 minutes and about 13,800
+Before the step-control changes below, a run took 46 minutes and about 13,800
 CPU seconds (clean-clone run of commit ff641f3), with main at 6,358. Three
 changes cut main: ngspice's trtol is kept at 7 with the logic present
 (`set xtrtol=7`), which lets the step sit at its ceiling (in 15 ns at
@@ -231,7 +286,7 @@ the clean-clone run.
 
 Earlier changes of step control, each run at tt beside the run it
 replaced, on the schematic core with estimated wire loads or on the first
-drawn core (development runs of the session before, `signoff sim ...
+drawn core (earlier development runs, `signoff sim ...
 --corner tt`, one ngspice thread each; CPU from the run folders' times):
 
 | main at tt, 2.44 GHz | 5 ps, charge tolerance 10 fC (clean-clone run of d129e2a) | 5 ps, 100 fC | 7 ps, 100 fC |
