@@ -559,3 +559,69 @@ within the 1 us, as DR-16 proposed, and no other finding changed the plan.
        (``model_gain``) with its three attempts in doc/failures.rst,
        section 13.
      - model (``gain_error_db``).
+
+7 Review of the calibration timing
+==================================
+
+The timing of DR-23 (trials of bits 3 to 1 held for one and a half
+periods, ready two periods after the mute's release) was reviewed by one
+more reader who got only the specification and a description of the
+changed plan, and worked by hand. The review came after the change was
+built and run, so its cases were checked against the runs that exist. The
+table gives each finding, its severity, the answer and the test that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Test or run
+   * - LR-1
+     - Bit 0's one-step trial has 31.25 ns to settle within a quarter step,
+       which needs a time constant of at most 22.5 ns; the model's 21.5 ns
+       leaves 0.23 step. The comparator's two RC sections add their own
+       delay, and 2 ns each would take it to 0.28 step.
+     - medium
+     - Open: the logic bench's model settles the IF pins alone. Reading
+       bit 0 one period later would put ready at 1000 ns at the worst
+       clock phase, so it needs a faster synchroniser too.
+     - logic bench (each decision within a quarter step, at the IF pins);
+       pending ``bit0-settling``.
+   * - LR-2
+     - A slow mode near 90 ns (DR-16) would leave 2.8 steps of bit 3's
+       trial at its strobe and 0.71 step of bit 0's.
+     - high
+     - Open, as DR-16: the mode must be found with the LO running and
+       removed; main at tt and ss_cold now leaves 0.81 and 2.44 mV on I
+       after ready where it left 2.94 and 4.62 mV.
+     - main at every corner; pending ``slow-if-mode``.
+   * - LR-3
+     - Two periods from the mute's release to ready leave 2.5% at ready if
+       the release kicks the stack by 20% at ss_cold.
+     - medium
+     - Holds in the runs: every bias current is within 0.063, 0.093 and
+       0.016% of final at ready at tt, ss_cold and ff_hot (main,
+       clean-clone run of commit 653657c). The final values come from a
+       155 ns tail, short of five time constants (pending
+       ``bias-final-tail``).
+     - main (``bias_at_ready``) at every corner.
+   * - LR-4
+     - main's enable rises 7.3 ns before a falling edge, near the best
+       phase, so ready's worst case (937.5 ns) is never run on
+       transistors, nor the shortest bias time at the best phase.
+     - low
+     - Open on transistors; the logic bench runs enable's rise at eight
+       clock phases in the RTL.
+     - logic bench; pending ``ready-phase``.
+   * - LR-5
+     - The plan's text leaves the starting code, the comparator clock in
+       sleep and ready's source open.
+     - low
+     - Holds in the RTL: enable low presets the trim words to 5'b10000,
+       the comparator clock enable is low while enable is low, and ready
+       comes from its own flop.
+     - reset test (every output known after enable low); logic bench.
