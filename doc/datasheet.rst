@@ -289,6 +289,14 @@ A comparator decision of 1 means the positive IF pin is higher and clears
 the bit under trial; a 1 on a trim bit raises the positive side. Enable
 low at any time restarts the sequence from edge 1.
 
+The RF is muted through capacitors during calibration, so an in-band
+signal at the pin disturbs the decisions only above some level. With a
+tone present from enable (``make blocker`` at tt, run of commit 653657c)
+the residual after ready was +0.81 / +0.21 mV (I / Q) at -50 dBm, as with
+no tone, and +2.96 / -1.72 mV at -30 dBm. The highest in-band level during
+calibration that keeps the residual within 5 mV is at least -30 dBm at tt;
+higher levels and the other corners were not run.
+
 6 Typical curves
 ================
 

@@ -110,8 +110,13 @@ had left +2.94 mV on I at tt and +4.62 mV at ss_cold. The gain of I and Q
 after calibration is 25.38 / 25.28, 21.08 / 20.63 and 25.66 / 25.71 dB.
 The corner crossings of doc/crossings.rst come from an earlier revision
 (the crossings run of commit f39761c) and find three cases that miss
-(listed on `signoff/pending`). The blocker run (`make blocker`) is given
-in section "Model, logic and stretch benches".
+(listed on `signoff/pending`). With an in-band tone present from enable
+through calibration (`make blocker` at tt, run of commit 653657c), -50 dBm
+left residuals of +0.81 and +0.21 mV after ready, as with no tone, and
+-30 dBm left +2.96 and -1.72 mV, within 5 mV, where the timing before the
+held trials had left -7.22 mV on I at -30 dBm. Of the two levels run, the
+highest that keeps the residual within 5 mV is therefore -30 dBm; higher
+levels and the other corners were not run.
 
 ![Enable, calibration and reception at tt](doc/main_tt.png)
 
