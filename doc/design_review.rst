@@ -50,8 +50,8 @@ case, its severity, the fix taken and the bench or run that covers it.
      - Shunt switch holds the pad at ground from enable until ready. main
        prints the residual offset after ready and gives no gain unless ready
        rose within 1 us and the residual is within 5 mV.
-     - main, with a -50 dBm tone from time zero. The -30 dBm case is not run
-       yet (pending, see R2-6).
+     - make blocker at tt with the tone from enable: -50 dBm left 0.81 mV
+       and -30 dBm 2.96 mV on I after ready (run of commit 653657c).
    * - DR-4
      - A range of four sigma read as a span covers only plus and minus two
        sigma, and the step shrinks at the slow, cold corner.
@@ -336,15 +336,16 @@ each finding with the fix taken and the run that covers it.
      - A switched capacitor across rf_p and rf_n adds attenuation at a
        high-impedance point that carries no DC.
      - ``make blocker``: main at tt with the tone from enable at -50 and
-       -30 dBm, printing the residual offset.
+       -30 dBm, printing the residual offset (0.81 and 2.96 mV on I, run of
+       commit 653657c).
    * - DR-13
      - A mute switch injects charge when it opens, and the stack-balance
        loop needs several time constants to remove it, so a release one
        period before ready leaves 2 to 3.5% at ready.
      - medium
-     - rf_mute falls after the last decision and ready rises three periods
-       later; bias_at_ready is judged against the mean of the last 20 ns
-       of a run that ends about 190 ns after ready. That tail is short of
+     - rf_mute falls after the last decision and ready rises two periods
+       later (three before DR-23); bias_at_ready is judged against the
+       mean of the last 20 ns of a run that ends 155 ns after ready. That tail is short of
        five time constants of the stack-balance loop (about 285 ns at
        ss_cold), which stays open on the pending list.
      - main at every corner (``bias_error_pct`` with both stack currents).
