@@ -147,7 +147,7 @@ repeat 6
     * The decision is read 31 ns after the strobe's rising edge, where the
     * logic reads it. At ss_cold a trial 1.4 mV from zero took over 10 ns
     * to resolve, and a read at 10 ns gave the latch's previous state
-    * (doc/failures.rst, section 4). A 100 ps ceiling gave the same trials
+    * (Design failures, section 4). A 100 ps ceiling gave the same trials
     * and codes as 50 ps; at 200 ps one sample's trial stopped with
     * "timestep too small".
     tran 100p 33n

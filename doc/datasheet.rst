@@ -346,7 +346,10 @@ pending list (signoff/pending) holds each with its full reason.
      - 15.3 dB against 9 dB. The LO buffers' make-before-break overlap
        joins neighbouring mixer nodes for most of each period, so each
        node sees 107.5 ohm and the IF stages' noise gain is about 12
-       (design review, DR-21).
+       (design review, DR-21). Less overlap leaves about 306 ohm, set by
+       the commutated RF-node capacitance, and costs gain; twice the first
+       stage's current gave 12.8 dB for 8.15 mW (Design failures,
+       section 15). Out of reach in this plan.
    * - Model gain
      - 1.11 dB on Q against 1 dB: the transistors give Q 0.63 dB above I,
        which the model's branch-by-branch blocks do not show.

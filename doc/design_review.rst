@@ -181,7 +181,7 @@ it, where one exists.
 
 The first transistor-level cut built the resistive IF loads of the plan and
 reached 9.6 to 17 dB of conversion gain at tt over three recorded attempts
-(doc/failures.rst, section 1). The RF nodes' capacitance, switched through
+(Design failures, section 1). The RF nodes' capacitance, switched through
 the four IF nodes every LO period, loads each IF node with about
 1/(2 f_LO C_RF), and the high-impedance IF load lets the RF nodes lose
 signal current to that capacitance. The plan was changed so that each
@@ -521,11 +521,13 @@ within the 1 us, as DR-16 proposed, and no other finding changed the plan.
        at tt with the measured value, against at most 9 dB; the trim step
        with the LO running (1.89 mV) is the model's figure for it.
      - high
-     - None yet. The benches now stand in with the measured 107.5 ohm a
-       node, so nf_dsb is listed as missed. Less overlap, or switches
-       that present more source resistance, is the lever for a later
-       revision; the overlap was widened for rf_n's rise at phase changes
-       (DR-2), which must then be held some other way.
+     - None taken. The benches stand in with the measured 107.5 ohm a
+       node, so nf_dsb is listed as missed. Three attempts (Design failures,
+       section 15) show less overlap does not help: without it the
+       commutated RF-node capacitance, about 1.3 pF, still gives only
+       306 ohm, the wanted sideband loses 1.9 dB and ss_cold loses the
+       stack; twice the first stage's current gives 12.8 dB for 8.15 mW.
+       The row stays out of reach in this plan.
      - model (``source_impedance_dc_ohm``, ``nf_dsb_db``); noise; offset
        with the measured value at every corner.
    * - DR-22
@@ -538,7 +540,12 @@ within the 1 us, as DR-16 proposed, and no other finding changed the plan.
      - medium
      - None: the fault stays planted and is listed as not caught. A row on
        the IF bandwidth would need a requirement that the specification
-       does not give.
+       does not give. cmfb's differential stand-in for the running mixer
+       (1.64 kohm a stage) is older than the measured 215 ohm; with 215 ohm
+       (cmfb at tt on a development copy of commit 7f51e33) the loops give
+       66.6 deg with C_F as drawn and 67.6 deg with it at a quarter, the
+       differential loop crossing at 7.8 MHz, where C_F's 10 kohm lies far
+       above R_F, so the fault stays uncaught whichever stand-in is used.
      - The sign-off run's faults check; the model's ``if_pole_mhz``.
    * - DR-23
      - The logic bench's model of the front end, with the IF settling at
@@ -557,7 +564,7 @@ within the 1 us, as DR-16 proposed, and no other finding changed the plan.
        show the branches within 0.13 dB.
      - medium
      - None yet: the model treats each branch alone. Listed
-       (``model_gain``) with its three attempts in doc/failures.rst,
+       (``model_gain``) with its three attempts in Design failures,
        section 13.
      - model (``gain_error_db``).
 

@@ -499,7 +499,7 @@ and the fix taken. Entries that are still open say so.
 ==================
 
 The crossings of the specification's ranges were run once with
-``make crossings`` (doc/crossings.rst). The failures it found are below;
+``make crossings`` (the corner crossings record). The failures it found are below;
 both are open and listed on the pending list.
 
 .. list-table::
@@ -1420,3 +1420,74 @@ the noise bench 15.3 dB (design review, DR-21).
        cancel every term even in tone 2, at twice the CPU (about
        1,250 s); it was not run. The printed IIP3 is not yet a valid
        intercept.
+
+15 Noise figure with the LO running
+===================================
+
+With the mixer nodes' source resistance that the model bench measures with
+the LO running (107.5 ohm a node, design review DR-21) the noise bench
+gives 15.3 dB at tt against at most 9 dB: 3.02 units of the source's noise
+on the RF side and 29.87 on the IF side, of which the I stage's input pair
+gives 22.6. Nine dB needs the IF side at 4.9 units, a sixth of what it is.
+The IF side is the first stage's input noise voltage times the noise gain
+1 + R_F / Z_s (about 12 with R_F 1.2 kohm a side), over the conversion
+gain, so the attempts go at Z_s and at the first stage. Attempts 1 and 2
+are development runs of the core with the LO running and its mixer nodes
+held at vcm (the model bench's LO-running core deck, on the extracted core
+of commit 7f51e33 with the NAND pull-ups' width edited in the extracted
+netlist), read through the model's gain and noise with the tt parameters of
+``blixer/parameters/tt.json`` and the run's core figures; the same runs of
+the present buffers give 215 ohm between the I nodes, 15.25 mS of IF
+current per volt at the pin and a model noise figure of 17.4 dB. Attempt 3
+is the noise, rx and cmfb benches at tt on a copy of commit 7f51e33 with
+the IF stage changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Cause
+   * - 1. Less make-before-break overlap: the LO buffers' NAND pull-ups at
+       20 um instead of 10 um, so each gate pulse ends earlier.
+     - At tt the gates cross at 0.48 V instead of 1.14 V and both
+       neighbouring gates stand above 0.85 V for 14 ps a crossing instead
+       of 61 ps; the resistance between the I nodes rises from 215 to
+       304 ohm. The wanted sideband's source impedance falls from 205 to
+       146 ohm (magnitude, differential), so the model's gain falls from
+       24.68 to 22.78 dB and its noise figure rises from 17.4 to 22.0 dB.
+       At ss_cold the core's conversion current falls from 9.75 to
+       6.75 mS, since P_CS leaves saturation (rf_n's mean rises from 0.40
+       to 0.60 V).
+     - The overlap was only part of the low resistance, and without it the
+       RF nodes' capacitance, commutated from I to Q at every edge, takes
+       more of the wanted sideband's current; at ss_cold the upper quad
+       needs the long pulses to carry the stack current.
+   * - 2. No overlap above the switches' threshold: pull-ups at 40 um.
+     - Gates cross at 0.38 V at tt and no two neighbouring gates stand
+       above 0.75 V together for more than 1.7 ps; the resistance between
+       the I nodes is still only 306 ohm. Model gain 22.32 dB, noise
+       figure 22.5 dB; at ss_cold 5.93 mS, rf_n's mean at 0.89 V.
+     - The commutated RF-node capacitance sets the source resistance once
+       the overlap is gone: about 1.3 pF over rf_p and rf_n (P_CS's and
+       N_CG's drains, eight switches and the drawn straps) gives
+       1 / (f_LO x 1.3 pF), about 315 ohm. Halving it would need smaller
+       switches and LNA devices, which the ss_cold headroom does not allow.
+   * - 3. The first stage at twice the current: tail 320 uA, input pair
+       480 um, loads and CM devices doubled, Miller capacitors doubled to
+       keep the crossover.
+     - Noise bench at tt: 12.77 dB (IF side 14.90 units, RF side 3.02),
+       gain used 25.36 dB. rx at tt: supply 8.15 mW against at most
+       7.5 mW. cmfb at tt: every loop at 68.4 deg or more.
+     - The input pair's noise halves with twice its g_m, as expected; nine
+       dB would need about six times the first stage's g_m, some 1.9 mW
+       more, where the supply is already at 7.47 mW of 7.5.
+
+None of the three is taken: the first two lose gain and the slow, cold
+corner and do not lower the noise, and the third misses the supply limit
+and still leaves 12.8 dB. With the present topology and supply budget the
+noise figure stays out of reach; the noise bench's 15.3 dB is the best
+figure of a design that meets every other row. What would reach it is a
+change of plan rather than of sizes: RF nodes of far less capacitance,
+which needs another way to give the upper quad its headroom at ss_cold.

@@ -108,8 +108,8 @@ is +0.81 and +0.21 mV (I and Q) at tt, +2.44 and +0.51 mV at ss_cold and
 codes for one and a half periods (design review, DR-23) the same bench
 had left +2.94 mV on I at tt and +4.62 mV at ss_cold. The gain of I and Q
 after calibration is 25.38 / 25.28, 21.08 / 20.63 and 25.66 / 25.71 dB.
-The corner crossings of doc/crossings.rst come from an earlier revision
-(the crossings run of commit f39761c) and find three cases that miss
+The corner crossings record comes from an earlier revision
+(the crossings run of commit f39761c) and finds three cases that miss
 (listed on `signoff/pending`). With an in-band tone present from enable
 through calibration (`make blocker` at tt, run of commit 653657c), -50 dBm
 left residuals of +0.81 and +0.21 mV after ready, as with no tone, and
@@ -153,8 +153,8 @@ figures below beside one transistor rx run at 2.440 GHz (clean-clone run).
 
 The model misses model_gain on Q by 0.11 dB: the transistors give Q
 0.63 dB above I, which the core's block runs do not show (design review,
-DR-24; doc/failures.rst, section 13). `make model-records` runs the model
-bench at every corner and writes doc/model_records.rst, the records too
+DR-24; Design failures, section 13). `make model-records` runs the model
+bench at every corner and writes the model records, the records too
 long for CI: gain and IIP3 against input level, offset and residual over
 10,000 modelled parts at each corner, and strike recovery against charge.
 
@@ -217,11 +217,11 @@ The gate buses carry between five and six times the 8 fF that the
 schematic had estimated when the LO buffers were first sized. Removing
 their wiring from the first floorplan's extraction was worth 2.5 dB of
 gain at ss_cold, against 0.4 dB for rf_n's and 0.2 dB for rf_p's
-(development runs, doc/failures.rst, section 8), so the LO drivers, the
+(development runs, Design failures, section 8), so the LO drivers, the
 enable NMOS and the lower switches were sized again for the drawn bus. A
 second floorplan, with the quads stacked and the bus between them at
 31.7 fF, failed calibration at tt and ss_cold for reasons not found; its
-attempts are recorded in doc/failures.rst, section 6.
+attempts are recorded in Design failures, section 6.
 
 ## Simulation cost
 
@@ -304,7 +304,7 @@ drawn core (earlier development runs, `signoff sim ...
 
 The charge tolerance (`.option chgtol=1e-13` in main and blocker) undoes
 what the logic's event-driven instances did to ngspice's step control
-(doc/failures.rst, section 4); it moved the function's gain by 0.08 dB,
+(Design failures, section 4); it moved the function's gain by 0.08 dB,
 and at ss_cold the 5 ps run at 100 fC gave 20.335 dB against the clean-clone
 run's 20.33 dB. The 7 ps ceiling then changed the gain by under 0.002 dB,
 ready not at all and the residuals by 0.02 mV.
@@ -360,7 +360,7 @@ in-band tone present from enable at -50 and -30 dBm and prints the residual
 offset after ready. `make crossings` runs each block's shortest bench at
 the crossings of the specification's ranges (slow and cold at 1.32 V, fast
 and hot at 1.08 V, and passives at the opposite corner to the transistors)
-and writes `doc/crossings.rst` from its results.
+and writes the corner crossings record from its results.
 
 ## Tools
 
