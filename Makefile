@@ -5,7 +5,7 @@ PYTHON  ?= python3
 BUILD   := build
 SIGNOFF := signoff/blixer.toml
 
-.PHONY: all rtl layout layout-png flow flow-png test check signoff main blocker stretch logic logic-package model-parameters model-records plots clean
+.PHONY: settled all rtl layout layout-png flow flow-png test check signoff main blocker stretch logic logic-package model-parameters model-records plots clean
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -135,6 +135,19 @@ blocker: rtl
 	signoff sim $(SIGNOFF) blocker --corner tt --at level=$(BLOCKER_LEVELS) -j 2 \
 	    --out $(BUILD)/blocker 2>&1 | tee $(BUILD)/blocker.log
 	@grep -E 'level|residual_[iq]_mv|t_ready_ns|bias_error_pct|calibration failed' $(BUILD)/blocker.log
+
+# The value each of main's read trial codes settles to, at every corner, from
+# the main runs of a sign-off run of the same sources (MAIN_RUN); kept in
+# blixer/settled/ for main's post script, which prints each read strobe
+# beside it. A recorded run outside CI.
+MAIN_RUN ?= $(BUILD)/signoff/blixer/spec/main
+settled: rtl layout
+	@test -f $(MAIN_RUN)/tt/main.txt || { echo "no main run in $(MAIN_RUN)" >&2; exit 1; }
+	MAIN_RUN=$(abspath $(MAIN_RUN)) signoff sim benches/dev/dev.toml settled --corner tt,ss_cold,ff_hot \
+	    -j 3 --out $(BUILD)/settled 2>&1 | tee $(BUILD)/settled.log
+	@mkdir -p blixer/settled
+	for corner in tt ss_cold ff_hot; do \
+	    cp $(BUILD)/settled/spec/settled/$$corner/settled.json blixer/settled/$$corner.json || exit 1; done
 
 # The stretch benches at tt: two-tone IIP3 and the strike beside its twin
 stretch: rtl layout

@@ -73,6 +73,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(src) v(pin) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(enable) v(ready) v(clk_cal) v(cmp_clk_en)
+save v(vdd) v(trim_i4) v(trim_i3) v(trim_i2) v(trim_i1) v(trim_i0) v(trim_q4) v(trim_q3) v(trim_q2) v(trim_q1) v(trim_q0)
 save v(xdut.xcmp_i.gp) v(xdut.xcmp_i.gn) v(xdut.xcmp_q.gp) v(xdut.xcmp_q.gn)
 save @n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[ids]
 save @n.xdut.xdac_i.xmref.nsg13_lv_nmos[ids] @n.xdut.xdac_q.xmref.nsg13_lv_nmos[ids]
@@ -90,12 +91,15 @@ let clk = v(clk_cal)
 let cmp_clk_en = v(cmp_clk_en)
 let cmpi = v(xdut.xcmp_i.gp) - v(xdut.xcmp_i.gn)
 let cmpq = v(xdut.xcmp_q.gp) - v(xdut.xcmp_q.gn)
+* trim codes as numbers, 0 to 31 (bit 4 weighs 16)
+let code_i = (16*v(trim_i4) + 8*v(trim_i3) + 4*v(trim_i2) + 2*v(trim_i1) + v(trim_i0)) / v(vdd)
+let code_q = (16*v(trim_q4) + 8*v(trim_q3) + 4*v(trim_q2) + 2*v(trim_q1) + v(trim_q0)) / v(vdd)
 let ib_cs = abs(@n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[ids])
 let ib_cg = abs(@n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[ids])
 let ib_dac_i = abs(@n.xdut.xdac_i.xmref.nsg13_lv_nmos[ids])
 let ib_dac_q = abs(@n.xdut.xdac_q.xmref.nsg13_lv_nmos[ids])
 let ib_load_i = abs(@n.xdut.xload_i.xmb0.nsg13_lv_nmos[ids])
 let ib_load_q = abs(@n.xdut.xload_q.xmb0.nsg13_lv_nmos[ids])
-wrdata main.txt tone pin iport ifi ifq enable ready clk cmp_clk_en cmpi cmpq ib_cs ib_cg ib_dac_i ib_dac_q ib_load_i ib_load_q
+wrdata main.txt tone pin iport ifi ifq enable ready clk cmp_clk_en cmpi cmpq code_i code_q ib_cs ib_cg ib_dac_i ib_dac_q ib_load_i ib_load_q
 rusage cputime
 .endc

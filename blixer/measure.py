@@ -263,6 +263,7 @@ def main(folder):
 
     for number, (when, value_i, value_q) in enumerate(strobe_inputs(table, vdd, path)):
         print(f"strobe {number} at {when * 1e9:.1f} ns: comparator input I {value_i:.3f} mV, Q {value_q:.3f} mV")
+    settling_of_search(table, vdd, Path(folder).name, path)
     currents = [name for name in table if name.startswith("ib_")]
     if not currents:
         raise WaveformError(f"{path}: no bias current columns (ib_*)")
@@ -278,6 +279,23 @@ def main(folder):
     gain_i, gain_q = tone_gain(table, f_rf, tone_on + TONE_SETTLE, stop, (1e-3 * residual_i, 1e-3 * residual_q), path)
     report({"gain_db": gain_i})
     report({"gain_db": gain_q})
+
+
+def settling_of_search(table, vdd, corner, path=""):
+    """Print each read strobe beside the value its trial code settles to, from the kept settled run."""
+    from . import settled
+    kept, reason = settled.kept_values(corner)
+    if kept is None:
+        print(f"settling of the search not compared: {reason}")
+        return
+    try:
+        lines, worst = settled.compare(table, vdd, kept, path)
+    except WaveformError as error:
+        print(f"settling of the search not compared: {error}")
+        return
+    for line in lines:
+        print(line)
+    report({"strobe_settling_steps": worst})
 
 
 def strobe_inputs(table, vdd, path=""):
