@@ -136,6 +136,31 @@ def header_vdd(header):
     return float(match[1])
 
 
+def settle_times(table, count, step, window=10e-9, path=""):
+    """Time from each code change until the IF pins' mean over a centred window stays within a quarter step of
+    its mean over the segment's last window, for I and Q, in ns; step in mV."""
+    time = column(table, "time", path)
+    grid = np.arange(0, time[-1], 50e-12)
+    found = {"if_settle_i_ns": [], "if_settle_q_ns": []}
+    for branch, name in (("i", "ifi"), ("q", "ifq")):
+        sampled = 1e3 * np.interp(grid, time, column(table, name, path))
+        width = int(round(window / 50e-12))
+        mean = np.convolve(sampled, np.ones(width) / width, mode="same")
+        for index in range(1, count):
+            change = FIRST_CHANGE + (index - 1) * SEGMENT
+            end = change + SEGMENT - PERIOD / 2
+            inside = (grid >= change) & (grid <= end - window / 2)
+            final = float(np.mean(sampled[(grid >= end - window) & (grid <= end)]))
+            earlier = float(np.mean(sampled[(grid >= end - PERIOD - window) & (grid <= end - PERIOD)]))
+            if abs(final - earlier) > step / 4:
+                raise WaveformError(f"{path}: {branch.upper()} still moves {final - earlier:+.3f} mV over the last period "
+                                    f"of segment {index + 1}, more than a quarter step")
+            outside = np.flatnonzero(np.abs(mean[inside] - final) > step / 4)
+            settled_at = grid[inside][min(outside[-1] + 1, inside.sum() - 1)] if outside.size else change
+            found[f"if_settle_{branch}_ns"].append(1e9 * float(settled_at - change))
+    return found
+
+
 def run(folder, header, netlist, main_folder, vdd):
     main_table = read_table(main_folder / "main.txt")
     found = strobes(main_table, vdd, main_folder / "main.txt")
@@ -151,7 +176,12 @@ def run(folder, header, netlist, main_folder, vdd):
     (folder / "settled.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise WaveformError(f"ngspice failed on the settled run; see {folder / 'settled.log'}")
-    values = settled_values(read_table(folder / "settled.txt"), len(read), folder / "settled.txt")
+    table = read_table(folder / "settled.txt")
+    values = settled_values(table, len(read), folder / "settled.txt")
+    steps = {branch: step_mv(codes, values[f"settled_{branch}_mv"]) for branch, codes in (("i", codes_i), ("q", codes_q))}
+    values |= {f"step_{branch}_mv": step for branch, step in steps.items()}
+    for branch in ("i", "q"):
+        values[f"if_settle_{branch}_ns"] = settle_times(table, len(read), steps[branch], path=folder / "settled.txt")[f"if_settle_{branch}_ns"]
     return {"generated": "by the settled development bench (blixer/settled.py); make settled keeps it here",
             "corner": folder.name, "sources": sources_digest(), "main_run": str(main_folder),
             "strobe_ns": [round(1e9 * strobe[0], 3) for strobe in read],
@@ -215,8 +245,12 @@ def main():
         return 1
     (folder / "settled.json").write_text(json.dumps(kept, indent=1) + "\n")
     for branch in ("i", "q"):
-        for code, value, drift in zip(kept[f"codes_{branch}"], kept[f"settled_{branch}_mv"], kept[f"drift_{branch}_mv"]):
-            print(f"{branch.upper()} code {code:2d}: settled {value:+.3f} mV, drift over the last period {drift:+.3f} mV")
+        print(f"{branch.upper()} step {kept[f'step_{branch}_mv']:.3f} mV")
+        settle = [None, *kept[f"if_settle_{branch}_ns"]]
+        for code, value, drift, time in zip(kept[f"codes_{branch}"], kept[f"settled_{branch}_mv"],
+                                            kept[f"drift_{branch}_mv"], settle):
+            after = "" if time is None else f", IF within a quarter step {time:.1f} ns after the change"
+            print(f"{branch.upper()} code {code:2d}: settled {value:+.3f} mV, drift over the last period {drift:+.3f} mV{after}")
     return 0
 
 

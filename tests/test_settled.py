@@ -163,3 +163,31 @@ def test_kept_values_need_the_same_sources(tmp_path):
     (root / "spice" / "a.sp").write_text("changed")
     stale, reason = settled.kept_values("tt", root)
     assert stale is None and "other sources" in reason
+
+
+def test_settle_times_of_an_exponential():
+    # code changes move I by 8 steps and Q by 2 steps of 2 mV, each with a 16 ns time constant
+    count, tau, step = 3, 16e-9, 2.0
+    stop = settled.FIRST_CHANGE + (count - 1) * settled.SEGMENT + settled.PERIOD
+    time = np.arange(0, stop, 50e-12)
+    table = {"time": time}
+    for name, steps in (("ifi", 8), ("ifq", -2)):
+        level = np.zeros_like(time)
+        for index in range(1, count):
+            change = settled.FIRST_CHANGE + (index - 1) * settled.SEGMENT
+            level += np.where(time >= change, steps * step * (1 - np.exp(-(time - change) / tau)), 0.0) * (-1) ** (index + 1)
+        table[name] = 1e-3 * level
+    found = settled.settle_times(table, count, step)
+    # a quarter step: tau ln(8 / 0.25) = 55.5 ns for I, tau ln(2 / 0.25) = 33.3 ns for Q
+    assert found["if_settle_i_ns"] == pytest.approx([55.5, 55.5], abs=2.0)
+    assert found["if_settle_q_ns"] == pytest.approx([33.3, 33.3], abs=2.0)
+
+
+def test_settle_times_fail_on_an_unsettled_segment():
+    count, tau, step = 2, 400e-9, 2.0
+    stop = settled.FIRST_CHANGE + settled.SEGMENT + settled.PERIOD
+    time = np.arange(0, stop, 50e-12)
+    ramp = np.where(time >= settled.FIRST_CHANGE, 16 * step * (1 - np.exp(-(time - settled.FIRST_CHANGE) / tau)), 0.0)
+    table = {"time": time, "ifi": 1e-3 * ramp, "ifq": 1e-3 * ramp}
+    with pytest.raises(WaveformError):
+        settled.settle_times(table, count, step)
