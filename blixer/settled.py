@@ -169,6 +169,7 @@ def run(folder, header, netlist, main_folder, vdd):
     codes_q = [strobe[4] for strobe in read]
     stop = FIRST_CHANGE + (len(read) - 1) * SEGMENT + PERIOD / 2
     deck = [f"* settled trial codes of {main_folder}", f'.include "{header}"', f'.include "{netlist}"',
+            f'.include "{ROOT / "spice" / "blixer_analog.sp"}"',
             f'.include "{ROOT / "benches" / "common" / "surroundings.sp"}"', *trim_sources(codes_i, codes_q, vdd),
             DECK.read_text().replace("{stop}", f"{stop:.6e}"), ".end", ""]
     (folder / "settled.sp").write_text("\n".join(deck))
