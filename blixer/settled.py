@@ -25,7 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import crossings
-from .waveform import WaveformError, column, read_table
+from .waveform import WaveformError, column, read_table, uniform
 
 ROOT = Path(__file__).resolve().parent.parent
 KEPT = ROOT / "blixer" / "settled"
@@ -136,29 +136,27 @@ def header_vdd(header):
     return float(match[1])
 
 
-def settle_times(table, count, step, window=10e-9, path=""):
-    """Time from each code change until the IF pins' mean over a centred window stays within a quarter step of
-    its mean over the segment's last window, for I and Q, in ns; step in mV."""
+def period_means(table, count, path=""):
+    """The IF pins' mean over each clock period (falling edge to falling edge) of each segment, I and Q, in mV.
+
+    A whole period holds one strobe's kickback and its recovery, so the
+    means follow the IF's settling without the strobes' ripple.
+    """
     time = column(table, "time", path)
-    grid = np.arange(0, time[-1], 50e-12)
-    found = {"if_settle_i_ns": [], "if_settle_q_ns": []}
+    found = {"period_i_mv": [], "period_q_mv": []}
     for branch, name in (("i", "ifi"), ("q", "ifq")):
-        sampled = 1e3 * np.interp(grid, time, column(table, name, path))
-        width = int(round(window / 50e-12))
-        mean = np.convolve(sampled, np.ones(width) / width, mode="same")
-        for index in range(1, count):
-            change = FIRST_CHANGE + (index - 1) * SEGMENT
-            end = change + SEGMENT - PERIOD / 2
-            inside = (grid >= change) & (grid <= end - window / 2)
-            final = float(np.mean(sampled[(grid >= end - window) & (grid <= end)]))
-            earlier = float(np.mean(sampled[(grid >= end - PERIOD - window) & (grid <= end - PERIOD)]))
-            if abs(final - earlier) > step / 4:
-                raise WaveformError(f"{path}: {branch.upper()} still moves {final - earlier:+.3f} mV over the last period "
-                                    f"of segment {index + 1}, more than a quarter step")
-            outside = np.flatnonzero(np.abs(mean[inside] - final) > step / 4)
-            settled_at = grid[inside][min(outside[-1] + 1, inside.sum() - 1)] if outside.size else change
-            found[f"if_settle_{branch}_ns"].append(1e9 * float(settled_at - change))
+        grid, sampled = uniform(time, column(table, name, path), 0, time[-1], 50e-12)
+        for index in range(count):
+            start = FIRST_CHANGE + (index - 1) * SEGMENT if index else FIRST_CHANGE - SEGMENT
+            means = [1e3 * float(np.mean(sampled[(grid >= start + k * PERIOD) & (grid < start + (k + 1) * PERIOD)]))
+                     for k in range(int(round(SEGMENT / PERIOD)))]
+            found[f"period_{branch}_mv"].append(means)
     return found
+
+
+def last_drift_steps(means, step):
+    """Largest change between the last two period means of any segment, in steps."""
+    return max(abs(segment[-1] - segment[-2]) for segment in means) / step
 
 
 def run(folder, header, netlist, main_folder, vdd):
@@ -181,8 +179,7 @@ def run(folder, header, netlist, main_folder, vdd):
     values = settled_values(table, len(read), folder / "settled.txt")
     steps = {branch: step_mv(codes, values[f"settled_{branch}_mv"]) for branch, codes in (("i", codes_i), ("q", codes_q))}
     values |= {f"step_{branch}_mv": step for branch, step in steps.items()}
-    for branch in ("i", "q"):
-        values[f"if_settle_{branch}_ns"] = settle_times(table, len(read), steps[branch], path=folder / "settled.txt")[f"if_settle_{branch}_ns"]
+    values |= period_means(table, len(read), folder / "settled.txt")
     return {"generated": "by the settled development bench (blixer/settled.py); make settled keeps it here",
             "corner": folder.name, "sources": sources_digest(), "main_run": str(main_folder),
             "strobe_ns": [round(1e9 * strobe[0], 3) for strobe in read],
@@ -245,13 +242,16 @@ def main():
         print(f"settled: {error}", file=sys.stderr)
         return 1
     (folder / "settled.json").write_text(json.dumps(kept, indent=1) + "\n")
+    drift = 0.0
     for branch in ("i", "q"):
-        print(f"{branch.upper()} step {kept[f'step_{branch}_mv']:.3f} mV")
-        settle = [None, *kept[f"if_settle_{branch}_ns"]]
-        for code, value, drift, time in zip(kept[f"codes_{branch}"], kept[f"settled_{branch}_mv"],
-                                            kept[f"drift_{branch}_mv"], settle):
-            after = "" if time is None else f", IF within a quarter step {time:.1f} ns after the change"
-            print(f"{branch.upper()} code {code:2d}: settled {value:+.3f} mV, drift over the last period {drift:+.3f} mV{after}")
+        step = kept[f"step_{branch}_mv"]
+        print(f"{branch.upper()} step {step:.3f} mV")
+        for code, value, means in zip(kept[f"codes_{branch}"], kept[f"settled_{branch}_mv"], kept[f"period_{branch}_mv"]):
+            periods = " ".join(f"{mean:+.2f}" for mean in means)
+            print(f"{branch.upper()} code {code:2d}: comparator input at the last strobe {value:+.3f} mV; "
+                  f"IF mean each period from the change {periods} mV")
+        drift = max(drift, last_drift_steps(kept[f"period_{branch}_mv"], step))
+    print(f"last_period_drift_steps = {drift:.4g}")
     return 0
 
 

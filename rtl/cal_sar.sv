@@ -20,11 +20,10 @@ module cal_sar (
     // WAIT_PERIODS lets the bias and the IF settle before the first strobe.
     // SETTLE_PERIODS runs from the mute's release to ready: the switches
     // inject charge when they open, and every bias current must be back
-    // within 2% of final at ready. Three periods left every current within
-    // 0.21% at ready in main at every corner, so two are kept, which pays
-    // for the held trials below within the 1 us.
+    // within 2% of final at ready. One period (four IF time constants)
+    // pays for the held trials below within the 1 us.
     localparam int WAIT_PERIODS   = 3;
-    localparam int SETTLE_PERIODS = 2;
+    localparam int SETTLE_PERIODS = 1;
 
     // Gray-coded states
     // Each step changes one bit, and bit 1 alone marks the end of the
@@ -55,11 +54,11 @@ module cal_sar (
 
     // Sequencer
     // The comparators strobe on the rising edge; decisions are read and the
-    // next trial code is applied on the falling edge. The trials of bits 3
-    // to 1 move the IF by 8, 4 and 2 steps, more than half a period of
-    // settling (16 ns time constant) brings within a quarter step, so each
-    // of them is held one period longer and the strobe in between is not
-    // read. Bit 0's trial moves it by one step and is read at once.
+    // next trial code is applied on the falling edge. Half a period after a
+    // trial code the comparator's input still lies a third of a step from
+    // its settled value, even for bit 0's one step (main against the
+    // settled bench at tt and ff_hot), so every trial after bit 4's is held
+    // one period longer and the strobe in between is not read.
     state_t     state;
     logic [1:0] count;
     logic [2:0] bit_index;
@@ -101,7 +100,7 @@ module cal_sar (
                             trim_i[bit_index - 3'd1] <= 1'b1;
                             trim_q[bit_index - 3'd1] <= 1'b1;
                             bit_index                <= bit_index - 3'd1;
-                            hold                     <= (bit_index != 3'd1);
+                            hold                     <= 1'b1;
                         end
                     end
                 end

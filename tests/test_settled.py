@@ -165,29 +165,24 @@ def test_kept_values_need_the_same_sources(tmp_path):
     assert stale is None and "other sources" in reason
 
 
-def test_settle_times_of_an_exponential():
-    # code changes move I by 8 steps and Q by 2 steps of 2 mV, each with a 16 ns time constant
-    count, tau, step = 3, 16e-9, 2.0
-    stop = settled.FIRST_CHANGE + (count - 1) * settled.SEGMENT + settled.PERIOD
-    time = np.arange(0, stop, 50e-12)
-    table = {"time": time}
-    for name, steps in (("ifi", 8), ("ifq", -2)):
-        level = np.zeros_like(time)
-        for index in range(1, count):
-            change = settled.FIRST_CHANGE + (index - 1) * settled.SEGMENT
-            level += np.where(time >= change, steps * step * (1 - np.exp(-(time - change) / tau)), 0.0) * (-1) ** (index + 1)
-        table[name] = 1e-3 * level
-    found = settled.settle_times(table, count, step)
-    # a quarter step: tau ln(8 / 0.25) = 55.5 ns for I, tau ln(2 / 0.25) = 33.3 ns for Q
-    assert found["if_settle_i_ns"] == pytest.approx([55.5, 55.5], abs=2.0)
-    assert found["if_settle_q_ns"] == pytest.approx([33.3, 33.3], abs=2.0)
-
-
-def test_settle_times_fail_on_an_unsettled_segment():
-    count, tau, step = 2, 400e-9, 2.0
+def test_period_means_follow_an_exponential_without_the_strobe_ripple():
+    # code 2 moves I by 8 steps of 2 mV with a 16 ns time constant; a 3 mV ripple at the clock rides on it
+    count, tau = 2, 16e-9
     stop = settled.FIRST_CHANGE + settled.SEGMENT + settled.PERIOD
     time = np.arange(0, stop, 50e-12)
-    ramp = np.where(time >= settled.FIRST_CHANGE, 16 * step * (1 - np.exp(-(time - settled.FIRST_CHANGE) / tau)), 0.0)
-    table = {"time": time, "ifi": 1e-3 * ramp, "ifq": 1e-3 * ramp}
-    with pytest.raises(WaveformError):
-        settled.settle_times(table, count, step)
+    change = settled.FIRST_CHANGE
+    level = np.where(time >= change, 16.0 * (1 - np.exp(-(time - change) / tau)), 0.0)
+    ripple = 3.0 * np.sin(2 * np.pi * time / settled.PERIOD)
+    table = {"time": time, "ifi": 1e-3 * (level + ripple), "ifq": -1e-3 * (level + ripple)}
+    found = settled.period_means(table, count)
+    first = 16.0 * (1 - tau / settled.PERIOD * (1 - np.exp(-settled.PERIOD / tau)))
+    assert found["period_i_mv"][1][0] == pytest.approx(first, abs=0.05)
+    assert found["period_i_mv"][1][-1] == pytest.approx(16.0, abs=0.01)
+    assert found["period_q_mv"][1][-1] == pytest.approx(-16.0, abs=0.01)
+    assert found["period_i_mv"][0] == pytest.approx([0.0] * 5, abs=0.01)
+
+
+def test_last_drift_in_steps_takes_the_worst_segment_either_way():
+    assert settled.last_drift_steps([[1.0, 2.0, 2.0], [5.0, 4.2, 4.0]], 2.0) == pytest.approx(0.1)
+    assert settled.last_drift_steps([[5.0, 4.2, 4.0], [1.0, 2.0, 2.0]], 2.0) == pytest.approx(0.1)
+    assert settled.last_drift_steps([[0.0, 1.0, 0.0]], 2.0) == pytest.approx(0.5)

@@ -13,7 +13,7 @@ module cal_sar_tb;
     localparam realtime PERIOD         = 62.5;
     localparam int      DECISIONS      = 5;
     localparam int      READY_EDGE     = 15;
-    localparam int      SETTLE_PERIODS = 2;
+    localparam int      SETTLE_PERIODS = 1;
     localparam real     READY_LIMIT_NS = 1000.0;
     localparam real     RANGE_STEPS    = 15.5;
 
