@@ -11,6 +11,7 @@ rx : receive path at one channel, trim at midscale
 * -50 dBm available from the 50 ohm port: 2 mV peak EMF
 .param emf=2m
 .param sign=1
+.param iq_stop=320n
 
 * Supplies and pins
 vsup      vdd     0       {vdd}
@@ -22,6 +23,12 @@ venable   enable  0       {vdd}
 vmute     rf_mute 0       0
 vhalf     half_step 0     0
 vclken    cmp_clk_en 0    0
+
+* Run length
+* The middle channel runs on to iq_stop, so that its I/Q balance comes from
+* a window after five time constants of the stack balance's settling. The
+* control block reads the length through this source's value.
+vstop     stopnode 0      {abs(frf - 2.44e9) < 1e6 ? iq_stop : 80n}
 
 * Trim at midscale
 vi4 trim_i4 0 {vdd}
@@ -58,6 +65,7 @@ set numdgt=10
 * moved by 0.005 and 0.010 dB and S11 by 0.003 dB, for 0.83 of the CPU
 * (README, section "Simulation cost").
 save v(src) v(pin) v(vdd) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.xcore.rf_p) v(xdut.xcore.rf_n) i(vsup)
+save v(xdut.xbal.x)
 save @n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[ids]
 save v(xdut.mix_ip) v(xdut.mix_in) v(xdut.mix_qp) v(xdut.mix_qn)
 save @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[vds] @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[vdss]
@@ -72,7 +80,8 @@ foreach polarity pos neg
   else
     set polarity = pos
   end
-  tran 7p 80n
+  let stop = @vstop[dc]
+  tran 7p $&stop
   let pin = v(pin)
   let iport = (v(src) - v(pin)) / 50
   let ifi = v(if_ip) - v(if_in)
@@ -81,9 +90,10 @@ foreach polarity pos neg
   let rfn = v(xdut.xcore.rf_n)
   let psupply = -v(vdd) * i(vsup)
   let isurplus = abs(@n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[ids]) - abs(@n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[ids])
-  wrdata rx_{$polarity}.txt pin iport ifi ifq rfp rfn psupply isurplus
+  let balx = v(xdut.xbal.x)
+  wrdata rx_{$polarity}.txt pin iport ifi ifq rfp rfn psupply isurplus balx
   if $second <> 0
-    * Headroom over the last 40 ns
+    * Headroom over the gain window
     * Margins from the devices' own V_DSsat. The conducting upper switch is
     * the one of largest overdrive; a drop is taken from the mixer nodes'
     * mean, since every node sits at a virtual ground.

@@ -19,6 +19,11 @@ RESIDUAL_LIMIT_MV = 5.0     # offset after ready beyond which calibration did no
 READY_LIMIT_NS = 1000.0
 FIT_WINDOW = 200e-9         # sine fits: 0.4 IF periods, after settling
 RX_SETTLE = 40e-9           # reversed pairs: the LO's start and the tone's own have settled by then
+RX_STOP = 80e-9             # rx: end of the gain window at every channel
+IQ_CHANNEL = 2.44e9         # rx: the channel whose run goes on for the I/Q balance
+IQ_START = 300e-9           # rx: five time constants of the stack balance's settling at its slowest corner
+IQ_SHIFT = 10e-9            # rx: the second window starts this much earlier
+IQ_LENGTH = 20e-9           # rx: shortest I/Q window
 STRETCH = 30e-9             # main: no tone for this long after ready, for the residual offset
 TONE_SETTLE = 50e-9         # main: the tone's own start, left out of the gain fit
 TAIL = 150e-9               # main: shortest run after ready that gives the final bias currents
@@ -66,7 +71,7 @@ def swing(table, start, stop, path=""):
 
 
 def reversed_conversion(positive, negative, f_rf, start, stop, path=""):
-    """Gain, I/Q balance and input match from two receive runs with the tone's sign reversed."""
+    """Gain and input match from two receive runs with the tone's sign reversed."""
     f_lo = f_rf - F_IF
 
     def phasor(name, frequencies):
@@ -81,14 +86,74 @@ def reversed_conversion(positive, negative, f_rf, start, stop, path=""):
         raise WaveformError(f"{path}: no RF tone at the pin")
     impedance = pin / port_current
     reflection = (impedance - Z_PORT) / (impedance + Z_PORT)
-    found = {
+    return {
         "gain_i_db": db20(abs(if_i) / abs(pin)),
         "gain_q_db": db20(abs(if_q) / abs(pin)),
-        "iq_phase_deg": math.degrees(np.angle(if_q / if_i)),
         "s11_db": db20(abs(reflection)),
     }
-    found["iq_gain_balance_db"] = found["gain_i_db"] - found["gain_q_db"]
-    return found
+
+
+def iq_balance(positive, negative, f_rf, start, stop, path=""):
+    """I/Q phase (Q against I, degrees) and gain balance (I over Q, dB) of a reversed pair over [start, stop]."""
+    f_lo = f_rf - F_IF
+    found = []
+    for name in ("ifi", "ifq"):
+        pair = [(column(table, "time", path), column(table, name, path)) for table in (positive, negative)]
+        found.append(reversed_phasors(*pair, [F_IF, f_rf, f_rf + f_lo], start, stop)[0])
+    if_i, if_q = found
+    if abs(if_i) == 0 or abs(if_q) == 0:
+        raise WaveformError(f"{path}: no IF tone on {'I' if abs(if_i) == 0 else 'Q'}")
+    return {"iq_phase_deg": math.degrees(np.angle(if_q / if_i)), "iq_gain_balance_db": db20(abs(if_i) / abs(if_q))}
+
+
+def slowest_mode(time, values, start, stop, step=2e-9):
+    """Time constant in s of the slowest decaying mode of values over [start, stop].
+
+    The waveform is averaged over bins of one step, which keeps LO ripple
+    out when the step is a whole number of LO periods, and differenced,
+    which removes its final value. A matrix pencil of
+    order two then gives a complex pair or two real modes.
+    """
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    edges = start + step * np.arange(int((stop - start) / step * (1 + 1e-9)) + 1)
+    if edges.size < 13 or time[0] > start or time[-1] < edges[-1] * (1 - 1e-9):
+        raise WaveformError(f"the span {start:.4g} to {stop:.4g} s is too short or not inside the run")
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))])
+    binned = np.diff(np.interp(edges, time, integral)) / step
+    if np.ptp(binned) <= 1e-9 * np.max(np.abs(binned)):
+        raise WaveformError("the waveform does not settle at all: it is constant")
+    change = np.diff(binned)
+    rows = change.size // 3
+    hankel = np.array([change[index:index + change.size - rows] for index in range(rows + 1)]).T
+    _, _, right = np.linalg.svd(hankel, full_matrices=False)
+    space = right[:2].T
+    poles = np.linalg.eigvals(np.linalg.pinv(space[:-1]) @ space[1:])
+    decaying = [pole for pole in poles if 0 < abs(pole) < 1]
+    if not decaying:
+        raise WaveformError("no decaying mode was found")
+    return float(-step / np.log(max(abs(pole) for pole in decaying)))
+
+
+def settled_balance(positive, negative, f_rf, start, stop, path=""):
+    """I/Q balance and gains from [start, stop], the movement from a window IQ_SHIFT earlier, and the stack's settling."""
+    if stop < start + IQ_LENGTH:
+        raise WaveformError(f"{path}: the run ends at {1e9 * stop:.0f} ns, short of the I/Q window from {1e9 * start:.0f} ns")
+    later = iq_balance(positive, negative, f_rf, start, stop, path)
+    earlier = iq_balance(positive, negative, f_rf, start - IQ_SHIFT, stop, path)
+    gains = reversed_conversion(positive, negative, f_rf, start, stop, path)
+    time = column(positive, "time", path)
+    common = 0.5 * (column(positive, "balx", path) + np.interp(time, column(negative, "time", path), column(negative, "balx", path)))
+    tau = slowest_mode(time, common, RX_SETTLE / 2, stop, 5 / (f_rf - F_IF))
+    turn = (later["iq_phase_deg"] - earlier["iq_phase_deg"] + 180) % 360 - 180
+    return {
+        **later,
+        "iq_phase_shift_deg": abs(turn),
+        "iq_balance_shift_db": abs(later["iq_gain_balance_db"] - earlier["iq_gain_balance_db"]),
+        "settled_gain_i_db": gains["gain_i_db"],
+        "settled_gain_q_db": gains["gain_q_db"],
+        "stack_tau_ns": 1e9 * tau,
+        "iq_start_taus": start / tau,
+    }
 
 
 def rx(folder):
@@ -99,10 +164,13 @@ def rx(folder):
     f_rf = float(frequency)
     positive, negative = (read_table(folder / f"rx_{name}.txt") for name in ("pos", "neg"))
     time = column(positive, "time", "rx_pos.txt")
-    start, stop = RX_SETTLE, min(time[-1], column(negative, "time", "rx_neg.txt")[-1])
+    end = min(time[-1], column(negative, "time", "rx_neg.txt")[-1])
+    start, stop = RX_SETTLE, RX_STOP
+    if end < stop * (1 - 1e-9):
+        raise WaveformError(f"rx: the runs end at {1e9 * end:.1f} ns, short of the gain window's {1e9 * stop:.0f} ns")
     found = reversed_conversion(positive, negative, f_rf, start, stop, "rx")
     found |= swing(positive, start, stop, "rx_pos.txt")
-    inside = time >= start
+    inside = (time >= start) & (time <= stop)
     found |= reversed_offset(positive, negative, start, stop)
     found["supply_mw"] = 1e3 * float(np.mean(column(positive, "psupply", "rx_pos.txt")[inside]))
     found["stack_surplus_ua"] = 1e6 * float(np.mean(column(positive, "isurplus", "rx_pos.txt")[inside]))
@@ -110,6 +178,8 @@ def rx(folder):
     rf_p = reversed_phasors(pair[0], pair[1], [f_rf], start, stop)[0]
     pin = reversed_phasors(pair[2], pair[3], [f_rf], start, stop)[0]
     found["rf_p_over_pin_db"] = db20(abs(rf_p) / abs(pin))
+    if abs(f_rf - IQ_CHANNEL) < 1e6:
+        found |= settled_balance(positive, negative, f_rf, IQ_START, end, "rx")
     print(f"channel {f_rf / 1e6:.1f} MHz")
     report(found)
 

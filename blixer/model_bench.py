@@ -261,13 +261,13 @@ def bench_deck(name, header, netlist, changes=()):
 def start_transistor_run(folder, header, netlist):
     """Start the transistor rx run, which takes longest, beside the block runs."""
     deck = folder / "rx.sp"
-    deck.write_text(bench_deck("rx", header, netlist, [("frf", F_RF)]))
+    deck.write_text(bench_deck("rx", header, netlist, [("frf", F_RF), ("iq_stop", 80e-9)]))
     log = (folder / "rx.log").open("w")
     return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
 
 
 def transistor_gain(folder, run):
-    """Gain, I/Q balance and match of the finished transistor rx run."""
+    """Gain and match of the finished transistor rx run, 80 ns a polarity."""
     code = run.wait()
     log = (folder / "rx.log").read_text()
     if code != 0 or FAILURE.search(log):

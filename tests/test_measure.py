@@ -79,12 +79,14 @@ def reversed_pair(gain_i=10.0, gain_q=20.0, quadrature=-90.0, load=50.0, stop=11
 
 
 def test_reversed_pair_gain_on_a_drifting_rippled_baseline():
-    found = measure.reversed_conversion(*reversed_pair(gain_i=10.0, gain_q=20.0), F_RF, 50e-9, 110e-9)
+    pair = reversed_pair(gain_i=10.0, gain_q=20.0)
+    found = measure.reversed_conversion(*pair, F_RF, 50e-9, 110e-9)
     assert found["gain_i_db"] == pytest.approx(20.0, abs=0.01)
     assert found["gain_q_db"] == pytest.approx(26.02, abs=0.01)
-    assert found["iq_gain_balance_db"] == pytest.approx(-6.02, abs=0.01)
-    assert found["iq_phase_deg"] == pytest.approx(-90, abs=0.1)
     assert found["s11_db"] < -60
+    balance = measure.iq_balance(*pair, F_RF, 50e-9, 110e-9)
+    assert balance["iq_gain_balance_db"] == pytest.approx(-6.02, abs=0.01)
+    assert balance["iq_phase_deg"] == pytest.approx(-90, abs=0.1)
 
 
 def test_reversed_pair_offset_without_the_tone():
@@ -117,7 +119,7 @@ def test_reversed_pair_i_and_q_swapped():
     found = measure.reversed_conversion(swap(positive), swap(negative), F_RF, 50e-9, 110e-9)
     assert found["gain_i_db"] == pytest.approx(26.02, abs=0.01)
     assert found["gain_q_db"] == pytest.approx(20.0, abs=0.01)
-    assert found["iq_phase_deg"] == pytest.approx(90, abs=0.1)
+    assert measure.iq_balance(swap(positive), swap(negative), F_RF, 50e-9, 110e-9)["iq_phase_deg"] == pytest.approx(90, abs=0.1)
 
 
 def test_reversed_pair_s11_of_a_known_load():
