@@ -11,7 +11,7 @@ rx : receive path at one channel, trim at midscale
 * -50 dBm available from the 50 ohm port: 2 mV peak EMF
 .param emf=2m
 .param sign=1
-.param iq_stop=320n
+.param iq_stop=340n
 
 * Supplies and pins
 vsup      vdd     0       {vdd}

@@ -21,7 +21,7 @@ FIT_WINDOW = 200e-9         # sine fits: 0.4 IF periods, after settling
 RX_SETTLE = 40e-9           # reversed pairs: the LO's start and the tone's own have settled by then
 RX_STOP = 80e-9             # rx: end of the gain window at every channel
 IQ_CHANNEL = 2.44e9         # rx: the channel whose run goes on for the I/Q balance
-IQ_START = 300e-9           # rx: five time constants of the stack balance's settling at its slowest corner
+IQ_START = 320e-9           # rx: five time constants of the stack balance's settling at its slowest corner
 IQ_SHIFT = 10e-9            # rx: the second window starts this much earlier
 IQ_LENGTH = 20e-9           # rx: shortest I/Q window
 STRETCH = 30e-9             # main: no tone for this long after ready, for the residual offset
@@ -111,8 +111,9 @@ def slowest_mode(time, values, start, stop, step=2e-9):
 
     The waveform is averaged over bins of one step, which keeps LO ripple
     out when the step is a whole number of LO periods, and differenced,
-    which removes its final value. A matrix pencil of
-    order two then gives a complex pair or two real modes.
+    which removes its final value. A matrix pencil then gives the modes
+    above a thousandth of the largest, three at most: the settling's complex
+    pair and one faster mode beside it.
     """
     time, values = np.asarray(time, float), np.asarray(values, float)
     edges = start + step * np.arange(int((stop - start) / step * (1 + 1e-9)) + 1)
@@ -125,8 +126,9 @@ def slowest_mode(time, values, start, stop, step=2e-9):
     change = np.diff(binned)
     rows = change.size // 3
     hankel = np.array([change[index:index + change.size - rows] for index in range(rows + 1)]).T
-    _, _, right = np.linalg.svd(hankel, full_matrices=False)
-    space = right[:2].T
+    _, weights, right = np.linalg.svd(hankel, full_matrices=False)
+    order = min(3, int(np.sum(weights > 1e-3 * weights[0])))
+    space = right[:order].T
     poles = np.linalg.eigvals(np.linalg.pinv(space[:-1]) @ space[1:])
     decaying = [pole for pole in poles if 0 < abs(pole) < 1]
     if not decaying:
@@ -136,7 +138,7 @@ def slowest_mode(time, values, start, stop, step=2e-9):
 
 def settled_balance(positive, negative, f_rf, start, stop, path=""):
     """I/Q balance and gains from [start, stop], the movement from a window IQ_SHIFT earlier, and the stack's settling."""
-    if stop < start + IQ_LENGTH:
+    if stop < (start + IQ_LENGTH) * (1 - 1e-9):
         raise WaveformError(f"{path}: the run ends at {1e9 * stop:.0f} ns, short of the I/Q window from {1e9 * start:.0f} ns")
     later = iq_balance(positive, negative, f_rf, start, stop, path)
     earlier = iq_balance(positive, negative, f_rf, start - IQ_SHIFT, stop, path)
