@@ -204,11 +204,11 @@ The next table gives the design's own figures from the same run.
      - 343.4 ns
      - 86.5 ns
      - schematic (startup)
-   * - I/Q gain and phase balance at 2.44 GHz
-     - 0.63 dB, 94.2 deg
-     - 0.46 dB, 96.3 deg
-     - 0.27 dB, 91.5 deg
-     - extracted (rx)
+   * - I/Q gain balance (I over Q) and phase at 2.44 GHz, 320 to 340 ns
+     - -0.006 dB, 90.10 deg
+     - +0.005 dB, 90.06 deg
+     - -0.007 dB, 90.00 deg
+     - extracted (rx, ``signoff sim`` runs of commit 921b99d)
    * - Residual offset after ready in the whole circuit, I / Q
      - 0.81 / 0.21 mV
      - 2.44 / 0.51 mV

@@ -1491,3 +1491,211 @@ noise figure stays out of reach; the noise bench's 15.3 dB is the best
 figure of a design that meets every other row. What would reach it is a
 change of plan rather than of sizes: RF nodes of far less capacitance,
 which needs another way to give the upper quad its headroom at ss_cold.
+
+16 I/Q balance window
+=====================
+
+rx took the I/Q phase from the reversed pair's 40 to 80 ns window, and a
+refit of the same files moved it by 2.5 to 5.3 degrees for each 10 ns of
+window start (design review, DR-17). A development deck runs rx's circuit
+at 2.440 GHz for 400 ns a polarity, one reversed pair, and saves the nodes
+of the candidate slow modes (``benches/dev/iq_window_tb.sp``, run by
+``signoff sim benches/dev/dev.toml iq_window --corner CORNER``, 590 to
+750 s of wall time a corner on one thread). Its script
+``benches/dev/iq_window.py`` refits the pair over 40 ns windows, as long as
+rx's, from every 10 ns of start, and fits the slow modes. The runs used the
+deck as committed in f10220b, on the circuit of commit 83d60ec, which that
+commit does not change, and the figures come from the script as committed
+in 921b99d. The table gives the phase of Q against I and the gain
+balance of I over Q.
+
+======  ========  =======  ========  =======  ========  =======
+Start   tt phase  tt bal.  ss phase  ss bal.  ff phase  ff bal.
+(ns)    (deg)     (dB)     (deg)     (dB)     (deg)     (dB)
+======  ========  =======  ========  =======  ========  =======
+10      116.19    +7.759   128.76    +9.086   101.92    +6.356
+20      113.11    +1.401   119.31    +2.091   103.19    +1.135
+30      101.59    -0.409   105.31    -0.064   95.63     -0.148
+40      94.20     -0.634   96.29     -0.461   91.47     -0.275
+50      90.82     -0.450   91.83     -0.341   89.96     -0.165
+60      89.67     -0.248   90.00     -0.148   89.67     -0.070
+70      89.47     -0.117   89.47     -0.002   89.79     -0.020
+80      89.53     -0.043   89.52     +0.087   89.94     -0.008
+90      89.66     -0.004   89.76     +0.126   90.05     -0.011
+100     89.80     +0.006   90.04     +0.133   90.09     -0.016
+110     89.93     -0.003   90.28     +0.119   90.11     -0.016
+120     89.97     -0.011   90.44     +0.095   90.07     -0.009
+130     89.99     -0.011   90.49     +0.070   90.04     -0.003
+140     90.00     -0.010   90.47     +0.049   90.00     -0.001
+150     90.02     -0.010   90.43     +0.029   89.96     -0.004
+160     90.02     -0.010   90.36     +0.008   89.94     -0.003
+170     90.02     -0.008   90.27     -0.007   89.94     +0.001
+180     90.01     -0.010   90.19     -0.012   89.96     +0.003
+190     89.99     -0.012   90.12     -0.013   89.97     -0.003
+200     89.98     -0.012   90.08     -0.011   89.99     -0.005
+210     90.04     -0.003   90.05     -0.006   90.03     -0.002
+220     90.12     -0.001   90.04     -0.002   90.05     +0.001
+230     90.11     -0.006   90.02     -0.003   90.01     -0.003
+240     90.03     -0.009   89.99     -0.006   89.96     -0.005
+250     89.99     -0.004   89.99     -0.009   89.98     -0.004
+260     90.03     -0.003   90.03     -0.009   90.02     -0.003
+270     90.03     -0.005   90.07     -0.003   90.03     -0.006
+280     90.02     -0.004   90.11     +0.007   90.03     -0.009
+290     90.05     -0.006   90.12     +0.011   90.04     -0.010
+300     90.09     -0.007   90.10     +0.008   90.04     -0.010
+310     90.10     -0.005   90.06     +0.006   90.04     -0.007
+320     90.08     +0.000   90.04     +0.007   90.04     -0.001
+330     90.04     +0.003   90.03     +0.007   90.07     -0.001
+340     90.02     +0.003   90.03     +0.007   90.06     -0.004
+350     90.02     -0.001   90.03     +0.007   90.07     -0.004
+360     90.03     -0.007   90.04     +0.011   90.10     -0.001
+======  ========  =======  ========  =======  ========  =======
+
+The phase settles to 90.0 to 90.1 degrees and the balance to within
+0.01 dB at every corner, after a swing of 4 to 6 degrees at 40 ns. From
+about 200 ns on, the 40 ns windows scatter by 0.1 degree about the
+settled phase, with no further trend.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The I/Q phase from 40 to 80 ns reads 94.2, 96.3 and 91.5 degrees at
+       tt, ss_cold and ff_hot, and the balance -0.63, -0.46 and -0.28 dB,
+       where the settled figures are 90.0 to 90.1 degrees and under
+       0.01 dB.
+     - The bench starts from a DC operating point with all four LO phases
+       high, so once the LO runs the mixer nets' mean is off its running
+       value (by 10, -1.5 and 14 mV at tt, ss_cold and ff_hot, 10 ns
+       after the start), and the stack balance settles again. Its closed-loop pair is the slowest mode: 48.9 ns at tt
+       (ringing at 3.9 MHz), 62.5 ns at ss_cold (1.3 to 2.2 MHz) and
+       39.2 ns at ff_hot (4.9 MHz), from a matrix pencil of its
+       integrator node over 20 to 330 ns. While it settles, vb_p moves by
+       1 to 3 mV, which changes the conversion gain and phase. That change
+       multiplies the tone, so it reverses with the tone's sign and does
+       not cancel in the pair. From 80 to 250 ns the integrator's settling
+       times the tone explains 76 and 79% of the I and Q tail at tt, 84
+       and 24% at ss_cold (vb_p's, 95 and 53%) and 72 and 17% at ff_hot.
+       The DAC tail nodes explain under 1%, and the loop's own part that
+       reverses with the tone is 6 uV at most, so the tone does not drive
+       the loop. The rest of the tail, the tone's own start through the
+       IF stages, decays with 9 to 13 ns (fits from 20 to 120 ns).
+     - rx's run at the middle channel goes on to 340 ns, and its post
+       fits the I/Q phase and gain balance over 320 to 340 ns, 5.1 time
+       constants at ss_cold. It prints the movement from a window that
+       starts 10 ns earlier (``iq_phase_shift_deg``,
+       ``iq_balance_shift_db``), the gains of the same window and the
+       stack balance's time constant from its integrator in the same run
+       (``stack_tau_ns``, ``iq_start_taus``). The other channels still
+       run 80 ns, and every channel's gain, match and power figures keep
+       the 40 to 80 ns window.
+   * - The gain rows read the same unsettled window. At 2.440 GHz the 40
+       to 80 ns window gives Q 0.52, 0.35 and 0.28 dB above its settled
+       value at tt, ss_cold and ff_hot, I 0.10 and 0.12 dB below at tt
+       and ss_cold and 0.02 dB above at ff_hot, and S11 0.02 to 0.11 dB
+       low (table below).
+     - The same settling of the stack balance.
+     - Open. The lower of I and Q in the gain window lies under both
+       settled gains at tt and ss_cold and 0.02 dB above them at ff_hot,
+       so the rows' worst case at this channel is within 0.02 dB or on
+       the safe side. The channels at 2.400 and
+       2.4835 GHz were not run long. A start closer to the running
+       operating point would settle every channel within the gain window
+       at no cost in run time, but it changes the bench surroundings that
+       main and noise share, and was not tried.
+
+The model's gain against the transistors (section 13) was compared with
+the gain window's 25.10 and 25.73 dB at tt. The settled gains of the same
+circuit are 25.20 and 25.21 dB, so the model's 24.69 and 24.62 dB are 0.51
+and 0.59 dB under, and the 0.63 dB of Q above I that section 13 puts down
+to the mixer's coupling of the branches is the window's. Section 13's
+check, a window start moved from 30 to 60 ns, stayed inside the settling.
+The model bench's own transistor run still stops at 80 ns and reads the
+gain window.
+
+The next table compares the gain window with the settled window of the
+development runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Gain I, 40-80 ns
+     - Gain I, 320-340 ns
+     - Gain Q, 40-80 ns
+     - Gain Q, 320-340 ns
+     - S11, 40-80 ns
+     - S11, 320-340 ns
+   * - tt
+     - 25.10 dB
+     - 25.20 dB
+     - 25.73 dB
+     - 25.21 dB
+     - -13.80 dB
+     - -13.69 dB
+   * - ss_cold
+     - 20.76 dB
+     - 20.87 dB
+     - 21.22 dB
+     - 20.87 dB
+     - -17.25 dB
+     - -17.23 dB
+   * - ff_hot
+     - 25.61 dB
+     - 25.60 dB
+     - 25.89 dB
+     - 25.61 dB
+     - -11.27 dB
+     - -11.24 dB
+
+The rx bench with the longer middle channel (``signoff sim
+signoff/blixer.toml rx --corner CORNER --at frf=2.44e9``, commit 921b99d)
+printed the figures in the next table. Each run took about 510 to 545 s
+of CPU, where an 80 ns channel took 120 s at the same time, and its gain,
+S11 and supply figures are those of the gain window, as before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - I/Q phase, 320 to 340 ns (``iq_phase_deg``)
+     - 90.10 deg
+     - 90.06 deg
+     - 90.00 deg
+   * - Gain balance, I over Q (``iq_gain_balance_db``)
+     - -0.006 dB
+     - +0.005 dB
+     - -0.007 dB
+   * - Phase movement, window from 310 ns (``iq_phase_shift_deg``)
+     - 0.005 deg
+     - 0.017 deg
+     - 0.036 deg
+   * - Balance movement (``iq_balance_shift_db``)
+     - 0.004 dB
+     - 0.002 dB
+     - 0.003 dB
+   * - Gain I and Q, 320 to 340 ns
+     - 25.20 / 25.21 dB
+     - 20.87 / 20.87 dB
+     - 25.60 / 25.60 dB
+   * - Stack balance time constant (``stack_tau_ns``)
+     - 48.9 ns
+     - 62.3 ns
+     - 39.2 ns
+   * - Window start in time constants (``iq_start_taus``)
+     - 6.5
+     - 5.1
+     - 8.2
+
+The movement is a check on the window and not a proof on its own: a ring
+can pass through a turning point, and the 40 ns windows from 70 and 80 ns
+at tt moved by 0.06 degree while both were 0.5 degree off. The window's
+start in time constants is therefore printed beside it.
