@@ -56,7 +56,9 @@ xdut rf_in lo0 lo90 lo180 lo270 clk_cal enable rf_mute half_step cmp_clk_en
 * Their difference holds the tone's odd-order response alone: the settling
 * from the operating point, the IF offset and the LO ripple are the same in
 * both runs and cancel, so a short window fits the IF tone without a drift
-* term.
+* term. The stack balance's settling also moves the tone's gain and phase,
+* which reverses with the tone and stays in the difference, so the I/Q
+* balance waits for it.
 .control
 set wr_singlescale
 set wr_vecnames
