@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
-from .measure import reversed_conversion
+from .measure import IQ_LENGTH, IQ_START, reversed_conversion
 from .waveform import WaveformError, column, read_table, reversed_phasors
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,7 +27,6 @@ LOAD = 100.0                      # core_running: ohms between each mixer node a
 STEP = 10e-3                      # core_running: differential step across the I pair
 MISMATCH_SAMPLES = 8              # LO-buffer runs, each its own draw
 STROBE_DELAY = 93.75e-9           # from a held trial code to its strobe in the calibration logic
-RX_WINDOW_START = 40e-9
 COMPARATOR_FILTER = 0.1e-12       # the comparator's last filter section (spice/comparator.sp), whose kT/C it decides on
 
 
@@ -261,20 +260,28 @@ def bench_deck(name, header, netlist, changes=()):
 def start_transistor_run(folder, header, netlist):
     """Start the transistor rx run, which takes longest, beside the block runs."""
     deck = folder / "rx.sp"
-    deck.write_text(bench_deck("rx", header, netlist, [("frf", F_RF), ("iq_stop", 80e-9)]))
+    deck.write_text(bench_deck("rx", header, netlist, [("frf", F_RF)]))
     log = (folder / "rx.log").open("w")
     return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
 
 
 def transistor_gain(folder, run):
-    """Gain and match of the finished transistor rx run, 80 ns a polarity."""
+    """Gain and match of the finished transistor rx run, from the window that rx takes its I/Q balance from.
+
+    The stack balance settles again once the LO starts, with a time
+    constant of 39 to 62 ns, and the gain that it carries moves with it;
+    the model gives the settled gain, so the transistors' is read after
+    five of those time constants, as rx reads its I/Q balance.
+    """
     code = run.wait()
     log = (folder / "rx.log").read_text()
     if code != 0 or FAILURE.search(log):
         raise WaveformError(f"ngspice failed on the transistor rx run; see {folder / 'rx.log'}")
     positive, negative = (read_table(folder / f"rx_{name}.txt") for name in ("pos", "neg"))
     stop = min(column(positive, "time")[-1], column(negative, "time")[-1])
-    return reversed_conversion(positive, negative, F_RF, RX_WINDOW_START, stop, "rx")
+    if stop < IQ_START + IQ_LENGTH:
+        raise WaveformError(f"the transistor rx run ends at {1e9 * stop:.0f} ns, before its settled window")
+    return reversed_conversion(positive, negative, F_RF, IQ_START, stop, "rx")
 
 
 # ----------------------------------------------------------------------------

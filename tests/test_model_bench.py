@@ -104,3 +104,39 @@ def test_if_parameters():
     found["ac"] = rows[:5]
     with pytest.raises(WaveformError):
         model_bench.if_parameters(found)
+
+
+class _Finished:
+    """A finished run, as subprocess.Popen gives it."""
+
+    def wait(self):
+        return 0
+
+
+def _write_rx(folder, stop, gain_i_db, gain_q_db, early_db=0.0):
+    """A reversed rx pair at 2.440 GHz whose IF gains are off by early_db before 100 ns."""
+    time = np.arange(0, stop, 5e-12)
+    f_lo = model_bench.F_RF - 2e6
+    for name, sign in (("pos", 1), ("neg", -1)):
+        pin = sign * 1e-3 * np.cos(2 * np.pi * model_bench.F_RF * time)
+        scale = np.where(time < 100e-9, 10 ** (early_db / 20), 1.0)
+        ifi = sign * 1e-3 * 10 ** (gain_i_db / 20) * scale * np.cos(2 * np.pi * 2e6 * time) + 3e-3
+        ifq = sign * 1e-3 * 10 ** (gain_q_db / 20) * scale * np.sin(2 * np.pi * 2e6 * time) - 2e-3
+        iport = pin / 50.0
+        rows = np.column_stack([time, pin, iport, ifi, ifq])
+        header = "time pin iport ifi ifq"
+        np.savetxt(folder / f"rx_{name}.txt", rows, header=header, comments="")
+    (folder / "rx.log").write_text("done\n")
+
+
+def test_transistor_gain_reads_the_settled_window(tmp_path):
+    _write_rx(tmp_path, 345e-9, 25.2, 24.9, early_db=0.5)
+    found = model_bench.transistor_gain(tmp_path, _Finished())
+    assert found["gain_i_db"] == pytest.approx(25.2, abs=0.02)
+    assert found["gain_q_db"] == pytest.approx(24.9, abs=0.02)
+
+
+def test_transistor_gain_of_a_short_run_fails(tmp_path):
+    _write_rx(tmp_path, 80e-9, 25.2, 24.9)
+    with pytest.raises(WaveformError):
+        model_bench.transistor_gain(tmp_path, _Finished())
