@@ -279,7 +279,7 @@ def transistor_gain(folder, run):
         raise WaveformError(f"ngspice failed on the transistor rx run; see {folder / 'rx.log'}")
     positive, negative = (read_table(folder / f"rx_{name}.txt") for name in ("pos", "neg"))
     stop = min(column(positive, "time")[-1], column(negative, "time")[-1])
-    if stop < IQ_START + IQ_LENGTH:
+    if stop < (IQ_START + IQ_LENGTH) * (1 - 1e-9):
         raise WaveformError(f"the transistor rx run ends at {1e9 * stop:.0f} ns, before its settled window")
     return reversed_conversion(positive, negative, F_RF, IQ_START, stop, "rx")
 

@@ -594,11 +594,13 @@ covers it.
        leaves 0.23 step. The comparator's two RC sections add their own
        delay, and 2 ns each would take it to 0.28 step.
      - medium
-     - Open: the logic bench's model settles the IF pins alone. Reading
-       bit 0 one period later would put ready at 1000 ns at the worst
-       clock phase, so it needs a faster synchroniser too.
-     - logic bench (each decision within a quarter step, at the IF pins);
-       pending ``bit0-settling``.
+     - Found on transistors (DR-16, section 8): main's bit-0 strobe read
+       0.33 and 0.36 step below its code's settled value at tt and
+       ff_hot. Bit 0's trial is now held one period longer too, paid for
+       by one period less from the mute's release to ready, so ready
+       stays at the 15th falling edge; the same strobes then read within
+       0.06 step (main runs of commit cd59448 at tt and ff_hot).
+     - logic bench; main beside the settled bench (``strobe_settling_steps``).
    * - LR-2
      - A slow mode near 90 ns (DR-16) would leave 2.8 steps of bit 3's
        trial at its strobe and 0.71 step of bit 0's.
@@ -611,11 +613,12 @@ covers it.
      - Two periods from the mute's release to ready leave 2.5% at ready if
        the release kicks the stack by 20% at ss_cold.
      - medium
-     - Holds in the runs: every bias current is within 0.063, 0.093 and
-       0.016% of final at ready at tt, ss_cold and ff_hot (main,
-       clean-clone run of commit 653657c). The final values come from a
-       155 ns tail, short of five time constants (pending
-       ``bias-final-tail``).
+     - Holds in the runs: with two periods every bias current was within
+       0.063, 0.093 and 0.016% of final at ready at tt, ss_cold and ff_hot
+       (main, clean-clone run of commit 653657c); with the one period of
+       DR-16's fix, within 0.21, 0.33 and 0.32% (main runs of commit cd59448).
+       The final values come from a 155 ns tail, short of five time
+       constants (pending ``bias-final-tail``).
      - main (``bias_at_ready``) at every corner.
    * - LR-4
      - main's enable rises 7.3 ns before a falling edge, near the best
@@ -633,3 +636,57 @@ covers it.
        the comparator clock enable is low while enable is low, and ready
        comes from its own flop.
      - reset test (every output known after enable low); logic bench.
+
+8 Findings of the sign-off run's waveforms
+==========================================
+
+DR-16 to DR-18 were found by reading the waveforms of the clean-clone run
+of commit 8cd0a4b. The table gives each with the runs that answer it.
+``make settled`` holds each of main's read trial codes on the whole
+receiver for five clock periods (the settled development bench), and main
+prints each read strobe beside its code's settled value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Test or run
+   * - DR-16
+     - main at tt read the I comparator input at the search strobes as
+       +9.16, -0.73, -0.70, +3.91 and +4.04 mV, where the IF took about
+       90 ns to follow a trim change; the third decision kept a bit that
+       should have been cleared.
+     - high
+     - The held trials of DR-23 answered most of it. Against the settled
+       bench (runs of commit 94893b5's circuit), main's strobes of bits 4
+       to 1 read within 0.12 step of their codes' settled values at tt
+       and ff_hot; bit 0's, read half a period after its trial, 0.33 and
+       0.36 step low. Bit 0's trial is now held too (LR-1), and every
+       strobe reads within 0.12 step at tt and ff_hot. At ss_cold the
+       first strobe reads 1.07 step above the settled value and the next
+       three 0.65, 0.49 and 0.40 step: the IF's response to the offset
+       still moves by about 0.3 step a period until about 500 ns after
+       enable, with the stack's settling (pending ``stack-settling``).
+     - main at every corner (``strobe_settling_steps``), from the kept
+       settled values; settled bench (``make settled``); pending
+       ``slow-if-mode``.
+   * - DR-17
+     - rx's I/Q phase moved 2.5 to 5.3 degrees for each 10 ns of window
+       start.
+     - medium
+     - The stack balance settles again once the LO starts running, with
+       a time constant of 49, 62 and 39 ns at tt, ss_cold and ff_hot. rx's
+       middle channel now runs to 340 ns and takes the I/Q balance from
+       320 ns: 90.10, 90.06 and 90.00 degrees, moving 0.005, 0.017 and
+       0.036 degree for a window 10 ns earlier (Design failures, section
+       16). The same settling put model_gain's transistor figure 0.5 dB
+       high on Q; the model bench now reads the transistors from the same
+       settled window. The gain rows still read 40 to 80 ns (pending
+       ``rx-gain-window``).
+     - rx (``iq_phase_deg``, ``iq_phase_shift_deg``) at every corner;
+       model (``gain_error_db``).
+

@@ -1699,3 +1699,57 @@ The movement is a check on the window and not a proof on its own: a ring
 can pass through a turning point, and the 40 ns windows from 70 and 80 ns
 at tt moved by 0.06 degree while both were 0.5 degree off. The window's
 start in time constants is therefore printed beside it.
+
+17 Settling of the search
+=========================
+
+The settled development bench (``make settled``) holds each of main's
+read trial codes on the whole receiver for five clock periods, as main
+holds them during the search (mute on, half step on, comparator clocked,
+main's stand-in offsets), and reads the comparator input at each
+segment's last strobe. Its runs used main's runs at tt, ss_cold and ff_hot
+of commit 94893b5 and that commit's circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first settled runs stopped on their own check: the IF pins'
+       10 ns mean before the last strobe of a segment differed from the
+       one a period earlier by 0.52 mV at tt and 0.79 mV at ff_hot.
+     - Each strobe's kickback reaches the IF pins, and its size follows
+       the decision, which flips from strobe to strobe when the input
+       is near zero; a 10 ns window holds part of that ripple.
+     - The bench reads the IF pins' mean over whole clock periods, each
+       holding one strobe and its recovery; between the last two periods
+       of a segment they then move by 0.06 step at tt and 0.09 step at
+       ff_hot.
+   * - main's bit-0 strobe read 0.33 step (tt) and 0.36 step (ff_hot)
+       below its code's settled value, where the strobes of bits 4 to 1
+       read within 0.12 step.
+     - Bit 0's trial was read half a period after it was applied; the
+       comparator input follows the IF pins through its two RC sections
+       and still carries the last strobe's kickback (design review,
+       LR-1).
+     - Bit 0's trial is held one period longer, like those of bits 3 to
+       1, and ready comes one period after the mute's release instead of
+       two, so ready stays at the 15th falling edge (882.3 ns in main).
+       main of commit cd59448: every read strobe within 0.12 step of its
+       settled value at tt and ff_hot, bit 0's within 0.06 step; bias
+       currents within 0.21, 0.33 and 0.32% of final at ready; residuals
+       +0.82 / +0.21, +2.42 / +0.54 and -0.65 / -0.13 mV (I / Q) at tt,
+       ss_cold and ff_hot.
+   * - At ss_cold the first read strobe (375 ns) reads 1.07 step above
+       its code's settled value, and the next three 0.65, 0.49 and
+       0.40 step above theirs.
+     - The IF's response to the offset is still moving when the search
+       starts: in the settled run the IF pins' period means fall from
+       13.5 to 8.2 mV between 280 and 500 ns after enable, about 0.3 step
+       a period, with the stack still settling (P_CS reaches 2% of its
+       final current 467 ns after enable at ss_cold).
+     - Open (pending ``stack-settling`` and ``slow-if-mode``): the
+       decisions stay right here because the stand-in offset is large,
+       but an offset near a decision threshold would be misread.

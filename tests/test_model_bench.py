@@ -115,7 +115,7 @@ class _Finished:
 
 def _write_rx(folder, stop, gain_i_db, gain_q_db, early_db=0.0):
     """A reversed rx pair at 2.440 GHz whose IF gains are off by early_db before 100 ns."""
-    time = np.arange(0, stop, 5e-12)
+    time = np.linspace(0, stop, int(round(stop / 5e-12)) + 1)
     f_lo = model_bench.F_RF - 2e6
     for name, sign in (("pos", 1), ("neg", -1)):
         pin = sign * 1e-3 * np.cos(2 * np.pi * model_bench.F_RF * time)
@@ -130,7 +130,7 @@ def _write_rx(folder, stop, gain_i_db, gain_q_db, early_db=0.0):
 
 
 def test_transistor_gain_reads_the_settled_window(tmp_path):
-    _write_rx(tmp_path, 345e-9, 25.2, 24.9, early_db=0.5)
+    _write_rx(tmp_path, 340e-9, 25.2, 24.9, early_db=0.5)
     found = model_bench.transistor_gain(tmp_path, _Finished())
     assert found["gain_i_db"] == pytest.approx(25.2, abs=0.02)
     assert found["gain_q_db"] == pytest.approx(24.9, abs=0.02)
