@@ -1368,10 +1368,17 @@ it) at tt.
        node was tried and gave nothing: in a 40 ns run the inductors' 100
        ns time constant had not settled.
 
-The miss stays on the pending list with the third attempt's figure. The
-I branch agrees within 0.41 dB, and rx's I/Q gains moved by under 0.1 dB
-when its fit window started from 30 to 60 ns (refit of the same run), so
-the imbalance is not rx's window.
+The third attempt's figure stood as a miss, and the imbalance was put down
+to the branches' coupling because rx's I/Q gains moved by under 0.1 dB
+when its fit window started from 30 to 60 ns. That test was too short:
+the whole window lay inside the stack balance's settling after the LO
+starts (time constants of 39 to 62 ns, Design failures, section 16). From
+rx's settled window, 320 to 340 ns, the transistors give 25.20 dB (I) and
+25.21 dB (Q) at tt, and the third attempt's model is 0.52 and 0.59 dB
+under them, within the 1 dB of model_gain (model bench at tt on commit
+3a49d28, whose transistor rx run reads that window; figures recomputed
+from that run's files after a rounding fix of its length check). The Q
+imbalance of the runs above was the window's, not the mixer's.
 
 The model bench's LO-running core runs also showed the mixer nodes' source
 resistance to be 107.5 ohm a node where the noise and offset benches stood
