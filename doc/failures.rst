@@ -1760,3 +1760,43 @@ of commit 94893b5 and that commit's circuit.
      - Open (pending ``stack-settling`` and ``slow-if-mode``): the
        decisions stay right here because the stand-in offset is large,
        but an offset near a decision threshold would be misread.
+
+18 Planted fault: C_F at a quarter
+==================================
+
+The specification's fault with the IF stages' C_F at a quarter of its
+value is meant to fail the phase margin row. It is planted as a patch on a
+copy (``tests/faults/if_cap_quarter.patch``) and is not caught; the design
+is not changed to catch it. The table gives each attempt at a bench that
+would see it, all cmfb runs on patched copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Cause
+   * - 1. cmfb as built, its differential stand-in for the running mixer
+       1.64 kohm a stage (commit 0bb332d).
+     - Worst margin 64.9, 66.7 and 61.0 deg at tt, ss_cold and ff_hot,
+       against 66.6, 65.6 and 65.4 deg with C_F as drawn.
+     - Each loop crosses below the feedback zero that C_F sets with R_F
+       (66 MHz); only the differential loops see C_F at all.
+   * - 2. The stand-in set to the resistance that the model bench measures
+       with the LO running, 215 ohm between the nodes (tt, development
+       copy of commit 7f51e33).
+     - 67.6 deg with the fault, 66.6 deg without; the differential loop
+       crosses at 7.8 MHz with 104.7 deg.
+     - The lower source resistance lowers the differential loop's gain
+       and crossover, further below C_F's zero, where C_F's 10 kohm lies
+       far above R_F's 1.2 kohm.
+   * - 3. The same stand-in at ss_cold and ff_hot (development copy of
+       commit 83d60ec).
+     - Worst 66.7 deg with the fault, 65.4 deg without; the worst loop is
+       an output common-mode loop, which C_F does not reach.
+     - As attempt 2.
+
+The fault stays listed as not caught on the pending list (design review,
+DR-22): in this design C_F sets the IF bandwidth, not a loop's stability,
+and no row of the specification bounds the IF bandwidth.
