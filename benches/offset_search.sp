@@ -91,6 +91,7 @@ let common = 0
 op
 let const.common = v(xdut.vcm)
 alter vcommon dc = $&common
+echo "RESULT vcm $&common"
 
 * Uncalibrated offset and step, half-step cell off
 alter vhalf dc = 0

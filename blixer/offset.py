@@ -64,7 +64,8 @@ def figures(found):
         }
     worst_residual = max(branch.values(), key=lambda side: abs(side["residual_mv"]))
     worst_uncal = max(branch.values(), key=lambda side: abs(side["uncal_mv"]))
-    out = {"residual_mv": abs(worst_residual["residual_mv"]), "uncal_mv": abs(worst_uncal["uncal_mv"])}
+    out = {"residual_mv": abs(worst_residual["residual_mv"]), "uncal_mv": abs(worst_uncal["uncal_mv"]),
+           "vcm_v": one(found, "vcm")}
     for side, values in branch.items():
         out |= {f"residual_{side}_mv": values["residual_mv"], f"uncal_{side}_mv": values["uncal_mv"],
                 f"step_{side}_mv": values["step_mv"], f"uncal_{side}_steps": values["uncal_mv"] / values["step_mv"],
@@ -91,6 +92,9 @@ def main():
         found = figures(results(done.stdout))
     except WaveformError as error:
         print(f"offset search gave no figures: {error}", file=sys.stderr)
+        for line in done.stdout.splitlines():
+            if line.startswith("RESULT vcm "):
+                print(f"the sample's vcm was {line.split()[2]} V", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

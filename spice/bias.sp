@@ -116,18 +116,16 @@ XMWB   vss    ws     vb_p vb_p sg13_lv_pmos w=8u    l=0.13u ng=2  as=0 ad=0   $ 
 XMWD   ws     en_i   vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  as=0 ad=0   $ boost off while disabled
 
 * mixer common mode
-* A half finger of N_CG on its share of the pad resistance, under a lower
-* switch replica, with a follower holding the finger's drain near its
-* overdrive above the pad drop, so vcm = V_pad + V_DS(N_CG) + V_switch
-* tracks N_CG's saturation edge. The follower's gate is a diode at four
-* times the finger's current density (twice the overdrive, square law).
-XMVB   nd     vb_cg  rsv  vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0 ad=0   $ N_CG half finger, about 40 uA
+* vcm is the drain of a half finger of N_CG on its share of the pad
+* resistance, held by a source follower whose gate is a diode. It tracks
+* N_CG's overdrive and the pad drop over process, temperature and the
+* passives, and sits up to 50 mV under N_CG's saturation edge, because
+* at 1.08 V the upper quad's gate drive, not N_CG, limits the gain.
+XMVB   vcm    vb_cg  rsv  vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0 ad=0   $ N_CG half finger, about 35 uA
 XRVB   rsv    vss    vss       rppd         w=2u    l=4.16u b=0               $ 624 ohm, 48 x 13 ohm
-XMVT   vdd    gt     nd   vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0 ad=0   $ follower, holds nd
-XMVS   vcm    en_i   nd   vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1  as=0 ad=0   $ lower switch replica
-XMV1   vcm    pg     vdd  vdd  sg13_lv_pmos w=8u    l=1u    ng=2  as=0 ad=0   $ 20 uA through the switch replica
+XMVT   vdd    gt     vcm  vss  sg13_lv_nmos w=8u    l=0.52u ng=2  as=0 ad=0   $ follower, 4 um2 for a 6 mV sigma of vcm
 XMVF   gt     pg     vdd  vdd  sg13_lv_pmos w=16u   l=1u    ng=4  as=0 ad=0   $ 40 uA
-XMVD   gt     gt     rsd  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0 ad=0   $ 80 uA/um, four times XMVB
+XMVD   gt     gt     rsd  vss  sg13_lv_nmos w=1u    l=0.52u ng=1  as=0 ad=0   $ nine times XMVT's density sets the level
 XRVD   rsd    vss    vss       rppd         w=2u    l=4.16u b=0               $ same pad share
 XMD6   gt     enb    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0 ad=0   $ follower off
 XMD7   vcm    enb    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0 ad=0

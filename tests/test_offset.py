@@ -18,6 +18,13 @@ def test_figures_of_a_search():
     assert found["code_i"] == 7 and found["code_q"] == 21
     assert found["uncal_i_steps"] == pytest.approx(8.2)
     assert found["codes_at_rail"] == 0
+    assert found["vcm_v"] == pytest.approx(0.3412)
+
+
+def test_missing_vcm_fails():
+    text = (CASES / "search_log.txt").read_text().replace("RESULT vcm 0.3412\n", "")
+    with pytest.raises(WaveformError):
+        offset.figures(offset.results(text))
 
 
 @pytest.mark.parametrize("residual_i, residual_q, worst", [(0.0031, -0.0012, 3.1), (0.0012, -0.0031, 3.1)])
