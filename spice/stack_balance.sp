@@ -2,7 +2,8 @@
 * stack_balance.sp : mixer-node common mode held through P_CS
 * ==============================================================
 * Senses the mean of the four mixer nets against vcm and sinks current
-* from vb_p beside the P_CS replica's own feed: a higher mean lowers the
+* from vb_p beside the P_CS replica's own feed, which is set short so that
+* the sink idles inside its range: a higher mean lowers the
 * sink, raises vb_p and takes current out of P_CS. Each net drives one
 * gate of four equal input devices, so the loop adds no sink or resistor
 * noise at a mixer node; its own noise reaches the nodes only through
@@ -44,7 +45,7 @@ XML2   x      d      vss  vss  sg13_lv_nmos w=4u    l=2u    ng=1  as=0 ad=0
 XCX    x      vss    cap_cmim  w=45u   l=45u                                  $ 3 pF, dominant pole near 150 kHz
 
 * output sink
-XMO    vb_p   x      so   vss  sg13_lv_nmos w=4u    l=1u    ng=1  as=0 ad=0   $ 10 to 15 uA, 0 to 40 uA range
+XMO    vb_p   x      so   vss  sg13_lv_nmos w=4u    l=1u    ng=1  as=0 ad=0   $ idles at 2 to 18 uA, tops out near 23 uA where x meets t
 XRO    so     vss    vss       rppd         w=1u    l=45u   b=0               $ 12 kohm, g_m a sixth of the replica's
 
 * disable switches

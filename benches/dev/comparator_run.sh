@@ -5,7 +5,9 @@
 # usage: comparator_run.sh BENCH CORNER OUTDIR [FILE NAME]
 #   BENCH  comparator_tb (offset, 20 samples), comparator_dyn_tb or
 #          comparator_load_tb
-#   CORNER tt, ss_cold or ff_hot, as in the sign-off configuration
+#   CORNER tt, ss_cold or ff_hot, as in the sign-off configuration, or
+#          the crossing ss_cold_bcs (ss, 1.08 V, -40 C, passives bcs)
+#   VCMIN  (environment) overrides the IF pins' common mode
 #   FILE NAME  the comparator that comparator_load_tb puts on the pins
 #          (default spice/comparator.sp, subcircuit comparator)
 # The bench's corner.inc (models, temperature, supply) is written into
@@ -24,8 +26,10 @@ case $corner in
   tt)      set -- tt 27  1.2  typ 0.415 ;;
   ss_cold) set -- ss -40 1.08 wcs 0.537 ;;
   ff_hot)  set -- ff 85  1.32 bcs 0.46 ;;
+  ss_cold_bcs) set -- ss -40 1.08 bcs 0.30 ;;
   *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
+[ -n "${VCMIN:-}" ] && set -- $1 $2 $3 $4 $VCMIN
 mkdir -p "$out"
 cat > "$out/corner.inc" <<INC
 * corner $corner

@@ -38,7 +38,7 @@ xdut rf_in lo0 lo90 lo180 lo270 clk_cal enable rf_mute half_step cmp_clk_en
 + cmp_i cmp_q if_ip if_in if_qp if_qn vdd 0 blixer_analog
 
 .control
-save v(vdd) i(vsup) v(xdut.vcm) v(xdut.vb_p) v(xdut.vb_cg) v(xdut.xbias.nd) v(xdut.xbias.gt)
+save v(vdd) i(vsup) v(xdut.vcm) v(xdut.vb_p) v(xdut.vb_cg) v(xdut.xbias.gt)
 save v(xdut.mix_ip) v(xdut.mix_in) v(xdut.mix_qp) v(xdut.mix_qn) v(if_ip) v(if_in) v(if_qp) v(if_qn)
 save v(xdut.xcore.rf_p) v(xdut.xcore.rf_n) v(rf_in) v(xdut.xbal.x)
 save @n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[ids] @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[ids]
@@ -46,7 +46,7 @@ save @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[vdss] @n.xdut.xcore.xlna_xmcs.nsg13_l
 save @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[vth] @n.xdut.xcore.xmix_xs5.nsg13_lv_nmos[vth]
 save @n.xdut.xcore.xmix_xs5.nsg13_lv_nmos[vgt]
 save @n.xdut.xbal.xmo.nsg13_lv_nmos[ids] @n.xdut.xbias.xmf2.nsg13_lv_nmos[ids] @n.xdut.xbias.xmr2.nsg13_lv_pmos[ids]
-save @n.xdut.xbias.xmvb.nsg13_lv_nmos[ids] @n.xdut.xbias.xmvb.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmvs.nsg13_lv_nmos[vds]
+save @n.xdut.xbias.xmvb.nsg13_lv_nmos[ids] @n.xdut.xbias.xmvb.nsg13_lv_nmos[vdss]
 save @n.xdut.xbias.xmr1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmp1.nsg13_lv_pmos[ids]
 tran 7p 60n
 let mixcm = (v(xdut.mix_ip)+v(xdut.mix_in)+v(xdut.mix_qp)+v(xdut.mix_qn))/4
@@ -59,7 +59,6 @@ let iunit = abs(@n.xdut.xbias.xmp1.nsg13_lv_pmos[ids])
 let irep = @n.xdut.xbias.xmr1.nsg13_lv_nmos[ids]
 let ivb = @n.xdut.xbias.xmvb.nsg13_lv_nmos[ids]
 let vdsatvb = @n.xdut.xbias.xmvb.nsg13_lv_nmos[vdss]
-let vdsvs = @n.xdut.xbias.xmvs.nsg13_lv_nmos[vds]
 let ncgsat = @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[vdss]
 let pcssat = @n.xdut.xcore.xlna_xmcs.nsg13_lv_pmos[vdss]
 let vthcg = @n.xdut.xcore.xlna_xmcg.nsg13_lv_nmos[vth]
@@ -73,7 +72,6 @@ meas tran hr_rfn avg v(xdut.xcore.rf_n) from=30n to=60n
 meas tran hr_rfin avg v(rf_in) from=30n to=60n
 meas tran hr_vbp avg v(xdut.vb_p) from=30n to=60n
 meas tran hr_vbcg avg v(xdut.vb_cg) from=30n to=60n
-meas tran hr_nd avg v(xdut.xbias.nd) from=30n to=60n
 meas tran hr_gt avg v(xdut.xbias.gt) from=30n to=60n
 meas tran hr_x avg v(xdut.xbal.x) from=30n to=60n
 meas tran hr_icg avg icg from=30n to=60n
@@ -84,7 +82,6 @@ meas tran hr_iunit avg iunit from=30n to=60n
 meas tran hr_irep avg irep from=30n to=60n
 meas tran hr_ivb avg ivb from=30n to=60n
 meas tran hr_vdsatvb avg vdsatvb from=30n to=60n
-meas tran hr_vdsvs avg vdsvs from=30n to=60n
 meas tran hr_ncgsat avg ncgsat from=30n to=60n
 meas tran hr_pcssat avg pcssat from=30n to=60n
 meas tran hr_vthcg avg vthcg from=30n to=60n
