@@ -85,13 +85,15 @@ let input_i = 0
 let input_q = 0
 let residual_i = 0
 let residual_q = 0
-let common = 0
+let vcm_ref = 0
 
 * Mixer nodes' common point at vcm
+* The value is kept under a name that no net has, because after an
+* operating point $& of a net's name reads that net's voltage.
 op
-let const.common = v(xdut.vcm)
-alter vcommon dc = $&common
-echo "RESULT vcm $&common"
+let const.vcm_ref = v(xdut.vcm)
+alter vcommon dc = $&vcm_ref
+echo "RESULT vcm $&vcm_ref"
 
 * Uncalibrated offset and step, half-step cell off
 alter vhalf dc = 0
