@@ -26,16 +26,16 @@ XMB2   pb     pb     vdd  vdd  sg13_lv_pmos w=8u    l=1u    ng=2  as=0 ad=0
 XMT    t      pb     vdd  vdd  sg13_lv_pmos w=16u   l=1u    ng=4  as=0 ad=0   $ 20 uA
 
 * sense side, one device a net
-XMSA   x      mix_ip t    t    sg13_lv_pmos w=10u   l=1u    ng=2  as=0 ad=0   $ weak inversion
-XMSB   x      mix_in t    t    sg13_lv_pmos w=10u   l=1u    ng=2  as=0 ad=0
-XMSC   x      mix_qp t    t    sg13_lv_pmos w=10u   l=1u    ng=2  as=0 ad=0
-XMSD   x      mix_qn t    t    sg13_lv_pmos w=10u   l=1u    ng=2  as=0 ad=0
+XMSA   x      mix_ip t    t    sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0   $ weak inversion, narrow to lift t and the sink's reach
+XMSB   x      mix_in t    t    sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
+XMSC   x      mix_qp t    t    sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
+XMSD   x      mix_qn t    t    sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
 
 * reference side at vcm, drawn alike
-XMRA   d      vcm    t    t    sg13_lv_pmos w=10u   l=1u    ng=2  as=0 ad=0
-XMRB   d      vcm    t    t    sg13_lv_pmos w=10u   l=1u    ng=2  as=0 ad=0
-XMRC   d      vcm    t    t    sg13_lv_pmos w=10u   l=1u    ng=2  as=0 ad=0
-XMRD   d      vcm    t    t    sg13_lv_pmos w=10u   l=1u    ng=2  as=0 ad=0
+XMRA   d      vcm    t    t    sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
+XMRB   d      vcm    t    t    sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
+XMRC   d      vcm    t    t    sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
+XMRD   d      vcm    t    t    sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
 
 * mirror load
 XML1   d      d      vss  vss  sg13_lv_nmos w=4u    l=2u    ng=1  as=0 ad=0
@@ -45,7 +45,7 @@ XML2   x      d      vss  vss  sg13_lv_nmos w=4u    l=2u    ng=1  as=0 ad=0
 XCX    x      vss    cap_cmim  w=45u   l=45u                                  $ 3 pF, dominant pole near 150 kHz
 
 * output sink
-XMO    vb_p   x      so   vss  sg13_lv_nmos w=4u    l=1u    ng=1  as=0 ad=0   $ idles at 2 to 18 uA, tops out near 23 uA where x meets t
+XMO    vb_p   x      so   vss  sg13_lv_nmos w=4u    l=1u    ng=1  as=0 ad=0   $ idles at 2 to 18 uA; x, and so its reach, stays under t
 XRO    so     vss    vss       rppd         w=1u    l=45u   b=0               $ 12 kohm, g_m a sixth of the replica's
 
 * disable switches
