@@ -97,11 +97,11 @@ XMR1   vb_cg  vb_cg  rs1  vss  sg13_lv_nmos w=4u    l=0.13u ng=1  as=0 ad=0
 XRR1   rs1    vss    vss       rppd         w=2u    l=2.08u b=0               $ 312 ohm, 24 x 13 ohm pad path
 
 * P_CS replica, one finger of 40
-* The feed is set half a unit short of what P_CS needs at the low end,
-* so the stack-balance amplifier's sink idles inside its range at every
-* corner and can add or take away current about that point.
-XMF2   nf     ng     vss  vss  sg13_lv_nmos w=10u   l=1u    ng=2  as=0 ad=0   $ 2.5 units
-XMC3   vb_p   vbn    nf   vss  sg13_lv_nmos w=10u   l=0.5u  ng=2  as=0 ad=0
+* The stack-balance amplifier sinks from vb_p and sources into it about
+* this feed, so the feed is the centre of what P_CS needs over the
+* corners and the amplifier trims both ways.
+XMF2   nf     ng     vss  vss  sg13_lv_nmos w=14u   l=1u    ng=2  as=0 ad=0   $ 3.5 units
+XMC3   vb_p   vbn    nf   vss  sg13_lv_nmos w=14u   l=0.5u  ng=2  as=0 ad=0
 XMR2   vb_p   vb_p   vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=1  as=0 ad=0
 
 * wake boost on vb_p

@@ -1,14 +1,15 @@
 * ==============================================================
 * stack_balance.sp : mixer-node common mode held through P_CS
 * ==============================================================
-* Senses the mean of the four mixer nets against vcm and sinks current
-* from vb_p beside the P_CS replica's own feed, which is set short so that
-* the sink idles inside its range: a higher mean lowers the
-* sink, raises vb_p and takes current out of P_CS. Each net drives one
-* gate of four equal input devices, so the loop adds no sink or resistor
-* noise at a mixer node; its own noise reaches the nodes only through
-* P_CS, as common mode. NMOS bulks at vss; PMOS bulks at vdd, except the
-* input devices, which sit on their tail for headroom at vcm.
+* Senses the mean of the four mixer nets against vcm and trims vb_p about
+* the P_CS replica's own feed: the sense side's output sinks from vb_p and
+* a copy of the reference side's current sources into it, so a higher
+* mean lowers the sink, raises the source, raises vb_p and takes current
+* out of P_CS. Each net drives one gate of four equal input devices, so
+* the loop adds no sink or resistor noise at a mixer node; its own noise
+* reaches the nodes only through P_CS, as common mode. NMOS bulks at vss;
+* PMOS bulks at vdd, except the input devices, which sit on their tail
+* for headroom at vcm.
 .subckt stack_balance mix_ip mix_in mix_qp mix_qn vcm vb_p ibias en vdd vss
 
 * enable inverters
@@ -45,13 +46,22 @@ XML2   x      d      vss  vss  sg13_lv_nmos w=4u    l=2u    ng=1  as=0 ad=0
 XCX    x      vss    cap_cmim  w=45u   l=45u                                  $ 3 pF, dominant pole near 150 kHz
 
 * output sink
-XMO    vb_p   x      so   vss  sg13_lv_nmos w=4u    l=1u    ng=1  as=0 ad=0   $ idles at 2 to 18 uA; x, and so its reach, stays under t
+XMO    vb_p   x      so   vss  sg13_lv_nmos w=4u    l=1u    ng=1  as=0 ad=0   $ x, and so its reach, stays under t
 XRO    so     vss    vss       rppd         w=1u    l=45u   b=0               $ 12 kohm, g_m a sixth of the replica's
+
+* reference-side source
+* With the mixer nets far above vcm the sink is off and the source keeps
+* pulling vb_p up, so P_CS cannot hold the nets there with the IF stages'
+* inputs cut off.
+XMY    yd     d      vss  vss  sg13_lv_nmos w=4u    l=2u    ng=1  as=0 ad=0   $ copies the reference side's current
+XMYD   yd     yd     vdd  vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
+XMU    vb_p   yd     vdd  vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0   $ sources 0 to 20 uA, 10 uA at balance
 
 * disable switches
 XMD1   pb     en_i   vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1  as=0 ad=0   $ tail off
 XMD2   x      enb    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0 ad=0   $ sink off
 XMD3   ibias  enb    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0 ad=0
+XMD4   yd     en_i   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1  as=0 ad=0   $ source off
 
 * wire loads
 XCW1   x      vss    cparasitic c=10f

@@ -98,6 +98,8 @@ let icsf = ics[length(time)-1]*1e3
 let icgf = icg[length(time)-1]*1e3
 let mixcm = (v(mip)+v(min)+v(mqp)+v(mqn))/4 - v(vcm)
 let mixcmf = mixcm[length(time)-1]
-print settle_pcs_ns settle_ncg_ns err_at_wait_pct icsf icgf mixcmf
+let mipf = v(mip)[length(time)-1]
+let mqpf = v(mqp)[length(time)-1]
+print settle_pcs_ns settle_ncg_ns err_at_wait_pct icsf icgf mixcmf mipf mqpf
 .endc
 .end
