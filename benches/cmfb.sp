@@ -74,14 +74,6 @@ idin  min 0   10u
 idqp  mqp 0   10u
 idqn  mqn 0   10u
 
-* Operating point
-* Each stage has a second DC solution, its inputs near vdd, its input
-* pair off and its outputs high, which the wake from enable does not
-* reach. The nodeset starts the solver at the mixer nets' working level.
-.nodeset v(mip)=0.25 v(min)=0.25 v(mqp)=0.25 v(mqn)=0.25 v(rf_p)=0.2 v(rf_n)=0.3
-.nodeset v(oip)=0.3 v(oin)=0.3 v(oqp)=0.3 v(oqn)=0.3
-.nodeset v(xli.o1p)=0.45 v(xli.o1n)=0.45 v(xlq.o1p)=0.45 v(xlq.o1n)=0.45
-
 * Capacitive mute shunt
 * Stands in for the capacitive mute under design (a shunt at the pad and a
 * capacitor across the RF nodes); 1 fF when unmuted.
