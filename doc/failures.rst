@@ -500,7 +500,7 @@ and the fix taken. Entries that are still open say so.
 
 The crossings of the specification's ranges were run once with
 ``make crossings`` (the corner crossings record). The failures it found are below;
-both are open and listed on the pending list.
+section 16 gives the causes found later and the fixes taken.
 
 .. list-table::
    :header-rows: 1
@@ -1491,3 +1491,140 @@ noise figure stays out of reach; the noise bench's 15.3 dB is the best
 figure of a design that meets every other row. What would reach it is a
 change of plan rather than of sizes: RF nodes of far less capacitance,
 which needs another way to give the upper quad its headroom at ss_cold.
+
+16 Corner crossings
+===================
+
+The corner crossings run of commit 7f51e33 (the corner crossings record)
+missed the gain at ss, 1.08 V, -40 C with best-case passives (ss_cold_bcs)
+and at ff, 1.08 V, 85 C with best-case passives (ff_hot_low). Figures
+marked "development" come from ``signoff sim`` runs of the development
+benches of ``benches/dev/cross.toml`` (headroom: the rx circuit with the LO
+running and no tone, averaged over 30 to 60 ns; vcm: the bias block alone
+at its operating point; settle: the cmfb circuit waking from enable), or
+of rx and cmfb on development copies of the blocks. The final figures
+are in the corner crossings record, from the make crossings run of
+commit d26dcb5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ss_cold_bcs the gain was 9.32 dB (I) and 9.86 dB (Q) at
+       2.44 GHz, with the mixer common mode at 0.361 V, the upper quad
+       dropping 0.62 V, P_CS 78 mV out of saturation and a stack surplus
+       of -456 uA (rx at ss_cold_bcs on commit d233dd6, the circuit of
+       commit 7f51e33).
+     - The constant-gm unit current goes as 1/R squared, so with rppd 10%
+       low it is 9.40 uA against 6.73 uA at ss_cold, and N_CG draws
+       1.59 mA against 1.18 mA (headroom, development). The vcm
+       circuit's lower-switch replica (0.6 x 0.13 um at about 19 uA, gate
+       at vdd, source at 0.265 V) then left its linear region, with
+       0.209 V across it against 0.078 V at ss_cold, and vcm rose to
+       0.474 V. The stack balance drove P_CS to its limit to lift the
+       mixer nets to it, the IF stages held their outputs at 0.50 V and
+       fed the surplus in through R_F, and the upper quad, with 0.174 V
+       of gate overdrive, could not carry the stack current.
+     - vcm is now the drain of the half finger of N_CG, held by its
+       follower, with no switch replica. With vcm forced on a
+       development copy, rx at ss_cold_bcs gave 23.0, 22.8, 21.9 and
+       20.1 dB (I, 2.40 GHz) at 0.22, 0.25, 0.28 and 0.31 V, and at
+       ss_cold 22.3, 23.3 and 22.8 dB at 0.18, 0.26 and 0.29 V against
+       20.65 dB at 0.326 V. At 1.08 V the upper quad's gate drive limits
+       the gain, not N_CG's saturation, and N_CG 30 to 40 mV into triode
+       costs little. At tt the gain was 24.6, 24.9 and 25.1 dB at 0.28,
+       0.31 and 0.35 V. The new vcm is 0.289, 0.224 and 0.362 V at tt,
+       ss_cold and ff_hot and 0.248 V at ss_cold_bcs (vcm, development);
+       rx at ss_cold_bcs gives 22.87 dB (I) and 23.27 dB (Q).
+   * - At ff_hot_low the gain was 19.84 dB (I) and 19.97 dB (Q), with
+       N_CG 27 mV out of saturation and the upper quad dropping 0.38 V.
+     - The same replica put vcm at 0.449 V (0.133 V across the switch
+       replica against 0.061 V at ff_hot) while N_CG draws 2.54 mA.
+     - The same fix. Forced vcm gave 23.1 dB at 0.36 V and 21.0 dB at
+       0.40 V (development); the new vcm is 0.347 V and rx gives
+       23.53 dB (I) and 24.07 dB (Q).
+   * - The vcm replica's mismatch was 103 mV sigma at ss_cold, 0.25 to
+       0.63 V over 30 samples (vcm, development, circuit of commit
+       d233dd6). One ss_cold draw of an earlier run had put vcm at
+       0.72 V.
+     - The switch replica worked near the edge of its linear region, the
+       diode was 0.5 x 0.13 um and the 2 x 0.13 um follower carried only
+       the half finger's current less the switch replica's.
+     - The switch replica and its 20 uA feed are removed. The follower
+       is 8 x 0.52 um and carries the whole half finger's current, and
+       the diode is 1 x 0.52 um. Over 30 samples vcm has a sigma of 15.7 mV
+       at ss_cold_bcs and 14.8 and 15.0 mV at ss_cold and tt (vcm,
+       development, commit a2f6995); the offset bench's 20 samples give
+       10.9 to 11.5 mV at the sign-off corners. About half of it is the
+       replica's own (7.7 to 8.0 mV once the bias core's unit current is
+       regressed out); the rest follows the unit current, whose own
+       sigma is 11 to 16%, and which moves N_CG's current the same way.
+       Four sigma keeps vcm at ss_cold_bcs within 0.18 to 0.31 V, where
+       forced vcm gave 20.1 dB or more.
+   * - The offset bench held the mixer nets' common point at 0.35 V at
+       every corner and sample, where it is meant to sit at vcm.
+     - After the first operating point, ``$&common`` read the net named
+       common, held at 0.35 V by the point's own source, rather than the
+       stored value.
+     - The value is stored under a name that no net has, and the bench
+       prints vcm for each sample (vcm_v). Earlier offset rows were taken
+       with the common point 24 mV from vcm at ss_cold and 124 mV at
+       ss_cold_bcs.
+   * - With the new vcm and the 3-unit feed the stack balance's sink
+       idled at 0.8 uA at ss, 1.32 V, -40 C (ss_cold_high) and at
+       13.3 uA at ff_hot_low (headroom, development), near the two ends
+       of its range.
+     - The feed scales with the unit current, while P_CS needs 3.1 to 3.9
+       units over the seven corners, depending on its drain voltage and
+       temperature. The sink's top is set by x, which stays under the
+       tail node t (vcm plus the input devices' source-gate voltage),
+       about 23 uA at ff_hot with vcm at 0.36 V.
+     - Taken: a source into vb_p, a PMOS copy of the reference side's
+       current (0 to 20 uA, 10 uA at balance), beside the sink, about a
+       3.5-unit feed, with the input devices 4 um wide instead of 10 um
+       to lift t. Every nominal loop has 66.4 deg or more at the seven
+       corners and the stack balance 13.4 to 18.9 dB at DC (cmfb,
+       development copy). Tried before: a 2-unit feed (no stack-balance
+       crossing at ff_hot and ff_hot_low, -4.6 dB at DC), a 2-unit feed
+       with 6 kohm under the sink and 4.8 pF (59.5 deg at
+       ss_cold_high), and a 2.5-unit feed with the narrow input devices
+       (both ss_cold_high mismatch samples in the entry below, and no
+       stack-balance crossing in ff_hot_low sample 2).
+   * - In cmfb's mismatch samples an operating point is found with one
+       IF stage's inputs near vdd, its first stage off and its outputs
+       high: both ss_cold_high samples with the 2.5-unit feed (mixer nets'
+       mean 0.41 V above vcm), and sample 1 of ss_cold_bcs, muted, in the
+       make crossings run of commit d26dcb5 (0.28 V above vcm, no
+       crossing on the Q stage's two loops).
+     - A second DC solution: the stage's outputs hold its inputs up
+       through R_F while P_CS still feeds the nets. Waking from enable,
+       both ss_cold_high samples reached the normal state, 2 to 3 mV above
+       vcm (settle, development, 2.5-unit feed). Nodesets on the mixer
+       nets and the stages' nodes, and source stepping, did not move
+       cmfb's operating point.
+     - The source into vb_p removed it at ss_cold_high (16.2 and 5.6 dB
+       of stack-balance gain at DC in the two samples, development) but
+       not in ss_cold_bcs sample 1, muted. A source of twice the size
+       about a 4.5-unit feed left the stack balance -1.4 to 2.6 dB at DC
+       at ss_cold_bcs and ss_cold_high (development) and is not taken.
+       Open, listed on the pending list.
+   * - Offset sample 1 at ss_cold_bcs stopped on a negative I step
+       (-0.224 mV) in the run of commit 7f51e33.
+     - The I stage rested at a rail with vcm at 0.474 V. The comparator
+       itself was checked at this crossing (comparator development bench,
+       20 samples): offset sigma 0.99 mV, largest 2.35 mV, every decision
+       resolved within 9.1 ns with its inputs at 0.30 V, and 0.86 mV,
+       2.15 mV and 13.1 ns at 0.50 V, so its weak tail is not the cause.
+     - Met with the new vcm: residual 1.11 mV at ss_cold_bcs, worst of
+       the nominal run and two samples, which printed vcm at 0.235 and
+       0.256 V.
+   * - The wake of the stack after enable moved: P_CS within 2% 170, 202
+       and 160 ns after enable at tt, ss_cold and ff_hot, 0.92%, 6.6%
+       and 0.62% off at the 187 ns wait (settle, development, commit
+       e3f9825), against 178, 467 and 132 ns and 1.08%, 5.0% and 1.04%.
+     - Not analysed; the feed, the sink's idle point and the source all
+       changed. At ss_cold P_CS is within 2% 15 ns after the wait.
+     - Open, on the pending list (stack-settling).

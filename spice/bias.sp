@@ -122,7 +122,7 @@ XMWD   ws     en_i   vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  as=0 ad=0   $ 
 * at 1.08 V the upper quad's gate drive, not N_CG, limits the gain.
 XMVB   vcm    vb_cg  rsv  vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0 ad=0   $ N_CG half finger, about 35 uA
 XRVB   rsv    vss    vss       rppd         w=2u    l=4.16u b=0               $ 624 ohm, 48 x 13 ohm
-XMVT   vdd    gt     vcm  vss  sg13_lv_nmos w=8u    l=0.52u ng=2  as=0 ad=0   $ follower, 4 um2 for a 6 mV sigma of vcm
+XMVT   vdd    gt     vcm  vss  sg13_lv_nmos w=8u    l=0.52u ng=2  as=0 ad=0   $ follower, 4 um2, so the replica adds about 8 mV sigma to vcm
 XMVF   gt     pg     vdd  vdd  sg13_lv_pmos w=16u   l=1u    ng=4  as=0 ad=0   $ 40 uA
 XMVD   gt     gt     rsd  vss  sg13_lv_nmos w=1u    l=0.52u ng=1  as=0 ad=0   $ nine times XMVT's density sets the level
 XRVD   rsd    vss    vss       rppd         w=2u    l=4.16u b=0               $ same pad share
