@@ -1607,10 +1607,17 @@ commit d26dcb5.
        cmfb's operating point.
      - The source into vb_p removed it at ss_cold_high (16.2 and 5.6 dB
        of stack-balance gain at DC in the two samples, development) but
-       not in ss_cold_bcs sample 1, muted. A source of twice the size
-       about a 4.5-unit feed left the stack balance -1.4 to 2.6 dB at DC
-       at ss_cold_bcs and ss_cold_high (development) and is not taken.
-       Open, listed on the pending list.
+       not in ss_cold_bcs sample 1, muted. From enable, muted, both
+       ss_cold_bcs samples of the settle bench woke into the normal
+       state, 2.6 to 2.9 mV above vcm (development, commit ec5619c; its
+       deck is not cmfb's, so its draws need not be the same). Three
+       further sizes on development copies: a source of twice the size
+       about a 4.5-unit feed, and of 1.5 times about a 4-unit feed,
+       removed the second solution but left the stack balance -4.3 to
+       3.3 dB at DC at ss_cold_bcs and ss_cold_high; 1.5 times about the
+       3.5-unit feed found it in ss_cold_bcs sample 1 muted and unmuted
+       and left ff_hot_low without a stack-balance crossing. None is
+       taken. Open, listed on the pending list.
    * - Offset sample 1 at ss_cold_bcs stopped on a negative I step
        (-0.224 mV) in the run of commit 7f51e33.
      - The I stage rested at a rail with vcm at 0.474 V. The comparator
