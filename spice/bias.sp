@@ -97,12 +97,11 @@ XMR1   vb_cg  vb_cg  rs1  vss  sg13_lv_nmos w=4u    l=0.13u ng=1  as=0 ad=0
 XRR1   rs1    vss    vss       rppd         w=2u    l=2.08u b=0               $ 312 ohm, 24 x 13 ohm pad path
 
 * P_CS replica, one finger of 40
-* The stack-balance amplifier sinks 0 to 40 uA from vb_p beside this feed.
-* At 3.5 units the feed alone overfed P_CS at ss, 1.32 V, -40 C and the
-* amplifier rested at zero; at 3 units it sinks about 3 to 21 uA from
-* that crossing to ff, 1.08 V, 85 C.
-XMF2   nf     ng     vss  vss  sg13_lv_nmos w=12u   l=1u    ng=3  as=0 ad=0   $ 3 units
-XMC3   vb_p   vbn    nf   vss  sg13_lv_nmos w=12u   l=0.5u  ng=3  as=0 ad=0
+* The stack-balance amplifier sinks from vb_p and sources into it about
+* this feed, so the feed is the centre of what P_CS needs over the
+* corners and the amplifier trims both ways.
+XMF2   nf     ng     vss  vss  sg13_lv_nmos w=14u   l=1u    ng=2  as=0 ad=0   $ 3.5 units
+XMC3   vb_p   vbn    nf   vss  sg13_lv_nmos w=14u   l=0.5u  ng=2  as=0 ad=0
 XMR2   vb_p   vb_p   vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=1  as=0 ad=0
 
 * wake boost on vb_p
@@ -116,18 +115,16 @@ XMWB   vss    ws     vb_p vb_p sg13_lv_pmos w=8u    l=0.13u ng=2  as=0 ad=0   $ 
 XMWD   ws     en_i   vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  as=0 ad=0   $ boost off while disabled
 
 * mixer common mode
-* A half finger of N_CG on its share of the pad resistance, under a lower
-* switch replica, with a follower holding the finger's drain near its
-* overdrive above the pad drop, so vcm = V_pad + V_DS(N_CG) + V_switch
-* tracks N_CG's saturation edge. The follower's gate is a diode at four
-* times the finger's current density (twice the overdrive, square law).
-XMVB   nd     vb_cg  rsv  vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0 ad=0   $ N_CG half finger, about 40 uA
+* vcm is the drain of a half finger of N_CG on its share of the pad
+* resistance, held by a source follower whose gate is a diode. It tracks
+* N_CG's overdrive and the pad drop over process, temperature and the
+* passives, and sits up to 50 mV under N_CG's saturation edge, because
+* at 1.08 V the upper quad's gate drive, not N_CG, limits the gain.
+XMVB   vcm    vb_cg  rsv  vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0 ad=0   $ N_CG half finger, about 35 uA
 XRVB   rsv    vss    vss       rppd         w=2u    l=4.16u b=0               $ 624 ohm, 48 x 13 ohm
-XMVT   vdd    gt     nd   vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0 ad=0   $ follower, holds nd
-XMVS   vcm    en_i   nd   vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1  as=0 ad=0   $ lower switch replica
-XMV1   vcm    pg     vdd  vdd  sg13_lv_pmos w=8u    l=1u    ng=2  as=0 ad=0   $ 20 uA through the switch replica
+XMVT   vdd    gt     vcm  vss  sg13_lv_nmos w=8u    l=0.52u ng=2  as=0 ad=0   $ follower, 4 um2, so the replica adds about 8 mV sigma to vcm
 XMVF   gt     pg     vdd  vdd  sg13_lv_pmos w=16u   l=1u    ng=4  as=0 ad=0   $ 40 uA
-XMVD   gt     gt     rsd  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0 ad=0   $ 80 uA/um, four times XMVB
+XMVD   gt     gt     rsd  vss  sg13_lv_nmos w=1u    l=0.52u ng=1  as=0 ad=0   $ nine times XMVT's density sets the level
 XRVD   rsd    vss    vss       rppd         w=2u    l=4.16u b=0               $ same pad share
 XMD6   gt     enb    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0 ad=0   $ follower off
 XMD7   vcm    enb    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0 ad=0
