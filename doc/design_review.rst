@@ -689,4 +689,27 @@ prints each read strobe beside its code's settled value.
        ``rx-gain-window``).
      - rx (``iq_phase_deg``, ``iq_phase_shift_deg``) at every corner;
        model (``gain_error_db``).
+   * - DR-18
+     - At ss, 1.08 V, -40 C with best-case passives the gain was 9.3 dB
+       (I) and 9.9 dB (Q), a stage rested at a rail in a mismatch sample,
+       and at ff, 1.08 V, 85 C the gain was 19.84 dB; the stack balance
+       could only sink, and vcm's replica devices were small.
+     - high
+     - With best-case resistors the bias unit current rises as 1/R^2, so
+       N_CG drew 1.59 mA at that crossing against 1.18 mA at ss_cold; the
+       0.6 um lower-switch copy in the vcm replica then dropped 0.21 V,
+       vcm rose to 0.47 V and the upper switches kept 0.17 V of drive.
+       vcm now comes from the N_CG copy's drain alone, held by a wider
+       follower (sigma 15 mV over samples, from 103 mV), and the stack
+       balance sources into vb_p as well as sinking, about a 3.5-unit
+       feed. The make crossings run of commit d26dcb5 meets every row at
+       all four crossings (gain at least 22.87 dB), but for one muted
+       cmfb mismatch sample at that crossing, whose operating point holds
+       a stage at a rail (pending ``crossing-ss-bcs``). The offset bench
+       held the mixer nets' common point at 0.35 V instead of vcm, which
+       is fixed and printed for each sample. The comparator was run at
+       the crossing: sigma 0.99 mV, every decision within 9.1 ns.
+     - make crossings (the corner crossings record); offset (``vcm_v``
+       for each sample); cmfb at every corner and crossing; comparator
+       development bench at ss_cold_bcs.
 
