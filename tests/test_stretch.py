@@ -14,55 +14,65 @@ CASES = Path(__file__).parent / "cases"
 
 F_RF = 2.44e9
 F_LO = F_RF - 2e6
-STOP = 99.999e-9
+START = stretch.IIP3_SETTLE
+STOP = 139.999e-9
 
 
 # ----------------------------------------------------------------------------
 # Two-tone intercept
 # ----------------------------------------------------------------------------
-def cubic_runs(iip3_i=-10.0, iip3_q=-14.0, tone_dbm=-40.0, gain_i=18.0, gain_q=20.0, beside=60e-6, stop=100e-9):
-    """Five runs of a receiver whose RF path is x + k x^3, tone 1 turned by 72 degrees from run to run.
+def cubic_runs(iip3_i=-10.0, iip3_q=-14.0, tone_dbm=-40.0, gain_i=18.0, gain_q=20.0, beside=60e-6, even=0.0,
+               phases=None, stop=140e-9, step=1e-12):
+    """Runs of a receiver whose RF path is x + k x^3, the tones turned from run to run as plan() asks.
 
     The cubic's IIP3 is the pin amplitude sqrt(4 / (3 |k|)), which a
     matched 50 ohm source reaches at twice that EMF. Each IF line is the
     RF line's amplitude times the gain, I leads Q by 90 degrees, and every
-    run settles alike. The lines 2 f1 + f2 and 3 f1 of the LO's third
-    harmonic, and 2 f1 of its second, are added at the level beside.
+    run settles alike. The product's third-order aliases (2 f2 - f1 beside
+    its own, 3 f1 and 3 f2 through the LO's third harmonic) and 2 f1 + f2
+    are added at the level beside. even adds content of order 2 in tone 1
+    and none in tone 2 at that level: a 2 MHz line, a slow decay, and 2 f1
+    through the LO's second harmonic.
     """
-    time = np.arange(0, stop, 1e-12)
+    time = np.arange(0, stop, step)
     emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (tone_dbm / 10))
     tones = [F_RF + offset for offset in stretch.TONE_OFFSETS]
-    lines = [tone - F_LO for tone in tones]
+    first, second = (tone - F_LO for tone in tones)
+    angle = 2 * np.pi * time
     runs = []
-    for phase in np.radians(stretch.IIP3_PHASES):
+    for one, two in phases or stretch.plan():
         table = {"time": time,
-                 "emf": emf * (np.cos(2 * np.pi * tones[0] * time + phase) + np.cos(2 * np.pi * tones[1] * time)),
-                 "pin": emf / 2 * (np.cos(2 * np.pi * tones[0] * time + phase) + np.cos(2 * np.pi * tones[1] * time))
-                 + 3e-3 * np.cos(2 * np.pi * F_LO * time)}
+                 "emf": emf * (np.sin(tones[0] * angle + one) + np.sin(tones[1] * angle + two)),
+                 "pin": emf / 2 * (np.sin(tones[0] * angle + one) + np.sin(tones[1] * angle + two))
+                 + 3e-3 * np.cos(F_LO * angle)}
         for branch, iip3, gain, shift in (("i", iip3_i, gain_i, math.pi / 2), ("q", iip3_q, gain_q, 0.0)):
             amplitude = emf / 2
             intercept_pin = math.sqrt(8 * 50 * 1e-3 * 10 ** (iip3 / 10)) / 2
             cubic = -4 / (3 * intercept_pin ** 2)
             fundamental = gain * amplitude * (1 + 9 / 4 * cubic * amplitude ** 2)
             product = gain * 3 / 4 * cubic * amplitude ** 3
-            angle = 2 * np.pi * time
             table[f"if{branch}"] = (0.4 + 5e-3 * np.cos(4 * F_LO * angle) + 2e-3 * np.exp(-time / 10e-9)
-                                    + fundamental * np.cos(lines[0] * angle + phase + shift)
-                                    + fundamental * np.cos(lines[1] * angle + shift)
-                                    + product * np.cos((2 * lines[0] - lines[1]) * angle + 2 * phase + shift)
-                                    + product * np.cos((2 * lines[1] - lines[0]) * angle - phase + shift)
-                                    + beside * np.cos((2 * lines[0] + lines[1]) * angle + 2 * phase + 1.0)
-                                    + beside * np.cos(3 * lines[0] * angle + 3 * phase + 2.0)
-                                    + beside * np.cos(2 * lines[0] * angle + 2 * phase + 0.5))
+                                    + 1e-3 * np.exp(-time / 90e-9)
+                                    + fundamental * np.cos(first * angle + one + shift)
+                                    + fundamental * np.cos(second * angle + two + shift)
+                                    + product * np.cos((2 * first - second) * angle + 2 * one - two + shift)
+                                    + product * np.cos((2 * second - first) * angle + 2 * two - one + shift)
+                                    + beside * np.cos(3 * first * angle + 3 * one + 2.0)
+                                    + beside * np.cos(3 * second * angle + 3 * two + 1.5)
+                                    + beside * np.cos((2 * first + second) * angle + 2 * one + two + 1.0)
+                                    + even * np.cos((2 * first - second) * angle + 2 * one + 0.7)
+                                    + even * np.exp(-time / 90e-9) * np.cos(2 * one + 0.3)
+                                    + even * np.cos(2 * first * angle + 2 * one + 0.5))
         runs.append(table)
     return runs
 
 
 def test_intercept_of_a_known_cubic():
-    found = stretch.two_tone(cubic_runs(), F_RF, 40e-9, STOP)
+    found = stretch.two_tone(cubic_runs(), F_RF, START, STOP)
     assert found["tone_dbm"] == pytest.approx(-40.0, abs=0.01)
     assert found["iip3_i_dbm"] == pytest.approx(-10.0, abs=0.1)
     assert found["iip3_q_dbm"] == pytest.approx(-14.0, abs=0.1)
+    assert found["iip3_dbm"] == pytest.approx(-14.0, abs=0.1)
     assert found["gain_i_db"] == pytest.approx(20 * math.log10(18), abs=0.1)
     assert found["gain_q_db"] == pytest.approx(20 * math.log10(20), abs=0.1)
     assert found["fund_i_mv"] == pytest.approx(18 * 3.1623, rel=0.01)
@@ -73,34 +83,52 @@ def test_a_product_twice_as_large_lowers_the_intercept_by_3_db():
     low, high = (stretch.intercept(-40.0, 0.05, product) for product in (2e-4, 1e-4))
     assert high - low == pytest.approx(10 * math.log10(2), abs=1e-9)
     assert stretch.intercept(-40.0, 0.05, 0.05e-3) == pytest.approx(-10.0, abs=1e-9)
-    quiet = stretch.two_tone(cubic_runs(iip3_i=-10.0), F_RF, 40e-9, STOP)
-    loud = stretch.two_tone(cubic_runs(iip3_i=-10.0 - 10 * math.log10(2)), F_RF, 40e-9, STOP)
+    quiet = stretch.two_tone(cubic_runs(iip3_i=-10.0), F_RF, START, STOP)
+    loud = stretch.two_tone(cubic_runs(iip3_i=-10.0 - 10 * math.log10(2)), F_RF, START, STOP)
     assert loud["im3_i_uv"] / quiet["im3_i_uv"] == pytest.approx(2.0, rel=0.02)
     assert quiet["iip3_i_dbm"] - loud["iip3_i_dbm"] == pytest.approx(3.01, abs=0.1)
 
 
 def test_a_tone_twice_as_large_shows():
-    quiet = stretch.two_tone(cubic_runs(tone_dbm=-40.0), F_RF, 40e-9, STOP)
-    loud = stretch.two_tone(cubic_runs(tone_dbm=-40.0 + 20 * math.log10(2)), F_RF, 40e-9, STOP)
+    quiet = stretch.two_tone(cubic_runs(tone_dbm=-40.0), F_RF, START, STOP)
+    loud = stretch.two_tone(cubic_runs(tone_dbm=-40.0 + 20 * math.log10(2)), F_RF, START, STOP)
     assert loud["tone_dbm"] - quiet["tone_dbm"] == pytest.approx(6.02, abs=0.01)
     assert loud["im3_i_uv"] / quiet["im3_i_uv"] == pytest.approx(8.0, rel=0.02)
     assert loud["iip3_i_dbm"] == pytest.approx(quiet["iip3_i_dbm"], abs=0.1)
 
 
 def test_lines_beside_the_product_are_not_taken_for_it():
-    clean = stretch.two_tone(cubic_runs(beside=0.0), F_RF, 40e-9, STOP)
-    crowded = stretch.two_tone(cubic_runs(beside=200e-6), F_RF, 40e-9, STOP)
+    clean = stretch.two_tone(cubic_runs(beside=0.0), F_RF, START, STOP)
+    crowded = stretch.two_tone(cubic_runs(beside=200e-6), F_RF, START, STOP)
     assert crowded["iip3_i_dbm"] == pytest.approx(clean["iip3_i_dbm"], abs=0.05)
+    assert crowded["iip3_q_dbm"] == pytest.approx(clean["iip3_q_dbm"], abs=0.05)
+
+
+def test_content_even_in_tone_2_cancels():
+    clean = stretch.two_tone(cubic_runs(), F_RF, START, STOP)
+    floored = stretch.two_tone(cubic_runs(even=200e-6), F_RF, START, STOP)
+    assert floored["im3_i_uv"] == pytest.approx(clean["im3_i_uv"], rel=0.005)
+    assert floored["iip3_q_dbm"] == pytest.approx(clean["iip3_q_dbm"], abs=0.05)
+
+
+def test_content_even_in_tone_2_would_show_without_its_turns():
+    still = [(one, 0.0) for one, _ in stretch.plan()]
+    with pytest.raises(WaveformError, match="turns tone 2"):
+        stretch.two_tone(cubic_runs(even=200e-6, phases=still), F_RF, START, STOP)
+    with pytest.raises(WaveformError, match=r"do not cancel order \(2, 0\)"):
+        stretch.lines(still, stretch.IIP3_PRODUCT, 4e6, 6e6, 3)
 
 
 def test_intercept_with_i_and_q_swapped():
     runs = cubic_runs(iip3_i=-10.0, iip3_q=-14.0)
     crossed = [dict(table, ifi=table["ifq"], ifq=table["ifi"]) for table in runs]
-    straight = stretch.two_tone(runs, F_RF, 40e-9, STOP)
-    swapped = stretch.two_tone(crossed, F_RF, 40e-9, STOP)
+    straight = stretch.two_tone(runs, F_RF, START, STOP)
+    swapped = stretch.two_tone(crossed, F_RF, START, STOP)
     assert swapped["iip3_i_dbm"] == pytest.approx(straight["iip3_q_dbm"], abs=0.01)
     assert swapped["iip3_q_dbm"] == pytest.approx(straight["iip3_i_dbm"], abs=0.01)
-    assert swapped["iip3_q_dbm"] > swapped["iip3_i_dbm"]
+    assert straight["iip3_dbm"] == pytest.approx(straight["iip3_q_dbm"], abs=1e-9)
+    assert swapped["iip3_dbm"] == pytest.approx(swapped["iip3_i_dbm"], abs=1e-9)
+    assert swapped["iip3_dbm"] == pytest.approx(straight["iip3_dbm"], abs=0.01)
 
 
 def test_intercept_without_tones_fails():
@@ -108,20 +136,27 @@ def test_intercept_without_tones_fails():
     for table in runs:
         table["emf"] = np.zeros_like(table["emf"])
     with pytest.raises(WaveformError):
-        stretch.two_tone(runs, F_RF, 40e-9, STOP)
+        stretch.two_tone(runs, F_RF, START, STOP)
 
 
 def test_intercept_of_empty_runs_fails():
     empty = {"time": np.array([]), "emf": np.array([]), "pin": np.array([]), "ifi": np.array([]), "ifq": np.array([])}
     with pytest.raises(WaveformError):
-        stretch.two_tone([empty] * 5, F_RF, 40e-9, STOP)
+        stretch.two_tone([empty] * stretch.IIP3_RUNS, F_RF, START, STOP)
     with pytest.raises(WaveformError):
-        stretch.two_tone([], F_RF, 40e-9, STOP)
+        stretch.two_tone([], F_RF, START, STOP)
 
 
 def test_intercept_with_a_run_missing_fails():
     with pytest.raises(WaveformError, match="runs"):
-        stretch.two_tone(cubic_runs()[:4], F_RF, 40e-9, STOP)
+        stretch.two_tone(cubic_runs()[:-1], F_RF, START, STOP)
+
+
+def test_intercept_with_runs_out_of_order_fails():
+    runs = cubic_runs()
+    runs[1], runs[2] = runs[2], runs[1]
+    with pytest.raises(WaveformError, match="run 1 turns tone 1"):
+        stretch.two_tone(runs, F_RF, START, STOP)
 
 
 def test_intercept_without_q_fails():
@@ -129,7 +164,31 @@ def test_intercept_without_q_fails():
     for table in runs:
         del table["ifq"]
     with pytest.raises(WaveformError):
-        stretch.two_tone(runs, F_RF, 40e-9, STOP)
+        stretch.two_tone(runs, F_RF, START, STOP)
+
+
+def write_runs(folder, runs):
+    for index, table in enumerate(runs):
+        rows = np.column_stack([table[name] for name in ("time", "emf", "pin", "ifi", "ifq")])
+        np.savetxt(folder / f"iip3_{index}.txt", rows, fmt="%.10e", header="time emf pin ifi ifq", comments="")
+
+
+def test_intercept_from_the_run_folder(tmp_path, capsys):
+    write_runs(tmp_path, cubic_runs(step=4e-12))
+    stretch.iip3(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["iip3_dbm"]) == pytest.approx(-14.0, abs=0.2)
+    assert float(printed["iip3_i_dbm"]) == pytest.approx(-10.0, abs=0.2)
+
+
+def test_a_folder_with_a_run_missing_or_garbled_fails(tmp_path):
+    write_runs(tmp_path, cubic_runs(step=4e-12))
+    (tmp_path / "iip3_3.txt").write_text((CASES / "garbled_waveform.txt").read_text())
+    with pytest.raises(WaveformError):
+        stretch.iip3(tmp_path)
+    (tmp_path / "iip3_3.txt").unlink()
+    with pytest.raises(WaveformError, match="iip3_3.txt"):
+        stretch.iip3(tmp_path)
 
 
 # ----------------------------------------------------------------------------
