@@ -13,9 +13,9 @@ iip3 : two-tone third-order intercept at one channel, trim at midscale
 * Two tones 2 and 4 MHz above the channel, at level dBm available each.
 * With the LO 2 MHz below the channel they land at 4 and 6 MHz, inside the
 * IF band, and the lower third-order product (2 f1 - f2) falls on the
-* channel at 2 MHz. At -34 dBm a tone the product already rose about
-* 2.5 dB faster than 3 dB per dB, so the tones stay at -40 dBm, where it
-* still rises as a cubic.
+* channel at 2 MHz. The product rises as a cubic up to -40 dBm a tone,
+* and about 2.7 dB faster than that from -40 to -34 dBm, so the tones stay
+* at -40 dBm.
 .param level=-40
 .param offset1=2e6
 .param offset2=4e6
@@ -71,8 +71,11 @@ xdut rf_in lo0 lo90 lo180 lo270 clk_cal enable rf_mute half_step cmp_clk_en
 * with it.
 * The LO starts with every phase high, and the stack balance and the I
 * gain settle for about 60 ns after it, so the fit starts at 70 ns, where
-* the product's envelope is steady, and runs to 140 ns. Each run takes
-* about 107 s of CPU at tt, about 860 s for the eight.
+* the product's envelope is steady, and runs to 140 ns. Every run steps
+* at the 7 ps ceiling on the same time points, so the runs' numerical
+* errors cancel as well; a tighter reltol gives each run its own steps and
+* leaves a few uV of them on the product. Each run takes about 107 s of
+* CPU at tt, about 860 s for the eight.
 .control
 set wr_singlescale
 set wr_vecnames
