@@ -13,9 +13,9 @@ iip3 : two-tone third-order intercept at one channel, trim at midscale
 * Two tones 2 and 4 MHz above the channel, at level dBm available each.
 * With the LO 2 MHz below the channel they land at 4 and 6 MHz, inside the
 * IF band, and the lower third-order product (2 f1 - f2) falls on the
-* channel at 2 MHz. The product rises as a cubic up to -40 dBm a tone,
-* and about 2.7 dB faster than that from -40 to -34 dBm, so the tones stay
-* at -40 dBm.
+* channel at 2 MHz. From -46 to -40 dBm a tone the product rises within
+* 0.7 dB of a cubic's 18 dB, and from -40 to -34 dBm 2.5 to 2.9 dB faster,
+* so the tones stay at -40 dBm.
 .param level=-40
 .param offset1=2e6
 .param offset2=4e6

@@ -1434,12 +1434,14 @@ the noise bench 15.3 dB (design review, DR-21).
        in tone 2, which is odd only for odd orders, so no even-order
        product is left beside 2 f1 - f2. With tone 2 off the same fit
        reads 0.25 / 0.65 uV at -40 dBm, 43 / 34 dB below the product
-       (development runs at tt, window 70 to 140 ns, about 915 s of CPU).
+       (development runs at tt of the circuit at commit 7f51e33, window 70
+       to 140 ns).
    * - The fit from 40 ns still saw the receiver settle. In the runs at
        -40 dBm the I fundamental rose from 28.7 mV (10 to 20 ns) to
        47.2 mV at 60 ns, and the product's envelope went from 25 uV
        through 65 uV to its steady 33 to 35 uV only from about 70 ns
-       (development runs at tt, 150 ns long).
+       (development runs at tt of the circuit at commit 7f51e33, 150 ns
+       long).
      - The LO starts with every phase high. The stack balance and the I/Q
        phase settle for about 60 ns after it, and the fundamentals' gain
        with them.
@@ -1448,8 +1450,8 @@ the noise bench 15.3 dB (design review, DR-21).
        and end at 130 to 150 ns.
    * - At -34 dBm a tone the product read 381 / 361 uV (I / Q), 20.9 /
        20.5 dB above its -40 dBm reading for 6 dB of tone level, and moved
-       by up to 1 dB with the window (development runs at tt, eight runs,
-       70 to 140 ns). Seven runs with tone 2 turned back by k / 7 of a
+       by up to 1 dB with the window (development runs at tt of the
+       circuit at commit 7f51e33, eight runs, 70 to 140 ns). Seven runs with tone 2 turned back by k / 7 of a
        turn read the same within 0.5 dB.
      - Terms above the third order already add to the product. The gain
        had fallen only 0.05 dB, so the fundamental alone does not show it.
@@ -1457,13 +1459,19 @@ the noise bench 15.3 dB (design review, DR-21).
        11.63 / 11.61 uV at -43 dBm, 34.34 / 34.09 uV at -40 dBm and
        107.6 / 106.2 uV at -37 dBm. Over 6 dB it rises 18.15 / 18.68 dB
        from -46 to -40 dBm and 19.32 / 19.23 dB from -43 to -37 dBm
-       (development runs at tt, eight runs, 70 to 140 ns). The floor with tone 2 off, 0.65 uV on Q
-       at -40 dBm, would stand only 16 dB below the product at -46 dBm if
-       it did not fall with the tone, enough for the 0.68 dB; it was not
-       run at -46 dBm.
+       (development runs at tt of the circuit at commit 7f51e33, eight
+       runs, 70 to 140 ns). The bench at commit cbf9e76 prints 34.34 /
+       34.09 uV and an IIP3 of -8.60 / -8.58 dBm. Open in part: Q's rise
+       from -46 dBm is 0.68 dB over the cubic's, and the floor with tone 2
+       off does not fall with the tone (0.46 / 1.22 uV at -46 dBm, only
+       10 dB below Q's product there), so the pair at -46 and -40 dBm
+       cannot settle the slope to 0.5 dB on Q, while from -43 dBm up the
+       higher-order terms already add about 0.4 dB to the rise up to
+       -40 dBm and 0.9 dB to the rise from there to -37 dBm.
    * - With reltol 1e-4 (development only; the project runs 1e-3) the
        product at -40 dBm read 29.2 / 41.3 uV (I / Q) and moved by up to
-       2 dB with the window (eight runs at tt, about 2,280 s of CPU).
+       2 dB with the window (eight development runs at tt of the circuit
+       at commit 7f51e33, about 2,280 s of CPU).
      - At 1e-4 the time step follows the truncation error (median
        3.3 ps), so each run has its own time points (43,126 to 43,195) and
        the runs' numerical errors no longer cancel. At 1e-3 every run
@@ -1471,5 +1479,5 @@ the noise bench 15.3 dB (design review, DR-21).
        errors cancel as the circuit's own content does.
      - Sized at 1e-3 with a 5 ps ceiling instead, again on the same time
        points in every run: 35.84 / 35.06 uV, an IIP3 0.18 / 0.12 dB lower
-       than at 7 ps (development runs at tt, 70 to 140 ns). The bench
-       keeps the 7 ps ceiling.
+       than at 7 ps (development runs at tt of the circuit at commit
+       7f51e33, 70 to 140 ns). The bench keeps the 7 ps ceiling.
