@@ -14,12 +14,12 @@ noise : DSB noise figure estimate, RF side and IF side
 .param held={lo == 1 ? 1 : 0}
 .param quiet={lo == 2 ? 1 : 0}
 * Mixer-node source resistance with the LO running, each node to its
-* common point: half the 215 ohm between the I nodes that the model
-* bench's LO-running core runs give at tt (source_impedance_dc_ohm). The
-* LO buffers' make-before-break overlap joins neighbouring mixer nodes
-* through two switches for most of each period, so it lies far below the
-* 1382 ohm that an earlier drawing of the core gave.
-.param zs=107.5
+* common point: the model bench's LO-running core runs at tt
+* (source_impedance_dc_ohm, 84.4 ohm a node with vcm from the N_CG copy).
+* The LO buffers' make-before-break overlap and the commutated RF-node
+* capacitance join neighbouring mixer nodes, so it lies far below the
+* 691 ohm a node that an earlier drawing of the core gave.
+.param zs=84.4
 * Stack surplus that the LO would bring to each mixer node: the DAC's
 * midscale share, 31.5 units of 10 uA / 16 over two nodes
 .param isurplus=9.84u
