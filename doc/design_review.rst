@@ -713,3 +713,107 @@ prints each read strobe beside its code's settled value.
        for each sample); cmfb at every corner and crossing; comparator
        development bench at ss_cold_bcs.
 
+9 Review of the changed vcm, stack balance and timing
+====================================================
+
+DR-16 and DR-18 changed three parts of the plan: vcm now comes from a copy
+of N_CG on its pad share alone, the stack balance trims P_CS's gate both
+ways about a 3.5-unit feed, and every trial after bit 4's is held one
+period longer with ready one period after the mute's release. One more
+reader got only the specification, the plan and a description of those
+changes, and worked by hand. The review came after the changes were built
+and run, as section 7's did, which the project's process puts before the
+design work; its cases were checked against the runs that exist. The
+table gives each finding, its severity, the answer and its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Test or run
+   * - CR-1
+     - The four sense devices run in weak inversion, so the stack balance
+       follows the lowest mixer node rather than the mean; a branch whose
+       nodes rise cuts off its devices and its IF stage's input pair, and
+       no loop brings it back. An enable pulse, the wake boost's end
+       point, a strike or the supply ramp could put a part there.
+     - high
+     - Seen once, as a DC solution of cmfb in one muted mismatch sample
+       at ss, 1.08 V, -40 C with best-case passives (pending
+       ``crossing-ss-bcs``). The transient wakes tried reached the normal
+       state; enable pulses, the strike and the ramp on that draw are not
+       run.
+     - Open: pending ``crossing-ss-bcs``; main's 40 ns enable pulse and
+       strike at the sign-off corners only.
+   * - CR-2
+     - With the LO running the IF stages' offset gain is about 15, and
+       the LO pulse-width term adds 10 to 14 mV sigma, so four sigma of
+       the combined offset exceeds plus and minus 15.5 steps of 1.5 to
+       2.0 mV, while the residual limit caps the step near 2 mV.
+     - high
+     - Known as trim-range (DR-19): the model's range holds 2.4 sigma at
+       tt. The offset bench runs with the LO held low and cannot see the
+       LO term.
+     - Open: pending ``trim-range`` and ``offset-lo-timing``; model
+       (``range_sigmas``).
+   * - CR-3
+     - At ss_cold bits 4 and 3 are decided while the IF still drifts by
+       about 0.3 step a period, so an offset near a threshold is misread.
+     - high
+     - Confirmed: main's first four read strobes at ss_cold read 1.07,
+       0.65, 0.49 and 0.40 step above their codes' settled values
+       (section 8, DR-16).
+     - Open: pending ``slow-if-mode`` and ``stack-settling``; main beside
+       the settled bench (``strobe_settling_steps``).
+   * - CR-4
+     - vcm is about a scaled overdrive, not a replica of N_CG's edge; four
+       sigma (60 mV) at ss, 1.08 V, -40 C with best-case passives could
+       leave the upper switches 0.15 V of drive, and minus four sigma at
+       ss_cold could put N_CG deep in triode.
+     - medium
+     - The crossings run of commit d26dcb5 printed vcm at 0.235 to 0.256 V
+       at that crossing over its two samples and the nominal run, gain
+       22.87 dB (I); ff, 1.08 V, 85 C gave 23.53 dB. Forced vcm at that
+       crossing gave 20.1 dB at 0.31 V. Twenty samples at the crossings
+       are not run.
+     - Open: pending ``vcm-crossing-spread``; make crossings (offset prints
+       vcm for each sample).
+   * - CR-5
+     - The bias core's unit current varies 11 to 16% over samples, which
+       moves the trim step, N_CG's g_m and vcm together.
+     - medium
+     - Known (pending ``unit-current-spread``).
+     - Open: offset printing each sample's step (``step_i_mv``).
+   * - CR-6
+     - The new vcm generator and the stack balance's source could take
+       supply power at tt over 7.5 mW.
+     - medium
+     - rx at tt of the changed circuit gave 7.45 mW (rx of commit d26dcb5);
+       the clean-clone run's figure is in the README.
+     - rx (``supply_mw``) at tt.
+   * - CR-7
+     - At ss_cold node x cannot rise far above 0.58 V without the sense
+       devices leaving saturation, so the degenerated sink may reach only
+       about 10 uA above its balance, and the loop's gain falls there.
+     - low
+     - Not run: cmfb gives 71 deg or more at the nominal operating point
+       of each sign-off corner, and the crossings met their rows, but the
+       sink's reach is not printed.
+     - Open: pending ``stack-balance-range``.
+   * - CR-8
+     - The noise row is recorded as out of reach; the overlap, the same
+       lever as CR-2, is said not to have been tried, and the commutated
+       RF-node capacitance alone is put at 1 to 2 kohm.
+     - low
+     - Tried: Design failures, section 15, attempts 1 and 2 cut the
+       overlap (with the pull-ups at 20 and 40 um, none above 0.75 V
+       beyond 1.7 ps) and measured 304 and 306 ohm between the I nodes
+       at tt, with the wanted sideband's gain falling 1.9 dB and ss_cold
+       losing the stack. The commutated capacitance of about 1.3 pF over
+       both RF nodes gives about 315 ohm, not 1 to 2 kohm.
+     - noise (``nf_dsb_db``) at tt; Design failures, section 15.
+

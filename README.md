@@ -15,9 +15,9 @@ the RF pad. The CG matches the input and the CS cancels its noise, and both
 signal currents are commutated into the same IF nodes, where a
 transimpedance stage per branch holds them at a virtual ground. One
 stack-balance loop senses the four mixer nodes' common mode against vcm,
-which a replica of N_CG and a lower switch sets, and trims P_CS's gate, so
-the stack keeps its headroom at every corner without a sink at any mixer
-node. Make-before-break LO buffers overlap neighbouring phases so that the
+which a copy of N_CG on its share of the pad's resistance sets, and trims
+P_CS's gate both ways about a fixed feed, so the stack keeps its headroom
+at every corner and crossing without a sink at any mixer node. Make-before-break LO buffers overlap neighbouring phases so that the
 stack current always finds a switch, and a 5-bit current-steering DAC per
 branch, read by a StrongARM comparator under a successive-approximation
 loop, trims the IF offset at every wake with the RF muted through
