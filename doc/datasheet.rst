@@ -279,9 +279,9 @@ to 62.5 ns after it).
    * - 8, 10, 12
      - bits 3, 2 and 1 decided, each on a trial held for one and a half
        periods (the strobe between is not read); the next bit set on trial
-   * - 13
-     - bit 0 decided half a period after its trial; mute released, half
-       step off, comparator clock stopped
+   * - 14
+     - bit 0 decided on a trial held as long; mute released, half step
+       off, comparator clock stopped
    * - 15
      - ready rises, 875 to 937.5 ns after enable's last rise
 
