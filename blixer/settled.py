@@ -128,6 +128,14 @@ def settled_values(table, count, path=""):
     return found
 
 
+def head_commit():
+    """Short hash of the checkout's HEAD, which the main run and this run are taken on."""
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise WaveformError("not in a git checkout, so the run cannot name its commit")
+    return done.stdout.strip()
+
+
 def header_vdd(header):
     """The supply of a corner header's .param vdd line."""
     match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.M)
@@ -181,7 +189,7 @@ def run(folder, header, netlist, main_folder, vdd):
     values |= {f"step_{branch}_mv": step for branch, step in steps.items()}
     values |= period_means(table, len(read), folder / "settled.txt")
     return {"generated": "by the settled development bench (blixer/settled.py); make settled keeps it here",
-            "corner": folder.name, "sources": sources_digest(), "main_run": str(main_folder),
+            "corner": folder.name, "sources": sources_digest(), "commit": head_commit(),
             "strobe_ns": [round(1e9 * strobe[0], 3) for strobe in read],
             "codes_i": codes_i, "codes_q": codes_q, **values}
 
