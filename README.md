@@ -49,80 +49,90 @@ The LNA and mixer core is drawn (section "Drawn core"), and every bench
 of the receiver simulates its merged extraction (capacitance only); the
 other blocks are schematics with estimated wire loads, and the model's
 figures are marked as such. Every figure comes from the clean-clone
-sign-off run of commit 653657c, `.ci/run` with an empty HOME on a clone
+sign-off run of commit d0d7b4f, `.ci/run` with an empty HOME on a clone
 beside the project (reports in `build/signoff/blixer/report.json` and
 `build/signoff/core/report.json`), unless the row names another run. The
 receiver's verdict was SIGNOFF OPEN (every failing item stands on
-`signoff/pending`: nf_dsb, model_gain and the planted fault
-if_cap_quarter) and the core's SIGNOFF PASS. tt is 1.2 V and 27 C,
-ss_cold 1.08 V and -40 C with resistors and capacitors at their worst
-case, ff_hot 1.32 V and 85 C at their best case. The receive rows give the
-worst of 2.400, 2.440 and 2.4835 GHz.
+`signoff/pending`: nf_dsb and the planted fault if_cap_quarter) and the
+core's SIGNOFF PASS. tt is 1.2 V and 27 C, ss_cold 1.08 V and -40 C with
+resistors and capacitors at their worst case, ff_hot 1.32 V and 85 C at
+their best case. The receive rows give the worst of 2.400, 2.440 and
+2.4835 GHz.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench (netlist) |
 |---|---|---|---|---|---|
-| Conversion gain I | at least 20 dB | 25.10 dB | 20.65 dB | 25.61 dB | rx (extracted core) |
-| Conversion gain Q | at least 20 dB | 25.72 dB | 21.11 dB | 25.88 dB | rx (extracted core) |
-| S11 | at most -7 dB | -13.67 dB | -16.98 dB | -11.19 dB | rx (extracted core) |
-| S11 of the core with its IF stages | at most -7 dB | -13.87 dB | -18.02 dB | -11.30 dB | match (extracted core) |
-| DSB noise figure, estimate (missed) | at most 9 dB | 15.30 dB | | | noise (extracted core) |
-| Supply power while receiving | at most 7.5 mW | 7.47 mW | | | rx (extracted core) |
+| Conversion gain I | at least 20 dB | 24.62 dB | 23.08 dB | 25.32 dB | rx (extracted core) |
+| Conversion gain Q | at least 20 dB | 25.06 dB | 24.49 dB | 25.47 dB | rx (extracted core) |
+| S11 | at most -7 dB | -14.31 dB | -20.07 dB | -11.47 dB | rx (extracted core) |
+| S11 of the core with its IF stages | at most -7 dB | -14.52 dB | -22.12 dB | -11.59 dB | match (extracted core) |
+| DSB noise figure, estimate (missed, out of reach in this plan) | at most 9 dB | 16.92 dB | | | noise (extracted core) |
+| Supply power while receiving | at most 7.5 mW | 7.45 mW | | | rx (extracted core) |
 | Enable to ready, after a 40 ns restart while the bias starts | at most 1000 ns | 882.3 ns | 882.3 ns | 882.3 ns | main (extracted core) |
-| Bias current error at ready, both stack currents included | at most 2% | 0.063% | 0.093% | 0.016% | main (extracted core) |
-| Residual IF offset, worst of 20 samples, I and Q | at most 5 mV | 2.81 mV | 2.41 mV | 4.98 mV | offset (extracted core, LO held low) |
-| Uncalibrated IF offset, worst of 20 samples (reported) | none | 15.98 mV | 17.73 mV | 13.41 mV | offset (extracted core, LO held low) |
-| Whole function: gain of I and Q after calibration, tone applied after ready | at least 20 dB | 25.28 dB | 20.63 dB | 25.66 dB | main (extracted core) |
-| Phase margin, worst of every loop | at least 60 deg | 66.6 deg | 65.6 deg | 65.4 deg | cmfb (schematic) |
-| Bias start-up, worst supply ramp | at most 500 ns | 182.5 ns | 343.4 ns | 86.5 ns | startup (schematic) |
-| Model gain against the transistors (missed) | at most 1 dB | 1.11 dB | | | model (model, extracted core) |
+| Bias current error at ready, both stack currents included | at most 2% | 0.061% | 0.26% | 0.12% | main (extracted core) |
+| Residual IF offset, worst of 20 samples, I and Q | at most 5 mV | 2.71 mV | 2.20 mV | 3.60 mV | offset (extracted core, LO held low) |
+| Uncalibrated IF offset, worst of 20 samples (reported) | none | 17.36 mV | 18.30 mV | 15.51 mV | offset (extracted core, LO held low) |
+| Whole function: gain of I and Q after calibration, tone applied after ready | at least 20 dB | 24.78 dB | 23.65 dB | 25.36 dB | main (extracted core) |
+| Phase margin, worst of every loop | at least 60 deg | 72.8 deg | 72.3 deg | 71.1 deg | cmfb (schematic) |
+| Bias start-up, worst supply ramp | at most 500 ns | 188.4 ns | 381.1 ns | 86.4 ns | startup (schematic) |
+| Model gain against the transistors | at most 1 dB | 0.86 dB | | | model (model, extracted core) |
 | Logic bench failures | 0 | 0 of 100 cases | | | logic (RTL in Icarus) |
 | Outputs unknown after reset | 0 | 0 | | | logic (RTL in Icarus) |
-| Setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.256 ns | | | flow (routed logic) |
+| Setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.201 ns | | | flow (routed logic) |
 | Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.125 ns | | | flow (routed logic) |
 | Violations after detailed routing | 0 | 0 | | | flow (routed logic) |
-| IIP3 (stretch, not a valid intercept yet) | at least -12 dBm | -5.17 dBm (I), -0.33 dBm (Q) | | | iip3 (extracted core) |
-| Strike recovery within 10 mV, 0.96 pC at the CG input (stretch) | at most 50 ns | 21.5 ns | | | strike (extracted core) |
+| IIP3, two tones at -40 dBm (stretch) | at least -12 dBm | -8.76 dBm (I), -8.52 dBm (Q) | | | iip3 (extracted core) |
+| Strike recovery within 10 mV, 0.96 pC at the CG input (stretch) | at most 50 ns | 21.7 ns | | | strike (extracted core) |
 | LO pulse-width difference, sigma of 20 samples, lo0 - lo180 / lo90 - lo270 (stretch) | none | 0.86 / 0.91 ps | 1.05 / 1.18 ps | 0.76 / 0.84 ps | lo_mismatch (mixer schematic, extracted gate-bus load) |
 
-The residual at ff_hot, 4.98 mV, is within 0.03 mV of the limit. The
-noise and offset benches give the mixer nodes the source resistance that
-the model bench measures with the LO running, 107.5 ohm a node, where
-they had stood in with 691 ohm from an earlier drawing of the core; with
-it the IF stages' noise and offset gain is about 12 rather than 2.7, so
-the noise figure misses (design review, DR-21) and the uncalibrated
-offsets are about three times those of earlier runs.
+The gain, S11 and power rows read rx's 40 to 80 ns window, inside the
+stack balance's settling after the bench's start; at 2.440 GHz, where rx
+runs on to 340 ns, the settled window (320 to 340 ns) gives 24.81 / 24.82,
+23.83 / 23.82 and 25.29 / 25.29 dB (I / Q) at tt, ss_cold and ff_hot,
+so the rows read I up to 0.74 dB low and Q up to 0.68 dB high (pending
+rx-gain-window). The settled window also gives the I/Q balance: 90.14,
+90.05 and 90.02 degrees and at most 0.012 dB, moving by at most 0.041 degree
+when the window starts 10 ns earlier (design review, DR-17).
 
-rx also prints the I/Q balance at 2.44 GHz (at tt 0.63 dB and 94.2
-degrees, at ss_cold 0.46 dB and 96.3 degrees, at ff_hot 0.27 dB and 91.5
-degrees) and the headroom of the stack: at ss_cold N_CG is 45 mV and P_CS
-0.49 V over saturation, the upper switches have 0.21 V of overdrive and
-the upper quad drops 0.12 V, and at phase changes rf_n rises 16 mV at tt,
-6.5 mV at ss_cold and 31 mV at ff_hot. Supply power at ff_hot reaches
-10.8 mW; the specification bounds it at tt only. The noise figure at tt
-counts 3.02 units of the source's noise on the RF side and 29.87 on the IF
-side, of which the I stage's input pair gives 22.6.
+vcm now comes from a copy of N_CG on its share of the pad's resistance,
+0.27 to 0.30 V at tt, 0.20 to 0.24 V at ss_cold and 0.34 to 0.37 V at
+ff_hot over the offset bench's samples, and the stack balance trims P_CS
+both ways about its feed (design review, DR-18). That took the gain at
+ss_cold from 20.65 to 23.08 dB and met every row at the four corner
+crossings (the corner crossings record, from the make crossings run of
+commit d26dcb5), but for one muted cmfb mismatch sample whose operating
+point holds a stage at a rail (pending crossing-ss-bcs). It also lowered
+the mixer nodes' source resistance with the LO running from 107.5 to
+84.4 ohm a node (model bench), which the noise and offset benches now
+stand in with: the noise estimate rose from 15.3 to 16.9 dB (IF side 45.6
+units, RF side 2.6). Three attempts at the noise figure, two with less LO
+overlap and one with twice the first stage's current, gave at best
+12.8 dB for 8.15 mW, over the supply limit (Design failures, section 15),
+so the row is out of reach in this plan.
 
 In main the residual offset after ready, from the stretch with no tone,
-is +0.81 and +0.21 mV (I and Q) at tt, +2.44 and +0.51 mV at ss_cold and
--0.66 and -0.12 mV at ff_hot; before the calibration logic held its trial
-codes for one and a half periods (design review, DR-23) the same bench
-had left +2.94 mV on I at tt and +4.62 mV at ss_cold. The gain of I and Q
-after calibration is 25.38 / 25.28, 21.08 / 20.63 and 25.66 / 25.71 dB.
-The corner crossings record comes from an earlier revision
-(the crossings run of commit f39761c) and finds three cases that miss
-(listed on `signoff/pending`). With an in-band tone present from enable
-through calibration (`make blocker` at tt, run of commit 653657c), -50 dBm
-left residuals of +0.81 and +0.21 mV after ready, as with no tone, and
--30 dBm left +2.96 and -1.72 mV, within 5 mV, where the timing before the
-held trials had left -7.22 mV on I at -30 dBm. Of the two levels run, the
-highest that keeps the residual within 5 mV is therefore -30 dBm; higher
-levels and the other corners were not run.
+is -1.04 and -0.31 mV (I and Q) at tt, +0.99 and +0.17 mV at ss_cold and
+-0.48 and -0.24 mV at ff_hot. main also prints each read strobe of the
+search beside the value its trial code settles to, from the settled
+development bench (`make settled`, on main's runs of commit d6ec516, kept
+in `blixer/settled/`): the worst strobe reads 0.33, 0.31 and 0.14 step
+from its settled value at tt, ss_cold and ff_hot. At tt the largest are
+Q's strobes at 625 and 750 ns, where the IF pins have settled within 0.1
+step and the comparator input still carries the earlier strobes'
+kickback; at ss_cold the first two, while the stack settles (pending
+slow-if-mode). Bit 0's trial is now held one and a half periods like those
+of bits 3 to 1, and ready follows the mute's release by one period, at the
+same 15th falling edge: before, bit 0's strobe read a third of a step
+short (design review, LR-1). With an in-band tone present from enable
+through calibration (`make blocker` at tt, run of commit 653657c, the
+circuit before these changes), -50 dBm left residuals of +0.81 and
++0.21 mV after ready, and -30 dBm +2.96 and -1.72 mV, within 5 mV; higher
+levels, the other corners and the present circuit were not run.
 
 ![Enable, calibration and reception at tt](doc/main_tt.png)
 
 The plot shows the main bench at tt (`make plots`, from the main bench's
 waveform file of the clean-clone run): stand-in offsets of +12 mV (I) and
--8 mV (Q) are trimmed away during the search, ready rises two periods
+-8 mV (Q) are trimmed away during the search, ready rises one period
 after the mute's release, and the -50 dBm tone appears at 2 MHz once it
 is applied at 1005 ns.
 
@@ -135,28 +145,35 @@ small-signal parameters in one held LO phase, the IF stage's feedback,
 gain, noise and DC transfer, the DAC's unit, the core with the LO running
 and its mixer nodes held (its IF current and source impedance), and
 mismatch draws of the LO buffers and the comparator. At tt it gives the
-figures below beside one transistor rx run at 2.440 GHz (clean-clone run).
+figures below beside one transistor rx run at 2.440 GHz, read from rx's
+settled window (clean-clone run).
 
 | Figure | Model | Transistors or bench |
 |---|---|---|
-| Conversion gain I / Q | 24.69 / 24.62 dB | 25.10 / 25.73 dB (rx) |
-| Core's IF current per volt at the pin | 15.53 mS from the RF nodes' two-ports | 15.25 / 15.11 mS with the LO running (I / Q) |
-| Mixer-node source impedance, LO running | 107.5 ohm a node at DC, 102.3 ohm for the wanted sideband | |
-| IF pole, R_F C_F | 65.5 MHz | |
-| DSB noise figure | 17.4 dB | 15.3 dB (noise) |
-| Trim step | 1.89 mV | 1.78 to 2.06 mV (offset, tt) |
-| Uncalibrated offset sigma, DC terms and LO term | 12.4 mV | |
+| Conversion gain I / Q | 24.00 / 23.95 dB | 24.81 / 24.82 dB (rx, 320 to 340 ns) |
+| Core's IF current per volt at the pin | 14.68 mS from the RF nodes' two-ports | 16.54 / 16.40 mS with the LO running (I / Q) |
+| Mixer-node source impedance, LO running | 84.4 ohm a node at DC, 88.3 ohm for the wanted sideband | |
+| IF pole, R_F C_F | 65.4 MHz | |
+| DSB noise figure | 19.2 dB | 16.9 dB (noise) |
+| Trim step | 1.75 mV | 1.59 to 1.90 mV (offset, tt) |
+| Uncalibrated offset sigma, DC terms and LO term | 11.3 mV | |
 | Comparator offset sigma | 1.21 mV | |
-| Parts within 5 mV after calibration, 10,000 modelled | 99.3% | |
-| IIP3, IF stage's limit only | -9.7 dBm | see the table above |
-| Strike recovery through the IF pole | 9.4 ns | 21.5 ns (strike) |
+| Parts within 5 mV after calibration, 10,000 modelled | 99.5% | |
+| IIP3, IF stage's limit only | -10.0 dBm | -8.76 dBm (iip3) |
+| Strike recovery through the IF pole | 9.4 ns | 21.7 ns (strike) |
 
-The model misses model_gain on Q by 0.11 dB: the transistors give Q
-0.63 dB above I, which the core's block runs do not show (design review,
-DR-24; Design failures, section 13). `make model-records` runs the model
-bench at every corner and writes the model records, the records too
-long for CI: gain and IIP3 against input level, offset and residual over
-10,000 modelled parts at each corner, and strike recovery against charge.
+The model meets model_gain with 0.86 dB (Q). Its gain had been compared
+with rx's 40 to 80 ns window, where Q read 0.5 dB above its settled value
+and the model missed by 1.11 dB (Design failures, section 13). The model
+comes 0.8 dB under the transistors because its core from the RF nodes'
+two-ports gives 14.7 mS where the core with the LO running gives 16.5 mS.
+`make model-records` runs the model bench at every corner and writes the
+model records, the records too long for CI: gain and IIP3 against input
+level, offset and residual over 10,000 modelled parts at each corner, and
+strike recovery against charge. The records and the model's kept
+parameters (`blixer/parameters/`, which the logic bench's package is
+generated from) come from the make model-records run of commit 56ec761,
+before vcm and the calibration timing changed (pending model-records).
 
 The logic bench (`blixer/logic_bench.py`, `benches/logic/`) runs
 cal_sar in Icarus around a model of the front end whose numbers come from
@@ -172,9 +189,14 @@ and fast corners with a 5% derate.
 ![Routed calibration logic](doc/cal_sar_layout.png)
 
 The strike bench runs the whole analog top beside an unstruck twin; the
-Q output recovered last, after a 44.7 mV excursion. The two-tone bench's
-product did not rise 3 dB per dB in development runs, so its IIP3 is not
-yet an intercept (pending iip3-floor).
+Q output recovered last, after a 42.1 mV excursion. The two-tone bench
+runs eight transients of 140 ns at -40 dBm a tone, turning tone 1 forward
+and tone 2 back by 45 degrees a run, so that every product even in either
+tone cancels beside 2 f1 - f2, and fits 70 to 140 ns. With tone 2 off the
+floor lies 43 / 34 dB (I / Q) below the product, and from -46 to -40 dBm
+the product rose 18.15 dB on I and 18.68 dB on Q against a cubic's 18 dB
+(development runs of commit cbf9e76 on the circuit before the vcm change;
+pending iip3-slope).
 
 ## Drawn core
 
@@ -194,7 +216,7 @@ stub trimmed from the extraction so that all four carry the same load
 each other about the quads' axis; a p+ ring to vss surrounds N_CG and an
 n-well ring to vdd surrounds P_CS; every port is labelled on metal in the
 top cell. The core covers 85,869 um2 (signoff's figure `core.area_um2` in
-the clean-clone run of commit 653657c), mostly capacitor.
+the clean-clone run of commit d0d7b4f), mostly capacitor.
 
 `layout/pex.tcl` extracts it with capacitance only: Magic's flat
 extraction with parallel fingers merged, each merged device written as one
@@ -225,34 +247,35 @@ attempts are recorded in Design failures, section 6.
 
 ## Simulation cost
 
-The clean-clone run of commit 653657c took 16.6 minutes of wall time and
-about 5,980 CPU seconds (user and system time of `.ci/run`, from
+The clean-clone run of commit d0d7b4f took 26.0 minutes of wall time and
+about 7,420 CPU seconds (user and system time of `.ci/run`, from
 `/usr/bin/time`) on this 8-core machine, within the 30 minutes and 12,000
-CPU seconds aimed at. The same benches ran about 2.2 times faster than in
-the clean-clone run of commit 738d758 on the machine of that time (an rx
-run took 140 s against 396 s), so the figures compare within a run only.
-The table gives each bench's share, from its run folders' times (one
-ngspice thread a run, two in the model bench; the times include waits
-for a core).
+CPU seconds aimed at. The table gives each bench's runs from the times of
+their run folders' files (wall time of each run with one ngspice thread,
+two in the model bench, including waits for a core), and when the bench
+ended after the receiver's first run started.
 
-| Bench | Runs | Seconds | Longest run |
-|---|---|---|---|
-| main (1.125 us of the whole circuit with the logic) | 3 | 2,026 | 685 s |
-| rx (two 80 ns runs a channel) | 9 | 1,406 | 167 s |
-| offset (DC trim search a sample) | 60 | 1,009 | 23 s |
-| iip3 (five 100 ns runs) | 1 | 400 | 400 s |
-| noise | 1 | 222 | 222 s |
-| lo_mismatch | 60 | 196 | 4 s |
-| strike (95 ns, two copies) | 1 | 177 | 177 s |
-| model (block runs beside a transistor rx run) | 1 | 143 | 143 s |
-| flow (OpenROAD on two cores) | 1 | 78 | 78 s |
-| startup, cmfb, logic | 7 | 74 | 18 s |
+| Bench | Runs | Seconds | Longest run | Ended at |
+|---|---|---|---|---|
+| main (1.125 us of the whole circuit with the logic) | 3 | 1,782 | 599 s | 599 s |
+| rx (two 80 ns runs a channel, 340 ns at 2.440 GHz) | 9 | 2,430 | 570 s | 746 s |
+| offset (DC trim search a sample) | 60 | 912 | 17 s | 660 s |
+| iip3 (eight 140 ns runs, one after another) | 1 | 845 | 845 s | 1,503 s |
+| model (block runs beside a 340 ns transistor rx run) | 1 | 524 | 524 s | 1,174 s |
+| lo_mismatch | 60 | 201 | 5 s | 734 s |
+| noise | 1 | 176 | 176 s | 176 s |
+| strike (95 ns, two copies) | 1 | 166 | 166 s | 825 s |
+| flow (OpenROAD on two cores) | 1 | 78 | 78 s | 734 s |
+| startup, cmfb, logic | 7 | 62 | 16 s | 667 s |
 
-The core's configuration (drc, lvs and nine match runs at nice 10) took
-12 minutes beside the receiver's. signoff starts the runs in the order of
-the rows of the locked limits, so main's three runs start first and set
-the wall time, and the stretch benches start last. On a 2-core machine
-the run would take about 50 minutes (the CPU seconds over two cores).
+signoff starts the runs in the order of the rows of the locked limits, so
+main's three runs start first and the stretch benches last. The two-tone
+bench's eight transients run one after another in one deck and started
+11 minutes in, so it set the wall time; split into runs that start side
+by side it would end near the others. On a 2-core machine the run would
+take about 62 minutes (the CPU seconds over two cores). The core's
+configuration (drc, lvs and nine match runs at nice 10) ran beside the
+receiver's.
 
 Before the step-control changes below, a run took 46 minutes and about 13,800
 CPU seconds (clean-clone run of commit ff641f3), with main at 6,358. Three
