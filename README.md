@@ -377,6 +377,7 @@ logic bench and the logic's OpenROAD flow among its benches.
 | `make stretch` | the iip3 and strike benches at tt |
 | `make model-parameters` | `blixer/parameters/tt.json` from the model bench of the last sign-off run |
 | `make plots` | the datasheet's curves from the last sign-off run |
+| `make settled` | the settled development bench at tt, ss_cold and ff_hot on the main runs of a sign-off run of the same sources (`MAIN_RUN`, by default the last one), kept in `blixer/settled/` for main's post script |
 
 Two recorded runs stay outside CI. `make blocker` runs main at tt with an
 in-band tone present from enable at -50 and -30 dBm and prints the residual
