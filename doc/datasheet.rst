@@ -84,13 +84,13 @@ The table lists the pins of the IP.
 ============================
 
 Every figure below comes from the clean-clone sign-off run of commit
-653657c. Extracted means that the bench simulated the drawn core's
+d0d7b4f. Extracted means that the bench simulated the drawn core's
 extraction (capacitance only) with the other blocks as schematics,
 schematic that the bench used schematics alone, model that the figure is
 the model's from block runs at the same corner. tt is 1.2 V and 27 C,
 ss_cold 1.08 V and -40 C with passives at their worst case, ff_hot 1.32 V
 and 85 C with passives at their best case. Receive figures are the worst
-of 2.400, 2.440 and 2.4835 GHz.
+of 2.400, 2.440 and 2.4835 GHz, read from 40 to 80 ns of rx's runs.
 
 The table gives the specification's rows.
 
@@ -106,33 +106,33 @@ The table gives the specification's rows.
      - Source
    * - Conversion gain, pin to differential I
      - at least 20 dB
-     - 25.10 dB
-     - 20.65 dB
-     - 25.61 dB
+     - 24.62 dB
+     - 23.08 dB
+     - 25.32 dB
      - extracted (rx)
    * - Conversion gain, pin to differential Q
      - at least 20 dB
-     - 25.72 dB
-     - 21.11 dB
-     - 25.88 dB
+     - 25.06 dB
+     - 24.49 dB
+     - 25.47 dB
      - extracted (rx)
    * - S11, LO running
      - at most -7 dB
-     - -13.67 dB
-     - -16.98 dB
-     - -11.19 dB
+     - -14.31 dB
+     - -20.07 dB
+     - -11.47 dB
      - extracted (rx)
    * - DSB noise figure, estimate
      - at most 9 dB
-     - 15.30 dB, missed
+     - 16.92 dB, missed
      -
      -
      - extracted (noise)
    * - Supply power while receiving
      - at most 7.5 mW
-     - 7.47 mW
-     - 4.85 mW at 2.44 GHz
-     - 10.75 mW at 2.44 GHz
+     - 7.45 mW
+     - 4.91 mW
+     - 10.81 mW
      - extracted (rx); bounded at tt only
    * - Enable to ready
      - at most 1000 ns
@@ -142,43 +142,43 @@ The table gives the specification's rows.
      - extracted (main)
    * - Worst bias current error at ready
      - at most 2%
-     - 0.063%
-     - 0.093%
-     - 0.016%
+     - 0.061%
+     - 0.26%
+     - 0.12%
      - extracted (main)
    * - Residual IF offset, worst of 20 samples
      - at most 5 mV
-     - 2.81 mV
-     - 2.41 mV
-     - 4.98 mV
+     - 2.71 mV
+     - 2.20 mV
+     - 3.60 mV
      - extracted (offset)
    * - Uncalibrated IF offset, worst of 20 samples
      - reported
-     - 15.98 mV
-     - 17.73 mV
-     - 13.41 mV
+     - 17.36 mV
+     - 18.30 mV
+     - 15.51 mV
      - extracted (offset)
    * - Gain after calibration, tone applied after ready
      - at least 20 dB
-     - 25.28 dB
-     - 20.63 dB
-     - 25.66 dB
+     - 24.78 dB
+     - 23.65 dB
+     - 25.36 dB
      - extracted (main)
    * - Model gain against the transistors
      - at most 1 dB
-     - 1.11 dB, missed
+     - 0.86 dB
      -
      -
      - model beside extracted (model)
    * - IIP3, two tones at -40 dBm
      - at least -12 dBm, stretch
-     - -5.17 dBm (I), -0.33 dBm (Q), not a valid intercept
+     - -8.76 dBm (I), -8.52 dBm (Q)
      -
      -
      - extracted (iip3)
    * - Strike recovery, 0.96 pC at the CG input
      - at most 50 ns, stretch
-     - 21.5 ns
+     - 21.7 ns
      -
      -
      - extracted (strike)
@@ -194,43 +194,58 @@ The next table gives the design's own figures from the same run.
      - ss_cold
      - ff_hot
      - Source
+   * - Conversion gain I / Q at 2.44 GHz, settled window (320 to 340 ns)
+     - 24.81 / 24.82 dB
+     - 23.83 / 23.82 dB
+     - 25.29 / 25.29 dB
+     - extracted (rx)
+   * - I/Q gain balance (I over Q) and phase at 2.44 GHz, settled window
+     - -0.012 dB, 90.14 deg
+     - +0.006 dB, 90.05 deg
+     - +0.000 dB, 90.02 deg
+     - extracted (rx)
    * - Worst phase margin of every loop
-     - 66.6 deg
-     - 65.6 deg
-     - 65.4 deg
+     - 72.8 deg
+     - 72.3 deg
+     - 71.1 deg
      - schematic (cmfb)
    * - Bias start-up, worst supply ramp
-     - 182.5 ns
-     - 343.4 ns
-     - 86.5 ns
+     - 188.4 ns
+     - 381.1 ns
+     - 86.4 ns
      - schematic (startup)
-   * - I/Q gain balance (I over Q) and phase at 2.44 GHz, 320 to 340 ns
-     - -0.006 dB, 90.10 deg
-     - +0.005 dB, 90.06 deg
-     - -0.007 dB, 90.00 deg
-     - extracted (rx, ``signoff sim`` runs of commit 921b99d)
    * - Residual offset after ready in the whole circuit, I / Q
-     - 0.81 / 0.21 mV
-     - 2.44 / 0.51 mV
-     - -0.66 / -0.12 mV
+     - -1.04 / -0.31 mV
+     - +0.99 / +0.17 mV
+     - -0.48 / -0.24 mV
      - extracted (main)
+   * - Worst read strobe against its code's settled value
+     - 0.33 step
+     - 0.31 step
+     - 0.14 step
+     - extracted (main, settled values from ``make settled`` on main's runs of commit d6ec516)
+   * - vcm over the offset bench's samples
+     - 0.27 to 0.30 V
+     - 0.20 to 0.24 V
+     - 0.34 to 0.37 V
+     - extracted (offset)
    * - LO pulse-width sigma, lo0 - lo180 / lo90 - lo270
      - 0.86 / 0.91 ps
      - 1.05 / 1.18 ps
      - 0.76 / 0.84 ps
      - schematic with extracted bus load (lo_mismatch)
    * - Mixer-node source resistance with the LO running
-     - 107.5 ohm
-     - 142.1 ohm
-     - 89.1 ohm
-     - model bench (tt in CI, the others from make model-records)
+     - 84.4 ohm
+     -
+     -
+     - model bench
    * - Trim step with the LO's source resistance
-     - 1.78 to 2.06 mV
-     - 1.79 to 2.05 mV
-     - 1.72 to 1.96 mV
+     - 1.59 to 1.90 mV
+     - 1.42 to 1.81 mV
+     - 1.65 to 1.92 mV
      - extracted (offset)
    * - Calibration logic setup / hold slack, 5% derate
-     - 0.256 / 0.125 ns
+     - 0.201 / 0.125 ns
      -
      -
      - routed logic (flow), slow and fast corners
@@ -291,7 +306,8 @@ low at any time restarts the sequence from edge 1.
 
 The RF is muted through capacitors during calibration, so an in-band
 signal at the pin disturbs the decisions only above some level. With a
-tone present from enable (``make blocker`` at tt, run of commit 653657c)
+tone present from enable (``make blocker`` at tt, run of commit 653657c,
+the circuit before vcm's and the timing's changes)
 the residual after ready was +0.81 / +0.21 mV (I / Q) at -50 dBm, as with
 no tone, and +2.96 / -1.72 mV at -30 dBm. The highest in-band level during
 calibration that keeps the residual within 5 mV is at least -30 dBm at tt;
@@ -302,7 +318,7 @@ higher levels and the other corners were not run.
 
 The curves are drawn by ``make plots`` (doc/plots/plot_main.py and
 doc/plots/datasheet_plots.py) from the clean-clone sign-off run of commit
-653657c.
+d0d7b4f.
 
 Gain and S11 across the band, extracted core:
 
@@ -333,7 +349,7 @@ The drawn LNA and mixer core, and the routed calibration logic:
 7 Rows not yet met
 ==================
 
-The table gives what the clean-clone run of commit 653657c left open; the
+The table gives what the clean-clone run of commit d0d7b4f left open; the
 pending list (signoff/pending) holds each with its full reason.
 
 .. list-table::
@@ -343,30 +359,38 @@ pending list (signoff/pending) holds each with its full reason.
    * - Row or part
      - Reason
    * - DSB noise figure
-     - 15.3 dB against 9 dB. The LO buffers' make-before-break overlap
-       joins neighbouring mixer nodes for most of each period, so each
-       node sees 107.5 ohm and the IF stages' noise gain is about 12
-       (design review, DR-21). Less overlap leaves about 306 ohm, set by
-       the commutated RF-node capacitance, and costs gain; twice the first
-       stage's current gave 12.8 dB for 8.15 mW (Design failures,
-       section 15). Out of reach in this plan.
-   * - Model gain
-     - 1.11 dB on Q against 1 dB: the transistors give Q 0.63 dB above I,
-       which the model's branch-by-branch blocks do not show.
+     - 16.9 dB against 9 dB. The mixer nodes see 84.4 ohm each with the
+       LO running, from the LO buffers' make-before-break overlap and the
+       commutated RF-node capacitance, so the IF stages' noise gain is
+       about 15. Less overlap leaves about 306 ohm and costs gain; twice
+       the first stage's current gave 12.8 dB for 8.15 mW (Design
+       failures, section 15). Out of reach in this plan.
    * - Planted fault, C_F at a quarter
-     - not caught: every loop keeps 61 deg or more; only the model's IF
+     - not caught: every loop keeps 61 deg or more, since each crosses
+       well below the feedback zero that C_F sets; only the model's IF
        pole moves (65.5 to 252.7 MHz).
+   * - Gain window
+     - the gain rows read 40 to 80 ns, inside the stack balance's
+       settling after the bench's start: I reads up to 0.74 dB low and Q
+       up to 0.68 dB high against the settled window at 2.44 GHz.
    * - Trim range
-     - the model's combined offset sigma (12.4 mV at tt, 14.7 mV at
-       ff_hot) leaves 2.4 and 1.9 sigma within the range, where four are
-       asked.
-   * - IIP3
-     - the two-tone product did not rise 3 dB per dB; the printed figure
-       is not yet an intercept.
+     - the model's combined offset sigma (11.3 mV at tt) leaves 2.4 sigma
+       within the range, where four are asked.
+   * - Settling of the search
+     - read strobes lie up to 0.33 step from their codes' settled values,
+       against a quarter step: the earlier strobes' kickback at tt, the
+       stack's settling at ss_cold.
+   * - Crossing sample
+     - one muted cmfb mismatch sample at ss, 1.08 V, -40 C with
+       best-case passives holds a stage at a rail in its operating point.
+   * - IIP3 slope
+     - from -46 to -40 dBm Q's product rose 18.68 dB, 0.68 dB over a
+       cubic, with its -46 dBm reading 10 dB above the floor.
    * - Power-up with enable high
      - the logic stays unknown until enable's first low; enable must be
        low while vdd ramps.
    * - Earlier open cases
-     - the corner crossings, stack settling, the mute with a blocker, the
-       comparator's settling and kickback, the LO pulse-width sigma and
-       the others on the pending list.
+     - stack settling, the unit current's spread, the mute with a
+       blocker, the comparator's settling and kickback, the LO pulse-width
+       sigma, the model records' revision and the others on the pending
+       list.

@@ -343,8 +343,8 @@ each finding with the fix taken and the run that covers it.
        loop needs several time constants to remove it, so a release one
        period before ready leaves 2 to 3.5% at ready.
      - medium
-     - rf_mute falls after the last decision and ready rises two periods
-       later (three before DR-23); bias_at_ready is judged against the
+     - rf_mute falls after the last decision and ready rises one period
+       later (three before DR-23, two before DR-16's fix); bias_at_ready is judged against the
        mean of the last 20 ns of a run that ends 155 ns after ready. That tail is short of
        five time constants of the stack-balance loop (about 285 ns at
        ss_cold), which stays open on the pending list.
@@ -521,8 +521,10 @@ within the 1 us, as DR-16 proposed, and no other finding changed the plan.
        at tt with the measured value, against at most 9 dB; the trim step
        with the LO running (1.89 mV) is the model's figure for it.
      - high
-     - None taken. The benches stand in with the measured 107.5 ohm a
-       node, so nf_dsb is listed as missed. Three attempts (Design failures,
+     - None taken. The benches stand in with the measured value, 84.4 ohm
+       a node since vcm comes from the N_CG copy (DR-18; noise 16.9 dB in
+       the clean-clone run of commit d0d7b4f), so nf_dsb is listed as
+       missed. Three attempts (Design failures,
        section 15) show less overlap does not help: without it the
        commutated RF-node capacitance, about 1.3 pF, still gives only
        306 ohm, the wanted sideband loses 1.9 dB and ss_cold loses the
@@ -563,9 +565,11 @@ within the 1 us, as DR-16 proposed, and no other finding changed the plan.
        the transistors give Q 0.63 dB above I, where the core's block runs
        show the branches within 0.13 dB.
      - medium
-     - None yet: the model treats each branch alone. Listed
-       (``model_gain``) with its three attempts in Design failures,
-       section 13.
+     - Answered: the transistors' figure came from rx's 40 to 80 ns
+       window, inside the stack balance's settling (DR-17). From the
+       settled window the transistors give I and Q within 0.02 dB, and
+       the model meets model_gain with 0.86 dB (clean-clone run of commit
+       d0d7b4f; Design failures, section 13).
      - model (``gain_error_db``).
 
 7 Review of the calibration timing
