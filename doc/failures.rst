@@ -1821,6 +1821,20 @@ of commit 94893b5 and that commit's circuit.
      - Open (pending ``stack-settling`` and ``slow-if-mode``): the
        decisions stay right here because the stand-in offset is large,
        but an offset near a decision threshold would be misread.
+   * - With the model refreshed on the circuit of the corner-crossings
+       changes (make model-records run of commit f0734ab), the logic
+       bench failed 99 of 100 cases: bit 3's eight-step trial was
+       0.449 mV short of settled at its strobe, against a quarter step of
+       0.438 mV.
+     - The mixer nodes' lower source resistance with vcm from the N_CG
+       copy (84.4 against 107.5 ohm a node) raises the IF stages' noise
+       gain and slows their settling: the model's time constant rose from
+       21.5 to 27.3 ns, and 93.75 ns of hold then leaves 3.2% of eight
+       steps. On transistors main reads that strobe within 0.16 step at
+       tt and 0.31 step at ss_cold.
+     - Open: the refresh is not committed, since the logic bench gates
+       CI, and the search's settling is to be mended first (pending
+       ``model-records`` and ``slow-if-mode``).
 
 18 Planted fault: C_F at a quarter
 ==================================
