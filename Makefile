@@ -5,7 +5,7 @@ PYTHON  ?= python3
 BUILD   := build
 SIGNOFF := signoff/blixer.toml
 
-.PHONY: settled all rtl layout layout-png flow flow-png test check signoff main blocker stretch logic logic-package model-parameters model-records plots clean
+.PHONY: settled all rtl layout layout-png flow flow-png test check signoff main blocker stretch logic logic-package model-parameters model-records plots clean lo-offset lo-residual
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -148,6 +148,18 @@ settled: rtl layout
 	@mkdir -p blixer/settled
 	for corner in tt ss_cold ff_hot; do \
 	    cp $(BUILD)/settled/spec/settled/$$corner/settled.json blixer/settled/$$corner.json || exit 1; done
+
+# The IF offset with the LO running and the mismatch drawn, muted and
+# unmuted, twenty samples at each sign-off corner; a recorded run outside CI
+# (about 60 runs of four to six CPU minutes). doc/lo_offset.rst gives its
+# results, and lo-residual calibrates the worst sample of each corner.
+LO_OFFSET_JOBS ?= 8
+lo-offset: rtl layout
+	@mkdir -p $(BUILD)
+	-signoff sim benches/lo_offset.toml lo_offset -j $(LO_OFFSET_JOBS) \
+	    --out $(BUILD)/lo_offset 2>&1 | tee $(BUILD)/lo_offset.log
+	$(PYTHON) doc/plots/lo_offset_table.py "the make lo-offset run of commit $$(git rev-parse --short HEAD)" \
+	    doc/lo_offset.rst $(BUILD)/lo_offset/spec
 
 # The stretch benches at tt: two-tone IIP3 and the strike beside its twin
 stretch: rtl layout

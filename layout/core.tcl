@@ -235,27 +235,17 @@ proc mark {net layer x y {port 0}} {
 # Floorplan
 # ----------------------------------------------------------------------------
 # The pad is on the left. The stack's two RF nodes meet the switch quads
-# on a vertical axis xa: rf_p, N_CG, its bridge capacitor and the lower
-# quad to the left, rf_n, P_CS, its bridge capacitor and the upper quad
-# mirrored to the right, the bridge switch on the axis between the two
-# capacitors. N_CG sits nearest the pad so that rf_in stays short;
+# on a vertical axis xa: rf_p, N_CG and the lower quad to the left, rf_n,
+# P_CS and the upper quad mirrored to the right. Nothing but the stack
+# devices and the switches joins the RF nodes: every capacitance on them
+# is commutated by the LO (Design failures, section 20). N_CG sits nearest
+# the pad so that rf_in stays short;
 # g_cs, behind 5.3 pF, takes the long way to P_CS. The LO buffers sit
 # above the quads and drive a four-track gate bus between them.
 set xa 282.2
 
-# bottom: pad-side capacitor, bridge capacitors, bridge switch
+# bottom: the mute's pad-side capacitor
 cap cmp  rf_in mute_p  60 2 0     0  122.2 3.0
-cap cmbp rf_p  mute_bp 60 2 140.0 0  122.2 {}
-cap cmbn rf_n  mute_bn 60 2 299.2 0  3.0   {}
-sidetab cmbp 265.2 104.0  1
-sidetab cmbn 299.2 120.0 -1
-
-set rowy 112.0
-set cursor [expr {$xa - 8.55}]
-mos mmb sg13_lv_nmos mute_bp mute_g mute_bn 120 0.13 30
-tapstrip vss [expr {$xa-9.0}] [expr {$xa+9.5}] 106.3
-res rmbp mute_bp vss 0.5 40 [expr {$xa-12.0}] 60.0
-res rmbn mute_bn vss 0.5 40 [expr {$xa+12.0}] 60.0
 
 # channel A, under the stack devices
 array set ya {vss 130.0 mute_g 130.9 g_cs 131.8 g_cg 132.7 rf_in 133.6 vdd 134.5}
@@ -357,16 +347,13 @@ rect nwell [expr {$bx0-1.6}] [expr {$yb+19.1}] [expr {$xend+0.6}] [expr {$yb+30.
 # Routes
 # ----------------------------------------------------------------------------
 # rf_p and rf_n: one strap each under its quad, mirrored about xa; the
-# drains of the stack device and of every segment drop straight onto it,
-# and the bridge capacitor's top plate rises to it beside the axis.
+# drains of the stack device and of every segment drop straight onto it.
 set pp {ncg,d}; set pn {pcs,d}
 foreach s $segs {
     if {[string match sl* $s]} { lappend pp $s,d } else { lappend pn $s,d }
 }
 join rf_p $yrf $pp
 join rf_n $yrf $pn
-riser rf_p [lindex $pin(cmbp,t) 0] [lindex $pin(cmbp,t) 1] $yrf
-riser rf_n [lindex $pin(cmbn,t) 0] [lindex $pin(cmbn,t) 1] $yrf
 
 # channel A: the stack devices' gates and sources, the pad side's plates
 join rf_in $ya(rf_in) {ncg,s}
@@ -381,33 +368,23 @@ join vdd $ya(vdd) {pcs,s} [list [expr {$xa+30.0-12.5}] [expr {$xa+52.0}]]
 tie vdd [expr {$xa+30.0-12.5}] 135.4 $ya(vdd)
 tie vss [expr {$xa-30.0-8.4}] 135.4 $ya(vss)
 
-# mute: pad shunt, hold resistors, bridge switch, gate line
+# mute: pad shunt, hold resistor, gate line
 join mute_p 136.0 {mmp,d rmp,b} [list [lindex $pin(cmp,b) 0]]
 riser mute_p [lindex $pin(cmp,b) 0] [lindex $pin(cmp,b) 1] 136.0
-join mute_bp 104.0 {mmb,d rmbp,t} [list [lindex $pin(cmbp,b) 0]]
-via via3 {*}$pin(cmbp,b) 0.25
-join mute_bn 120.0 {mmb,s rmbn,t} [list [lindex $pin(cmbn,b) 0]]
-via via3 {*}$pin(cmbn,b) 0.25
-drop mmb,g $ya(mute_g)
 drop4 mmp,g $ya(mute_g)
 set xmg [expr {$xa + 46.5}]
 strap mute_g $ya(mute_g) [lindex $pin(mmp,g) 0] $xmg
 
-# vss: channel A's strap, the pad side's column at x -1.5, the bridge
-# switch's column at xa+3, the buffers' column at xa-60
-set xv1 -1.5; set xv2 [expr {$xa+3.0}]; set xv3 [expr {$xa-60.0}]
-join vss $ya(vss) {} [list $xv1 [lindex $pin(ccg,b) 0] $xv3 $xv2]
+# vss: channel A's strap, the pad side's column at x -1.5, the buffers'
+# column at xa-60
+set xv1 -1.5; set xv3 [expr {$xa-60.0}]
+join vss $ya(vss) {} [list $xv1 [lindex $pin(ccg,b) 0] $xv3]
 riser vss [lindex $pin(ccg,b) 0] [lindex $pin(ccg,b) 1] $ya(vss)
 join vss 146.5 {mmp,s} [list $xv1]
 join vss 182.0 {rmp,t} [list $xv1]
 riser vss $xv1 $ya(vss) 146.5
 riser vss $xv1 146.5 182.0
 tie vss -0.5 148.8 146.5
-join vss 36.0 {rmbp,b rmbn,b} [list $xv2]
-riser vss $xv2 36.0 $ya(vss)
-via via1 $xv2 106.3 0.2
-via via2 $xv2 106.3 0.2
-via via3 $xv2 106.3 0.25
 tie vss [expr {$xa-57.5}] 148.5 $ya(vss)
 
 # mix outputs and the gate bus over the quads
@@ -540,8 +517,6 @@ mark rf_n         metal3 [lindex $pin(pcs,d) 0] $yrf
 mark xlna_g_cg    metal3 [lindex $pin(ncg,g) 0] $ya(g_cg)
 mark xlna_g_cs    metal3 [lindex $pin(pcs,g) 0] $ya(g_cs)
 mark xlna_mute_p  metal3 [lindex $pin(mmp,d) 0] 136.0
-mark xlna_mute_bp metal3 [lindex $pin(mmb,d) 0] 104.0
-mark xlna_mute_bn metal3 [lindex $pin(mmb,s) 0] 120.0
 mark xlna_mute_g  metal3 $xmg $ya(mute_g)
 mark xlna_mute_b  metal3 [lindex $pin(mi1n,d) 0] $ydn_lob
 mark xmix_en_b    metal3 [lindex $pin(mean,d) 0] $ydn_lob

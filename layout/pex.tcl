@@ -108,7 +108,7 @@ proc unbody {line} {
 set lines {}
 foreach line [split $text \n] { lappend lines [unbody [named [fingers $line]]] }
 set text [join $lines \n]
-if {[dict size $bodies] != 5 || [regexp {a_[0-9_]+#} $text]} {
+if {[dict size $bodies] != 3 || [regexp {a_[0-9_]+#} $text]} {
     puts "core_pex: resistor bodies not all joined to their ends"
     exit 1
 }
