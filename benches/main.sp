@@ -61,8 +61,11 @@ cload_qn  if_qn 0 1p
 * Sinks at the mixer nodes that shift I by about +12 mV and Q by about
 * -8 mV at the IF pins, so the trim has a known offset of each sign to
 * remove. A current sunk from a mixer node raises the pin of that side.
-ioff_i    xdut.mix_ip   0 10u
-ioff_q    xdut.mix_qn   0 6.7u
+* standin=0 removes them, for a run with the kit's mismatch drawn in their
+* place (make lo-residual).
+.param standin=1
+ioff_i    xdut.mix_ip   0 {10u*standin}
+ioff_q    xdut.mix_qn   0 {6.7u*standin}
 
 xdut rf_in lo0 lo90 lo180 lo270 clk_cal enable rf_mute half_step cmp_clk_en
 + trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
