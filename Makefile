@@ -155,17 +155,18 @@ settled: rtl layout
 # results, and lo-residual calibrates the worst sample of each corner.
 LO_OFFSET_JOBS ?= 8
 LO_OFFSET_RUN_NAME ?= the make lo-offset run of commit $$(git rev-parse --short HEAD)
+# the lo_offset run's spec folders, with commas between them if its corners ran apart
+LO_OFFSET_SPEC ?= $(BUILD)/lo_offset/spec
 lo-offset: rtl layout
 	@mkdir -p $(BUILD)
 	-signoff sim benches/lo_offset.toml lo_offset -j $(LO_OFFSET_JOBS) \
 	    --out $(BUILD)/lo_offset 2>&1 | tee $(BUILD)/lo_offset.log
-	$(PYTHON) doc/plots/lo_offset_table.py "$(LO_OFFSET_RUN_NAME)" doc/lo_offset.rst $(BUILD)/lo_offset/spec
+	$(PYTHON) doc/plots/lo_offset_table.py "$(LO_OFFSET_RUN_NAME)" doc/lo_offset.rst $(LO_OFFSET_SPEC)
 
 lo-residual: rtl layout
-	@test -d $(BUILD)/lo_offset/spec/lo_offset || { echo "no make lo-offset run in $(BUILD)/lo_offset" >&2; exit 1; }
-	-LO_OFFSET_RUN=$(abspath $(BUILD)/lo_offset/spec) signoff sim benches/lo_offset.toml lo_residual -j 3 \
+	-LO_OFFSET_RUN=$(LO_OFFSET_SPEC) signoff sim benches/lo_offset.toml lo_residual -j 3 \
 	    --out $(BUILD)/lo_residual 2>&1 | tee $(BUILD)/lo_residual.log
-	$(PYTHON) doc/plots/lo_offset_table.py "$(LO_OFFSET_RUN_NAME)" doc/lo_offset.rst $(BUILD)/lo_offset/spec \
+	$(PYTHON) doc/plots/lo_offset_table.py "$(LO_OFFSET_RUN_NAME)" doc/lo_offset.rst $(LO_OFFSET_SPEC) \
 	    "the make lo-residual run of commit $$(git rev-parse --short HEAD)" $(BUILD)/lo_residual/spec
 
 # The stretch benches at tt: two-tone IIP3 and the strike beside its twin

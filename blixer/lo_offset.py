@@ -39,11 +39,22 @@ def sample_figures(text, where=""):
     return found
 
 
-def corner_samples(folder, corner, count=SAMPLES):
-    """[(sample number, figures)] of one corner of a run's spec folder, every sample present."""
+def corner_folder(folders, corner):
+    """The one of a run's spec folders (a list, or a string with commas) that holds the corner's samples."""
+    if isinstance(folders, (str, Path)):
+        folders = [part for part in str(folders).split(",") if part]
+    holding = [Path(folder) for folder in folders if (Path(folder) / "lo_offset" / f"{corner}_sample_1").is_dir()]
+    if len(holding) != 1:
+        raise WaveformError(f"{len(holding)} of the folders {', '.join(map(str, folders))} hold {corner}'s samples, not one")
+    return holding[0]
+
+
+def corner_samples(folders, corner, count=SAMPLES):
+    """[(sample number, figures)] of one corner of a run's spec folders, every sample present."""
+    folder = corner_folder(folders, corner)
     samples = []
     for number in range(1, count + 1):
-        log = Path(folder) / "lo_offset" / f"{corner}_sample_{number}" / "run.log"
+        log = folder / "lo_offset" / f"{corner}_sample_{number}" / "run.log"
         if not log.is_file():
             raise WaveformError(f"{log}: missing")
         samples.append((number, sample_figures(log.read_text(), str(log))))

@@ -101,3 +101,15 @@ def test_residual_deck_removes_the_stand_ins_and_resolves_the_logic(tmp_path):
     assert f'.include "{tmp_path / "logic.sp"}"' in text
     logic = (tmp_path / "logic.sp").read_text()
     assert "$ROOT" not in logic and str(residual.ROOT / "build" / "cal_sar.vvp") in logic
+
+
+def test_each_corner_comes_from_the_one_folder_that_holds_it(tmp_path):
+    for folder, corner in (("a", "tt"), ("b", "ss_cold")):
+        run = tmp_path / folder / "lo_offset" / f"{corner}_sample_1"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(CASE)
+    folders = f"{tmp_path / 'a'},{tmp_path / 'b'}"
+    assert lo_offset.corner_folder(folders, "ss_cold") == tmp_path / "b"
+    assert lo_offset.corner_folder([tmp_path / "b", tmp_path / "a"], "tt") == tmp_path / "a"
+    with pytest.raises(WaveformError, match="hold ff_hot"):
+        lo_offset.corner_folder(folders, "ff_hot")

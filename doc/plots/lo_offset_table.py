@@ -3,9 +3,10 @@
 # ============================================================================
 """Writes doc/lo_offset.rst from the run folders of a make lo-offset run.
 
-usage: python3 doc/plots/lo_offset_table.py RUN_NAME OUT.rst SPEC_FOLDER [RESIDUAL_RUN_NAME RESIDUAL_SPEC_FOLDER]
+usage: python3 doc/plots/lo_offset_table.py RUN_NAME OUT.rst SPEC_FOLDERS [RESIDUAL_RUN_NAME RESIDUAL_SPEC_FOLDERS]
 
-Every sample's figures are read from its run log; a corner with fewer than
+SPEC_FOLDERS is one spec folder, or several with commas between them when
+the corners were run apart. Every sample's figures are read from its run log; a corner with fewer than
 twenty complete samples, or a log without a figure, stops the script. With
 a make lo-residual run, its calibration of each corner's worst sample is
 added.
@@ -54,9 +55,11 @@ def residual_rows(folder):
     rows = ["   * - Corner\n     - Sample\n     - Codes expected I / Q\n     - Codes found I / Q\n"
             "     - Residual after ready I / Q (mV)\n     - Enable to ready (ns)"]
     for corner, words in CORNERS.items():
-        log = Path(folder) / "lo_residual" / corner / "command.log"
-        if not log.is_file():
-            raise WaveformError(f"{log}: missing")
+        logs = [Path(part) / "lo_residual" / corner / "command.log" for part in str(folder).split(",") if part]
+        logs = [log for log in logs if log.is_file()]
+        if len(logs) != 1:
+            raise WaveformError(f"{len(logs)} of the folders {folder} hold a lo_residual log at {corner}, not one")
+        log = logs[0]
         found = {}
         for line in log.read_text().splitlines():
             name, _, value = line.partition(" = ")
