@@ -15,11 +15,11 @@ noise : DSB noise figure estimate, RF side and IF side
 .param quiet={lo == 2 ? 1 : 0}
 * Mixer-node source resistance with the LO running, each node to its
 * common point: the model bench's LO-running core runs at tt
-* (source_impedance_dc_ohm, 84.4 ohm a node with vcm from the N_CG copy).
-* The LO buffers' make-before-break overlap and the commutated RF-node
-* capacitance join neighbouring mixer nodes, so it lies far below the
-* 691 ohm a node that an earlier drawing of the core gave.
-.param zs=84.4
+* (source_impedance_dc_ohm, 95.6 ohm a node in the clean-clone run of
+* commit 681873f). The LO buffers' make-before-break overlap and the
+* commutated RF-node capacitance join neighbouring mixer nodes, so it lies
+* far below the 691 ohm a node that an earlier drawing of the core gave.
+.param zs=95.6
 * Stack surplus that the LO would bring to each mixer node: the DAC's
 * midscale share, 31.5 units of 10 uA / 16 over two nodes
 .param isurplus=9.84u

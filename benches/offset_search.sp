@@ -35,9 +35,9 @@ vq0 trim_q0 0 0
 * The point is a source set to vcm after a first operating point: driven
 * from vcm by a controlled source, every operating point failed gmin and
 * source stepping and fell back on a slow transient one.
-* 84.4 ohm a node is the model bench's LO-running core runs at tt
-* (source_impedance_dc_ohm), with vcm from the N_CG copy.
-.param zs=84.4
+* 95.6 ohm a node is the model bench's LO-running core runs at tt
+* (source_impedance_dc_ohm, clean-clone run of commit 681873f).
+.param zs=95.6
 rzs_ip    xdut.mix_ip  common  {zs} noisy=0
 rzs_in    xdut.mix_in  common  {zs} noisy=0
 rzs_qp    xdut.mix_qp  common  {zs} noisy=0

@@ -13,7 +13,8 @@ SAMPLES = 20
 RANGE = 15.5                # steps either way of code 10000 that the search reaches
 NAMES = ["muted_i_mv", "muted_q_mv", "open_i_mv", "open_q_mv", "shift_i_mv", "shift_q_mv", "step_i_mv", "step_q_mv",
          "shift_i_steps", "shift_q_steps", "muted_i_steps", "muted_q_steps",
-         "muted_drift_i_mv", "muted_drift_q_mv", "open_drift_i_mv", "open_drift_q_mv"]
+         "muted_drift_i_mv", "muted_drift_q_mv", "open_drift_i_mv", "open_drift_q_mv",
+         "full_drift_i_mv", "full_drift_q_mv"]
 LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
