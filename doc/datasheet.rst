@@ -19,8 +19,8 @@ mode at vcm through P_CS's gate.
 
 The radio is duty-cycled. At every wake the bias starts, and a
 successive-approximation loop sets each branch's 5-bit trim DAC so that its
-StrongARM comparator sees zero, with the LO running and the RF muted
-through capacitors alone. Ready then rises, within 1 us of enable.
+StrongARM comparator sees zero, with the LO running and the RF muted by a
+switched capacitor at the pad. Ready then rises, within 1 us of enable.
 
 The block diagram below shows the signal path and the calibration loop.
 
@@ -33,7 +33,7 @@ The block diagram below shows the signal path and the calibration loop.
    (pad)   | |             |                |  8 NMOS   |=mix=| STAGE I        |== if_ip, if_in
            | |        N_CG |--- rf_p -------|  switches |     | STAGE Q        |== if_qp, if_qn
            +-| source      |                |  LO bufs  |     | (output CM)    |
-           | | mute (caps) |                +-----^-----+     +-------+--------+
+           | | mute (pad)  |                +-----^-----+     +-------+--------+
            | +------^------+                      | lo0 lo90 lo180 lo270 |
            |        | vb_cg   vb_p <-- [ STACK BALANCE ] <-- mix CM, vcm   |
            |  +-----+-----+                          +-------------------+--------+
@@ -304,14 +304,16 @@ A comparator decision of 1 means the positive IF pin is higher and clears
 the bit under trial; a 1 on a trim bit raises the positive side. Enable
 low at any time restarts the sequence from edge 1.
 
-The RF is muted through capacitors during calibration, so an in-band
-signal at the pin disturbs the decisions only above some level. With a
-tone present from enable (``make blocker`` at tt, run of commit 653657c,
-the circuit before vcm's and the timing's changes)
-the residual after ready was +0.81 / +0.21 mV (I / Q) at -50 dBm, as with
-no tone, and +2.96 / -1.72 mV at -30 dBm. The highest in-band level during
-calibration that keeps the residual within 5 mV is at least -30 dBm at tt;
-higher levels and the other corners were not run.
+The RF is muted during calibration by a 21 pF capacitor switched to
+ground at the pad, ahead of N_CG and P_CS, which takes 13 to 17 dB off an
+in-band tone at the IF at tt (mute development bench, schematic core). With
+a tone present from enable through calibration (``make blocker`` at tt,
+run of commit 681873f, one phase of the tone against the search), the
+residual after ready was -1.16 / -0.34 mV (I / Q) at -60 dBm, +2.77 /
+-0.21 mV at -50 dBm and +2.90 / -4.13 mV at -40 dBm, against +0.79 /
+-0.25 mV with no tone in main. The highest in-band level during calibration that
+keeps the residual within 5 mV is at least -40 dBm at tt; higher levels,
+other phases and the other corners were not run.
 
 6 Typical curves
 ================

@@ -821,3 +821,100 @@ table gives each finding, its severity, the answer and its test.
        both RF nodes gives about 315 ohm, not 1 to 2 kohm.
      - noise (``nf_dsb_db``) at tt; Design failures, section 15.
 
+
+10 The mute and the offset with the LO running
+==============================================
+
+DR-25 records a fault found on the whole circuit with the kit's mismatch
+drawn; its story is in Design failures, section 20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-25
+     - The 21 pF mute bridge across the commutated RF nodes moved the IF
+       offset up to 17 mV at release, so the search trimmed an offset
+       absent in receive.
+     - high
+     - Bridge removed; pad shunt alone.
+     - lo_offset, lo_residual.
+
+Removing the bridge changed the plan's mute. Before the circuit was
+changed, one more reader got only the specification and the changed part
+of the plan (the mute as the pad shunt alone, its reasons, the bench
+proposed) and worked by reading. The table gives each finding, its
+severity, the answer and its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Test or run
+   * - MR-1
+     - The pad switch's charge at release reaches N_CG's source and P_CS's
+       gate, inside the stack-balance loop, and ready comes one period
+       later: a bias current could be more than 2% off at ready.
+     - high
+     - The pad shunt, its switch and the release timing are those that
+       main signed off before; the bridge's own charge is gone. The mute
+       development bench at tt put P_CS 0.20% off one period after the
+       release without the bridge (0.18% with it).
+     - main (``bias_error_pct``) at every corner.
+   * - MR-2
+     - The specification's offset row is judged on a DC bench, which cannot
+       see an offset that comes with the running LO; the LO-running rows
+       run outside CI and calibrate one sample a corner, where the worst
+       residual needs the shift, the comparator's offset and the
+       quantisation together.
+     - high
+     - Answered in part. The 60 LO-running transients cost more than CI's
+       budget, so they are a recorded make target. lo_residual calibrates
+       the sample whose receive offset a search misses most, with its own
+       comparator and quantisation; the model does not yet carry the
+       shift (pending ``lo-mute-shift``).
+     - make lo-offset, make lo-residual; the LO-running offset record.
+   * - MR-3
+     - "The RF nodes' admittance hardly changes" is unsupported: N_CG at
+       gm Rs near 1 is a weak cascode, and shunting the pad halves rf_p's
+       output resistance at the LO's harmonics, so the shift stays, more
+       so in a worst sample than in four.
+     - medium
+     - Confirmed: without the bridge the shift is a fraction of a step
+       but above half a step in some samples (the LO-running offset
+       record; pending ``lo-mute-shift``). The plan's claim is not
+       repeated in the project's documents.
+     - lo_offset (``shift_i_steps``, ``shift_q_steps``) at every corner.
+   * - MR-4
+     - With the switch off, its junction and the capacitor's bottom plate
+       load the pad and may move S11 and the gain.
+     - medium
+     - The pad shunt is unchanged and is part of the drawn core, so every
+       S11 and gain row already sees it; the bridge's off-state load on
+       the RF nodes is gone.
+     - rx and match (``s11_db``) at every corner.
+   * - MR-5
+     - The shunt's ground return is not modelled: about 0.2 nH cancels
+       the 21 pF at 2.44 GHz, and the stated depth and blocker level would
+       be optimistic.
+     - medium
+     - Open: the application circuit's ground is ideal, as in every bench;
+       the depth (13 to 17 dB at tt) and the blocker level are stated for
+       it (pending ``mute-blocker``).
+     - make blocker; a ground-return model is not run.
+   * - MR-6
+     - A pad swing of about 0.4 V below ground turns the off switch on and
+       forward-biases its junction, which adds distortion.
+     - low
+     - The pad swings about 10 mV at the two-tone bench's -40 dBm; the
+       switch and its gate are unchanged.
+     - iip3 at tt.

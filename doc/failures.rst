@@ -2019,3 +2019,64 @@ commit d26dcb5.
      - Not analysed; the feed, the sink's idle point and the source all
        changed. At ss_cold P_CS is within 2% 15 ns after the wait.
      - Open, on the pending list (stack-settling).
+
+20 The mute's release moved the IF offset
+=========================================
+
+The whole analog top with the kit's mismatch drawn and the LO running,
+woken from enable and calibrated by the shipped logic, left 5.3 to 38 mV
+after ready in three samples at tt, where the offset bench's worst of 20
+was 2.71 mV. The offset bench holds every LO phase low and stands in for
+the running mixer with 84.4 ohm a node, and main calibrates stand-in
+offsets without mismatch, so neither could see it. The lo_offset bench
+(the LO-running offset record) now reads, for each mismatch sample, the
+IF offset at code 10000 muted and unmuted with the LO running, and the
+DAC's step with the LO running. Figures marked "development" come from
+that bench on the schematic core, four samples at tt, and from the mute
+development bench (``benches/dev/mute_tb.sp``: a -50 dBm tone, no
+mismatch, schematic core, tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The IF offset moved by +10.2 / +5.4, -17.2 / +6.7, -10.1 / -7.0
+       and +2.5 / -9.1 mV (I / Q) at the mute's release in four samples
+       (development, commit 71f50f6), so the search trimmed an offset
+       that was gone in receive.
+     - The mute's bridge, a switched 21 pF across rf_p and rf_n, sixteen
+       times the RF nodes' own capacitance. The LO commutates the RF
+       nodes: at each phase change each node is recharged from one IF
+       node's voltage to the next, so a capacitance on them is a
+       switched capacitor between the IF virtual grounds. With mismatch
+       the voltage that a node holds differs from phase to phase (the
+       switches' on-resistance times the stack current, the stages'
+       input offsets), and the bridge turned that into a differential IF
+       current while muted.
+     - Attempt 1: the bridge is removed and the mute is the pad shunt
+       alone (commit 3e5ad2d); nothing but the stack devices and the
+       switches joins the RF nodes. The same bench moved by at most
+       0.92 mV over four samples (development). The mute's depth fell
+       from 38.3 to 39.5 dB to 13.0 to 17.0 dB at the IF (development).
+   * - Attempt 2, a shunt at P_CS's gate beside the pad's (21 pF to a
+       120 um switch), to win back depth on the CS path.
+     - It gave 21.4 to 30.1 dB and moved the offset by at most 0.92 mV
+       over four samples (development), as without it; but the 21 pF
+       loads the P_CS gate RC inside the stack-balance loop while muted,
+       and P_CS was 7.0% off one period after the release (development),
+       against 0.20% without it.
+     - Not taken.
+   * - With the bridge removed, the release still moves the offset: at tt
+       by -0.93 to +0.24 step on I (mean -0.25, sigma 0.33 step) and
+       -0.54 to +0.48 step on Q over 20 samples, 5 and 2 of them beyond
+       half a step (the make lo-offset run of commit 3e5ad2d).
+     - The pad shunt takes the pad from the port's 50 ohm to about 4 ohm
+       at the LO's frequency. N_CG, with gm Rs near 1, is a weak
+       cascode, so rf_p's output resistance at the LO's harmonics about
+       halves, and P_CS's gate, behind 5.3 pF from the pad, changes its
+       feedback through Cgd on rf_n; both change the commutated RF nodes'
+       admittance (design review, MR-3).
+     - Open after two attempts (pending ``lo-mute-shift``).

@@ -20,8 +20,9 @@ P_CS's gate both ways about a fixed feed, so the stack keeps its headroom
 at every corner and crossing without a sink at any mixer node. Make-before-break LO buffers overlap neighbouring phases so that the
 stack current always finds a switch, and a 5-bit current-steering DAC per
 branch, read by a StrongARM comparator under a successive-approximation
-loop, trims the IF offset at every wake with the RF muted through
-capacitors alone.
+loop, trims the IF offset at every wake with the RF muted by a switched
+capacitor at the pad, ahead of the stack, so that nothing joins the mixer's
+RF nodes but the stack devices and the switches.
 
 ## Block diagram
 
@@ -33,7 +34,7 @@ capacitors alone.
  (pad)   | |             |                |  8 NMOS   |=mix=| STAGE I        |== if_ip, if_in
          | |        N_CG |--- rf_p -------|  switches |     | STAGE Q        |== if_qp, if_qn
          +-| source      |                |  LO bufs  |     | (output CM)    |
-         | | mute (caps) |                +-----^-----+     +-------+--------+
+         | | mute (pad)  |                +-----^-----+     +-------+--------+
          | +------^------+                      | lo0 lo90 lo180 lo270 |
          |        | vb_cg   vb_p <-- [ STACK BALANCE ] <-- mix CM, vcm   |
          |  +-----+-----+                          +-------------------+--------+
@@ -379,9 +380,17 @@ logic bench and the logic's OpenROAD flow among its benches.
 | `make plots` | the datasheet's curves from the last sign-off run |
 | `make settled` | the settled development bench at tt, ss_cold and ff_hot on the main runs of a sign-off run of the same sources (`MAIN_RUN`, by default the last one), kept in `blixer/settled/` for main's post script |
 
-Two recorded runs stay outside CI. `make blocker` runs main at tt with an
-in-band tone present from enable at -50 and -30 dBm and prints the residual
-offset after ready. `make crossings` runs each block's shortest bench at
+Four recorded runs stay outside CI. `make blocker` runs main at tt with an
+in-band tone present from enable (by default at -50 and -30 dBm,
+`BLOCKER_LEVELS`) and prints the residual offset after ready. `make
+lo-offset` runs the lo_offset bench (`benches/lo_offset.toml`): the whole
+analog top with the kit's mismatch drawn and the LO running, twenty
+samples at each sign-off corner, reading the IF offset at code 10000 muted
+and unmuted and the DAC step, about 60 transients of four to seven CPU
+minutes; it writes the LO-running offset record (`doc/lo_offset.rst`).
+`make lo-residual` then runs main's deck with the shipped logic on the
+worst of those samples at each corner, with main's stand-in offsets
+removed, and adds the residual after ready to that record. `make crossings` runs each block's shortest bench at
 the crossings of the specification's ranges (slow and cold at 1.32 V, fast
 and hot at 1.08 V, and passives at the opposite corner to the transistors)
 and writes the corner crossings record from its results.
@@ -410,8 +419,8 @@ Python (or `$PYTHON_EXE`) has the klayout module.
 | rtl/ | cal_sar.sv, the calibration logic |
 | flow/ | the logic's flow configuration and constraints |
 | layout/ | the core's layout script, its EXTBlock step and its merged extraction |
-| benches/ | the sign-off benches (rx, noise, offset, main, cmfb, startup, lo_mismatch, match, iip3, strike), the model's block decks (model/), the logic bench and its generated package (logic/), the blocker run, the crossings configuration, their shared surroundings, and development benches in dev/ |
-| blixer/ | the model (model.py) and its parameters at tt, the model bench, measurement code run after the benches, the logic bench's command and package generator, the flow's report reader |
+| benches/ | the sign-off benches (rx, noise, offset, main, cmfb, startup, lo_mismatch, match, iip3, strike), the model's block decks (model/), the logic bench and its generated package (logic/), the blocker run, the crossings configuration, the LO-running offset bench and its configuration (lo_offset), their shared surroundings, and development benches in dev/ |
+| blixer/ | the model (model.py) and its parameters at tt, the model bench, measurement code run after the benches, the LO-running offset's figures and the worst sample's calibration (lo_offset.py, residual.py), the logic bench's command and package generator, the flow's report reader |
 | tests/ | tests of the model and the measurement code (inputs in tests/cases/) and the planted faults (tests/faults/) |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures, corner crossings, plots and their scripts |
+| doc/ | datasheet, design review, design failures, corner crossings, the LO-running offset record, plots and their scripts |
