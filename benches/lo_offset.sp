@@ -67,7 +67,8 @@ xdut rf_in lo0 lo90 lo180 lo270 clk_cal enable rf_mute half_step cmp_clk_en
 .control
 set num_threads=1
 save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(rf_mute)
-* 11 ps ceiling, as main
+* 11 ps ceiling, as main, where it moved the residuals by under 0.05 mV
+* against 5 ps (README, section Simulation cost); not compared on this deck
 tran 11p $&t_stop
 let ifi = v(if_ip) - v(if_in)
 let ifq = v(if_qp) - v(if_qn)

@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from .lo_offset import corner_samples, miss_steps, worst_sample
-from .measure import ready_time, settled_residual, tone_start
+from .measure import ready_time, report, settled_residual, tone_start
 from .model_bench import FAILURE, bench_deck, mismatch_header
 from .waveform import WaveformError, column, read_table
 
@@ -89,8 +89,7 @@ def main():
     for branch in "iq":
         # the search's half step rounds the muted offset to the nearest code
         print(f"expected_code_{branch} = {min(CODES - 1, max(0, round(16 - sample[f'muted_{branch}_steps'])))}")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    report(found)
     return 0
 
 

@@ -84,13 +84,14 @@ The table lists the pins of the IP.
 ============================
 
 Every figure below comes from the clean-clone sign-off run of commit
-d0d7b4f. Extracted means that the bench simulated the drawn core's
-extraction (capacitance only) with the other blocks as schematics,
-schematic that the bench used schematics alone, model that the figure is
-the model's from block runs at the same corner. tt is 1.2 V and 27 C,
-ss_cold 1.08 V and -40 C with passives at their worst case, ff_hot 1.32 V
-and 85 C with passives at their best case. Receive figures are the worst
-of 2.400, 2.440 and 2.4835 GHz, read from 40 to 80 ns of rx's runs.
+959b962 unless its row names another run. Extracted means that the bench
+simulated the drawn core's extraction (capacitance only) with the other
+blocks as schematics, schematic that the bench used schematics alone,
+model that the figure is the model's from block runs at the same corner.
+tt is 1.2 V and 27 C, ss_cold 1.08 V and -40 C with passives at their
+worst case, ff_hot 1.32 V and 85 C with passives at their best case.
+Receive figures are the worst of 2.400, 2.440 and 2.4835 GHz, read from
+40 to 80 ns of rx's runs.
 
 The table gives the specification's rows.
 
@@ -106,33 +107,33 @@ The table gives the specification's rows.
      - Source
    * - Conversion gain, pin to differential I
      - at least 20 dB
-     - 24.62 dB
-     - 23.08 dB
-     - 25.32 dB
+     - 24.80 dB
+     - 23.78 dB
+     - 25.48 dB
      - extracted (rx)
    * - Conversion gain, pin to differential Q
      - at least 20 dB
-     - 25.06 dB
-     - 24.49 dB
-     - 25.47 dB
+     - 25.10 dB
+     - 24.68 dB
+     - 25.53 dB
      - extracted (rx)
    * - S11, LO running
      - at most -7 dB
-     - -14.31 dB
-     - -20.07 dB
-     - -11.47 dB
+     - -14.47 dB
+     - -21.28 dB
+     - -11.61 dB
      - extracted (rx)
    * - DSB noise figure, estimate
      - at most 9 dB
-     - 16.92 dB, missed
+     - 16.02 dB, missed
      -
      -
      - extracted (noise)
    * - Supply power while receiving
      - at most 7.5 mW
-     - 7.45 mW
-     - 4.91 mW
-     - 10.81 mW
+     - 7.44 mW
+     -
+     -
      - extracted (rx); bounded at tt only
    * - Enable to ready
      - at most 1000 ns
@@ -142,48 +143,50 @@ The table gives the specification's rows.
      - extracted (main)
    * - Worst bias current error at ready
      - at most 2%
-     - 0.061%
-     - 0.26%
-     - 0.12%
+     - 0.19%
+     - 0.041%
+     - 0.20%
      - extracted (main)
    * - Residual IF offset, worst of 20 samples
      - at most 5 mV
-     - 2.71 mV
-     - 2.20 mV
-     - 3.60 mV
-     - extracted (offset)
+     - 4.42 mV
+     - 2.64 mV
+     - 4.66 mV
+     - extracted (offset, LO held low, each mixer node tied to vcm
+       through the running LO's 95.6 ohm)
    * - Uncalibrated IF offset, worst of 20 samples
      - reported
-     - 17.36 mV
-     - 18.30 mV
-     - 15.51 mV
-     - extracted (offset)
+     - 16.73 mV
+     - 18.95 mV
+     - 13.65 mV
+     - extracted (offset, as above)
    * - Gain after calibration, tone applied after ready
      - at least 20 dB
-     - 24.78 dB
-     - 23.65 dB
-     - 25.36 dB
+     - 25.05 dB
+     - 24.23 dB
+     - 25.53 dB
      - extracted (main)
    * - Model gain against the transistors
      - at most 1 dB
-     - 0.86 dB
+     - 0.04 dB
      -
      -
      - model beside extracted (model)
    * - IIP3, two tones at -40 dBm
      - at least -12 dBm, stretch
-     - -8.76 dBm (I), -8.52 dBm (Q)
+     - -8.27 dBm (I), -8.19 dBm (Q)
      -
      -
      - extracted (iip3)
    * - Strike recovery, 0.96 pC at the CG input
      - at most 50 ns, stretch
-     - 21.7 ns
+     - 19.8 ns
      -
      -
      - extracted (strike)
 
-The next table gives the design's own figures from the same run.
+The next table gives the design's own figures from the same run, and
+from the LO-running offset record where the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -195,18 +198,18 @@ The next table gives the design's own figures from the same run.
      - ff_hot
      - Source
    * - Conversion gain I / Q at 2.44 GHz, settled window (320 to 340 ns)
-     - 24.81 / 24.82 dB
-     - 23.83 / 23.82 dB
-     - 25.29 / 25.29 dB
+     - 25.01 / 25.01 dB
+     - 24.26 / 24.25 dB
+     - 25.46 / 25.47 dB
      - extracted (rx)
    * - I/Q gain balance (I over Q) and phase at 2.44 GHz, settled window
-     - -0.012 dB, 90.14 deg
-     - +0.006 dB, 90.05 deg
-     - +0.000 dB, 90.02 deg
+     - -0.006 dB, 89.99 deg
+     - +0.007 dB, 90.05 deg
+     - -0.010 dB, 90.06 deg
      - extracted (rx)
    * - Worst phase margin of every loop
-     - 72.8 deg
-     - 72.3 deg
+     - 72.9 deg
+     - 72.4 deg
      - 71.1 deg
      - schematic (cmfb)
    * - Bias start-up, worst supply ramp
@@ -215,19 +218,34 @@ The next table gives the design's own figures from the same run.
      - 86.4 ns
      - schematic (startup)
    * - Residual offset after ready in the whole circuit, I / Q
-     - -1.04 / -0.31 mV
-     - +0.99 / +0.17 mV
-     - -0.48 / -0.24 mV
-     - extracted (main)
+     - +0.79 / -0.25 mV
+     - +0.84 / -0.13 mV
+     - -0.48 / -0.19 mV
+     - extracted (main, stand-in offsets)
    * - Worst read strobe against its code's settled value
-     - 0.33 step
-     - 0.31 step
-     - 0.14 step
-     - extracted (main, settled values from ``make settled`` on main's runs of commit d6ec516)
+     - 0.32 step
+     - 0.03 step
+     - 0.03 step
+     - extracted (main, settled values from ``make settled`` on main's runs of commit e1e61d2)
+   * - IF offset at code 10000 with the LO running, sigma of 20 samples, I / Q
+     - 11.8 / 13.4 mV
+     - 9.8 / 10.2 mV
+     - 13.1 / 16.5 mV
+     - extracted (lo_offset, the LO-running offset record)
+   * - Move of that offset at the mute's release, worst of 20 samples
+     - 0.93 step
+     - 1.14 step
+     - 1.16 step
+     - extracted (lo_offset)
+   * - Residual after ready, worst LO-running sample, shipped logic, I / Q
+     - -1.35 / +3.01 mV
+     - +1.22 / -0.19 mV
+     - -0.40 / +5.39 mV, missed
+     - extracted (lo_residual)
    * - vcm over the offset bench's samples
-     - 0.27 to 0.30 V
-     - 0.20 to 0.24 V
-     - 0.34 to 0.37 V
+     - 0.28 to 0.31 V
+     - 0.21 to 0.25 V
+     - 0.35 to 0.39 V
      - extracted (offset)
    * - LO pulse-width sigma, lo0 - lo180 / lo90 - lo270
      - 0.86 / 0.91 ps
@@ -235,14 +253,14 @@ The next table gives the design's own figures from the same run.
      - 0.76 / 0.84 ps
      - schematic with extracted bus load (lo_mismatch)
    * - Mixer-node source resistance with the LO running
-     - 84.4 ohm
+     - 95.6 ohm
      -
      -
      - model bench
    * - Trim step with the LO's source resistance
-     - 1.59 to 1.90 mV
-     - 1.42 to 1.81 mV
-     - 1.65 to 1.92 mV
+     - 1.63 to 1.93 mV
+     - 1.49 to 1.84 mV
+     - 1.68 to 1.96 mV
      - extracted (offset)
    * - Calibration logic setup / hold slack, 5% derate
      - 0.201 / 0.125 ns
@@ -320,7 +338,7 @@ other phases and the other corners were not run.
 
 The curves are drawn by ``make plots`` (doc/plots/plot_main.py and
 doc/plots/datasheet_plots.py) from the clean-clone sign-off run of commit
-d0d7b4f.
+959b962.
 
 Gain and S11 across the band, extracted core:
 
@@ -351,8 +369,9 @@ The drawn LNA and mixer core, and the routed calibration logic:
 7 Rows not yet met
 ==================
 
-The table gives what the clean-clone run of commit d0d7b4f left open; the
-pending list (signoff/pending) holds each with its full reason.
+The table gives what the clean-clone run of commit 959b962 and the
+LO-running offset record left open; the pending list (signoff/pending)
+holds each with its full reason.
 
 .. list-table::
    :header-rows: 1
@@ -361,30 +380,39 @@ pending list (signoff/pending) holds each with its full reason.
    * - Row or part
      - Reason
    * - DSB noise figure
-     - 16.9 dB against 9 dB. The mixer nodes see 84.4 ohm each with the
+     - 16.02 dB against 9 dB. The mixer nodes see 95.6 ohm each with the
        LO running, from the LO buffers' make-before-break overlap and the
        commutated RF-node capacitance, so the IF stages' noise gain is
-       about 15. Less overlap leaves about 306 ohm and costs gain; twice
+       about 14. Less overlap leaves about 306 ohm and costs gain; twice
        the first stage's current gave 12.8 dB for 8.15 mW (Design
        failures, section 15). Out of reach in this plan.
    * - Planted fault, C_F at a quarter
      - not caught: every loop keeps 61 deg or more, since each crosses
        well below the feedback zero that C_F sets; only the model's IF
        pole moves (65.5 to 252.7 MHz).
+   * - The mute's release with the LO running
+     - with the kit's mismatch drawn, the release moves the IF offset by
+       up to 0.93, 1.14 and 1.16 step at tt, ss_cold and ff_hot, against
+       half a step: the pad shunt changes the pad's impedance at the LO's
+       frequency, which reaches the commutated RF nodes through N_CG and
+       P_CS (Design failures, section 20).
+   * - Trim range with the LO running
+     - at ff_hot two of 40 branches lie beyond the search's 15.5 steps
+       with the LO running, and that corner's worst sample ends at code 0
+       with +5.39 mV after ready. The model's combined offset sigma (11.5
+       mV at tt) leaves 2.4 sigma within the range, where four are asked.
    * - Gain window
      - the gain rows read 40 to 80 ns, inside the stack balance's
-       settling after the bench's start: I reads up to 0.74 dB low and Q
-       up to 0.68 dB high against the settled window at 2.44 GHz.
-   * - Trim range
-     - the model's combined offset sigma (11.3 mV at tt) leaves 2.4 sigma
-       within the range, where four are asked.
+       settling after the bench's start: at 2.44 GHz I reads up to 0.47
+       dB low and Q up to 0.46 dB high against the settled window.
    * - Settling of the search
-     - read strobes lie up to 0.33 step from their codes' settled values,
-       against a quarter step: the earlier strobes' kickback at tt, the
-       stack's settling at ss_cold.
+     - at tt read strobes lie up to 0.32 step from their codes' settled
+       values, against a quarter step: the earlier strobes' kickback.
    * - Crossing sample
      - one muted cmfb mismatch sample at ss, 1.08 V, -40 C with
-       best-case passives holds a stage at a rail in its operating point.
+       best-case passives holds a stage at a rail in its operating point
+       (the corner crossings record, on the circuit with the mute's
+       bridge).
    * - IIP3 slope
      - from -46 to -40 dBm Q's product rose 18.68 dB, 0.68 dB over a
        cubic, with its -46 dBm reading 10 dB above the floor.

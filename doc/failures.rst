@@ -2072,7 +2072,9 @@ mismatch, schematic core, tt).
    * - With the bridge removed, the release still moves the offset: at tt
        by -0.93 to +0.24 step on I (mean -0.25, sigma 0.33 step) and
        -0.54 to +0.48 step on Q over 20 samples, 5 and 2 of them beyond
-       half a step (the make lo-offset run of commit 3e5ad2d).
+       half a step (the make lo-offset run of commit 3e5ad2d); at ss_cold
+       and ff_hot by up to 1.14 and 1.16 step, 8 and 12 of 40 branches
+       beyond half a step (the LO-running offset record).
      - The pad shunt takes the pad from the port's 50 ohm to about 4 ohm
        at the LO's frequency. N_CG, with gm Rs near 1, is a weak
        cascode, so rf_p's output resistance at the LO's harmonics about
@@ -2080,3 +2082,12 @@ mismatch, schematic core, tt).
        feedback through Cgd on rf_n; both change the commutated RF nodes'
        admittance (design review, MR-3).
      - Open after two attempts (pending ``lo-mute-shift``).
+   * - At ff_hot two of 40 branches' offset with the LO running lies
+       beyond the search's 15.5 steps (16.85 and 15.64 steps), and the
+       worst sample, calibrated by the shipped logic, ends with Q at code
+       0 and +5.39 mV after ready (the LO-running offset record).
+     - The offset with the LO running spreads with a sigma of up to
+       16.5 mV (Q, ff_hot), more than the offset bench's DC search sees
+       with the LO held low (worst uncalibrated offset 13.65 mV there),
+       while the range holds 15.5 steps of about 1.9 mV.
+     - Open (pending ``lo-offset-range`` and ``trim-range``).

@@ -50,7 +50,7 @@ The LNA and mixer core is drawn (section "Drawn core"), and every bench
 of the receiver simulates its merged extraction (capacitance only); the
 other blocks are schematics with estimated wire loads, and the model's
 figures are marked as such. Every figure comes from the clean-clone
-sign-off run of commit d0d7b4f, `.ci/run` with an empty HOME on a clone
+sign-off run of commit 959b962, `.ci/run` with an empty HOME on a clone
 beside the project (reports in `build/signoff/blixer/report.json` and
 `build/signoff/core/report.json`), unless the row names another run. The
 receiver's verdict was SIGNOFF OPEN (every failing item stands on
@@ -62,72 +62,87 @@ their best case. The receive rows give the worst of 2.400, 2.440 and
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench (netlist) |
 |---|---|---|---|---|---|
-| Conversion gain I | at least 20 dB | 24.62 dB | 23.08 dB | 25.32 dB | rx (extracted core) |
-| Conversion gain Q | at least 20 dB | 25.06 dB | 24.49 dB | 25.47 dB | rx (extracted core) |
-| S11 | at most -7 dB | -14.31 dB | -20.07 dB | -11.47 dB | rx (extracted core) |
-| S11 of the core with its IF stages | at most -7 dB | -14.52 dB | -22.12 dB | -11.59 dB | match (extracted core) |
-| DSB noise figure, estimate (missed, out of reach in this plan) | at most 9 dB | 16.92 dB | | | noise (extracted core) |
-| Supply power while receiving | at most 7.5 mW | 7.45 mW | | | rx (extracted core) |
+| Conversion gain I | at least 20 dB | 24.80 dB | 23.78 dB | 25.48 dB | rx (extracted core) |
+| Conversion gain Q | at least 20 dB | 25.10 dB | 24.68 dB | 25.53 dB | rx (extracted core) |
+| S11 | at most -7 dB | -14.47 dB | -21.28 dB | -11.61 dB | rx (extracted core) |
+| S11 of the core with its IF stages | at most -7 dB | -14.65 dB | -22.96 dB | -11.71 dB | match (extracted core) |
+| DSB noise figure, estimate (missed, out of reach in this plan) | at most 9 dB | 16.02 dB | | | noise (extracted core) |
+| Supply power while receiving | at most 7.5 mW | 7.44 mW | | | rx (extracted core) |
 | Enable to ready, after a 40 ns restart while the bias starts | at most 1000 ns | 882.3 ns | 882.3 ns | 882.3 ns | main (extracted core) |
-| Bias current error at ready, both stack currents included | at most 2% | 0.061% | 0.26% | 0.12% | main (extracted core) |
-| Residual IF offset, worst of 20 samples, I and Q | at most 5 mV | 2.71 mV | 2.20 mV | 3.60 mV | offset (extracted core, LO held low) |
-| Uncalibrated IF offset, worst of 20 samples (reported) | none | 17.36 mV | 18.30 mV | 15.51 mV | offset (extracted core, LO held low) |
-| Whole function: gain of I and Q after calibration, tone applied after ready | at least 20 dB | 24.78 dB | 23.65 dB | 25.36 dB | main (extracted core) |
-| Phase margin, worst of every loop | at least 60 deg | 72.8 deg | 72.3 deg | 71.1 deg | cmfb (schematic) |
+| Bias current error at ready, both stack currents included | at most 2% | 0.19% | 0.041% | 0.20% | main (extracted core) |
+| Residual IF offset, worst of 20 samples, I and Q | at most 5 mV | 4.42 mV | 2.64 mV | 4.66 mV | offset (extracted core, LO held low, each mixer node tied to vcm through the running LO's 95.6 ohm) |
+| Uncalibrated IF offset, worst of 20 samples (reported) | none | 16.73 mV | 18.95 mV | 13.65 mV | offset (extracted core, LO held low, each mixer node tied to vcm through the running LO's 95.6 ohm) |
+| Whole function: gain of I and Q after calibration, tone applied after ready | at least 20 dB | 25.05 dB | 24.23 dB | 25.53 dB | main (extracted core) |
+| Phase margin, worst of every loop | at least 60 deg | 72.9 deg | 72.4 deg | 71.1 deg | cmfb (schematic) |
 | Bias start-up, worst supply ramp | at most 500 ns | 188.4 ns | 381.1 ns | 86.4 ns | startup (schematic) |
-| Model gain against the transistors | at most 1 dB | 0.86 dB | | | model (model, extracted core) |
+| Model gain against the transistors | at most 1 dB | 0.04 dB | | | model (model, extracted core) |
 | Logic bench failures | 0 | 0 of 100 cases | | | logic (RTL in Icarus) |
 | Outputs unknown after reset | 0 | 0 | | | logic (RTL in Icarus) |
 | Setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.201 ns | | | flow (routed logic) |
 | Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.125 ns | | | flow (routed logic) |
 | Violations after detailed routing | 0 | 0 | | | flow (routed logic) |
-| IIP3, two tones at -40 dBm (stretch) | at least -12 dBm | -8.76 dBm (I), -8.52 dBm (Q) | | | iip3 (extracted core) |
-| Strike recovery within 10 mV, 0.96 pC at the CG input (stretch) | at most 50 ns | 21.7 ns | | | strike (extracted core) |
+| IIP3, two tones at -40 dBm (stretch) | at least -12 dBm | -8.27 dBm (I), -8.19 dBm (Q) | | | iip3 (extracted core) |
+| Strike recovery within 10 mV, 0.96 pC at the CG input (stretch) | at most 50 ns | 19.8 ns | | | strike (extracted core) |
 | LO pulse-width difference, sigma of 20 samples, lo0 - lo180 / lo90 - lo270 (stretch) | none | 0.86 / 0.91 ps | 1.05 / 1.18 ps | 0.76 / 0.84 ps | lo_mismatch (mixer schematic, extracted gate-bus load) |
+
+The offset rows are judged on the offset bench's DC search, with every LO
+phase held low and each mixer node tied to vcm through 95.6 ohm, the
+source resistance that the model bench measures with the LO running. With
+the LO running and the kit's mismatch drawn (the LO-running offset record,
+from `make lo-offset` and `make lo-residual`; rows of
+`benches/lo_offset.toml`, outside CI), the offset at code 10000 has a
+sigma of 11.8 / 13.4, 9.8 / 10.2 and 13.1 / 16.5 mV (I / Q) at tt,
+ss_cold and ff_hot over 20 samples, and the mute's release moves it by up
+to 0.93, 1.14 and 1.16 DAC steps, beyond the record's half a step in 7, 8
+and 12 of 40 branches. At ff_hot two branches lie beyond the search's 15.5
+steps, and that corner's worst sample, calibrated by the shipped logic,
+ends with Q at code 0 and +5.39 mV after ready, over the 5 mV of the
+residual row; the worst samples at tt and ss_cold end with -1.35 / +3.01
+and +1.22 / -0.19 mV (pending lo-mute-shift and lo-offset-range). The
+mute acts at the pad alone, since the LO commutates the RF nodes and any
+capacitance switched onto them moves the offset with the mute's state
+(Design failures, section 20; design review, DR-25).
 
 The gain, S11 and power rows read rx's 40 to 80 ns window, inside the
 stack balance's settling after the bench's start; at 2.440 GHz, where rx
-runs on to 340 ns, the settled window (320 to 340 ns) gives 24.81 / 24.82,
-23.83 / 23.82 and 25.29 / 25.29 dB (I / Q) at tt, ss_cold and ff_hot,
-so the rows read I up to 0.74 dB low and Q up to 0.68 dB high (pending
-rx-gain-window). The settled window also gives the I/Q balance: 90.14,
-90.05 and 90.02 degrees and at most 0.012 dB, moving by at most 0.041 degree
-when the window starts 10 ns earlier (design review, DR-17).
+runs on to 340 ns, the settled window (320 to 340 ns) gives 25.01 / 25.01,
+24.26 / 24.25 and 25.46 / 25.47 dB (I / Q) at tt, ss_cold and ff_hot,
+so at that channel the rows read I up to 0.47 dB low and Q up to 0.46 dB
+high (pending rx-gain-window). The settled window also gives the I/Q
+balance: 89.99, 90.05 and 90.06 degrees and at most 0.010 dB, moving by at
+most 0.025 degree when the window starts 10 ns earlier (design review,
+DR-17).
 
-vcm now comes from a copy of N_CG on its share of the pad's resistance,
-0.27 to 0.30 V at tt, 0.20 to 0.24 V at ss_cold and 0.34 to 0.37 V at
-ff_hot over the offset bench's samples, and the stack balance trims P_CS
-both ways about its feed (design review, DR-18). That took the gain at
-ss_cold from 20.65 to 23.08 dB and met every row at the four corner
-crossings (the corner crossings record, from the make crossings run of
-commit d26dcb5), but for one muted cmfb mismatch sample whose operating
-point holds a stage at a rail (pending crossing-ss-bcs). It also lowered
-the mixer nodes' source resistance with the LO running from 107.5 to
-84.4 ohm a node (model bench), which the noise and offset benches now
-stand in with: the noise estimate rose from 15.3 to 16.9 dB (IF side 45.6
-units, RF side 2.6). Three attempts at the noise figure, two with less LO
-overlap and one with twice the first stage's current, gave at best
+vcm comes from a copy of N_CG on its share of the pad's resistance,
+0.28 to 0.31 V at tt, 0.21 to 0.25 V at ss_cold and 0.35 to 0.39 V at ff_hot over the offset bench's samples, and the stack balance trims P_CS
+both ways about its feed (design review, DR-18). That met every row at
+the four corner crossings (the corner crossings record, from the make
+crossings run of commit d26dcb5, on the circuit with the mute's bridge),
+but for one muted cmfb mismatch sample whose operating point holds a stage
+at a rail (pending crossing-ss-bcs). The mixer nodes' source resistance
+with the LO running is 95.6 ohm a node (model bench), which the noise and
+offset benches stand in with: the noise estimate is 16.02 dB (IF side
+36.8 units, RF side 2.2). Three attempts at the noise figure, two with
+less LO overlap and one with twice the first stage's current, gave at best
 12.8 dB for 8.15 mW, over the supply limit (Design failures, section 15),
 so the row is out of reach in this plan.
 
 In main the residual offset after ready, from the stretch with no tone,
-is -1.04 and -0.31 mV (I and Q) at tt, +0.99 and +0.17 mV at ss_cold and
--0.48 and -0.24 mV at ff_hot. main also prints each read strobe of the
+is +0.79 and -0.25 mV (I and Q) at tt, +0.84 and -0.13 mV at ss_cold and
+-0.48 and -0.19 mV at ff_hot. main also prints each read strobe of the
 search beside the value its trial code settles to, from the settled
-development bench (`make settled`, on main's runs of commit d6ec516, kept
-in `blixer/settled/`): the worst strobe reads 0.33, 0.31 and 0.14 step
-from its settled value at tt, ss_cold and ff_hot. At tt the largest are
-Q's strobes at 625 and 750 ns, where the IF pins have settled within 0.1
-step and the comparator input still carries the earlier strobes'
-kickback; at ss_cold the first two, while the stack settles (pending
-slow-if-mode). Bit 0's trial is now held one and a half periods like those
-of bits 3 to 1, and ready follows the mute's release by one period, at the
-same 15th falling edge: before, bit 0's strobe read a third of a step
-short (design review, LR-1). With an in-band tone present from enable
-through calibration (`make blocker` at tt, run of commit 653657c, the
-circuit before these changes), -50 dBm left residuals of +0.81 and
-+0.21 mV after ready, and -30 dBm +2.96 and -1.72 mV, within 5 mV; higher
-levels, the other corners and the present circuit were not run.
+development bench (`make settled`, on main's runs of commit e1e61d2, kept
+in `blixer/settled/`): the worst strobe reads 0.32, 0.03 and 0.03 step
+from its settled value at tt, ss_cold and ff_hot. At tt the largest
+follow the earlier strobes' kickback at the comparator input (pending
+slow-if-mode). Bit 0's trial is held one and a half periods like those of
+bits 3 to 1, and ready follows the mute's release by one period, at the
+15th falling edge (design review, LR-1). With an in-band tone present from
+enable through calibration (`make blocker` at tt, run of commit 681873f,
+one phase of the tone), -60, -50 and -40 dBm left residuals of -1.16 /
+-0.34, +2.77 / -0.21 and +2.90 / -4.13 mV after ready, within 5 mV; the
+mute takes 13 to 17 dB off the tone at the IF (mute development bench,
+tt), and higher levels and the other corners were not run.
 
 ![Enable, calibration and reception at tt](doc/main_tt.png)
 
@@ -151,23 +166,22 @@ settled window (clean-clone run).
 
 | Figure | Model | Transistors or bench |
 |---|---|---|
-| Conversion gain I / Q | 24.00 / 23.95 dB | 24.81 / 24.82 dB (rx, 320 to 340 ns) |
-| Core's IF current per volt at the pin | 14.68 mS from the RF nodes' two-ports | 16.54 / 16.40 mS with the LO running (I / Q) |
-| Mixer-node source impedance, LO running | 84.4 ohm a node at DC, 88.3 ohm for the wanted sideband | |
+| Conversion gain I / Q | 25.05 / 25.00 dB | 25.01 / 25.01 dB (rx, 320 to 340 ns) |
+| Core's IF current per volt at the pin | 16.03 mS from the RF nodes' two-ports | 17.05 / 16.87 mS with the LO running (I / Q) |
+| Mixer-node source impedance, LO running | 95.6 ohm a node at DC, 128.1 ohm for the wanted sideband | |
 | IF pole, R_F C_F | 65.4 MHz | |
-| DSB noise figure | 19.2 dB | 16.9 dB (noise) |
-| Trim step | 1.75 mV | 1.59 to 1.90 mV (offset, tt) |
-| Uncalibrated offset sigma, DC terms and LO term | 11.3 mV | |
+| DSB noise figure | 15.4 dB | 16.02 dB (noise) |
+| Trim step | 1.79 mV | 1.63 to 1.93 mV (offset, tt) |
+| Uncalibrated offset sigma, DC terms and LO term | 11.5 mV | 11.8 / 13.4 mV with the LO running (the LO-running offset record, I / Q) |
 | Comparator offset sigma | 1.21 mV | |
 | Parts within 5 mV after calibration, 10,000 modelled | 99.5% | |
-| IIP3, IF stage's limit only | -10.0 dBm | -8.76 dBm (iip3) |
-| Strike recovery through the IF pole | 9.4 ns | 21.7 ns (strike) |
+| IIP3, IF stage's limit only | -10.7 dBm | -8.27 dBm (iip3) |
+| Strike recovery through the IF pole | 9.4 ns | 19.8 ns (strike) |
 
-The model meets model_gain with 0.86 dB (Q). Its gain had been compared
-with rx's 40 to 80 ns window, where Q read 0.5 dB above its settled value
-and the model missed by 1.11 dB (Design failures, section 13). The model
-comes 0.8 dB under the transistors because its core from the RF nodes'
-two-ports gives 14.7 mS where the core with the LO running gives 16.5 mS.
+The model meets model_gain with 0.04 dB (I): its core from the RF nodes'
+two-ports gives 16.0 mS where the core with the LO running gives 17.0 mS.
+The model's offset has no term for the mute's release (pending
+lo-mute-shift).
 `make model-records` runs the model bench at every corner and writes the
 model records, the records too long for CI: gain and IIP3 against input
 level, offset and residual over 10,000 modelled parts at each corner, and
@@ -190,7 +204,7 @@ and fast corners with a 5% derate.
 ![Routed calibration logic](doc/cal_sar_layout.png)
 
 The strike bench runs the whole analog top beside an unstruck twin; the
-Q output recovered last, after a 42.1 mV excursion. The two-tone bench
+Q output recovered last, after a 41.2 mV excursion. The two-tone bench
 runs eight transients of 140 ns at -40 dBm a tone, turning tone 1 forward
 and tone 2 back by 45 degrees a run, so that every product even in either
 tone cancels beside 2 f1 - f2, and fits 70 to 140 ns. With tone 2 off the
@@ -205,9 +219,10 @@ pending iip3-slope).
 
 `layout/core.tcl` draws the LNA and mixer core in Magic from the kit's
 device generators, every wire net by net; `doc/plots/layout_png.py` makes
-the picture from its GDS (`make layout-png`). The three 21 pF capacitors
-(four 60 um units each, since the kit's deck allows at most 5625 um2 of MIM
-in one piece) and the 5.3 pF and 3 pF ones fill the lower part. The two
+the picture from its GDS (`make layout-png`). The mute's 21 pF capacitor at
+the pad (four 60 um units, since the kit's deck allows at most 5625 um2 of
+MIM in one piece) and the 5.3 pF and 3 pF ones fill the lower left; the
+place below the quads is empty (pending layout-rf-in). The two
 switch quads stand side by side, each switch split in segments so that
 opposite phases share a centroid (the lower quad in three 5-finger
 segments a switch, the upper in two 11-finger segments). Each of the four
@@ -216,8 +231,9 @@ stub trimmed from the extraction so that all four carry the same load
 (their drawn lengths are 256 to 266 um). The rf_p and rf_n straps mirror
 each other about the quads' axis; a p+ ring to vss surrounds N_CG and an
 n-well ring to vdd surrounds P_CS; every port is labelled on metal in the
-top cell. The core covers 85,869 um2 (signoff's figure `core.area_um2` in
-the clean-clone run of commit d0d7b4f), mostly capacitor.
+top cell. The core's bounding box covers 78,001 um2 (signoff's figure
+`core.area_um2` in the clean-clone run of commit 681873f), mostly
+capacitor.
 
 `layout/pex.tcl` extracts it with capacitance only: Magic's flat
 extraction with parallel fingers merged, each merged device written as one
@@ -228,12 +244,12 @@ signoff/core.toml and signoff/blixer.toml give it as the core's
 `extracted` netlist, which signoff matches against the schematic.
 signoff's own extraction keeps one device per finger (353 MOS against the
 schematic's 60) and ran the match bench at about 3.6 times the CPU. In this
-revision's extraction (`make layout`) the wiring adds 1504 fF in all:
+revision's extraction (`make layout`) the wiring adds 1043 fF in all:
 
 | Net | Wiring |
 |---|---|
 | LO gate buses g0, g90, g180, g270 | 44.51, 44.52, 44.52, 44.52 fF |
-| rf_in, rf_p, rf_n | 132.3, 145.1, 202.3 fF |
+| rf_in, rf_p, rf_n | 132.3, 74.5, 131.8 fF |
 | mix_ip, mix_in, mix_qp, mix_qn | 40.6, 45.3, 45.8, 45.3 fF |
 
 The gate buses carry between five and six times the 8 fF that the
@@ -248,11 +264,12 @@ attempts are recorded in Design failures, section 6.
 
 ## Simulation cost
 
-The clean-clone run of commit d0d7b4f took 26.0 minutes of wall time and
-about 7,420 CPU seconds (user and system time of `.ci/run`, from
+The clean-clone run of commit 959b962 took 28.8 minutes of wall time and
+about 8,150 CPU seconds (user and system time of `.ci/run`, from
 `/usr/bin/time`) on this 8-core machine, within the 30 minutes and 12,000
-CPU seconds aimed at. The table gives each bench's runs from the times of
-their run folders' files (wall time of each run with one ngspice thread,
+CPU seconds aimed at. The table gives each bench's runs in the clean-clone
+run of commit d0d7b4f, on the circuit with the mute's bridge, from the
+times of their run folders' files (wall time of each run with one ngspice thread,
 two in the model bench, including waits for a core), and when the bench
 ended after the receiver's first run started.
 
@@ -274,7 +291,7 @@ main's three runs start first and the stretch benches last. The two-tone
 bench's eight transients run one after another in one deck and started
 11 minutes in, so it set the wall time; split into runs that start side
 by side it would end near the others. On a 2-core machine the run would
-take about 62 minutes (the CPU seconds over two cores). The core's
+take about 68 minutes (the CPU seconds over two cores). The core's
 configuration (drc, lvs and nine match runs at nice 10) ran beside the
 receiver's.
 
@@ -386,8 +403,8 @@ in-band tone present from enable (by default at -50 and -30 dBm,
 lo-offset` runs the lo_offset bench (`benches/lo_offset.toml`): the whole
 analog top with the kit's mismatch drawn and the LO running, twenty
 samples at each sign-off corner, reading the IF offset at code 10000 muted
-and unmuted and the DAC step, about 60 transients of four to seven CPU
-minutes; it writes the LO-running offset record (`doc/lo_offset.rst`).
+and unmuted and the DAC step, 60 transients of 6.5 to 9 minutes each on a
+shared machine; it writes the LO-running offset record (`doc/lo_offset.rst`).
 `make lo-residual` then runs main's deck with the shipped logic on the
 worst of those samples at each corner, with main's stand-in offsets
 removed, and adds the residual after ready to that record. `make crossings` runs each block's shortest bench at
