@@ -59,7 +59,8 @@ The table lists the pins of the IP.
      - RF input pad, N_CG's source; DC returns through the board's shunt coil
    * - lo0, lo90, lo180, lo270
      - in
-     - four-phase 25% LO, 0 to vdd, 2 MHz below the channel
+     - four-phase 25% LO, 0 to vdd, 2 MHz below the channel, running
+       from enable's rise
    * - clk_cal
      - in
      - 16 MHz calibration clock
@@ -317,6 +318,10 @@ to 62.5 ns after it).
        off, comparator clock stopped
    * - 15
      - ready rises, 875 to 937.5 ns after enable's last rise
+
+The LO must run from enable's rise until ready. With every LO phase held
+low the IF stages can settle with their inputs near vdd, and the search
+then ends at a rail code.
 
 A comparator decision of 1 means the positive IF pin is higher and clears
 the bit under trial; a 1 on a trim bit raises the positive side. Enable
