@@ -76,22 +76,20 @@ xdut rf_in lo0 lo90 lo180 lo270 clk_cal enable rf_mute half_step cmp_clk_en
 * errors cancel as well; a tighter reltol gives each run its own steps and
 * leaves a few uV of them on the product. Each run takes about 107 s of
 * CPU at tt, about 860 s for the eight.
+* The deck is one run, the one that step names, and writes iip3_STEP.txt.
+* The iip3 bench (blixer/iip3.py) starts the eight as eight ngspice
+* processes at once, so the bench takes about one run's wall time.
+.csparam run={step}
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
 save v(src) v(pin) v(if_ip) v(if_in) v(if_qp) v(if_qn)
-foreach k 0 1 2 3 4 5 6 7
-  if $k > 0
-    alterparam step = $k
-    reset
-  end
-  tran 7p 140n
-  let emf = v(src)
-  let pin = v(pin)
-  let ifi = v(if_ip) - v(if_in)
-  let ifq = v(if_qp) - v(if_qn)
-  wrdata iip3_{$k}.txt emf pin ifi ifq
-  rusage time
-end
+tran 7p 140n
+let emf = v(src)
+let pin = v(pin)
+let ifi = v(if_ip) - v(if_in)
+let ifq = v(if_qp) - v(if_qn)
+wrdata iip3_{$&run}.txt emf pin ifi ifq
+rusage time
 .endc
