@@ -242,7 +242,11 @@ def comparator_sigma(folder, header, netlist):
 # Transistor check
 # ----------------------------------------------------------------------------
 def bench_deck(name, header, netlist, changes=()):
-    """A sign-off bench's deck with this run's corner and cells, its includes resolved, named .params changed."""
+    """A sign-off bench's deck with this run's corner and cells, its includes resolved, named .params changed.
+
+    A bench holds its own vdd for running it by hand, and ngspice takes the
+    last .param of a name, so the header's .param lines follow the bench's.
+    """
     path = ROOT / "benches" / f"{name}.sp"
     body = []
     for line in path.read_text().splitlines()[1:]:
@@ -252,9 +256,13 @@ def bench_deck(name, header, netlist, changes=()):
             body.append(f'.include "{(path.parent / include[1]).resolve()}"')
         elif param and param[1] in dict(changes):
             body.append(f".param {param[1]}={dict(changes)[param[1]]:g}")
-        else:
+        elif line.strip().lower() != ".end":
             body.append(line)
-    return "\n".join([f"* {name} for the model", f'.include "{header}"', f'.include "{netlist}"', *body, ".end", ""])
+    corner = [line for line in Path(header).read_text().splitlines() if re.match(r"\s*\.param\s", line, re.I)]
+    if not corner:
+        raise WaveformError(f"{header}: no .param lines, so no supply for the corner")
+    return "\n".join([f"* {name} for the model", f'.include "{header}"', f'.include "{netlist}"', *body, *corner,
+                      ".end", ""])
 
 
 def start_transistor_run(folder, header, netlist):

@@ -96,8 +96,10 @@ def test_codes_at_ready_are_whole_words():
 
 
 def test_residual_deck_removes_the_stand_ins_and_resolves_the_logic(tmp_path):
+    (tmp_path / "header.spice").write_text("* ff_hot\n.temp 85\n.param vdd=1.32\n")
     text = residual.deck_text(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     assert ".param standin=0" in text and ".param standin=1" not in text
+    assert text.rindex(".param vdd=1.32") > text.rindex(".param vdd=1.2")
     assert f'.include "{tmp_path / "logic.sp"}"' in text
     logic = (tmp_path / "logic.sp").read_text()
     assert "$ROOT" not in logic and str(residual.ROOT / "build" / "cal_sar.vvp") in logic

@@ -1,6 +1,7 @@
 # ============================================================================
 # test_model_bench.py : reading the model bench's block runs
 # ============================================================================
+import re
 from pathlib import Path
 
 import numpy as np
@@ -140,3 +141,21 @@ def test_transistor_gain_of_a_short_run_fails(tmp_path):
     _write_rx(tmp_path, 80e-9, 25.2, 24.9)
     with pytest.raises(WaveformError):
         model_bench.transistor_gain(tmp_path, _Finished())
+
+
+def test_bench_deck_takes_the_corners_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models.lib mos_ss\n.temp -40\n.param vdd=1.08\n")
+    text = model_bench.bench_deck("main", header, tmp_path / "cells.spice", [("standin", 0)])
+    lines = [line.strip() for line in text.splitlines()]
+    supplies = [number for number, line in enumerate(lines) if re.match(r"\.param\s+vdd\s*=", line)]
+    assert lines[supplies[-1]] == ".param vdd=1.08"
+    assert ".param standin=0" in lines
+    assert lines[-1] == ".end" and lines.count(".end") == 1
+
+
+def test_bench_deck_without_a_corner_supply_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models.lib mos_tt\n.temp 27\n")
+    with pytest.raises(WaveformError):
+        model_bench.bench_deck("main", header, tmp_path / "cells.spice")
