@@ -23,10 +23,10 @@ lo_offset : IF offset with the LO running, muted and unmuted, one mismatch sampl
 * constant of 39 to 62 ns (rx's settled window, Design failures, section
 * 16), so the muted window ends five of them after the start; the mute's
 * release then gets about two and a half, and a step of the trim (time
-* constant 15 to 27 ns at the IF) gets 70 ns.
+* constant 15 to 27 ns at the IF) gets 140 ns, five of them at the slowest.
 .param t_release=300n
 .param t_full=420n
-.param t_stop=490n
+.param t_stop=560n
 .csparam t_release={t_release}
 .csparam t_full={t_full}
 .csparam t_stop={t_stop}
