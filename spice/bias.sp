@@ -69,9 +69,9 @@ XMAI2  dai    xi     pai  vss  sg13_lv_nmos w=2u    l=1u    ng=1  as=0 ad=0   $ 
 XMAI3  gi     vrd    pai  vss  sg13_lv_nmos w=2u    l=1u    ng=1  as=0 ad=0
 XMAI4  dai    dai    vdd  vdd  sg13_lv_pmos w=1u    l=2u    ng=1  as=0 ad=0
 XMAI5  gi     dai    vdd  vdd  sg13_lv_pmos w=1u    l=2u    ng=1  as=0 ad=0
-XMPI   xi     gi     vdd  vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0   $ pass, V/R = 3.9 uA at tt
+XMPI   xi     gi     vdd  vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0   $ pass, V/R = 4.2 uA at tt
 XMCI   iref_dac_i gi vdd  vdd  sg13_lv_pmos w=8u    l=1u    ng=2  as=0 ad=0   $ copy, twice the pass
-XRDI   xi     vss    vss       rppd         w=1u    l=612u  b=0               $ 154 kohm, sets the step
+XRDI   xi     vss    vss       rppd         w=1u    l=568u  b=0               $ 143 kohm, sets the step
 XCCI   gi     zi     cap_cmim  w=11u   l=11u                                  $ 0.2 pF, Miller
 XRZI   zi     xi     vss       rppd         w=1u    l=120u  b=0               $ 31 kohm, zero into the left half-plane
 XMDI   gi     en_i   vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  as=0 ad=0   $ off
@@ -84,7 +84,7 @@ XMAQ4  daq    daq    vdd  vdd  sg13_lv_pmos w=1u    l=2u    ng=1  as=0 ad=0
 XMAQ5  gq     daq    vdd  vdd  sg13_lv_pmos w=1u    l=2u    ng=1  as=0 ad=0
 XMPQ   xq     gq     vdd  vdd  sg13_lv_pmos w=4u    l=1u    ng=1  as=0 ad=0
 XMCQ   iref_dac_q gq vdd  vdd  sg13_lv_pmos w=8u    l=1u    ng=2  as=0 ad=0
-XRDQ   xq     vss    vss       rppd         w=1u    l=612u  b=0
+XRDQ   xq     vss    vss       rppd         w=1u    l=568u  b=0
 XCCQ   gq     zq     cap_cmim  w=11u   l=11u
 XRZQ   zq     xq     vss       rppd         w=1u    l=120u  b=0
 XMDQ   gq     en_i   vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  as=0 ad=0

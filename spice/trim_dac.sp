@@ -13,7 +13,7 @@
 .param lsw   = 0.13u
 
 * Reference mirror, bulk to vss
-XMREF  ibias ibias vss vss sg13_lv_nmos w={nref*wunit} l={lsink} ng={nref} as=0 ad=0 $ 7.7 uA at tt over nref fingers
+XMREF  ibias ibias vss vss sg13_lv_nmos w={nref*wunit} l={lsink} ng={nref} as=0 ad=0 $ 8.4 uA at tt over nref fingers
 XCW1   ibias vss cparasitic c=10f
 
 * Binary sinks, one draw each
