@@ -255,6 +255,30 @@ def offset_sigma(parameters):
     return math.hypot(parameters["dc_offset_sigma_v"], lo_term)
 
 
+def offset_gain(parameters, z_dc):
+    """The IF stage's gain for its own input offset, 1 + R_F / Z_s, at a DC source resistance across the pair."""
+    return 1 + parameters["r_f"] / (z_dc / 2)
+
+
+def mute_shift_sigma(parameters, branch="i"):
+    """Sigma of the IF offset's move at the mute's release in one branch, in V.
+
+    The core moves a DC current I into the branch (its held-node draws),
+    which the stage turns into I Z_T. The stage's own offset V_os G is
+    trimmed at the muted source resistance and kept at the unmuted one, so
+    it moves by V_os (G_unmuted - G_muted).
+    """
+    index = "iq".index(branch)
+    currents = np.array(parameters["mute_currents_a"], dtype=float)
+    if currents.ndim != 2 or currents.shape[0] < 2 or currents.shape[1] != 2:
+        raise ValueError("mute_currents_a holds no two or more draws of an I and a Q current")
+    core = abs(transimpedance(parameters, branch, 0.0)) * float(np.std(currents[:, index], ddof=1))
+    unmuted = offset_gain(parameters, parameters[f"z_dc_{branch}_unmuted"])
+    muted = offset_gain(parameters, parameters[f"z_dc_{branch}_muted"])
+    stage = parameters["dc_offset_sigma_v"] * abs(unmuted - muted) / unmuted
+    return math.hypot(core, stage)
+
+
 def calibrate(offset, step, comparator_offset, noise, settling, rng):
     """Final code and residual of the 5-bit search with the half step, for arrays of parts.
 
@@ -284,6 +308,9 @@ def residual_yield(parameters, parts=10000, limit=5e-3, seed=1):
     comparator = rng.normal(0.0, parameters["comparator_sigma_v"], parts)
     settling = math.exp(-parameters["strobe_delay_s"] / settle_tau(parameters))
     _, residual = calibrate(offset, dac_step(parameters), comparator, comparator_noise(parameters), settling, rng)
+    # The search trims the muted offset; the larger branch's move at the release stays in receive
+    shift = max(mute_shift_sigma(parameters, branch) for branch in ("i", "q"))
+    residual = residual + rng.normal(0.0, shift, parts)
     return float(np.mean(np.abs(residual) <= limit)), residual, offset
 
 
@@ -353,6 +380,8 @@ def predictions(parameters, strike_charge=0.96e-12):
         "comparator_sigma_mv": 1e3 * parameters["comparator_sigma_v"],
         "comparator_noise_mv": 1e3 * comparator_noise(parameters),
         "settle_tau_ns": 1e9 * settle_tau(parameters),
+        "mute_shift_sigma_i_mv": 1e3 * mute_shift_sigma(parameters, "i"),
+        "mute_shift_sigma_q_mv": 1e3 * mute_shift_sigma(parameters, "q"),
         "residual_yield": rate,
         "residual_worst_mv": 1e3 * float(np.max(np.abs(residual))),
         "strike_recovery_ns": 1e9 * strike_recovery(parameters, strike_charge),

@@ -33,19 +33,29 @@ COMPARATOR_FILTER = 0.1e-12       # the comparator's last filter section (spice/
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run_deck(folder, name, header, netlist, files, results_needed=True, changes=()):
-    """Write and run one block deck, its named .params changed; the RESULT lines of its log."""
+def start_deck(folder, name, header, netlist, files, changes=()):
+    """Write one block deck, its named .params changed, and start ngspice on it."""
     lines = [f"* model block run {name}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / path}"' for path in files]
     lines += [f".param {param}={value:g}" for param, value in changes]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines + [".end", ""]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or FAILURE.search(log):
+    with (folder / f"{name}.log").open("w") as log:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_deck(folder, name, run, results_needed=True):
+    """Wait for a started block deck; the RESULT lines of its log."""
+    code = run.wait()
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    if code != 0 or FAILURE.search(log):
         raise WaveformError(f"ngspice failed on the block run {name}; see {folder / (name + '.log')}")
     return results(log, name) if results_needed else log
+
+
+def run_deck(folder, name, header, netlist, files, results_needed=True, changes=()):
+    """Write and run one block deck, its named .params changed; the RESULT lines of its log."""
+    return finish_deck(folder, name, start_deck(folder, name, header, netlist, files, changes), results_needed)
 
 
 def results(text, name=""):
@@ -224,6 +234,52 @@ def if_offset_sigma(folder, header, netlist, z_dc):
     return float(np.std(offsets, ddof=1)), offsets
 
 
+def mute_cases(found, count, name):
+    """{case: (I current, Q current)} of a core_mute run, every case from 1 to count once."""
+    rows = found.get("case", [])
+    cases = {int(row[0]): (row[1], row[2]) for row in rows if len(row) == 3}
+    if len(rows) != count or sorted(cases) != list(range(1, count + 1)):
+        raise WaveformError(f"{name}: {len(rows)} cases, not cases 1 to {count} each once")
+    return cases
+
+
+def mute_resistances(found):
+    """Each branch's DC source resistance with the LO running, unmuted and muted, from the steps of core_mute."""
+    cases = mute_cases(found, 10, "core_mute")
+    resistances = {}
+    for state, first in (("unmuted", 3), ("muted", 7)):
+        for index, branch in enumerate(("i", "q")):
+            positive, negative = cases[first + 2 * index][index], cases[first + 2 * index + 1][index]
+            if not positive - negative > 0:
+                raise WaveformError(f"core_mute: the {branch.upper()} step drew no current {state}")
+            resistances[f"z_dc_{branch}_{state}"] = 2 * STEP / (positive - negative)
+    return resistances
+
+
+def mute_currents(folder, header, netlist):
+    """The DC current that the mute's release moves into each branch over the core's draws, in A.
+
+    The draws are short runs of their own and run side by side.
+    """
+    runs = {}
+    try:
+        for seed in range(1, MISMATCH_SAMPLES + 1):
+            path = folder / f"mute_header_{seed}.spice"
+            path.write_text(mismatch_header(header, 200 + seed))
+            runs[seed] = start_deck(folder, f"core_mute_{seed}", path, netlist,
+                                    ["benches/common/surroundings.sp", "benches/model/core_mute.sp"])
+        currents = []
+        for seed, run in runs.items():
+            cases = mute_cases(finish_deck(folder, f"core_mute_{seed}", run), 2, f"core_mute_{seed}")
+            currents.append([cases[1][index] - cases[2][index] for index in range(2)])
+    finally:
+        for run in runs.values():
+            if run.poll() is None:
+                run.kill()
+                run.wait()
+    return currents
+
+
 def comparator_sigma(folder, header, netlist):
     """Sigma of the comparator's input offset over eight copies of one draw, in V."""
     path = folder / "comparator_header.spice"
@@ -311,6 +367,10 @@ def parameters_from_runs(folder, header, netlist):
     parameters["lo_pulse_sigma_s"], parameters["lo_pulse_differences_s"] = lo_sigma(folder, header, netlist)
     parameters["comparator_sigma_v"], parameters["comparator_offsets_v"] = comparator_sigma(folder, header, netlist)
     parameters["dc_offset_sigma_v"], parameters["dc_offsets_v"] = if_offset_sigma(folder, header, netlist, parameters["z_dc"])
+    parameters |= mute_resistances(run_deck(folder, "core_mute", header, netlist,
+                                            ["benches/common/surroundings.sp", "benches/model/core_mute.sp"],
+                                            changes=[("steps", 1)]))
+    parameters["mute_currents_a"] = mute_currents(folder, header, netlist)
     parameters["strobe_delay_s"] = STROBE_DELAY
     parameters["comparator_filter_f"] = COMPARATOR_FILTER
     return parameters

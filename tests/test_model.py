@@ -32,6 +32,8 @@ def ideal(**changes):
         "i_unit": 1e-6, "amplifier_noise_v2": 0.0,
         "lo_pulse_sigma_s": 0.0, "dc_offset_sigma_v": 1e-3, "comparator_sigma_v": 0.0,
         "comparator_filter_f": 1e-13, "strobe_delay_s": 93.75e-9,
+        "mute_currents_a": [[0.0, 0.0], [0.0, 0.0]],
+        "z_dc_i_unmuted": 1e12, "z_dc_i_muted": 1e12, "z_dc_q_unmuted": 1e12, "z_dc_q_muted": 1e12,
     }
     return parameters | changes
 
@@ -153,3 +155,28 @@ def test_large_signal_of_a_cubic_stage():
 def test_pin_amplitude():
     # -50 dBm available from 50 ohm is 2 mV of EMF, 1 mV at a matched pin
     assert model.pin_amplitude(-50.0) == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_mute_shift_known_answer():
+    # stage: 1 mV at G = 1 + 1200 / 100 = 13 unmuted, 25 muted, moves 1 mV x 12 / 13 = 0.923 mV
+    # core: 1.414 uA sigma of moved current through 1.2 kohm, 1.697 mV
+    parameters = ideal(mute_currents_a=[[1e-6, 5e-6], [-1e-6, -5e-6]], z_dc_i_unmuted=200.0, z_dc_i_muted=100.0)
+    expected = math.hypot(1200 * math.sqrt(2) * 1e-6, 1e-3 * 12 / 13)
+    assert model.mute_shift_sigma(parameters, "i") == pytest.approx(expected, rel=1e-3)
+    # the same move the other way round, and Q from its own column
+    swapped = ideal(mute_currents_a=[[1e-6, 5e-6], [-1e-6, -5e-6]], z_dc_i_unmuted=100.0, z_dc_i_muted=200.0)
+    assert model.mute_shift_sigma(swapped, "i") == pytest.approx(math.hypot(1200 * math.sqrt(2) * 1e-6, 1e-3 * 12 / 25),
+                                                                 rel=1e-3)
+    assert model.mute_shift_sigma(parameters, "q") == pytest.approx(1200 * math.sqrt(2) * 5e-6, rel=1e-3)
+
+
+def test_mute_shift_widens_the_residual():
+    quiet = ideal(if_transfer=[[-1.0, -1.0], [0.0, 0.0], [1.0, 1.0]], dc_offset_sigma_v=5e-3)
+    moving = quiet | {"mute_currents_a": [[3e-6, 0.0], [-3e-6, 0.0]]}
+    assert model.residual_yield(moving)[0] < model.residual_yield(quiet)[0]
+
+
+@pytest.mark.parametrize("currents", [[[1e-6, 0.0]], [[1e-6], [2e-6]], []])
+def test_mute_shift_needs_two_draws_of_both_branches(currents):
+    with pytest.raises(ValueError):
+        model.mute_shift_sigma(ideal(mute_currents_a=currents), "i")

@@ -159,3 +159,38 @@ def test_bench_deck_without_a_corner_supply_fails(tmp_path):
     header.write_text(".lib models.lib mos_tt\n.temp 27\n")
     with pytest.raises(WaveformError):
         model_bench.bench_deck("main", header, tmp_path / "cells.spice")
+
+
+def _mute_found(i_step, q_step, muted_scale=1.0):
+    """core_mute's ten cases: held unmuted and muted, then steps of known current on I and on Q, unmuted and muted."""
+    rows = [[1, 2e-6, -1e-6], [2, 3e-6, -4e-6]]
+    for first, scale in ((3, 1.0), (7, muted_scale)):
+        rows += [[first, scale * i_step, 7e-6], [first + 1, -scale * i_step, 7e-6],
+                 [first + 2, -5e-6, scale * q_step], [first + 3, -5e-6, -scale * q_step]]
+    return {"case": rows}
+
+
+def test_mute_resistances_known_answer():
+    # 20 mV across the pair draws 2 x 1e-4 A: 100 ohm; Q 2 x 5e-5 A: 200 ohm; muted draws 25% more
+    found = model_bench.mute_resistances(_mute_found(1e-4, 5e-5, muted_scale=1.25))
+    assert found["z_dc_i_unmuted"] == pytest.approx(100.0)
+    assert found["z_dc_q_unmuted"] == pytest.approx(200.0)
+    assert found["z_dc_i_muted"] == pytest.approx(80.0)
+    assert found["z_dc_q_muted"] == pytest.approx(160.0)
+
+
+@pytest.mark.parametrize("i_step, q_step", [(-1e-4, 5e-5), (1e-4, 0.0)])
+def test_mute_step_of_the_wrong_sign_or_none_fails(i_step, q_step):
+    with pytest.raises(WaveformError):
+        model_bench.mute_resistances(_mute_found(i_step, q_step))
+
+
+@pytest.mark.parametrize("rows", [[[1, 1e-6, 2e-6]], [[1, 1e-6, 2e-6], [1, 1e-6, 2e-6]], [[1, 1e-6], [2, 1e-6, 2e-6]]])
+def test_mute_cases_missing_repeated_or_short_fail(rows):
+    with pytest.raises(WaveformError):
+        model_bench.mute_cases({"case": rows}, 2, "core_mute_1")
+
+
+def test_mute_cases_by_number():
+    cases = model_bench.mute_cases({"case": [[2, 3e-6, -4e-6], [1, 2e-6, -1e-6]]}, 2, "core_mute_1")
+    assert cases[1] == (2e-6, -1e-6) and cases[2] == (3e-6, -4e-6)
