@@ -40,14 +40,16 @@ def start_deck(folder, name, header, netlist, files, changes=()):
     lines += [f".param {param}={value:g}" for param, value in changes]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines + [".end", ""]))
-    with (folder / f"{name}.log").open("w") as log:
-        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    # Apart, so that ngspice's notes on stderr never land inside a RESULT line
+    with (folder / f"{name}.out").open("w") as out, (folder / f"{name}.err").open("w") as err:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
 
 
 def finish_deck(folder, name, run, results_needed=True):
-    """Wait for a started block deck; the RESULT lines of its log."""
+    """Wait for a started block deck; the RESULT lines of its log, which is its output then its errors."""
     code = run.wait()
-    log = (folder / f"{name}.log").read_text(errors="replace")
+    log = "".join((folder / f"{name}.{part}").read_text(errors="replace") for part in ("out", "err"))
+    (folder / f"{name}.log").write_text(log)
     if code != 0 or FAILURE.search(log):
         raise WaveformError(f"ngspice failed on the block run {name}; see {folder / (name + '.log')}")
     return results(log, name) if results_needed else log

@@ -194,3 +194,24 @@ def test_mute_cases_missing_repeated_or_short_fail(rows):
 def test_mute_cases_by_number():
     cases = model_bench.mute_cases({"case": [[2, 3e-6, -4e-6], [1, 2e-6, -1e-6]]}, 2, "core_mute_1")
     assert cases[1] == (2e-6, -1e-6) and cases[2] == (3e-6, -4e-6)
+
+
+class _Ended:
+    def __init__(self, code):
+        self.code = code
+
+    def wait(self):
+        return self.code
+
+
+def test_finished_deck_keeps_stderr_notes_out_of_results(tmp_path):
+    (tmp_path / "rf.out").write_text("RESULT id_cg 2.0e-3\nRESULT id_cs -2.2e-3\n")
+    (tmp_path / "rf.err").write_text("Note: Starting dynamic gmin stepping\n")
+    found = model_bench.finish_deck(tmp_path, "rf", _Ended(0))
+    assert found["id_cg"] == [[2.0e-3]] and found["id_cs"] == [[-2.2e-3]]
+    assert "gmin" in (tmp_path / "rf.log").read_text()
+    with pytest.raises(WaveformError):
+        model_bench.finish_deck(tmp_path, "rf", _Ended(1))
+    (tmp_path / "rf.err").write_text("Error: no such vector ii\n")
+    with pytest.raises(WaveformError):
+        model_bench.finish_deck(tmp_path, "rf", _Ended(0))
