@@ -151,7 +151,7 @@ settled: rtl layout
 
 # The IF offset with the LO running and the mismatch drawn, muted and
 # unmuted, twenty samples at each sign-off corner; a recorded run outside CI
-# (60 runs, each 6.5 to 9 minutes on a shared machine). doc/lo_offset.rst gives its
+# (60 runs, each 8 to 20 minutes on a shared machine). doc/lo_offset.rst gives its
 # results, and lo-residual calibrates the worst sample of each corner.
 LO_OFFSET_JOBS ?= 8
 LO_OFFSET_RUN_NAME ?= the make lo-offset run of commit $$(git rev-parse --short HEAD)

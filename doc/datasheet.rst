@@ -85,7 +85,7 @@ The table lists the pins of the IP.
 ============================
 
 Every figure below comes from the clean-clone sign-off run of commit
-959b962 unless its row names another run. Extracted means that the bench
+2342f71 unless its row names another run. Extracted means that the bench
 simulated the drawn core's extraction (capacitance only) with the other
 blocks as schematics, schematic that the bench used schematics alone,
 model that the figure is the model's from block runs at the same corner.
@@ -108,7 +108,7 @@ The table gives the specification's rows.
      - Source
    * - Conversion gain, pin to differential I
      - at least 20 dB
-     - 24.80 dB
+     - 24.81 dB
      - 23.78 dB
      - 25.48 dB
      - extracted (rx)
@@ -132,7 +132,7 @@ The table gives the specification's rows.
      - extracted (noise)
    * - Supply power while receiving
      - at most 7.5 mW
-     - 7.44 mW
+     - 7.45 mW
      -
      -
      - extracted (rx); bounded at tt only
@@ -145,37 +145,38 @@ The table gives the specification's rows.
    * - Worst bias current error at ready
      - at most 2%
      - 0.19%
-     - 0.041%
+     - 0.034%
      - 0.20%
      - extracted (main)
    * - Residual IF offset, worst of 20 samples
      - at most 5 mV
-     - 4.42 mV
-     - 2.64 mV
-     - 4.66 mV
+     - 3.86 mV
+     - 3.39 mV
+     - 4.15 mV
      - extracted (offset, LO held low, each mixer node tied to vcm
        through the running LO's 95.6 ohm)
    * - Uncalibrated IF offset, worst of 20 samples
      - reported
-     - 16.73 mV
-     - 18.95 mV
-     - 13.65 mV
+     - 16.63 mV
+     - 18.85 mV
+     - 13.55 mV
      - extracted (offset, as above)
    * - Gain after calibration, tone applied after ready
      - at least 20 dB
      - 25.05 dB
-     - 24.23 dB
+     - 24.24 dB
      - 25.53 dB
      - extracted (main)
    * - Model gain against the transistors
      - at most 1 dB
-     - 0.04 dB
-     -
-     -
-     - model beside extracted (model)
+     - 0.45 dB
+     - 0.96 dB
+     - 0.18 dB
+     - model beside extracted (model, ``signoff sim`` on commit 58c991e;
+       judged at tt)
    * - IIP3, two tones at -40 dBm
      - at least -12 dBm, stretch
-     - -8.27 dBm (I), -8.19 dBm (Q)
+     - -8.28 dBm (I), -8.20 dBm (Q)
      -
      -
      - extracted (iip3)
@@ -204,9 +205,9 @@ from the LO-running offset record where the row says so.
      - 25.46 / 25.47 dB
      - extracted (rx)
    * - I/Q gain balance (I over Q) and phase at 2.44 GHz, settled window
-     - -0.006 dB, 89.99 deg
+     - -0.004 dB, 89.99 deg
      - +0.007 dB, 90.05 deg
-     - -0.010 dB, 90.06 deg
+     - -0.010 dB, 90.05 deg
      - extracted (rx)
    * - Worst phase margin of every loop
      - 72.9 deg
@@ -219,30 +220,30 @@ from the LO-running offset record where the row says so.
      - 86.4 ns
      - schematic (startup)
    * - Residual offset after ready in the whole circuit, I / Q
-     - +0.79 / -0.25 mV
-     - +0.84 / -0.13 mV
-     - -0.48 / -0.19 mV
+     - +0.14 / +0.28 mV
+     - +0.03 / +0.40 mV
+     - -1.12 / +0.34 mV
      - extracted (main, stand-in offsets)
    * - Worst read strobe against its code's settled value
-     - 0.32 step
+     - 0.12 step
      - 0.03 step
      - 0.03 step
-     - extracted (main, settled values from ``make settled`` on main's runs of commit e1e61d2)
+     - extracted (main, settled values from ``make settled`` on main's runs of the circuit of commit e206b21)
    * - IF offset at code 10000 with the LO running, sigma of 20 samples, I / Q
      - 11.8 / 13.4 mV
      - 9.8 / 10.2 mV
      - 13.1 / 16.5 mV
      - extracted (lo_offset, the LO-running offset record)
    * - Move of that offset at the mute's release, worst of 20 samples
-     - 0.93 step
-     - 1.14 step
-     - 1.16 step
+     - 0.85 step
+     - 1.07 step
+     - 1.07 step
      - extracted (lo_offset)
    * - Residual after ready, worst LO-running sample, shipped logic, I / Q
-     - -1.35 / +3.01 mV
-     - +1.22 / -0.19 mV
-     - -0.40 / +5.39 mV, missed
-     - extracted (lo_residual)
+     - -1.66 / +1.85 mV
+     - +0.07 / +0.77 mV
+     - -0.00 / +3.01 mV
+     - extracted (lo_residual, the make lo-residual run of commit 58c991e)
    * - vcm over the offset bench's samples
      - 0.28 to 0.31 V
      - 0.21 to 0.25 V
@@ -259,9 +260,9 @@ from the LO-running offset record where the row says so.
      -
      - model bench
    * - Trim step with the LO's source resistance
-     - 1.63 to 1.93 mV
-     - 1.49 to 1.84 mV
-     - 1.68 to 1.96 mV
+     - 1.75 to 2.07 mV
+     - 1.61 to 1.98 mV
+     - 1.81 to 2.10 mV
      - extracted (offset)
    * - Calibration logic setup / hold slack, 5% derate
      - 0.201 / 0.125 ns
@@ -334,7 +335,7 @@ a tone present from enable through calibration (``make blocker`` at tt,
 run of commit 681873f, one phase of the tone against the search), the
 residual after ready was -1.16 / -0.34 mV (I / Q) at -60 dBm, +2.77 /
 -0.21 mV at -50 dBm and +2.90 / -4.13 mV at -40 dBm, against +0.79 /
--0.25 mV with no tone in main. The highest in-band level during calibration that
+-0.25 mV with no tone in main at that commit. The highest in-band level during calibration that
 keeps the residual within 5 mV is at least -40 dBm at tt; higher levels,
 other phases and the other corners were not run.
 
@@ -343,7 +344,7 @@ other phases and the other corners were not run.
 
 The curves are drawn by ``make plots`` (doc/plots/plot_main.py and
 doc/plots/datasheet_plots.py) from the clean-clone sign-off run of commit
-959b962.
+2342f71.
 
 Gain and S11 across the band, extracted core:
 
@@ -374,7 +375,7 @@ The drawn LNA and mixer core, and the routed calibration logic:
 7 Rows not yet met
 ==================
 
-The table gives what the clean-clone run of commit 959b962 and the
+The table gives what the clean-clone run of commit 2342f71 and the
 LO-running offset record left open; the pending list (signoff/pending)
 holds each with its full reason.
 
@@ -397,15 +398,17 @@ holds each with its full reason.
        pole moves (65.5 to 252.7 MHz).
    * - The mute's release with the LO running
      - with the kit's mismatch drawn, the release moves the IF offset by
-       up to 0.93, 1.14 and 1.16 step at tt, ss_cold and ff_hot, against
+       up to 0.85, 1.07 and 1.07 step at tt, ss_cold and ff_hot, against
        half a step: the pad shunt changes the pad's impedance at the LO's
-       frequency, which reaches the commutated RF nodes through N_CG and
-       P_CS (Design failures, section 20).
+       frequency, which the core's own mismatch turns into IF current.
+       Out of reach in this plan after three attempts (Design failures,
+       section 20); the model's residual includes the move.
    * - Trim range with the LO running
-     - at ff_hot two of 40 branches lie beyond the search's 15.5 steps
-       with the LO running, and that corner's worst sample ends at code 0
-       with +5.39 mV after ready. The model's combined offset sigma (11.5
-       mV at tt) leaves 2.4 sigma within the range, where four are asked.
+     - at ff_hot one of 40 branches lies beyond the search's 15.5 steps
+       with the LO running (15.85 steps), and that corner's worst sample
+       ends at code 0 with +3.01 mV after ready. The model's combined
+       offset sigma (11.0 mV at tt) leaves 2.7 sigma within the range,
+       where four are asked.
    * - Gain window
      - the gain rows read 40 to 80 ns, inside the stack balance's
        settling after the bench's start: at 2.44 GHz I reads up to 0.47

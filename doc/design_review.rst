@@ -842,7 +842,8 @@ drawn; its story is in Design failures, section 20.
        offset up to 17 mV at release, so the search trimmed an offset
        absent in receive.
      - high
-     - Bridge removed; pad shunt alone.
+     - Bridge removed; pad shunt alone. Its smaller move stays, out of
+       reach in this plan.
      - lo_offset, lo_residual.
 
 Removing the bridge changed the plan's mute. Before the circuit was

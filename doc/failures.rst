@@ -2081,7 +2081,32 @@ mismatch, schematic core, tt).
        halves, and P_CS's gate, behind 5.3 pF from the pad, changes its
        feedback through Cgd on rf_n; both change the commutated RF nodes'
        admittance (design review, MR-3).
-     - Open after two attempts (pending ``lo-mute-shift``).
+     - Open after two attempts; see attempt 3.
+   * - Attempt 3, the IF stages' own offset made smaller (XMC1 8 / 2 um
+       from 4 / 1 um with its diode alike, XML1 and its mirror 21 / 2.8 um
+       from 15 / 2 um), to test whether the move is the stages' offset
+       seen at a source resistance that the mute changes. A 1 mV offset
+       at both stages' inputs moved the release's shift by 2.6% (I) and
+       7.3% (Q) of the offset that it made (development, no mismatch,
+       commit e7b2b39).
+     - The offset bench's uncalibrated sigma at tt fell from 8.13 / 5.71
+       to 5.58 / 4.31 mV (development), but over samples 1 to 4 at tt the
+       move stayed at -1.39 / +1.13, -0.39 / -1.05, +0.08 / +0.33 and
+       +0.26 / -0.26 mV against -1.52 / +1.06, -0.52 / -1.11, +0.10 /
+       +0.36 and +0.46 / -0.14 mV (lo_offset, development), and the output
+       CM loop's margin fell to 50.6 deg at tt and 48.1 deg at ff_hot, with
+       no crossing on one loop at ss_cold (cmfb, development). With its
+       mixer nodes held at vcm, the core alone moves the branches' DC
+       current at the release by 0.63 / 0.60 mV sigma at the IF over
+       eight draws (the model bench's core_mute decks at tt, commit
+       8abfd30), as much as the full circuit's 0.63 / 0.55 mV, so the
+       move is the core's own mismatch seen through the pad's changed
+       impedance, and the stages' part (0.39 mV there) is the smaller.
+     - Not taken. Out of reach in this plan: any mute that blocks an
+       in-band signal at the pad changes the pad's impedance at the LO's
+       frequency, and a cascode that would isolate the RF nodes from it
+       has no headroom in the 1.2 V stack. The model adds the move to its
+       calibration residual (pending ``lo-mute-shift``).
    * - At ff_hot two of 40 branches' offset with the LO running lies
        beyond the search's 15.5 steps (16.85 and 15.64 steps), and the
        worst sample, calibrated by the shipped logic, ends with Q at code
@@ -2090,4 +2115,50 @@ mismatch, schematic core, tt).
        16.5 mV (Q, ff_hot), more than the offset bench's DC search sees
        with the LO held low (worst uncalibrated offset 13.65 mV there),
        while the range holds 15.5 steps of about 1.9 mV.
-     - Open (pending ``lo-offset-range`` and ``trim-range``).
+     - Attempt 1: the DAC reference resistors 154 to 143 kohm, so the
+       step and the reach grow by 7.7% (commit e206b21); the offset
+       bench's worst residual is 4.15 mV (clean-clone run of commit
+       2342f71). The bench now reads the step 120 to 140 ns after the
+       change, where it read 50 to 70 ns. With the LO running the muted
+       offset reaches 13.99, 11.19 and 15.85 steps, one branch of 120
+       still beyond the range (ff_hot, sample 11, Q), and the shift
+       reaches 0.85, 1.07 and 1.07 step (the make lo-offset run of commit
+       e206b21). One ss_cold sample (14) moved by under 0.01 mV on both
+       branches; run again with the pad saved, the mute took the pad's
+       LO ripple from 0.32 to 0.06 mV rms, so that sample was muted.
+       Calibrated by the shipped logic, ff_hot's worst sample ends with Q
+       at code 0 and +3.01 mV after ready, within 5 mV (the make
+       lo-residual run of commit 58c991e). Open (pending
+       ``lo-offset-range`` and ``trim-range``).
+
+21 Model bench and lo_residual
+==============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model bench's transistor rx run and LO-buffer draws, and the
+       lo_residual copy of main, ran at 1.2 V at ss_cold and ff_hot, so
+       the model's LO pulse-width sigma there and the lo_residual
+       figures of commit 681873f at those corners were at the wrong
+       supply.
+     - The command benches copy a bench deck after the corner's header,
+       and the deck's own ``.param vdd=1.2`` came last; ngspice takes the
+       last ``.param`` of a name. The gain row is judged at tt, where it
+       changed nothing.
+     - The header's ``.param`` lines follow the bench's (commit 0fcb4ff),
+       as signoff does for a deck bench; a test checks the order.
+   * - With the trim step 7.7% larger, the model's gain fell from 0.04 to
+       0.45 dB under the transistors at tt (signoff sim of the model bench,
+       commit 58c991e), while rx, main and the core with the LO running
+       did not move.
+     - The model bench's held-phase run (rf_blocks) finds N_CG and P_CS
+       at 1.66 and 1.53 mA where it found 1.74 and 1.66 mA; with the DAC
+       reference resistor swept, its operating point jumps between 600 and
+       590 um, so the run lands on one of two solutions (development runs
+       of that deck, ngspice reporting dynamic gmin stepping).
+     - Open (pending ``model-rf-op``).

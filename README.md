@@ -50,38 +50,41 @@ The LNA and mixer core is drawn (section "Drawn core"), and every bench
 of the receiver simulates its merged extraction (capacitance only); the
 other blocks are schematics with estimated wire loads, and the model's
 figures are marked as such. Every figure comes from the clean-clone
-sign-off run of commit 959b962, `.ci/run` with an empty HOME on a clone
+sign-off run of commit 2342f71, `.ci/run` with an empty HOME on a clone
 beside the project (reports in `build/signoff/blixer/report.json` and
-`build/signoff/core/report.json`), unless the row names another run. The
-receiver's verdict was SIGNOFF OPEN (every failing item stands on
-`signoff/pending`: nf_dsb and the planted fault if_cap_quarter) and the
-core's SIGNOFF PASS. tt is 1.2 V and 27 C, ss_cold 1.08 V and -40 C with
+`build/signoff/core/report.json`), unless the row names another run. In
+that run the model bench stopped at tt on a note that ngspice had written
+into one of its result lines, which commit 58c991e mends, so the
+receiver's verdict was SIGNOFF FAIL; every other failing item stands on
+`signoff/pending` (nf_dsb and the planted fault if_cap_quarter), and the
+core's verdict was SIGNOFF PASS. The model's row comes from `signoff sim`
+of the model bench at the three corners on commit 58c991e. tt is 1.2 V and 27 C, ss_cold 1.08 V and -40 C with
 resistors and capacitors at their worst case, ff_hot 1.32 V and 85 C at
 their best case. The receive rows give the worst of 2.400, 2.440 and
 2.4835 GHz.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench (netlist) |
 |---|---|---|---|---|---|
-| Conversion gain I | at least 20 dB | 24.80 dB | 23.78 dB | 25.48 dB | rx (extracted core) |
+| Conversion gain I | at least 20 dB | 24.81 dB | 23.78 dB | 25.48 dB | rx (extracted core) |
 | Conversion gain Q | at least 20 dB | 25.10 dB | 24.68 dB | 25.53 dB | rx (extracted core) |
 | S11 | at most -7 dB | -14.47 dB | -21.28 dB | -11.61 dB | rx (extracted core) |
 | S11 of the core with its IF stages | at most -7 dB | -14.65 dB | -22.96 dB | -11.71 dB | match (extracted core) |
 | DSB noise figure, estimate (missed, out of reach in this plan) | at most 9 dB | 16.02 dB | | | noise (extracted core) |
-| Supply power while receiving | at most 7.5 mW | 7.44 mW | | | rx (extracted core) |
+| Supply power while receiving | at most 7.5 mW | 7.45 mW | | | rx (extracted core) |
 | Enable to ready, after a 40 ns restart while the bias starts | at most 1000 ns | 882.3 ns | 882.3 ns | 882.3 ns | main (extracted core) |
-| Bias current error at ready, both stack currents included | at most 2% | 0.19% | 0.041% | 0.20% | main (extracted core) |
-| Residual IF offset, worst of 20 samples, I and Q | at most 5 mV | 4.42 mV | 2.64 mV | 4.66 mV | offset (extracted core, LO held low, each mixer node tied to vcm through the running LO's 95.6 ohm) |
-| Uncalibrated IF offset, worst of 20 samples (reported) | none | 16.73 mV | 18.95 mV | 13.65 mV | offset (extracted core, LO held low, each mixer node tied to vcm through the running LO's 95.6 ohm) |
-| Whole function: gain of I and Q after calibration, tone applied after ready | at least 20 dB | 25.05 dB | 24.23 dB | 25.53 dB | main (extracted core) |
+| Bias current error at ready, both stack currents included | at most 2% | 0.19% | 0.034% | 0.20% | main (extracted core) |
+| Residual IF offset, worst of 20 samples, I and Q | at most 5 mV | 3.86 mV | 3.39 mV | 4.15 mV | offset (extracted core, LO held low, each mixer node tied to vcm through the running LO's 95.6 ohm) |
+| Uncalibrated IF offset, worst of 20 samples (reported) | none | 16.63 mV | 18.85 mV | 13.55 mV | offset (extracted core, LO held low, each mixer node tied to vcm through the running LO's 95.6 ohm) |
+| Whole function: gain of I and Q after calibration, tone applied after ready | at least 20 dB | 25.05 dB | 24.24 dB | 25.53 dB | main (extracted core) |
 | Phase margin, worst of every loop | at least 60 deg | 72.9 deg | 72.4 deg | 71.1 deg | cmfb (schematic) |
 | Bias start-up, worst supply ramp | at most 500 ns | 188.4 ns | 381.1 ns | 86.4 ns | startup (schematic) |
-| Model gain against the transistors | at most 1 dB | 0.04 dB | | | model (model, extracted core) |
+| Model gain against the transistors | at most 1 dB | 0.45 dB (pending model-rf-op) | | | model (model, extracted core) |
 | Logic bench failures | 0 | 0 of 100 cases | | | logic (RTL in Icarus) |
 | Outputs unknown after reset | 0 | 0 | | | logic (RTL in Icarus) |
 | Setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.201 ns | | | flow (routed logic) |
 | Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.125 ns | | | flow (routed logic) |
 | Violations after detailed routing | 0 | 0 | | | flow (routed logic) |
-| IIP3, two tones at -40 dBm (stretch) | at least -12 dBm | -8.27 dBm (I), -8.19 dBm (Q) | | | iip3 (extracted core) |
+| IIP3, two tones at -40 dBm (stretch) | at least -12 dBm | -8.28 dBm (I), -8.20 dBm (Q) | | | iip3 (extracted core) |
 | Strike recovery within 10 mV, 0.96 pC at the CG input (stretch) | at most 50 ns | 19.8 ns | | | strike (extracted core) |
 | LO pulse-width difference, sigma of 20 samples, lo0 - lo180 / lo90 - lo270 (stretch) | none | 0.86 / 0.91 ps | 1.05 / 1.18 ps | 0.76 / 0.84 ps | lo_mismatch (mixer schematic, extracted gate-bus load) |
 
@@ -93,12 +96,17 @@ from `make lo-offset` and `make lo-residual`; rows of
 `benches/lo_offset.toml`, outside CI), the offset at code 10000 has a
 sigma of 11.8 / 13.4, 9.8 / 10.2 and 13.1 / 16.5 mV (I / Q) at tt,
 ss_cold and ff_hot over 20 samples, and the mute's release moves it by up
-to 0.93, 1.14 and 1.16 DAC steps, beyond the record's half a step in 7, 8
-and 12 of 40 branches. At ff_hot two branches lie beyond the search's 15.5
-steps, and that corner's worst sample, calibrated by the shipped logic,
-ends with Q at code 0 and +5.39 mV after ready, over the 5 mV of the
-residual row; the worst samples at tt and ss_cold end with -1.35 / +3.01
-and +1.22 / -0.19 mV (pending lo-mute-shift and lo-offset-range). The
+to 0.85, 1.07 and 1.07 DAC steps, beyond the record's half a step in 5, 7
+and 11 of 40 branches (the make lo-offset run of commit e206b21). The
+move is out of reach in this plan after three attempts: the core's own
+mismatch turns the pad's changed impedance into IF current, and the model
+adds the move to its residual. At ff_hot one branch lies at 15.85 steps,
+beyond the search's 15.5, after the step grew by 7.7% for that reason.
+Each corner's worst sample, calibrated by the shipped logic, ends within
+the 5 mV of the residual row: -1.66 / +1.85, +0.07 / +0.77 and -0.00 /
++3.01 mV at tt, ss_cold and ff_hot, the last with Q at code 0 (the make
+lo-residual run of commit 58c991e; pending lo-mute-shift and
+lo-offset-range). The
 mute acts at the pad alone, since the LO commutates the RF nodes and any
 capacitance switched onto them moves the offset with the mute's state
 (Design failures, section 20; design review, DR-25).
@@ -128,13 +136,13 @@ less LO overlap and one with twice the first stage's current, gave at best
 so the row is out of reach in this plan.
 
 In main the residual offset after ready, from the stretch with no tone,
-is +0.79 and -0.25 mV (I and Q) at tt, +0.84 and -0.13 mV at ss_cold and
--0.48 and -0.19 mV at ff_hot. main also prints each read strobe of the
+is +0.14 and +0.28 mV (I and Q) at tt, +0.03 and +0.40 mV at ss_cold and
+-1.12 and +0.34 mV at ff_hot. main also prints each read strobe of the
 search beside the value its trial code settles to, from the settled
-development bench (`make settled`, on main's runs of commit e1e61d2, kept
-in `blixer/settled/`): the worst strobe reads 0.32, 0.03 and 0.03 step
-from its settled value at tt, ss_cold and ff_hot. At tt the largest
-follow the earlier strobes' kickback at the comparator input (pending
+development bench (`make settled`, on main's runs of the circuit of commit
+e206b21, kept in `blixer/settled/`): the worst strobe reads 0.12, 0.03 and
+0.03 step from its settled value at tt, ss_cold and ff_hot. At tt the
+largest follow the earlier strobes' kickback at the comparator input (pending
 slow-if-mode). Bit 0's trial is held one and a half periods like those of
 bits 3 to 1, and ready follows the mute's release by one period, at the
 15th falling edge (design review, LR-1). With an in-band tone present from
@@ -159,36 +167,46 @@ runs that the model bench makes at the same corner (`blixer/model_bench.py`
 and the decks in `benches/model/`): the LNA's and the switches'
 small-signal parameters in one held LO phase, the IF stage's feedback,
 gain, noise and DC transfer, the DAC's unit, the core with the LO running
-and its mixer nodes held (its IF current and source impedance), and
-mismatch draws of the LO buffers and the comparator. At tt it gives the
-figures below beside one transistor rx run at 2.440 GHz, read from rx's
-settled window (clean-clone run).
+and its mixer nodes held (its IF current and source impedance, and both
+again muted), and mismatch draws of the LO buffers, the comparator and the
+core muted and unmuted. At tt it gives the figures below beside one
+transistor rx run at 2.440 GHz, read from rx's settled window (`signoff
+sim` of the model bench on commit 58c991e; the transistor figures from the
+clean-clone run).
 
 | Figure | Model | Transistors or bench |
 |---|---|---|
-| Conversion gain I / Q | 25.05 / 25.00 dB | 25.01 / 25.01 dB (rx, 320 to 340 ns) |
-| Core's IF current per volt at the pin | 16.03 mS from the RF nodes' two-ports | 17.05 / 16.87 mS with the LO running (I / Q) |
+| Conversion gain I / Q | 24.61 / 24.57 dB | 25.01 / 25.01 dB (rx, 320 to 340 ns) |
+| Core's IF current per volt at the pin | 15.25 mS from the RF nodes' two-ports | 17.05 / 16.87 mS with the LO running (I / Q) |
 | Mixer-node source impedance, LO running | 95.6 ohm a node at DC, 128.1 ohm for the wanted sideband | |
 | IF pole, R_F C_F | 65.4 MHz | |
-| DSB noise figure | 15.4 dB | 16.02 dB (noise) |
-| Trim step | 1.79 mV | 1.63 to 1.93 mV (offset, tt) |
-| Uncalibrated offset sigma, DC terms and LO term | 11.5 mV | 11.8 / 13.4 mV with the LO running (the LO-running offset record, I / Q) |
+| DSB noise figure | 15.8 dB | 16.02 dB (noise) |
+| Trim step | 1.93 mV | 1.75 to 2.07 mV (offset, tt) |
+| Uncalibrated offset sigma, DC terms and LO term | 11.0 mV | 11.8 / 13.4 mV with the LO running (the LO-running offset record, I / Q) |
+| Move of the offset at the mute's release, sigma, I / Q | 0.71 / 0.68 mV | 0.64 / 0.54 mV (the LO-running offset record) |
 | Comparator offset sigma | 1.21 mV | |
-| Parts within 5 mV after calibration, 10,000 modelled | 99.5% | |
-| IIP3, IF stage's limit only | -10.7 dBm | -8.27 dBm (iip3) |
+| Parts within 5 mV after calibration and the mute's release, 10,000 modelled | 99.7% | |
+| IIP3, IF stage's limit only | -10.3 dBm | -8.28 dBm (iip3) |
 | Strike recovery through the IF pole | 9.4 ns | 19.8 ns (strike) |
 
-The model meets model_gain with 0.04 dB (I): its core from the RF nodes'
-two-ports gives 16.0 mS where the core with the LO running gives 17.0 mS.
-The model's offset has no term for the mute's release (pending
-lo-mute-shift).
+The model meets model_gain with 0.45 dB (Q): its core from the RF nodes'
+two-ports gives 15.3 mS where the core with the LO running gives 17.0 mS,
+because its held-phase run now lands on an operating point with less
+stack current (pending model-rf-op). The search trims the muted offset, so
+the model adds the move at the mute's release to every part's residual:
+the DC current that the release moves into each branch with the core's
+own draws, times the stage's transimpedance, and the stage's own offset
+times the change of its offset gain, 1 + R_F / Z_s, as the mute changes
+the source resistance Z_s (95.6 to 90.7 ohm a node at tt).
 `make model-records` runs the model bench at every corner and writes the
 model records, the records too long for CI: gain and IIP3 against input
 level, offset and residual over 10,000 modelled parts at each corner, and
 strike recovery against charge. The records and the model's kept
 parameters (`blixer/parameters/`, which the logic bench's package is
 generated from) come from the make model-records run of commit 56ec761,
-before vcm and the calibration timing changed (pending model-records).
+before vcm and the calibration timing changed and before the model had the
+mute's release, whose parameters the kept files lack (pending
+model-records).
 
 The logic bench (`blixer/logic_bench.py`, `benches/logic/`) runs
 cal_sar in Icarus around a model of the front end whose numbers come from
@@ -267,7 +285,9 @@ attempts are recorded in Design failures, section 6.
 The clean-clone run of commit 959b962 took 28.8 minutes of wall time and
 about 8,150 CPU seconds (user and system time of `.ci/run`, from
 `/usr/bin/time`) on this 8-core machine, within the 30 minutes and 12,000
-CPU seconds aimed at. The table gives each bench's runs in the clean-clone
+CPU seconds aimed at. The clean-clone run of commit 2342f71 ran beside the
+LO-running offset record's runs, so its 34.4 minutes say nothing of the
+budget; it took 8,384 CPU seconds. The table gives each bench's runs in the clean-clone
 run of commit d0d7b4f, on the circuit with the mute's bridge, from the
 times of their run folders' files (wall time of each run with one ngspice thread,
 two in the model bench, including waits for a core), and when the bench
@@ -278,7 +298,7 @@ ended after the receiver's first run started.
 | main (1.125 us of the whole circuit with the logic) | 3 | 1,782 | 599 s | 599 s |
 | rx (two 80 ns runs a channel, 340 ns at 2.440 GHz) | 9 | 2,430 | 570 s | 746 s |
 | offset (DC trim search a sample) | 60 | 912 | 17 s | 660 s |
-| iip3 (eight 140 ns runs, one after another) | 1 | 845 | 845 s | 1,503 s |
+| iip3 (eight 140 ns runs, then one after another) | 1 | 845 | 845 s | 1,503 s |
 | model (block runs beside a 340 ns transistor rx run) | 1 | 524 | 524 s | 1,174 s |
 | lo_mismatch | 60 | 201 | 5 s | 734 s |
 | noise | 1 | 176 | 176 s | 176 s |
@@ -288,9 +308,12 @@ ended after the receiver's first run started.
 
 signoff starts the runs in the order of the rows of the locked limits, so
 main's three runs start first and the stretch benches last. The two-tone
-bench's eight transients run one after another in one deck and started
-11 minutes in, so it set the wall time; split into runs that start side
-by side it would end near the others. On a 2-core machine the run would
+bench's eight transients then ran one after another in one deck and
+started 11 minutes in, so they set the wall time. They now run side by
+side, each an ngspice process of its own (`blixer/iip3.py`): at tt, in a
+`signoff sim` beside other runs, the bench took 4.4 minutes of wall time
+and 1,009 CPU seconds, against 15.4 minutes and 923 CPU seconds one after
+another, with the same tables. On a 2-core machine the run would
 take about 68 minutes (the CPU seconds over two cores). The core's
 configuration (drc, lvs and nine match runs at nice 10) ran beside the
 receiver's.
@@ -403,7 +426,7 @@ in-band tone present from enable (by default at -50 and -30 dBm,
 lo-offset` runs the lo_offset bench (`benches/lo_offset.toml`): the whole
 analog top with the kit's mismatch drawn and the LO running, twenty
 samples at each sign-off corner, reading the IF offset at code 10000 muted
-and unmuted and the DAC step, 60 transients of 6.5 to 9 minutes each on a
+and unmuted and the DAC step, 60 transients of 8 to 20 minutes each on a
 shared machine; it writes the LO-running offset record (`doc/lo_offset.rst`).
 `make lo-residual` then runs main's deck with the shipped logic on the
 worst of those samples at each corner, with main's stand-in offsets
