@@ -323,27 +323,50 @@ def bench_deck(name, header, netlist, changes=()):
                       ".end", ""])
 
 
+POLARITIES = ("pos", "neg")
+
+
+def polarity_deck(text, polarity):
+    """The rx deck with its loop over the tone's two polarities cut to one."""
+    loop = re.compile(r"^(\s*foreach\s+polarity)\s+pos\s+neg\s*$", re.M)
+    if len(loop.findall(text)) != 1:
+        raise WaveformError("the rx deck has no single loop over the polarities pos and neg")
+    return loop.sub(rf"\1 {polarity}", text)
+
+
 def start_transistor_run(folder, header, netlist):
-    """Start the transistor rx run, which takes longest, beside the block runs."""
-    deck = folder / "rx.sp"
-    deck.write_text(bench_deck("rx", header, netlist, [("frf", F_RF)]))
-    log = (folder / "rx.log").open("w")
-    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
+    """Start the transistor rx run, which takes longest, beside the block runs.
+
+    Its two polarities run side by side, each an ngspice process of its
+    own; the negative one makes its sign change and reset exactly as the
+    second pass of rx's loop does.
+    """
+    text = bench_deck("rx", header, netlist, [("frf", F_RF)])
+    runs = {}
+    for polarity in POLARITIES:
+        deck = folder / f"rx_{polarity}.sp"
+        deck.write_text(polarity_deck(text, polarity))
+        (folder / f"rx_{polarity}.txt").unlink(missing_ok=True)
+        with (folder / f"rx_{polarity}.log").open("w") as log:
+            runs[polarity] = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                              stderr=subprocess.STDOUT)
+    return runs
 
 
-def transistor_gain(folder, run):
-    """Gain and match of the finished transistor rx run, from the window that rx takes its I/Q balance from.
+def transistor_gain(folder, runs):
+    """Gain and match of the finished transistor rx runs, from the window that rx takes its I/Q balance from.
 
     The stack balance settles again once the LO starts, with a time
     constant of 39 to 62 ns, and the gain that it carries moves with it;
     the model gives the settled gain, so the transistors' is read after
     five of those time constants, as rx reads its I/Q balance.
     """
-    code = run.wait()
-    log = (folder / "rx.log").read_text()
-    if code != 0 or FAILURE.search(log):
-        raise WaveformError(f"ngspice failed on the transistor rx run; see {folder / 'rx.log'}")
-    positive, negative = (read_table(folder / f"rx_{name}.txt") for name in ("pos", "neg"))
+    for polarity in POLARITIES:
+        code = runs[polarity].wait()
+        log = (folder / f"rx_{polarity}.log").read_text(errors="replace")
+        if code != 0 or FAILURE.search(log):
+            raise WaveformError(f"ngspice failed on the transistor rx run; see {folder / f'rx_{polarity}.log'}")
+    positive, negative = (read_table(folder / f"rx_{name}.txt") for name in POLARITIES)
     stop = min(column(positive, "time")[-1], column(negative, "time")[-1])
     if stop < (IQ_START + IQ_LENGTH) * (1 - 1e-9):
         raise WaveformError(f"the transistor rx run ends at {1e9 * stop:.0f} ns, before its settled window")
@@ -409,17 +432,19 @@ def main():
     except KeyError as missing:
         print(f"{missing} is not set: run this through the model bench", file=sys.stderr)
         return 2
-    run = start_transistor_run(folder, header, netlist)
+    runs = {}
     try:
+        runs = start_transistor_run(folder, header, netlist)
         parameters = parameters_from_runs(folder, header, netlist)
         (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
-        found = figures(parameters, transistor_gain(folder, run))
+        found = figures(parameters, transistor_gain(folder, runs))
     except (WaveformError, np.linalg.LinAlgError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     finally:
-        if run.poll() is None:
-            run.kill()
+        for run in runs.values():
+            if run.poll() is None:
+                run.kill()
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

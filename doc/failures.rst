@@ -2087,8 +2087,8 @@ mismatch, schematic core, tt).
        from 15 / 2 um), to test whether the move is the stages' offset
        seen at a source resistance that the mute changes. A 1 mV offset
        at both stages' inputs moved the release's shift by 2.6% (I) and
-       7.3% (Q) of the offset that it made (development, no mismatch,
-       commit e7b2b39).
+       7.3% (Q) of the offset that it made (development, schematic core,
+       no mismatch, commit e7b2b39).
      - The offset bench's uncalibrated sigma at tt fell from 8.13 / 5.71
        to 5.58 / 4.31 mV (development), but over samples 1 to 4 at tt the
        move stayed at -1.39 / +1.13, -0.39 / -1.05, +0.08 / +0.33 and
@@ -2098,8 +2098,9 @@ mismatch, schematic core, tt).
        no crossing on one loop at ss_cold (cmfb, development). With its
        mixer nodes held at vcm, the core alone moves the branches' DC
        current at the release by 0.63 / 0.60 mV sigma at the IF over
-       eight draws (the model bench's core_mute decks at tt, commit
-       8abfd30), as much as the full circuit's 0.63 / 0.55 mV, so the
+       eight draws (development runs of the model bench's core_mute decks
+       at tt, bias with the earlier DAC reference resistor), as much as the
+       full circuit's 0.63 / 0.55 mV, so the
        move is the core's own mismatch seen through the pad's changed
        impedance, and the stages' part (0.39 mV there) is the smaller.
      - Not taken. Out of reach in this plan: any mute that blocks an

@@ -127,12 +127,13 @@ def _write_rx(folder, stop, gain_i_db, gain_q_db, early_db=0.0):
         rows = np.column_stack([time, pin, iport, ifi, ifq])
         header = "time pin iport ifi ifq"
         np.savetxt(folder / f"rx_{name}.txt", rows, header=header, comments="")
-    (folder / "rx.log").write_text("done\n")
+    for name in ("pos", "neg"):
+        (folder / f"rx_{name}.log").write_text("done\n")
 
 
 def test_transistor_gain_reads_the_settled_window(tmp_path):
     _write_rx(tmp_path, 340e-9, 25.2, 24.9, early_db=0.5)
-    found = model_bench.transistor_gain(tmp_path, _Finished())
+    found = model_bench.transistor_gain(tmp_path, {"pos": _Finished(), "neg": _Finished()})
     assert found["gain_i_db"] == pytest.approx(25.2, abs=0.02)
     assert found["gain_q_db"] == pytest.approx(24.9, abs=0.02)
 
@@ -140,7 +141,7 @@ def test_transistor_gain_reads_the_settled_window(tmp_path):
 def test_transistor_gain_of_a_short_run_fails(tmp_path):
     _write_rx(tmp_path, 80e-9, 25.2, 24.9)
     with pytest.raises(WaveformError):
-        model_bench.transistor_gain(tmp_path, _Finished())
+        model_bench.transistor_gain(tmp_path, {"pos": _Finished(), "neg": _Finished()})
 
 
 def test_bench_deck_takes_the_corners_supply(tmp_path):
@@ -215,3 +216,24 @@ def test_finished_deck_keeps_stderr_notes_out_of_results(tmp_path):
     (tmp_path / "rf.err").write_text("Error: no such vector ii\n")
     with pytest.raises(WaveformError):
         model_bench.finish_deck(tmp_path, "rf", _Ended(0))
+
+
+def test_polarity_decks_keep_one_polarity_each():
+    text = (model_bench.ROOT / "benches" / "rx.sp").read_text()
+    for polarity in ("pos", "neg"):
+        deck = model_bench.polarity_deck(text, polarity)
+        assert re.search(rf"^foreach polarity {polarity}$", deck, re.M)
+        assert "foreach polarity pos neg" not in deck
+        assert deck.replace(f"foreach polarity {polarity}", "foreach polarity pos neg") == text
+
+
+def test_polarity_deck_without_its_loop_fails():
+    with pytest.raises(WaveformError):
+        model_bench.polarity_deck("tran 7p 340n\n", "pos")
+
+
+def test_failed_polarity_run_fails(tmp_path):
+    _write_rx(tmp_path, 340e-9, 25.2, 24.9)
+    (tmp_path / "rx_neg.log").write_text("Error: timestep too small\n")
+    with pytest.raises(WaveformError, match="rx_neg"):
+        model_bench.transistor_gain(tmp_path, {"pos": _Finished(), "neg": _Finished()})

@@ -58,7 +58,8 @@ into one of its result lines, which commit 58c991e mends, so the
 receiver's verdict was SIGNOFF FAIL; every other failing item stands on
 `signoff/pending` (nf_dsb and the planted fault if_cap_quarter), and the
 core's verdict was SIGNOFF PASS. The model's row comes from `signoff sim`
-of the model bench at the three corners on commit 58c991e. tt is 1.2 V and 27 C, ss_cold 1.08 V and -40 C with
+of the model bench at the three corners on commit 58c991e. tt is 1.2 V
+and 27 C, ss_cold 1.08 V and -40 C with
 resistors and capacitors at their worst case, ff_hot 1.32 V and 85 C at
 their best case. The receive rows give the worst of 2.400, 2.440 and
 2.4835 GHz.
@@ -313,7 +314,12 @@ started 11 minutes in, so they set the wall time. They now run side by
 side, each an ngspice process of its own (`blixer/iip3.py`): at tt, in a
 `signoff sim` beside other runs, the bench took 4.4 minutes of wall time
 and 1,009 CPU seconds, against 15.4 minutes and 923 CPU seconds one after
-another, with the same tables. On a 2-core machine the run would
+another, with the same tables. The clean-clone run of commit e1cbf73 then
+took 30.1 minutes and 10,899 CPU seconds: the model bench started 15
+minutes in and ended last, its transistor rx run taking 13.6 minutes
+beside the stretch benches. That run's two polarities now run side by
+side as well; the model bench alone took 5.8 minutes at tt with the same
+figures (`signoff sim` on the sources of the commit that made the change). On a 2-core machine the run would
 take about 68 minutes (the CPU seconds over two cores). The core's
 configuration (drc, lvs and nine match runs at nice 10) ran beside the
 receiver's.
