@@ -881,8 +881,8 @@ severity, the answer and its test.
      - Answered in part. The 60 LO-running transients cost more than CI's
        budget, so they are a recorded make target. lo_residual calibrates
        the sample whose receive offset a search misses most, with its own
-       comparator and quantisation; the model does not yet carry the
-       shift (pending ``lo-mute-shift``).
+       comparator and quantisation; the model adds the shift to its
+       residual (pending ``lo-mute-shift``).
      - make lo-offset, make lo-residual; the LO-running offset record.
    * - MR-3
      - "The RF nodes' admittance hardly changes" is unsupported: N_CG at
