@@ -409,10 +409,11 @@ holds each with its full reason.
        ends at code 0 with +3.01 mV after ready. The model's combined
        offset sigma (11.0 mV at tt) leaves 2.7 sigma within the range,
        and the offset with the LO running (sigma up to 16.5 mV, Q at
-       ff_hot) under two, where four are asked. A part whose offset lies
-       well beyond the range ends at a rail code with more than 5 mV
-       after ready, and the model puts 97.16% of parts at ff_hot within
-       5 mV.
+       ff_hot, the make lo-offset run of commit e206b21) under two, where
+       four are asked. A part whose offset lies well beyond the range
+       ends at a rail code with more than 5 mV after ready, and the model
+       puts 97.16% of parts at ff_hot within 5 mV (``signoff sim`` of the
+       model bench on commit 58c991e).
    * - Gain window
      - the gain rows read 40 to 80 ns, inside the stack balance's
        settling after the bench's start: at 2.44 GHz I reads up to 0.47

@@ -107,11 +107,13 @@ Each corner's worst sample, calibrated by the shipped logic, ends within
 the 5 mV of the residual row: -1.66 / +1.85, +0.07 / +0.77 and -0.00 /
 +3.01 mV at tt, ss_cold and ff_hot, the last with Q at code 0 (the make
 lo-residual run of commit 58c991e; pending lo-mute-shift and
-lo-offset-range). A part whose offset with the LO running lies well
-beyond the range ends at a rail code with more than 5 mV after ready, and
-the model puts 97.16% of parts at ff_hot within 5 mV. The mute acts at the pad alone, since the LO commutates the RF nodes and any
-capacitance switched onto them moves the offset with the mute's state
-(Design failures, section 20; design review, DR-25).
+lo-offset-range). A part whose offset with the LO running lies well beyond
+the range ends at a rail code with more than 5 mV after ready, and the
+model puts 97.16% of parts at ff_hot within 5 mV (`signoff sim` of the
+model bench on commit 58c991e). The mute acts at the pad alone, since the
+LO commutates the RF nodes and any capacitance switched onto them moves
+the offset with the mute's state (Design failures, section 20; design
+review, DR-25).
 
 The gain, S11 and power rows read rx's 40 to 80 ns window, inside the
 stack balance's settling after the bench's start; at 2.440 GHz, where rx
